@@ -1,0 +1,172 @@
+Design review
+=============
+
+The design review covers the plan of the shared-control GMC biquad and of the
+rubiq sizing tool. The plan was read against the brief and the locked
+specification, and every failing case below was worked out by hand calculation.
+Nothing was simulated for these findings. Each fix is now part of the plan, and
+no limit of the specification was eased.
+
+The only tests that exist so far are the layout tests of the inv_pair and
+mim_pair primitives (tests/test_layout.py) and the DRC, LVS and extraction of
+those primitives by ``signoff run signoff/gmc_biquad.toml``. None of the cases
+below is exercised by them, so every covering test or run in the table is
+planned and not built yet. R12 came from a second pass over the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - With the CM and GEN pairs both on VDDQ, Q = 10 at ss_cold (intrinsic
+       gain 20) needs VDDQ so low that the control pairs are almost off. A_cm
+       then rises to 1.4 to 14 and the common mode latches. At ff_hot (gain 14)
+       Q cannot reach 8 with any GEN/CM ratio that avoids this, and at
+       L = 0.13 um no ratio serves both corners.
+     - critical
+     - The CM pairs run from VDDC and only the GEN pairs from VDDQ. The tool
+       holds A_cm <= 0.5 at every tuned point and A_cm < 1 for every VDDQ
+       from 0 V to the ceiling.
+     - Sizing test at all three corners, start_up_cm and start_up_cm_mc rows
+       (startup bench, both supply orders). Not built yet.
+   * - R2
+     - A boundary bench that sweeps a node inside the biquad sees gm3 and gm4
+       add gm^2/T2 (about 25 gm) to the node conductance. The sign change then
+       falls near g_gen = 26 gm instead of 0.8 gm. The flat extracted netlist
+       also has no GEN device left to resize.
+     - critical
+     - The boundary bench is a command that builds its own test circuits from
+       the inverter primitive at the corner's models. One is a lone Nauta
+       transconductor (the boundary of equation (7) of "Analysis and Design of
+       Inverter-Type Gm-C Bandpass Filter") and the other is the schematic
+       biquad (boundary T1 + T2 = 0). The tool predicts the same two
+       boundaries.
+     - stability_boundary row (boundary bench). Not built yet.
+   * - R3
+     - The plan took the excess-phase term Q/(1 - Q^2 w0/wB) from "A Study of
+       the Configuration of Complex Bandpass Gm-C Filters" and read w0 as the
+       centre frequency. There w0 = g_o/C = wc/Q, so the term came out Q times
+       too large (+20 to +39% where +4 to +6% is right). The model_q error
+       would be 9 to 24%.
+     - major
+     - 1/Q_H = 1/Q - 2 w0/wB, with w0 the centre frequency and wB = gm/Cgd
+       from the fit.
+     - Unit test against an ngspice biquad with a known excess phase, model_q
+       row (model bench). Not built yet.
+   * - R4
+     - The tool's capacitance and the knob-coverage check left out the cap
+       corner. At ff_hot (bcs, 0.9 times) the extracted fc lands at least 10%
+       above the prediction. At ss_cold (wcs, 1.1 times) the 1.32 V ceiling
+       reaches only about 91 MHz.
+     - major
+     - The tool reads cap and res of each locked corner and scales cap_carea
+       and cap_cpara. The window rules run with the cap setting of each
+       corner.
+     - model_fc and fc_reach rows at ss_cold and ff_hot (model and tune
+       benches). Not built yet.
+   * - R5
+     - The fit held input and output at the trip point only. With VDDQ apart
+       from VDDC every inverter sits tens of millivolts off its trip point,
+       where the linear law misses gm and g_ds by more than the 3% that Q can
+       absorb.
+     - major
+     - The fit spans VDD, input voltage and output voltage. The node common
+       mode is solved from the fitted currents and compared with a .op of the
+       sized biquad on split supplies.
+     - Unit test against that .op at ff_hot. Not built yet.
+   * - R6
+     - Equations (12) and (13) of "Analysis and Design of Inverter-Type Gm-C
+       Bandpass Filter", as printed, compare the sum of widths with the
+       absolute value of lambda Vsat (W_gen - W_cm). That value is at most 0.04
+       of the sum, so the test never fails and a GEN pair ten times too wide
+       passes as stable.
+     - major
+     - A per-node condition in the form of equation (7), lambda Vsat (sum of
+       W) >= W_gen - W_cm, with fitted coefficients.
+     - wide_gain_boost_flagged fault, stability_boundary row (boundary bench).
+       Not built yet.
+   * - R7
+     - The fault build called ``make``, which re-ran ``rubiq size`` and
+       overwrote the patched sizes, so the planted GEN width never reached the
+       layout. With the patch kept, the tuning search found no stable setting
+       and the run was voided, which is not a catch.
+     - major
+     - Fault builds run only the schematic, layout and netlist steps. tune and
+       startup print their figures when the search fails, and startup then
+       runs at the VDDQ floor. ``rubiq check`` scans the knob window and prints
+       "unstable".
+     - wide_gain_boost_oscillates and wide_gain_boost_flagged faults, and a
+       test that the patched width reaches the extracted netlist. Not built
+       yet.
+   * - R8
+     - An untuned 4 sigma rule on T1 + T2 (sigma 0.055 gm at tt with the
+       kit's mismatch) needs 5 to 17 times the gate area, and that area breaks
+       the power budget at ff_hot.
+     - major
+     - Every die is tuned, so the rule is placed on the 4 sigma spread of the
+       tuned VDDC and VDDQ against the 50 mV window margins. The Pelgrom area
+       terms and the width and length offset terms are fitted separately from
+       two unit sizes. The control pairs may use a longer L.
+     - no_oscillation_mc and start_up_cm_mc rows (startup bench, 30 samples),
+       and a sizing test. Not built yet.
+   * - R9
+     - The response is near -180 degrees at the peak, where the wrapped phase
+       jumps by about 340 degrees. A finite-difference slope then calls a
+       stable filter unstable. The model bench also used an unsigned Q, so an
+       unstable extracted filter could score 0% error.
+     - minor
+     - Every reported Q is signed by the slope of the unwrapped phase at the
+       peak (the phase-inversion method of "Analysis and Design of
+       Inverter-Type Gm-C Bandpass Filter", section 3.2). A behavioural
+       biquad at T1 + T2 = +gm/10 and -gm/10 tests both signs.
+     - Unit test of the measurement, model_q row (model bench). Not built
+       yet.
+   * - R10
+     - Equation (14) of "Analysis and Design of Inverter-Type Gm-C Bandpass
+       Filter", as printed, divides by gm1 where its own derivation divides by
+       gm1 squared. With 0 dB gain the noise stretch row (500 uVrms) needs
+       about 1.4 pF per node at ff_hot.
+     - minor
+     - The tool uses gm1 squared and fits gamma from .noise. The gain may be
+       set up to +2 dB, and the datasheet prints the predicted noise and its
+       power cost at each corner. The stretch limit is unchanged.
+     - noise_model row (noise bench). Not built yet.
+   * - R11
+     - The Q budget is thin. T1 + T2 is the remainder of about 0.34 gm of
+       output conductance and 1.4 gm of control conductance per node, so an
+       error of 3% on g_o or 0.7% on g_gen or g_cm costs 10% of Q. The control
+       inverters were also fractional units of the fitted inverter.
+     - minor
+     - Every inverter is a whole number of unit fingers. The tool writes a Q
+       error budget for each corner.
+     - model_q row (model bench) and the Q budget in the datasheet. Not built
+       yet.
+   * - R12
+     - The fit covers only the tt, ss and ff corners of the specification,
+       while cornerMOSlv has five process corners (tt, ss, ff, sf and fs). On
+       a skewed die (sf or fs) the NMOS and PMOS move in opposite directions
+       and the node common mode shifts. Because VDDQ acts only on the GEN
+       pairs, the GEN to CM balance, the VDDQ for Q = 10 and A_cm all move,
+       and the tool has no parameters for that die.
+     - major
+     - ``rubiq fit`` fits all five cornerMOSlv process corners. ``rubiq size``
+       and ``rubiq check`` apply the knob-window, stability and A_cm rules at
+       sf and fs as well.
+     - Not built yet. The fit and the sizing are later work, and the locked
+       pending list cannot take a new row, so the case is kept in this table
+       and in the closing note.
+
+Steep Q knob
+------------
+
+The plan's own quick checks showed that, with the CM pairs on VDDC, the Q knob
+is steep. At tt, Q moves from 10 to 12 for a few millivolts of VDDQ, and for
+fewer still at ss_cold. This is a property of the topology and not a fault
+of one part, so there is no fix in the circuit. The tool will report dQ/dVDDQ
+and the knob resolution needed at each corner to hold Q between 8 and 12. That
+report is not built yet.

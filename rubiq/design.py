@@ -1,0 +1,49 @@
+import tomllib
+from pathlib import Path
+
+from .primitives import InvPair, MimPair, SizeError
+
+KINDS = {"inv_pair": InvPair, "mim_pair": MimPair}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_primitives(path):
+    """Cell name to primitive, from a sizes file whose tables are named by primitive kind."""
+    table = read_toml(path)
+    primitives = {}
+    for name, values in table.items():
+        kind = KINDS.get(name)
+        if kind is None or not isinstance(values, dict):
+            raise DesignError(f"{path}: [{name}] is not a primitive (known: {', '.join(KINDS)})")
+        try:
+            if kind is MimPair:
+                unknown = set(values) - {"cf"}
+                if unknown or "cf" not in values:
+                    raise DesignError(f"{path}: [{name}] needs exactly the key cf")
+                primitives[name] = MimPair.for_capacitance(values["cf"])
+            else:
+                unknown = set(values) - {"fingers", "wn", "wp", "length"}
+                if unknown:
+                    raise DesignError(f"{path}: [{name}] has unknown keys {sorted(unknown)}")
+                if "fingers" not in values:
+                    raise DesignError(f"{path}: [{name}] has no finger count")
+                primitives[name] = InvPair(**values)
+        except SizeError as error:
+            raise DesignError(f"{path}: [{name}] {error}") from None
+    if not primitives:
+        raise DesignError(f"{path}: no primitive is listed")
+    return primitives

@@ -1,0 +1,3 @@
+[inv_pair]
+fingers = "two"
+wn = 0.5

@@ -1,0 +1,2 @@
+[mim_pair]
+side = 10

@@ -1,0 +1,3 @@
+[inv_pair]
+wn = 0.5
+wp = 1.0

@@ -1,0 +1,2 @@
+[inv_pair
+fingers = 2

@@ -1,0 +1,2 @@
+[nand_pair]
+fingers = 2

@@ -1,0 +1,35 @@
+# rubiq
+
+rubiq sizes inverter-only Gm-C filters on IHP SG13G2 with the 1.2 V sg13_lv_nmos and sg13_lv_pmos devices. The first block is a fully differential shared-control biquad at 100 MHz and Q 10, tuned by its core supply (VDDC, centre frequency) and its control supply (VDDQ, Q). It follows "Analysis and Design of Inverter-Type Gm-C Bandpass Filter", section 3.1.
+
+The block is built from two primitives of our own, drawn with klayout.db on the kit's layers and drawn as xschem schematics by the tool:
+
+| primitive | contents | ports |
+|---|---|---|
+| inv_pair | two equal inverters (halves a and b), each a whole number of unit fingers at one gate length, with a tied-off dummy at each end of both device rows, ptap and ntap strips | ina, inb, outa, outb (Metal2), vdd, vss (Metal1) |
+| mim_pair | one floating capacitor of two equal cap_cmim halves with their plates swapped, so both terminals carry one top and one bottom plate | a, b (TopMetal1) |
+
+A transconductor is one inv_pair wired straight or crossed. A common-mode pair is an inv_pair with each input tied to its own output, and a gain-boost pair is one with the halves cross-coupled. The layouts are described in doc/primitives.rst, and the design review is kept in doc/design_review.rst.
+
+## Use
+
+    make          # schematics, layouts and netlists into build/
+    make test     # pytest, then signoff run signoff/gmc_biquad.toml
+
+`make views` copies freshly generated xschem views into xschem/, where they are committed. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: the kit's DRC deck, LVS, extraction, the benches against the locked specification, and the planted faults |
+| IHP SG13G2 kit under PDK_ROOT | layer map, xschem symbols, ngspice models |
+| KLayout (Python module klayout) | drawing the layouts |
+| xschem | netlisting the schematics |
+| Magic, Netgen, ngspice | run by signoff |
+
+Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed stands on the pending list (signoff/pending), which CI prints. Every package the brief names is served on this machine, so none is replaced.
+
+## Status
+
+The primitives pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block, the model fit, the sizing and the benches are not built yet. Their rows stand in signoff/pending.
