@@ -32,4 +32,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block, the model fit, the sizing and the benches are not built yet. Their rows stand in signoff/pending.
+The primitives pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block, the model fit, the sizing and the benches are not built yet. Their rows stand in signoff/pending. When the fit is built it must cover all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` must hold the knob-window, stability and A_cm rules at sf and fs as well as at the specification's corners (design review R12). The locked pending list takes no new row, so this case is kept in the design review.
