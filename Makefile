@@ -3,10 +3,8 @@ RUBIQ = $(PYTHON) -m rubiq
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
-XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS = inv_pair mim_pair
 
-.PHONY: all schematic layout netlist views test clean
+.PHONY: all schematic layout netlist powerup views test clean
 
 all: schematic layout netlist
 
@@ -16,15 +14,16 @@ schematic:
 layout:
 	$(RUBIQ) layout --out build/gds
 
-# xschem exits 1 with no netlist when HOME has no .xschem folder
 netlist: schematic
-	mkdir -p build/netlist "$(HOME)/.xschem"
-	for cell in $(CELLS); do \
-	  (cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(CURDIR)/build/netlist -N $$cell.spice $$cell.sch) || exit 1; \
-	  grep -q "^\.subckt $$cell " build/netlist/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
-	done
+	$(RUBIQ) netlist --schematics build/xschem --out build/netlist
+
+# schematic-level power-up transient at tt, outside sign-off
+powerup: netlist
+	mkdir -p build/sim/powerup
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/sim/powerup/
+	cp benches/powerup_schematic.sp build/sim/powerup/
+	cd build/sim/powerup && ngspice -b powerup_schematic.sp > powerup.log 2>&1
+	grep -E "^(cm[12]_(op|end)|order|ringing_mv|cm_shift_mv) = " build/sim/powerup/powerup.log
 
 # refresh the committed xschem views from the generator
 views: schematic

@@ -7,11 +7,12 @@ specification, and every failing case below was worked out by hand calculation.
 Nothing was simulated for these findings. Each fix is now part of the plan, and
 no limit of the specification was eased.
 
-The only tests that exist so far are the layout tests of the inv_pair and
-mim_pair primitives (tests/test_layout.py) and the DRC, LVS and extraction of
-those primitives by ``signoff run signoff/gmc_biquad.toml``. None of the cases
-below is exercised by them, so every covering test or run in the table is
-planned and not built yet. R12 came from a second pass over the plan.
+The tests that exist so far draw and check the inv_pair and mim_pair
+primitives and the gmc_biquad block (tests/test_layout.py and
+tests/test_biquad.py), and ``signoff run signoff/gmc_biquad.toml`` runs DRC,
+LVS and extraction on all three. None of the cases below is exercised by them,
+so every covering test or run in the table is planned and not built yet. R12
+came from a second pass over the plan.
 
 .. list-table::
    :header-rows: 1

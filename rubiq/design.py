@@ -1,6 +1,7 @@
 import tomllib
 from pathlib import Path
 
+from .biquad import PAIRS, Biquad
 from .primitives import InvPair, MimPair, SizeError
 
 KINDS = {"inv_pair": InvPair, "mim_pair": MimPair}
@@ -47,3 +48,30 @@ def load_primitives(path):
     if not primitives:
         raise DesignError(f"{path}: no primitive is listed")
     return primitives
+
+
+BIQUAD_KEYS = {"wn", "wp", "length_core", "length_control", "cf", "fingers"}
+
+
+def load_biquad(path):
+    table = read_toml(path).get("gmc_biquad")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: no [gmc_biquad] table")
+    missing = sorted(BIQUAD_KEYS - set(table))
+    unknown = sorted(set(table) - BIQUAD_KEYS)
+    if missing or unknown:
+        raise DesignError(f"{path}: [gmc_biquad] " + "; ".join(
+            part for part in (missing and f"missing {missing}", unknown and f"unknown {unknown}") if part))
+    fingers = table["fingers"]
+    if not isinstance(fingers, dict):
+        raise DesignError(f"{path}: [gmc_biquad.fingers] is not a table")
+    missing = sorted(set(PAIRS) - set(fingers))
+    unknown = sorted(set(fingers) - set(PAIRS))
+    if missing:
+        raise DesignError(f"{path}: [gmc_biquad.fingers] has no count for {missing}")
+    if unknown:
+        raise DesignError(f"{path}: [gmc_biquad.fingers] has unknown pairs {unknown}")
+    try:
+        return Biquad(dict(fingers), table["wn"], table["wp"], table["length_core"], table["length_control"], table["cf"])
+    except SizeError as error:
+        raise DesignError(f"{path}: [gmc_biquad] {error}") from None

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .biquad import CAPS, PAIRS, Biquad
 from .kit import open_kit
 from .primitives import InvPair, MimPair
 
@@ -58,12 +59,17 @@ def nm(value_um):
 
 
 class Drawing:
-    def __init__(self, name, kit=None):
-        self.kit = kit or open_kit()
-        self.map = self.kit.layers()
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+    def __init__(self, name, kit=None, parent=None):
+        if parent is None:
+            self.kit = kit or open_kit()
+            self.map = self.kit.layers()
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+        else:
+            self.kit, self.map, self.layout = parent.kit, parent.map, parent.layout
         self.cell = self.layout.create_cell(name)
+        self.pins = {}
+        self.access = {}
 
     def layer(self, name):
         if "." not in name:
@@ -79,6 +85,7 @@ class Drawing:
         self.box(name, cx - half, cy - half, cx - half + size, cy - half + size)
 
     def pin(self, metal, net, x0, y0, x1, y1):
+        self.pins[net] = (metal, (x0, y0, x1, y1))
         self.box(metal + ".pin", x0, y0, x1, y1)
         text = db.Text(net, db.Trans(db.Point((x0 + x1) // 2, (y0 + y1) // 2)))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
@@ -92,6 +99,15 @@ class Drawing:
         for index in range(count):
             left = start + index * (size + space)
             self.box(name, left, cy - size // 2, left + size, cy - size // 2 + size)
+
+    def contacts_along_y(self, name, cx, y0, y1, size, space, inset):
+        room = y1 - y0 - 2 * inset
+        count = max(1, (room - size) // (size + space) + 1)
+        used = count * size + (count - 1) * space
+        start = y0 + ((y1 - y0 - used) // 2 // 5) * 5
+        for index in range(count):
+            bottom = start + index * (size + space)
+            self.box(name, cx - size // 2, bottom, cx - size // 2 + size, bottom + size)
 
     def contact_column(self, cx, y0, y1):
         room = y1 - y0 - 2 * CONT_IN_ACTIV
@@ -129,8 +145,8 @@ def _row_plan(fingers):
     return [(gates_a, diff_a), (gates_b[::-1], diff_b[::-1])]
 
 
-def draw_inv_pair(pair: InvPair, name="inv_pair", kit=None):
-    drawing = Drawing(name, kit)
+def draw_inv_pair(pair: InvPair, name="inv_pair", kit=None, parent=None):
+    drawing = Drawing(name, kit, parent)
     length = nm(pair.length)
     wn, wp = nm(pair.wn), nm(pair.wp)
     pitch = length + SD_INNER
@@ -163,7 +179,8 @@ def draw_inv_pair(pair: InvPair, name="inv_pair", kit=None):
     drawing.box("Activ", tap_x0, ntap_bottom, tap_x1, ntap_top)
     drawing.contacts_along("Cont", tap_x0, tap_x1, (ntap_bottom + ntap_top) // 2, CONT, CONT_SPACE, CONT_IN_ACTIV)
     drawing.box("NWell", x0, p_bottom - NWELL_OVER_PACTIV, x1, ntap_top + NWELL_OVER_NTAP)
-    drawing.box("pSD", xmin - PSD_OVER_PACTIV_X, p_bottom - PSD_OVER_PGATE, xmax + PSD_OVER_PACTIV_X, p_top + PSD_OVER_PGATE)
+    # pSD runs to the cell edge so that abutting pairs merge it
+    drawing.box("pSD", x0, p_bottom - PSD_OVER_PGATE, x1, p_top + PSD_OVER_PGATE)
 
     sources = {"a": [], "b": []}
     drains = {"a": [], "b": []}
@@ -252,8 +269,8 @@ def _rotate(box, centre_x2, centre_y2):
     return (centre_x2 - x1, centre_y2 - y1, centre_x2 - x0, centre_y2 - y0)
 
 
-def draw_mim_pair(cap: MimPair, name="mim_pair", kit=None):
-    drawing = Drawing(name, kit)
+def draw_mim_pair(cap: MimPair, name="mim_pair", kit=None, parent=None):
+    drawing = Drawing(name, kit, parent)
     side = nm(cap.side)
     left = (0, 0, side, side)
     right = (side + MIM_GAP, 0, 2 * side + MIM_GAP, side)
@@ -277,19 +294,177 @@ def draw_mim_pair(cap: MimPair, name="mim_pair", kit=None):
     via_cx = right[0] + 500
     via_cy = (strap_top + strap_bottom) // 2
     via = (via_cx - TV1 // 2, via_cy - TV1 // 2, via_cx + TV1 // 2, via_cy + TV1 // 2)
+    # bottom tabs reach the lower cell edge so the block can land on both terminals from below
     shapes = [
         ("TopMetal1", (-TM1_OVER_MIM, strap_top, -TM1_OVER_MIM + TM1_MIN, 0)),
         ("TopMetal1", (-TM1_OVER_MIM, strap_bottom, via[2] + 2 * TV1 - 140, strap_top)),
-        ("Metal5", (via_cx - 500, via[1] - TV1_IN_M5, via_cx + 500, -M5_OVER_MIM)),
+        ("Metal5", (via_cx - 500, strap_bottom, via_cx + 500, -M5_OVER_MIM)),
+        ("Metal5", (-M5_OVER_MIM, strap_bottom, -100, -M5_OVER_MIM)),
         ("TopVia1", via),
     ]
     for layer, box in shapes:
         drawing.box(layer, *box)
         drawing.box(layer, *_rotate(box, twice_cx, twice_cy))
+    drawing.access["a"] = (via_cx - 500, strap_bottom, via_cx + 500, strap_bottom)
+    drawing.access["b"] = (-M5_OVER_MIM, strap_bottom, -100, strap_bottom)
 
     for net, (x0, y0, x1, y1) in (("a", left), ("b", right)):
         drawing.pin("TopMetal1", net, x0, y0, x1, y1)
     return drawing
+
+
+# BIQUAD BLOCK
+
+ROW_A = ("cm1", "gm4", "gm1", "gm3", "cm2")  # VDDC, node 1 left of the axis, node 2 right
+ROW_B = ("gen1", "gen2")  # VDDQ, one well across the axis
+BUSES = ("out1p", "out1n", "out2p", "out2n")
+BUS_WIDTH = 400
+BUS_PITCH = 800
+BUS_MARGIN = 600
+CHANNEL = 2 * BUS_MARGIN + (len(BUSES) - 1) * BUS_PITCH + BUS_WIDTH
+STUB = 200
+VIA = 190
+CAP_GAP = 3000
+CAP_CLEARANCE = 1000
+RING = 300
+RING_METAL = 400
+RING_MARGIN = 1200
+PORT_REACH = 1500
+
+
+def _place(drawing, child, x, y, mirror=False):
+    transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
+    drawing.cell.insert(db.CellInstArray(child.cell.cell_index(), transform))
+
+    def moved(box):
+        x0, y0, x1, y1 = box
+        if mirror:
+            x0, x1 = -x1, -x0
+        return (x0 + x, y0 + y, x1 + x, y1 + y)
+    return moved
+
+
+def draw_biquad(biquad: Biquad, name="gmc_biquad", kit=None):
+    drawing = Drawing(name, kit)
+    children = {}
+    for role, pair in biquad.pairs.items():
+        children[role] = draw_inv_pair(pair, biquad.cell(role), parent=drawing)
+    cap_cell = draw_mim_pair(biquad.cap, biquad.cell("cf1"), parent=drawing)
+
+    def width(role):
+        box = children[role].cell.bbox()
+        return box.width()
+
+    # node buses run in two channels: above row A and above row B
+    height = children["gm1"].cell.bbox().height()
+    row_b_y = height + CHANNEL
+    lower = {net: height + BUS_MARGIN + k * BUS_PITCH for k, net in enumerate(BUSES)}
+    upper = {net: row_b_y + height + BUS_MARGIN + k * BUS_PITCH for k, net in enumerate(BUSES)}
+
+    # row A centred on gm1, row B split at the axis
+    placed = {}
+    centre = ROW_A.index("gm1")
+    x = -width("gm1") // 2
+    for role in ROW_A[centre:]:
+        placed[role] = (x + width(role) // 2, 0)
+        x += width(role)
+    x = -width("gm1") // 2
+    for role in reversed(ROW_A[:centre]):
+        x -= width(role)
+        placed[role] = (x + width(role) // 2, 0)
+    placed["gen1"] = (-width("gen1") // 2, row_b_y)
+    placed["gen2"] = (width("gen2") // 2, row_b_y)
+    moved = {role: _place(drawing, children[role], *placed[role]) for role in PAIRS}
+
+    # caps above row B, mirror images about the axis
+    cap_box = cap_cell.cell.bbox()
+    cap_y = 2 * height + 2 * CHANNEL + CAP_CLEARANCE - cap_box.bottom
+    cap_moved = {
+        "cf1": _place(drawing, cap_cell, -CAP_GAP // 2 - cap_box.right, cap_y),
+        "cf2": _place(drawing, cap_cell, CAP_GAP // 2 + cap_box.right, cap_y, mirror=True),
+    }
+
+    # stubs on Metal3 from the pair pins up to the channel above their row
+    reach = {(net, level): [] for net in BUSES for level in ("lower", "upper")}
+    ports = {}
+    for row, level, buses in ((ROW_A, "lower", lower), (ROW_B, "upper", upper)):
+        for role in row:
+            supply, *nets = PAIRS[role]
+            for pin, net in zip(("ina", "inb", "outa", "outb"), nets):
+                _, box = children[role].pins[pin]
+                x0, y0, x1, y1 = moved[role](box)
+                # stubs at the outer ends of each track, clear of the other track's stub
+                slot = (x0 + 50, x0 + 50 + STUB) if pin in ("ina", "outb") else (x1 - 50 - STUB, x1 - 50)
+                cy = (y0 + y1) // 2
+                if net in BUSES:
+                    target = buses[net] + BUS_WIDTH // 2
+                    drawing.square("Via3", (slot[0] + slot[1]) // 2, target, VIA)
+                    reach[net, level] += [slot[0], slot[1]]
+                else:
+                    target = -RING_MARGIN - RING_METAL - PORT_REACH
+                    ports[net] = (slot[0], target, slot[1], target + 600)
+                drawing.square("Via2", (slot[0] + slot[1]) // 2, cy, VIA)
+                low, high = sorted((cy, target))
+                drawing.box("Metal3", slot[0], low - VIA // 2 - 50, slot[1], high + VIA // 2 + 50)
+
+    # capacitor terminals drop on Metal5 through both channels, joining the two buses of their node
+    for role, (net_a, net_b) in CAPS.items():
+        for terminal, net in (("a", net_a), ("b", net_b)):
+            x0, y0, x1, y1 = cap_moved[role](cap_cell.access[terminal])
+            drawing.box("Metal5", x0, lower[net], x1, y0)
+            cx = (x0 + x1) // 2
+            offsets = (-205, 205) if x1 - x0 >= 2 * 205 + VIA + 100 else (0,)
+            for level, buses in (("lower", lower), ("upper", upper)):
+                for offset in offsets:
+                    drawing.square("Via4", cx + offset, buses[net] + BUS_WIDTH // 2, VIA)
+                reach[net, level] += [x0, x1]
+
+    for (net, level), xs in reach.items():
+        y = (lower if level == "lower" else upper)[net]
+        left, right = min(xs) - 200, max(xs) + 200
+        drawing.box("Metal4", left, y, right, y + BUS_WIDTH)
+        if level == "lower":
+            drawing.pin("Metal4", net, left, y, left + 1000, y + BUS_WIDTH)
+    for net, box in ports.items():
+        drawing.pin("Metal3", net, *box)
+
+    # substrate ring, with both rows' ground rails run out to it
+    core = drawing.cell.bbox()
+    inner = (core.left - RING_MARGIN, -RING_MARGIN, core.right + RING_MARGIN, core.top + RING_MARGIN)
+    outer = (inner[0] - RING_METAL, inner[1] - RING_METAL, inner[2] + RING_METAL, inner[3] + RING_METAL)
+    inset = (RING_METAL - RING) // 2
+    for x0, y0, x1, y1 in (
+        (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+        (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]),
+    ):
+        drawing.box("Metal1", x0, y0, x1, y1)
+    for x0, y0, x1, y1 in (
+        (outer[0] + inset, outer[1] + inset, outer[2] - inset, inner[1] - inset),
+        (outer[0] + inset, inner[3] + inset, outer[2] - inset, outer[3] - inset),
+        (outer[0] + inset, inner[1] - inset, inner[0] - inset, inner[3] + inset),
+        (inner[2] + inset, inner[1] - inset, outer[2] - inset, inner[3] + inset),
+    ):
+        drawing.box("Activ", x0, y0, x1, y1)
+        drawing.box("pSD", x0 - PSD_OVER_PTAP, y0 - PSD_OVER_PTAP, x1 + PSD_OVER_PTAP, y1 + PSD_OVER_PTAP)
+        if x1 - x0 > y1 - y0:
+            drawing.contacts_along("Cont", x0, x1, (y0 + y1) // 2, CONT, CONT_SPACE, CONT_IN_ACTIV)
+        else:
+            drawing.contacts_along_y("Cont", (x0 + x1) // 2, y0, y1, CONT, CONT_SPACE, CONT_IN_ACTIV)
+    for row, y in ((ROW_A, 0), (ROW_B, row_b_y)):
+        left = min(moved[role](children[role].pins["vss"][1])[0] for role in row)
+        right = max(moved[role](children[role].pins["vss"][1])[2] for role in row)
+        drawing.box("Metal1", inner[0], y, left, y + RAIL)
+        drawing.box("Metal1", right, y, inner[2], y + RAIL)
+
+    for net, role in (("vddc", "gm1"), ("vddq", "gen1")):
+        _, box = children[role].pins["vdd"]
+        drawing.pin("Metal1", net, *moved[role](box))
+    drawing.pin("Metal1", "vss", outer[0], outer[1], outer[2], inner[1])
+    return drawing
+
+
+def write_biquad(out_dir, biquad, kit=None):
+    return draw_biquad(biquad, kit=kit).write(Path(out_dir) / "gmc_biquad.gds")
 
 
 def write_primitives(out_dir, primitives, kit=None):

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from .biquad import CAPS, PAIRS, PORTS as BIQUAD_PORTS, Biquad
 from .primitives import InvPair, MimPair
 
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
@@ -52,33 +53,31 @@ class Sheet:
         return "\n".join(head + self.lines) + "\n"
 
 
+def symbol_pins(ports):
+    """Pin positions of a generated symbol: inputs then supplies down the left, outputs down the right."""
+    left = [p for p in ports if p[1] != "out"]
+    left.sort(key=lambda p: p[1] != "in")
+    right = [p for p in ports if p[1] == "out"]
+    pins = {net: (-80, 20 * i) for i, (net, _) in enumerate(left)}
+    pins.update({net: (80, 20 * i) for i, (net, _) in enumerate(right)})
+    return pins
+
+
 def symbol_text(name, ports):
-    inputs = [p for p in ports if p[1] == "in"]
-    outputs = [p for p in ports if p[1] == "out"]
-    others = [p for p in ports if p[1] == "inout"]
-    rows = max(len(inputs), len(outputs), len(others), 1)
-    height = 20 * rows + 20
+    pins = symbol_pins(ports)
+    bottom = max(y for _, y in pins.values()) + 20
     lines = [f"v {{{XSCHEM_VERSION}", BANNER, "}", "G {}",
-             f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}}',
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
-             f"P 4 5 -60 -20 60 -20 60 {height - 20} -60 {height - 20} -60 -20 {{}}",
-             f"T {{@symname}} -40 {height - 15} 0 0 0.2 0.2 {{}}",
+             f"P 4 5 -60 -20 60 -20 60 {bottom} -60 {bottom} -60 -20 {{}}",
+             f"T {{@symname}} -40 {bottom + 5} 0 0 0.2 0.2 {{}}",
              "T {@name} -40 -35 0 0 0.2 0.2 {}"]
-    placed = {}
-    for i, (net, _) in enumerate(inputs):
-        placed[net] = (-80, 20 * i, -60)
-    for i, (net, _) in enumerate(outputs):
-        placed[net] = (80, 20 * i, 60)
-    for i, (net, _) in enumerate(others):
-        placed[net] = (80 if not outputs else -80, 20 * (len(inputs) + i) if outputs else 20 * i, 0)
     for net, direction in ports:
-        x, y, edge = placed[net]
-        if edge == 0:
-            edge = 60 if x > 0 else -60
+        x, y = pins[net]
+        edge = 60 if x > 0 else -60
         lines.append(f"L 4 {x} {y} {edge} {y} {{}}")
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={direction}}}")
-        anchor = x + (5 if x < 0 else -25)
-        lines.append(f"T {{{net}}} {anchor - (0 if x < 0 else 10)} {y - 12} 0 0 0.15 0.15 {{}}")
+        lines.append(f"T {{{net}}} {-55 if x < 0 else 20} {y - 12} 0 0 0.15 0.15 {{}}")
     return "\n".join(lines) + "\n"
 
 
@@ -109,19 +108,44 @@ def mim_pair_sheet(cap: MimPair):
     return sheet
 
 
+def biquad_sheet(biquad: Biquad):
+    sheet = Sheet()
+    for i, (net, direction) in enumerate(BIQUAD_PORTS):
+        sheet.port(-400, 40 * i, net, direction)
+    pair_pins = symbol_pins(PORTS["inv_pair"])
+    for column, (role, (supply, ina, inb, outa, outb)) in enumerate(PAIRS.items()):
+        nets = {"ina": ina, "inb": inb, "outa": outa, "outb": outb, "vdd": supply, "vss": "vss"}
+        sheet.device(f"{biquad.cell(role)}.sym", pair_pins, 300 * column, 0, nets, {"name": f"x{role}"})
+    cap_pins = symbol_pins(PORTS["mim_pair"])
+    for column, (role, (net_a, net_b)) in enumerate(CAPS.items()):
+        sheet.device(f"{biquad.cell(role)}.sym", cap_pins, 300 * column, 300, {"a": net_a, "b": net_b}, {"name": f"x{role}"})
+    return sheet
+
+
+def _write(out_dir, name, sheet, ports):
+    written = []
+    for suffix, text in ((".sch", sheet.text()), (".sym", symbol_text(name, ports))):
+        path = out_dir / f"{name}{suffix}"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
 def write_schematics(out_dir, primitives):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name, spec in primitives.items():
         if isinstance(spec, InvPair):
-            sheet, ports = inv_pair_sheet(spec), PORTS["inv_pair"]
+            written += _write(out_dir, name, inv_pair_sheet(spec), PORTS["inv_pair"])
         elif isinstance(spec, MimPair):
-            sheet, ports = mim_pair_sheet(spec), PORTS["mim_pair"]
+            written += _write(out_dir, name, mim_pair_sheet(spec), PORTS["mim_pair"])
         else:
             raise TypeError(f"no schematic generator for {spec!r}")
-        for suffix, text in ((".sch", sheet.text()), (".sym", symbol_text(name, ports))):
-            path = out_dir / f"{name}{suffix}"
-            path.write_text(text)
-            written.append(path)
     return written
+
+
+def write_biquad_schematics(out_dir, biquad: Biquad):
+    out_dir = Path(out_dir)
+    written = write_schematics(out_dir, biquad.cells())
+    return written + _write(out_dir, "gmc_biquad", biquad_sheet(biquad), BIQUAD_PORTS)

@@ -1,0 +1,14 @@
+[gmc_biquad]
+wn = 0.5
+wp = 1.0
+length_core = 0.13
+cf = 0.3e-12
+
+[gmc_biquad.fingers]
+gm1 = 1
+gm3 = 2
+gm4 = 2
+cm1 = 2
+cm2 = 2
+gen1 = 2
+gen2 = 2

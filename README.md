@@ -9,14 +9,14 @@ The block is built from two primitives of our own, drawn with klayout.db on the 
 | inv_pair | two equal inverters (halves a and b), each a whole number of unit fingers at one gate length, with a tied-off dummy at each end of both device rows, ptap and ntap strips | ina, inb, outa, outb (Metal2), vdd, vss (Metal1) |
 | mim_pair | one floating capacitor of two equal cap_cmim halves with their plates swapped, so both terminals carry one top and one bottom plate | a, b (TopMetal1) |
 
-A transconductor is one inv_pair wired straight or crossed. A common-mode pair is an inv_pair with each input tied to its own output, and a gain-boost pair is one with the halves cross-coupled. The layouts are described in doc/primitives.rst, and the design review is kept in doc/design_review.rst.
+A transconductor is one inv_pair wired straight or crossed. A common-mode pair is an inv_pair with each input tied to its own output, and a gain-boost pair is one with the halves cross-coupled. The block gmc_biquad is assembled from them with sizes from design/gmc_biquad.toml. The primitives are described in doc/primitives.rst, the block in doc/gmc_biquad.rst, and the design review is kept in doc/design_review.rst.
 
 ## Use
 
     make          # schematics, layouts and netlists into build/
     make test     # pytest, then signoff run signoff/gmc_biquad.toml
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+`make views` copies freshly generated xschem views into xschem/, where they are committed, and `make powerup` runs the schematic-level power-up transient at tt. `rubiq wiring NETLIST` lists the extracted capacitance on each net. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
 
 ## Tools
 
@@ -32,4 +32,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block, the model fit, the sizing and the benches are not built yet. Their rows stand in signoff/pending. When the fit is built it must cover all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` must hold the knob-window, stability and A_cm rules at sf and fs as well as at the specification's corners (design review R12). The locked pending list takes no new row, so this case is kept in the design review.
+The primitives and the block pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block is drawn at a fixed starting point, not at tool sizes. The model fit, the sizing and the specification benches are not built yet. Their rows stand in signoff/pending. When the fit is built it must cover all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` must hold the knob-window, stability and A_cm rules at sf and fs as well as at the specification's corners (design review R12). The locked pending list takes no new row, so this case is kept in the design review.
