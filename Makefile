@@ -4,9 +4,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all schematic layout netlist powerup views test clean
+.PHONY: all fit schematic layout netlist powerup boundary-plot views test clean
 
-all: schematic layout netlist
+all: fit schematic layout netlist
+
+# model fit at every corner, two workers
+fit:
+	$(RUBIQ) fit --jobs 2
 
 schematic:
 	$(RUBIQ) schematic --out build/xschem
@@ -25,14 +29,20 @@ powerup: netlist
 	cd build/sim/powerup && ngspice -b powerup_schematic.sp > powerup.log 2>&1
 	grep -E "^(cm[12]_(op|end)|order|ringing_mv|cm_shift_mv) = " build/sim/powerup/powerup.log
 
+# boundary plot of the design notes at tt, after make and a signoff run; needs the plot extra
+boundary-plot:
+	$(RUBIQ) boundary --corner tt --out build/rubiq/boundary/tt --netlist build/signoff/gmc_biquad/netlists/gmc_biquad.spice
+	$(PYTHON) scripts/plot_boundary.py build/rubiq/boundary/tt/boundary.json --out doc/boundary_tt.png
+
 # refresh the committed xschem views from the generator
 views: schematic
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
+# the benches call rubiq by name, so the interpreter's folder leads PATH
 test: all
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
-	signoff run signoff/gmc_biquad.toml
+	PATH="$(abspath $(dir $(PYTHON))):$$PATH" signoff run signoff/gmc_biquad.toml
 
 clean:
 	rm -rf build

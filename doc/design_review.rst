@@ -7,12 +7,10 @@ specification, and every failing case below was worked out by hand calculation.
 Nothing was simulated for these findings. Each fix is now part of the plan, and
 no limit of the specification was eased.
 
-The tests that exist so far draw and check the inv_pair and mim_pair
-primitives and the gmc_biquad block (tests/test_layout.py and
-tests/test_biquad.py), and ``signoff run signoff/gmc_biquad.toml`` runs DRC,
-LVS and extraction on all three. None of the cases below is exercised by them,
-so every covering test or run in the table is planned and not built yet. R12
-came from a second pass over the plan.
+The covering tests and runs named in the table are those of the repository
+today. Where a row says "not built yet", the test or run is planned and does
+not exist. R12 came from a second pass over the plan, and R13 was found while
+the boundary bench was built.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +45,8 @@ came from a second pass over the plan.
        Inverter-Type Gm-C Bandpass Filter") and the other is the schematic
        biquad (boundary T1 + T2 = 0). The tool predicts the same two
        boundaries.
-     - stability_boundary row (boundary bench). Not built yet.
+     - stability_boundary row (boundary bench), met at tt, ss_cold and
+       ff_hot.
    * - R3
      - The plan took the excess-phase term Q/(1 - Q^2 w0/wB) from "A Study of
        the Configuration of Complex Bandpass Gm-C Filters" and read w0 as the
@@ -79,7 +78,9 @@ came from a second pass over the plan.
      - The fit spans VDD, input voltage and output voltage. The node common
        mode is solved from the fitted currents and compared with a .op of the
        sized biquad on split supplies.
-     - Unit test against that .op at ff_hot. Not built yet.
+     - tests/test_model.py, the solved common modes against a .op of the
+       biquad at ff_hot with VDDC = 1.0 V and VDDQ = 0.9 V. The knob-floor
+       sweep of the boundary bench also runs off the trip point.
    * - R6
      - Equations (12) and (13) of "Analysis and Design of Inverter-Type Gm-C
        Bandpass Filter", as printed, compare the sum of widths with the
@@ -89,8 +90,8 @@ came from a second pass over the plan.
      - major
      - A per-node condition in the form of equation (7), lambda Vsat (sum of
        W) >= W_gen - W_cm, with fitted coefficients.
-     - wide_gain_boost_flagged fault, stability_boundary row (boundary bench).
-       Not built yet.
+     - stability_boundary row (boundary bench). The wide_gain_boost_flagged
+       fault is not built yet.
    * - R7
      - The fault build called ``make``, which re-ran ``rubiq size`` and
        overwrote the patched sizes, so the planted GEN width never reached the
@@ -125,8 +126,9 @@ came from a second pass over the plan.
        peak (the phase-inversion method of "Analysis and Design of
        Inverter-Type Gm-C Bandpass Filter", section 3.2). A behavioural
        biquad at T1 + T2 = +gm/10 and -gm/10 tests both signs.
-     - Unit test of the measurement, model_q row (model bench). Not built
-       yet.
+     - tests/test_model.py, the signed Q of a behavioural biquad at Q = +10,
+       -10, +3 and -3 with the peak near 180 degrees. The ngspice behavioural
+       biquad and the model_q row are not built yet.
    * - R10
      - Equation (14) of "Analysis and Design of Inverter-Type Gm-C Bandpass
        Filter", as printed, divides by gm1 where its own derivation divides by
@@ -158,9 +160,24 @@ came from a second pass over the plan.
      - ``rubiq fit`` fits all five cornerMOSlv process corners. ``rubiq size``
        and ``rubiq check`` apply the knob-window, stability and A_cm rules at
        sf and fs as well.
-     - Not built yet. The fit and the sizing are later work, and the locked
-       pending list cannot take a new row, so the case is kept in this table
-       and in the closing note.
+     - The fit covers sf and fs (``rubiq fit``, tests/test_model.py). The rules
+       of ``rubiq size`` and ``rubiq check`` at sf and fs are not built yet.
+       The locked pending list cannot take a new row, so the case is kept in
+       this table and in the README.
+   * - R13
+     - The plan puts the biquad's stability boundary at T1 + T2 = 0, which
+       assumes equal node capacitances. A node-1 GEN pair wide enough to reach
+       the boundary with VDDQ at the 0.8 V floor adds about 5% to C1. At tt
+       T1 + T2 = 0 then lies 7.3% away from the ngspice boundary, close to
+       the 10% of the stability_boundary row, and the Q model would carry the
+       same error.
+     - major
+     - The tool builds the half-circuit G and C matrices from fitted device
+       capacitances at each inverter's bias and holds the s coefficient of
+       the characteristic polynomial, T1 C22 + T2 C11 - G12 C21 - G21 C12,
+       positive. The gate-drain terms carry the excess phase of R3.
+     - stability_boundary row (knob-floor sweep, 1.0% at tt), and
+       tests/test_model.py, G and C against a simulated admittance matrix.
 
 Steep Q knob
 ------------

@@ -112,19 +112,26 @@ def spice_number(text):
         raise NetlistError(f"'{text}' is not a SPICE number") from None
 
 
-def wiring_capacitance(path, cell):
-    """Total extracted capacitance on each net of a cell, in farad, from its C elements."""
+def capacitors(path, cell):
+    """The C elements of a cell as (net, net, farad)."""
     subckts = read_subckts(path)
     if cell not in subckts:
         raise NetlistError(f"{path}: no subcircuit {cell}")
-    totals = {}
+    found = []
     for name, nodes, value, _ in subckts[cell]["devices"]:
         if not name.upper().startswith("C"):
             continue
         if len(nodes) != 2:
             raise NetlistError(f"{path}: capacitor {name} does not have two nodes")
-        farad = spice_number(value)
-        for node in nodes:
+        found.append((nodes[0], nodes[1], spice_number(value)))
+    return found
+
+
+def wiring_capacitance(path, cell):
+    """Total extracted capacitance on each net of a cell, in farad, from its C elements."""
+    totals = {}
+    for a, b, farad in capacitors(path, cell):
+        for node in (a, b):
             totals[node] = totals.get(node, 0.0) + farad
     if not totals:
         raise NetlistError(f"{path}: {cell} holds no capacitor")

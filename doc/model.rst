@@ -1,0 +1,131 @@
+Inverter model and stability condition
+======================================
+
+rubiq works from the velocity-saturated inverter model of "Analysis and Design
+of Inverter-Type Gm-C Bandpass Filter", section 2.2. The devices of this
+design sit in moderate inversion, so the effective uCox Esat, Vth and lambda
+of equations (1) to (3) move with bias. We therefore keep the fitted device
+data as tables over bias and evaluate every conductance at the bias where the
+inverter actually sits.
+
+Fit
+---
+
+``rubiq fit`` (``make fit``) runs ngspice on unit fingers of the design's
+widths and lengths at every corner of the locked specification, and at the
+skewed cornerMOSlv corners sf and fs at 27 C and typical capacitance. Each
+corner is one worker with its own run folder under build/rubiq/fit/work, two
+workers by default, and the result is build/rubiq/fit/CORNER.json.
+
+======================  ==================================================================
+table                   contents
+======================  ==================================================================
+devices                 NMOS and PMOS drain current, gm and gds over gate and drain
+                        voltage magnitudes 0 to 1.4 V in 10 mV steps (ngspice operating
+                        point values of the PSP model); the effective uCox Esat (gm / W),
+                        Vth (Vgs - 2 I / gm) and lambda (gds / I) at each bias
+capacitances            Cgg, Cgd, Cdg and Cdd of each device over the same voltages in
+                        100 mV steps, from one AC point at 10 MHz with gate or drain
+                        excited
+trip                    at each VDD from 0.75 to 1.35 V in 25 mV steps: the trip point,
+                        inverter gm, output conductance, the four capacitances, the
+                        output noise current at 100 MHz and gamma = i_n^2 / (4 k T gm)
+mismatch                30 fixed-seed samples (seeds 1 to 30) of a unit inverter and of
+                        one twice as wide, at the 1.2 V trip point, with all kit terms on
+                        and with only the area terms (delvto, factuo), only the width
+                        offset and only the length offset on; sigma of the output current,
+                        gm and input offset, and the area, width and length coefficients
+======================  ==================================================================
+
+Every table is taken from two-finger devices and halved, so that a finger
+carries half a shared drain as it does in every pair of the layout. A
+single-finger fit overstated the drain capacitance by a third and moved the
+biquad boundary by 2.8% at the knob floor.
+
+The inverter currents of NMOS and PMOS depend only on their own gate and drain
+voltages, so the two device tables cover every combination of VDD, input and
+output voltage that the issue asks for (VDD 0.75 to 1.35 V, input and output
+0.35 to 0.75 V) and more. Bilinear lookup of the tables agreed with direct AC
+runs at the trip point to 0.5% in gm and go and 1% in the capacitances at tt
+(VDD 0.75 to 1.35 V).
+
+The fit of five corners took 31.6 s on two workers on this machine
+(``make fit``). Not fitted yet: the resistance corners (no resistor is used),
+flicker noise, temperature between the corners, and lengths other than those
+of the design file.
+
+Stability of one transconductor
+-------------------------------
+
+For the Nauta transconductor of the paper's Fig. 1, with a core pair of
+n_core fingers, a CM pair of n_cm and a GEN pair of n_gen on one supply, the
+DC differential output conductance is
+
+    G = n_core go_core + n_cm (gm_cm + go_cm) + n_gen (go_gen - gm_gen)
+
+and equation (4) is G > 0. With gm and go per finger at the solved bias this
+is equation (7), lambda Vsat (sum of W) >= W_gen - W_cm, with lambda Vsat =
+go / gm. The output common mode is solved from the fitted currents for each
+count, because it moves when the core and control lengths differ.
+
+Stability of the biquad
+-----------------------
+
+The tool solves both node common modes from the fitted large-signal currents
+of all seven pairs, then builds the half-circuit conductance matrix G and
+capacitance matrix C of the two nodes. Each floating Cf adds 2 Cf to its node,
+scaled by the corner's cap setting. The characteristic polynomial is
+
+    s^2 (C11 C22 - C12 C21) + s (G11 C22 + G22 C11 - G12 C21 - G21 C12) + (G11 G22 - G12 G21)
+
+with G11 = T1, G22 = T2, G12 = gm4 and G21 = -gm3. The biquad is stable while
+the s coefficient is positive. With equal node capacitances and no
+gate-drain coupling this is T1 + T2 > 0 of section 3.2. The C12 and C21 terms
+carry the gate-drain capacitance of gm3 and gm4, which is the excess-phase
+term of the transconductors. The per-node form of equation (7) holds exactly
+where T1 > 0 and T2 > 0, and ``rubiq.model.node_conditions`` reports it with
+lambda Vsat at the node's own bias.
+
+A GEN pair wide enough to reach the boundary with VDDQ at the knob floor adds
+about 5% to the node-1 capacitance. T1 + T2 = 0 then misplaced the boundary by
+7.3% at tt against the ngspice sweep, and the general condition above brought
+it to 1.0%.
+
+Boundary bench
+--------------
+
+The bench ``boundary`` (``rubiq boundary``) builds its own schematic-level
+circuits from the inverter primitive at the corner's models. It adds the
+extracted wiring capacitance of the block, read from the netlist that signoff
+hands it, to each biquad.
+
+* Five lone transconductors with a 2-finger core and 1, 2, 3, 4 and 6 CM
+  fingers are swept over five GEN counts each at 1.2 V. The ngspice boundary is
+  where the DC differential output conductance, from a 1 Hz test current
+  across the outputs, changes sign.
+* The biquad of design/gmc_biquad.toml is swept over eight node-1 GEN counts
+  at VDDC = 1.2 V, once with VDDQ = 1.2 V and once with VDDQ at the knob floor
+  of the corner. Q is signed by the slope of the unwrapped phase at the peak
+  (section 3.2), and the ngspice boundary is where 1/Q changes sign.
+
+Each boundary between two swept counts is found by linear interpolation.
+error_pct is the largest distance between the tool and ngspice over all seven
+points. ``signoff run signoff/gmc_biquad.toml`` gave:
+
+=========  =========  ============================  ============================
+corner     error_pct  biquad, VDDQ 1.2 V            biquad, VDDQ at 0.8 V
+                      (ngspice / tool)              (ngspice / tool)
+=========  =========  ============================  ============================
+tt         0.995      2.794 / 2.794                 27.25 / 27.52
+ss_cold    2.044      2.658 / 2.658                 38.65 / 39.44
+ff_hot     0.340      2.993 / 2.995                 12.80 / 12.84
+=========  =========  ============================  ============================
+
+The lone-transconductor points agree within 0.01% at every corner, because
+all three pairs sit at the trip point on one supply. The worst point is always
+the knob floor, where node 1 sits 130 mV below its trip point.
+
+.. image:: boundary_tt.png
+
+The plot is drawn by scripts/plot_boundary.py from the result of ``make
+boundary-plot`` at tt, which needs the plot extra (matplotlib).

@@ -1,0 +1,423 @@
+import json
+import math
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .corners import CAP_SCALE, Corner
+from .kit import open_kit
+from .spice import SimulationError, read_columns, run_ngspice, um
+
+STEP = 0.01
+SPAN = 1.4
+CAP_STEP = 0.1
+VDD_GRID = [round(0.75 + 0.025 * i, 4) for i in range(25)]
+BIAS_VDD = 1.2
+SAMPLES = 30
+# tables come from two-finger devices and are halved, so a finger carries half a shared drain as in every pair
+FINGERS = 2
+NOISE_FREQUENCY = 100e6
+CAP_FREQUENCY = 10e6
+BOLTZMANN = 1.380649e-23
+MECHANISMS = {
+    "all": {},
+    "area": {"dw_mm": 0, "dl_mm": 0},
+    "width": {"delvto_mm": 0, "factuo_mm": 0, "dl_mm": 0},
+    "length": {"delvto_mm": 0, "factuo_mm": 0, "dw_mm": 0},
+}
+
+
+class FitError(ValueError):
+    pass
+
+
+def grid(step=STEP):
+    return np.round(np.arange(0, SPAN + step / 2, step), 4)
+
+
+def _key(length):
+    return f"{length:.3f}"
+
+
+# DEVICE TABLES
+
+def _dc_deck(corner: Corner, units):
+    lines = [f"* rubiq fit: unit devices at {corner.name}", *corner.model_lines(),
+             "Vg g 0 0", "Vd d 0 0", "Egp gp 0 g 0 -1", "Edp dp 0 d 0 -1"]
+    saves = []
+    for k, (wn, wp, length) in enumerate(units):
+        lines.append(f"XN{k} d g 0 0 sg13_lv_nmos w={um(FINGERS * wn)} l={um(length)} ng={FINGERS}")
+        lines.append(f"XP{k} dp gp 0 0 sg13_lv_pmos w={um(FINGERS * wp)} l={um(length)} ng={FINGERS}")
+        for kind in ("n", "p"):
+            for var in ("ids", "gm", "gds"):
+                saves.append(f"@n.x{kind}{k}.nsg13_lv_{kind}mos[{var}]")
+    lines += [".control", "save " + " ".join(saves),
+              f"dc Vd 0 {SPAN} {STEP} Vg 0 {SPAN} {STEP}",
+              "wrdata dc.dat " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def _device_tables(corner, units, folder, kit):
+    deck, saves = _dc_deck(corner, units)
+    run_ngspice(deck, folder, "dc", kit=kit)
+    _, data = read_columns(Path(folder) / "dc.dat", len(saves))
+    size = len(grid())
+    if data.shape[0] != size * size:
+        raise SimulationError(f"{folder}/dc.dat: {data.shape[0]} rows, expected {size * size}")
+    tables = {}
+    for k, (wn, wp, length) in enumerate(units):
+        entry = {}
+        for j, (kind, width) in enumerate((("nmos", wn), ("pmos", wp))):
+            base = (2 * k + j) * 3
+            current = np.abs(data[:, base]).reshape(size, size) / FINGERS
+            gm = np.abs(data[:, base + 1]).reshape(size, size) / FINGERS
+            gds = np.abs(data[:, base + 2]).reshape(size, size) / FINGERS
+            with np.errstate(divide="ignore", invalid="ignore"):
+                vgs = grid()[:, None] * np.ones((1, size))
+                vth = np.where(gm > 0, vgs - 2 * current / gm, np.nan)
+                lam = np.where(current > 0, gds / current, np.nan)
+            entry[kind] = {"width": width, "id": current, "gm": gm, "gds": gds,
+                           "kp_esat": gm / width, "vth": vth, "lambda": lam}
+        tables[_key(length)] = entry
+    return tables
+
+
+# DEVICE CAPACITANCES
+
+def _cap_deck(corner, units):
+    """One device copy for each bias and excitation, so that one AC point gives every capacitance."""
+    volts = grid(CAP_STEP)
+    lines = [f"* rubiq fit: device capacitances at {corner.name}", *corner.model_lines()]
+    probes = []
+    for k, (wn, wp, length) in enumerate(units):
+        for kind, width, sign in (("n", wn, 1), ("p", wp, -1)):
+            model = f"sg13_lv_{kind}mos"
+            for i, vg in enumerate(volts):
+                for j, vd in enumerate(volts):
+                    tag = f"{kind}{k}_{i}_{j}"
+                    g, d = sign * vg, sign * vd
+                    lines += [f"VG{tag}a g{tag}a 0 dc {g:.4f} ac 1", f"VD{tag}a d{tag}a 0 dc {d:.4f}",
+                              f"X{tag}a d{tag}a g{tag}a 0 0 {model} w={um(FINGERS * width)} l={um(length)} ng={FINGERS}",
+                              f"VG{tag}b g{tag}b 0 dc {g:.4f}", f"VD{tag}b d{tag}b 0 dc {d:.4f} ac 1",
+                              f"X{tag}b d{tag}b g{tag}b 0 0 {model} w={um(FINGERS * width)} l={um(length)} ng={FINGERS}"]
+                    probes.append(tag)
+    lines += [".control", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+              "wrdata caps.dat " + " ".join(f"imag(i(VG{t}a)) imag(i(VD{t}a)) imag(i(VD{t}b)) imag(i(VG{t}b))" for t in probes),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def _cap_tables(corner, units, tables, folder, kit):
+    deck, probes = _cap_deck(corner, units)
+    run_ngspice(deck, folder, "caps", kit=kit)
+    _, data = read_columns(Path(folder) / "caps.dat", 4 * len(probes))
+    omega = 2 * math.pi * CAP_FREQUENCY * FINGERS
+    size = len(grid(CAP_STEP))
+    values = data[0]
+    for k, (wn, wp, length) in enumerate(units):
+        for kind, name in (("n", "nmos"), ("p", "pmos")):
+            caps = {c: np.zeros((size, size)) for c in ("cgg", "cdg", "cdd", "cgd")}
+            for index, tag in enumerate(probes):
+                if not tag.startswith(f"{kind}{k}_"):
+                    continue
+                _, i, j = tag.split("_")
+                gate_a, drain_a, drain_b, gate_b = values[4 * index: 4 * index + 4]
+                # source currents flow into the source's + node, so the device takes the opposite
+                caps["cgg"][int(i), int(j)] = -gate_a / omega
+                caps["cdg"][int(i), int(j)] = drain_a / omega
+                caps["cdd"][int(i), int(j)] = -drain_b / omega
+                caps["cgd"][int(i), int(j)] = gate_b / omega
+            tables[_key(length)][name].update(caps)
+
+
+# INVERTER AT ITS TRIP POINT
+
+def _trip_deck(corner, units, trips):
+    lines = [f"* rubiq fit: unit inverters at their trip points, {corner.name}", *corner.model_lines()]
+    for k, (wn, wp, length) in enumerate(units):
+        size = f"l={um(length)} ng={FINGERS}"
+        wn, wp = FINGERS * wn, FINGERS * wp
+        lines += [
+            f"Vdd{k} vdd{k} 0 1.2",
+            f"Vi{k} i{k} 0 dc 0.6 ac 1", f"Vo{k} o{k} 0 dc 0.6",
+            f"XNa{k} o{k} i{k} 0 0 sg13_lv_nmos w={um(wn)} {size}",
+            f"XPa{k} o{k} i{k} vdd{k} vdd{k} sg13_lv_pmos w={um(wp)} {size}",
+            f"Vj{k} j{k} 0 dc 0.6", f"Vp{k} p{k} 0 dc 0.6 ac 1",
+            f"XNb{k} p{k} j{k} 0 0 sg13_lv_nmos w={um(wn)} {size}",
+            f"XPb{k} p{k} j{k} vdd{k} vdd{k} sg13_lv_pmos w={um(wp)} {size}",
+            # noiseless sense of the output current for .noise
+            f"Vs{k} q{k} 0 dc 0.6", f"Vk{k} k{k} 0 dc 0.6 ac 1",
+            f"XNc{k} q{k} k{k} 0 0 sg13_lv_nmos w={um(wn)} {size}",
+            f"XPc{k} q{k} k{k} vdd{k} vdd{k} sg13_lv_pmos w={um(wp)} {size}",
+            f"H{k} h{k} 0 Vs{k} 1", f"Rh{k} h{k} 0 1g",
+        ]
+    lines.append(".control")
+    omega = 2 * math.pi * CAP_FREQUENCY
+    for index, vdd in enumerate(VDD_GRID):
+        for k in range(len(units)):
+            trip = trips[k][index]
+            lines += [f"alter Vdd{k} dc = {vdd}"] + [f"alter {s}{k} dc = {trip:.6f}" for s in ("Vi", "Vo", "Vj", "Vp", "Vs", "Vk")]
+        lines.append(f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+        for k in range(len(units)):
+            lines += [
+                f"let gm_inv = -real(i(Vo{k}))", f"let cdg = imag(i(Vo{k})) / {omega}",
+                f"let cgg = -imag(i(Vi{k})) / {omega}",
+                f"let go_inv = -real(i(Vp{k}))", f"let cdd = -imag(i(Vp{k})) / {omega}",
+                f"let cgd = imag(i(Vj{k})) / {omega}",
+                f'echo "trip {k} {index} $&gm_inv $&go_inv $&cgg $&cgd $&cdg $&cdd"',
+            ]
+        for k in range(len(units)):
+            lines += [f"noise v(h{k}) Vk{k} lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+                      "let density = onoise_spectrum", f'echo "noise {k} {index} $&density"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _parse_echo(log, tag, width):
+    rows = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 + width and words[0] == tag:
+            try:
+                rows[int(words[1]), int(words[2])] = [float(w) for w in words[3:]]
+            except ValueError:
+                raise SimulationError(f"unreadable '{tag}' line: {line}") from None
+    return rows
+
+
+def _trip_tables(corner, units, tables, folder, kit):
+    trips = []
+    for wn, wp, length in units:
+        devices = DeviceTables(tables[_key(length)])
+        trips.append([devices.trip(vdd) for vdd in VDD_GRID])
+    log = run_ngspice(_trip_deck(corner, units, trips), folder, "trip", kit=kit)
+    caps = _parse_echo(log, "trip", 6)
+    noise = _parse_echo(log, "noise", 1)
+    temp = corner.temp + 273.15
+    result = {}
+    for k, (wn, wp, length) in enumerate(units):
+        columns = {name: [] for name in ("gm_inv", "go_inv", "cgg", "cgd", "cdg", "cdd", "noise", "gamma")}
+        for index in range(len(VDD_GRID)):
+            if (k, index) not in caps or (k, index) not in noise:
+                raise SimulationError(f"{folder}/trip.log: no result for unit {k} at VDD {VDD_GRID[index]}")
+            values = dict(zip(("gm_inv", "go_inv", "cgg", "cgd", "cdg", "cdd"), (v / FINGERS for v in caps[k, index])))
+            for name, value in values.items():
+                columns[name].append(value)
+            density = noise[k, index][0] / math.sqrt(FINGERS)
+            columns["noise"].append(density)
+            columns["gamma"].append(density ** 2 / (4 * BOLTZMANN * temp * values["gm_inv"]))
+        result[_key(length)] = {"vdd": VDD_GRID, "vtrip": trips[k], **columns}
+    return result
+
+
+# MISMATCH
+
+def _mismatch_deck(corner, units, trips, mechanism, samples):
+    lines = [f"* rubiq fit: mismatch ({mechanism}) at {corner.name}",
+             f".lib cornerMOSlv.lib mos_{corner.process}_mismatch", f".lib cornerCAP.lib cap_{corner.cap}",
+             f".temp {corner.temp:g}"]
+    for name, value in MECHANISMS[mechanism].items():
+        lines += [f".param sg13g2_lv_nmos_{name} = {value}", f".param sg13g2_lv_pmos_{name} = {value}"]
+    probes = []
+    for k, (wn, wp, length) in enumerate(units):
+        trip = trips[k][VDD_GRID.index(BIAS_VDD)]
+        lines += [f"Vdd{k} vdd{k} 0 {BIAS_VDD}", f"Vi{k} i{k} 0 {trip:.6f}"]
+        for scale in (1, 2):
+            tag = f"{k}s{scale}"
+            lines += [f"Vo{tag} o{tag} 0 {trip:.6f}",
+                      f"XN{tag} o{tag} i{k} 0 0 sg13_lv_nmos w={um(scale * wn)} l={um(length)} ng=1",
+                      f"XP{tag} o{tag} i{k} vdd{k} vdd{k} sg13_lv_pmos w={um(scale * wp)} l={um(length)} ng=1"]
+            probes.append((k, scale, f"i(Vo{tag})", f"@n.xn{tag}.nsg13_lv_nmos[gm]", f"@n.xp{tag}.nsg13_lv_pmos[gm]",
+                           f"@n.xn{tag}.nsg13_lv_nmos[ids]"))
+    lines.append(".control")
+    seeds = " ".join(str(seed) for seed in range(1, samples + 1))
+    lines += [f"foreach seed {seeds}", "  setseed $seed", "  mc_source", "  op"]
+    for k, scale, current, gm_n, gm_p, ids_n in probes:
+        lines += [f"  let out = {current}", f"  let gm = {gm_n} + {gm_p}", f"  let bias = abs({ids_n})",
+                  f'  echo "sample $seed {k} {scale} $&out $&gm $&bias"']
+    lines += ["end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _mismatch(corner, units, trips, folder, kit, samples):
+    result = {_key(length): {"sizes": [[wn, wp], [2 * wn, 2 * wp]], "mechanisms": {}} for wn, wp, length in units}
+    for mechanism in MECHANISMS:
+        log = run_ngspice(_mismatch_deck(corner, units, trips, mechanism, samples), folder, f"mismatch_{mechanism}", kit=kit)
+        draws = {}
+        for line in log.splitlines():
+            words = line.split()
+            if len(words) == 7 and words[0] == "sample":
+                k, scale = int(words[2]), int(words[3])
+                draws.setdefault((k, scale), []).append([float(w) for w in words[4:]])
+        for k, (wn, wp, length) in enumerate(units):
+            entry = result[_key(length)]["mechanisms"].setdefault(mechanism, {})
+            for scale in (1, 2):
+                rows = np.array(draws.get((k, scale), []))
+                if rows.shape != (samples, 3):
+                    raise SimulationError(f"{folder}: {len(rows)} of {samples} mismatch samples for unit {k} size {scale}")
+                out, gm, bias = rows[:, 0], rows[:, 1], rows[:, 2]
+                entry[f"size{scale}"] = {
+                    "current_sigma": float(np.std(out / np.mean(bias), ddof=1)),
+                    "gm_sigma": float(np.std(gm / np.mean(gm), ddof=1)),
+                    "offset_sigma": float(np.std(out / np.mean(gm), ddof=1)),
+                }
+    for wn, wp, length in units:
+        entry = result[_key(length)]
+        found = entry["mechanisms"]
+        area = wn * length
+        # Pelgrom area term per sqrt(um2), width term times um, length term times um; both sizes averaged
+        entry["coefficients"] = {
+            "area": float(np.mean([found["area"][f"size{s}"]["current_sigma"] * math.sqrt(s * area) for s in (1, 2)])),
+            "width": float(np.mean([found["width"][f"size{s}"]["current_sigma"] * s * wn for s in (1, 2)])),
+            "length": float(np.mean([found["length"][f"size{s}"]["current_sigma"] * length for s in (1, 2)])),
+        }
+    return result
+
+
+# FIT OF ONE CORNER
+
+def fit_corner(corner: Corner, units, folder, samples=SAMPLES, kit=None):
+    kit = kit or open_kit()
+    start = time.monotonic()
+    folder = Path(folder)
+    tables = _device_tables(corner, units, folder, kit)
+    _cap_tables(corner, units, tables, folder, kit)
+    trip = _trip_tables(corner, units, tables, folder, kit)
+    trips = [trip[_key(length)]["vtrip"] for _, _, length in units]
+    mismatch = _mismatch(corner, units, trips, folder, kit, samples)
+    return {
+        "kind": "rubiq-fit",
+        "kit": kit.name,
+        "corner": {"name": corner.name, "process": corner.process, "temp": corner.temp, "cap": corner.cap,
+                   "res": corner.res, "vdd": corner.vdd},
+        "units": [{"wn": wn, "wp": wp, "length": length} for wn, wp, length in units],
+        "grid": grid().tolist(),
+        "cap_grid": grid(CAP_STEP).tolist(),
+        "devices": {key: {kind: {name: _compact(value) for name, value in entry.items()} for kind, entry in devices.items()}
+                    for key, devices in tables.items()},
+        "trip": trip,
+        "mismatch": mismatch,
+        "samples": samples,
+        "seconds": round(time.monotonic() - start, 1),
+    }
+
+
+def _compact(value):
+    """Six significant digits, with None where a derived parameter is undefined (no current)."""
+    if np.isscalar(value):
+        return value
+    return [[None if not np.isfinite(x) else float(f"{x:.6g}") for x in row] for row in np.asarray(value)]
+
+
+def _fit_one(arguments):
+    corner, units, folder, samples, out = arguments
+    result = fit_corner(corner, units, folder, samples)
+    path = Path(out) / f"{corner.name}.json"
+    path.write_text(json.dumps(result, allow_nan=False))
+    return path, result["seconds"]
+
+
+def fit_all(corners, units, out, work, samples=SAMPLES, jobs=2):
+    out, work = Path(out), Path(work)
+    out.mkdir(parents=True, exist_ok=True)
+    tasks = [(corner, units, work / corner.name, samples, out) for corner in corners]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(_fit_one, tasks))
+
+
+# READING A FIT
+
+class DeviceTables:
+    """Bilinear lookup of one unit length's NMOS and PMOS tables over gate and drain voltage magnitudes."""
+
+    CAPS = ("cgg", "cgd", "cdg", "cdd")
+
+    def __init__(self, entry):
+        self.arrays = {(kind, name): np.asarray(entry[kind][name], dtype=float)
+                       for kind in ("nmos", "pmos") for name in ("id", "gm", "gds") + self.CAPS if name in entry[kind]}
+
+    def _lookup(self, kind, name, vg, vd):
+        table = self.arrays[kind, name]
+        step = STEP if name in ("id", "gm", "gds") else CAP_STEP
+        last = table.shape[0] - 1
+        x = min(max(vg, 0.0), SPAN) / step
+        y = min(max(vd, 0.0), SPAN) / step
+        i, j = min(int(x), last - 1), min(int(y), last - 1)
+        u, w = x - i, y - j
+        return float((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
+                     + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
+
+    def device(self, kind, vg, vd, names=("id", "gm", "gds")):
+        return {name: self._lookup(kind, name, vg, vd) for name in names}
+
+    def inverter(self, vdd, vin, vout):
+        """Unit inverter: output current (into the output node), gm and output conductance."""
+        n = self.device("nmos", vin, vout)
+        p = self.device("pmos", vdd - vin, vdd - vout)
+        return {"current": p["id"] - n["id"], "gm": n["gm"] + p["gm"], "go": n["gds"] + p["gds"],
+                "id_n": n["id"], "id_p": p["id"]}
+
+    def capacitances(self, vdd, vin, vout):
+        """Unit inverter: gate, gate-drain, drain-gate and drain capacitance, both devices together."""
+        n = self.device("nmos", vin, vout, self.CAPS)
+        p = self.device("pmos", vdd - vin, vdd - vout, self.CAPS)
+        return {name: n[name] + p[name] for name in self.CAPS}
+
+    def trip(self, vdd):
+        low, high = 0.0, vdd
+        for _ in range(60):
+            mid = (low + high) / 2
+            if self.inverter(vdd, mid, mid)["current"] > 0:
+                low = mid
+            else:
+                high = mid
+        return round((low + high) / 2, 6)
+
+
+REQUIRED = ("kind", "kit", "corner", "units", "grid", "devices", "trip", "mismatch")
+
+
+def load_fit(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FitError(f"{path}: no fit file (run rubiq fit)") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: not a readable fit file ({error})") from None
+    if not isinstance(data, dict) or data.get("kind") != "rubiq-fit":
+        raise FitError(f"{path}: not a rubiq fit file")
+    missing = [key for key in REQUIRED if key not in data]
+    if missing:
+        raise FitError(f"{path}: fit file lacks {missing}")
+    size, caps = len(grid()), len(grid(CAP_STEP))
+    if len(data["grid"]) != size:
+        raise FitError(f"{path}: fit grid has {len(data['grid'])} points, expected {size}")
+    for key, devices in data["devices"].items():
+        for kind in ("nmos", "pmos"):
+            for name, rows in (("id", size), ("gm", size), ("gds", size), ("cgg", caps), ("cgd", caps), ("cdg", caps), ("cdd", caps)):
+                table = devices.get(kind, {}).get(name)
+                if not isinstance(table, list) or len(table) != rows or any(len(row) != rows for row in table):
+                    raise FitError(f"{path}: table {key}/{kind}/{name} is missing or the wrong shape")
+    return Fit(data, path)
+
+
+class Fit:
+    def __init__(self, data, path):
+        self.data = data
+        self.path = path
+        self.corner = data["corner"]["name"]
+        self.cap_scale = CAP_SCALE.get(data["corner"].get("cap", "typ"), 1.0)
+        self._tables = {key: DeviceTables(entry) for key, entry in data["devices"].items()}
+
+    def tables(self, length):
+        key = _key(length)
+        if key not in self._tables:
+            raise FitError(f"{self.path}: no unit of length {length} um was fitted (have {sorted(self._tables)})")
+        return self._tables[key]
+
+    def at_trip(self, length, vdd):
+        entry = self.data["trip"][_key(length)]
+        return {name: float(np.interp(vdd, entry["vdd"], entry[name])) for name in entry if name != "vdd"}

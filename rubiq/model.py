@@ -1,0 +1,283 @@
+from dataclasses import dataclass
+
+from .biquad import CORE, PAIRS, Biquad
+from .fit import Fit
+
+NODES = {"out1p": 1, "out1n": 1, "out2p": 2, "out2n": 2}
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _bisect(function, low, high, steps=60):
+    """Root of a decreasing function on [low, high]."""
+    f_low, f_high = function(low), function(high)
+    if f_low < 0 or f_high > 0:
+        raise ModelError(f"no operating point between {low:.3f} V and {high:.3f} V")
+    for _ in range(steps):
+        mid = (low + high) / 2
+        if function(mid) > 0:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2
+
+
+def crossing(xs, ys):
+    """First place where ys falls through zero, by linear interpolation; None where the sweep never crosses."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ModelError("a crossing needs at least two points of equal count")
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if y0 > 0 >= y1:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    return None
+
+
+def worst(errors):
+    """Largest absolute error and its key, from a mapping of key to signed error."""
+    if not errors:
+        raise ModelError("no error to judge")
+    key = max(errors, key=lambda k: abs(errors[k]))
+    return key, abs(errors[key])
+
+
+# LONE NAUTA TRANSCONDUCTOR
+
+@dataclass
+class NautaPoint:
+    n_core: int
+    n_cm: int
+    boundary: float
+    output_cm: float
+
+
+def nauta_boundary(fit: Fit, n_core, n_cm, vdd, length_core, length_control, input_cm=None):
+    """GEN finger count where the DC differential output conductance of one Nauta transconductor is zero.
+
+    The core pair, the CM pair and the GEN pair share one supply. The core inputs sit at input_cm,
+    by default the trip point of a core unit inverter, and the output common mode is solved from the
+    fitted currents for each trial count, because it moves when the lengths differ.
+    """
+    core, control = fit.tables(length_core), fit.tables(length_control)
+    vin = core.trip(vdd) if input_cm is None else input_cm
+    n_gen = float(n_cm)
+    for _ in range(20):
+        def current(v):
+            return (n_core * core.inverter(vdd, vin, v)["current"]
+                    + (n_cm + n_gen) * control.inverter(vdd, v, v)["current"])
+        vout = _bisect(current, 0.0, vdd)
+        c, s = core.inverter(vdd, vin, vout), control.inverter(vdd, vout, vout)
+        if s["gm"] <= s["go"]:
+            raise ModelError("a GEN inverter with gain under one never reaches the boundary")
+        updated = (n_core * c["go"] + n_cm * (s["gm"] + s["go"])) / (s["gm"] - s["go"])
+        if abs(updated - n_gen) < 1e-6:
+            break
+        n_gen = updated
+    return NautaPoint(n_core, n_cm, updated, vout)
+
+
+# SHARED-CONTROL BIQUAD
+
+MIM_AREA = 1.5e-15  # F/um2 at the typical cap corner
+MIM_EDGE = 40e-18  # F/um, not scaled by the cap corner
+
+
+def mim_half(side, cap_scale=1.0):
+    return cap_scale * MIM_AREA * side * side + MIM_EDGE * 4 * side
+
+
+@dataclass
+class BiquadPoint:
+    cm1: float
+    cm2: float
+    g: list  # half-circuit conductance matrix, current leaving node i per volt on node j
+    c: list  # half-circuit capacitance matrix, same sense
+    input_cm: float
+
+    @property
+    def t1(self):
+        return self.g[0][0]
+
+    @property
+    def t2(self):
+        return self.g[1][1]
+
+    @property
+    def gm3(self):
+        return -self.g[1][0]
+
+    @property
+    def gm4(self):
+        return self.g[0][1]
+
+    @property
+    def coefficients(self):
+        (g11, g12), (g21, g22) = self.g
+        (c11, c12), (c21, c22) = self.c
+        return (c11 * c22 - c12 * c21, g11 * c22 + g22 * c11 - g12 * c21 - g21 * c12, g11 * g22 - g12 * g21)
+
+    @property
+    def damping(self):
+        """s coefficient of the characteristic polynomial; the filter is stable while it is positive."""
+        return self.coefficients[1]
+
+    @property
+    def w0(self):
+        b2, _, b0 = self.coefficients
+        return (b0 / b2) ** 0.5
+
+    @property
+    def q(self):
+        b2, b1, b0 = self.coefficients
+        return (b0 * b2) ** 0.5 / b1
+
+
+def _net(name):
+    """Node number and half sign of a net; the input ports have no node."""
+    return (NODES[name], 1 if name.endswith("p") else -1) if name in NODES else (None, 0)
+
+
+def node_conditions(fit: Fit, design: Biquad, vddc, vddq, fingers=None):
+    """Per-node stability condition in the form of equation (7), lambda Vsat (sum of W) >= W_gen - W_cm.
+
+    Widths are counted in core-unit gm at each inverter's own bias, so lambda Vsat is the node's
+    output conductance over that gm sum. The condition holds exactly where T of the node is positive.
+    """
+    fingers = {**design.fingers, **(fingers or {})}
+    point = biquad_point(fit, design, vddc, vddq, fingers)
+    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
+    unit = tables["gm1"].inverter(vddc, point.input_cm, point.input_cm)["gm"]
+    level = {1: point.cm1, 2: point.cm2}
+    result = {}
+    for node in (1, 2):
+        width = go = boost = 0.0
+        for role, (supply, ina, _, outa, _) in PAIRS.items():
+            if _net(outa)[0] != node:
+                continue
+            vin = point.input_cm if _net(ina)[0] is None else level[_net(ina)[0]]
+            small = tables[role].inverter(vddc if supply == "vddc" else vddq, vin, level[node])
+            width += fingers[role] * small["gm"] / unit
+            go += fingers[role] * small["go"]
+            if role.startswith("gen"):
+                boost += fingers[role] * small["gm"] / unit
+            elif role.startswith("cm"):
+                boost -= fingers[role] * small["gm"] / unit
+        lambda_vsat = go / (unit * width)
+        result[node] = {"lambda_vsat": lambda_vsat, "sum_w": width, "w_gen_minus_w_cm": boost,
+                        "margin": lambda_vsat * width - boost, "holds": lambda_vsat * width >= boost}
+    return result
+
+
+def wiring_matrix(wiring):
+    """Half-circuit capacitance of extracted wiring, each cap averaged over the two halves it may not mirror."""
+    c = [[0.0, 0.0], [0.0, 0.0]]
+    for a, b, farad in wiring:
+        for this, other in ((a, b), (b, a)):
+            x, sx = _net(this)
+            if x is None:
+                continue
+            c[x - 1][x - 1] += farad / 2
+            y, sy = _net(other)
+            if y is not None:
+                c[x - 1][y - 1] -= farad / 2 * sx * sy
+    return c
+
+
+def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=None, cap_scale=None, wiring=()):
+    """Node common modes and the half-circuit G and C matrices of the biquad at its DC operating point."""
+    fingers = {**design.fingers, **(fingers or {})}
+    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
+    supply = {role: (vddc if PAIRS[role][0] == "vddc" else vddq) for role in PAIRS}
+    vin = tables["gm1"].trip(vddc) if input_cm is None else input_cm
+    if cap_scale is None:
+        cap_scale = fit.cap_scale
+
+    def biases(role, v1, v2):
+        _, ina, _, outa, _ = PAIRS[role]
+        level = {None: vin, 1: v1, 2: v2}
+        return level[_net(ina)[0]], level[_net(outa)[0]]
+
+    def node_current(node, v1, v2):
+        total = 0.0
+        for role in PAIRS:
+            if _net(PAIRS[role][3])[0] == node:
+                vin_role, vout = biases(role, v1, v2)
+                total += fingers[role] * tables[role].inverter(supply[role], vin_role, vout)["current"]
+        return total
+
+    v1, v2 = _solve_nodes(node_current, tables["gm1"].trip(vddc), max(vddc, vddq))
+
+    g = [[0.0, 0.0], [0.0, 0.0]]
+    c = [[0.0, 0.0], [0.0, 0.0]]
+    for role in PAIRS:
+        _, ina, _, outa, _ = PAIRS[role]
+        (x, sx), (y, sy) = _net(ina), _net(outa)
+        vin_role, vout = biases(role, v1, v2)
+        n = fingers[role]
+        small = tables[role].inverter(supply[role], vin_role, vout)
+        caps = tables[role].capacitances(supply[role], vin_role, vout)
+        y, sign = y - 1, sx * sy
+        g[y][y] += n * small["go"]
+        c[y][y] += n * caps["cdd"]
+        if x is None:
+            continue
+        x -= 1
+        g[y][x] += n * small["gm"] * sign
+        c[y][x] -= n * caps["cdg"] * sign
+        c[x][x] += n * caps["cgg"]
+        c[x][y] -= n * caps["cgd"] * sign
+
+    # each floating Cf is 2 Cf on the half circuit
+    extra = wiring_matrix(wiring)
+    for i in (0, 1):
+        c[i][i] += 4 * mim_half(design.cap.side, cap_scale)
+        for j in (0, 1):
+            c[i][j] += extra[i][j]
+    return BiquadPoint(v1, v2, g, c, vin)
+
+
+def _solve_nodes(node_current, guess, top):
+    """Both node common modes: Newton from the trip point, with nested bisection where Newton stalls."""
+    v1 = v2 = guess
+    step = 1e-4
+    for _ in range(30):
+        f1, f2 = node_current(1, v1, v2), node_current(2, v1, v2)
+        if abs(f1) < 1e-13 and abs(f2) < 1e-13:
+            return v1, v2
+        a = (node_current(1, v1 + step, v2) - f1) / step
+        b = (node_current(1, v1, v2 + step) - f1) / step
+        c = (node_current(2, v1 + step, v2) - f2) / step
+        d = (node_current(2, v1, v2 + step) - f2) / step
+        det = a * d - b * c
+        if det == 0:
+            break
+        dv1, dv2 = (d * f1 - b * f2) / det, (a * f2 - c * f1) / det
+        v1, v2 = v1 - max(-0.05, min(0.05, dv1)), v2 - max(-0.05, min(0.05, dv2))
+        if abs(dv1) < 1e-9 and abs(dv2) < 1e-9:
+            return v1, v2
+
+    def node2(x):
+        return _bisect(lambda y: node_current(2, x, y), 0.0, top)
+
+    v1 = _bisect(lambda x: node_current(1, x, node2(x)), 0.0, top)
+    return v1, node2(v1)
+
+
+def biquad_boundary(fit: Fit, design: Biquad, vddc, vddq, low=0.0, limit=1000.0, cap_scale=None, wiring=()):
+    """Node-1 GEN finger count (fractional) at which the damping of the biquad changes sign.
+
+    With equal node capacitances this is T1 + T2 = 0. The GEN pair loads node 1, so the tool holds the
+    general condition T1 C22 + T2 C11 = G12 C21 + G21 C12 of the half circuit.
+    """
+    def damping(count):
+        return biquad_point(fit, design, vddc, vddq, {"gen1": count}, cap_scale=cap_scale, wiring=wiring).damping
+
+    if damping(low) <= 0:
+        raise ModelError(f"the biquad is not damped even at {low} node-1 GEN fingers")
+    high = 2.0 * max(design.fingers.values()) + 8
+    while damping(high) > 0:
+        if high >= limit:
+            raise ModelError(f"the biquad stays damped up to {limit:g} node-1 GEN fingers")
+        high = min(2 * high, limit)
+    return _bisect(damping, low, high, steps=40)

@@ -1,0 +1,94 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kit import open_kit
+from .primitives import InvPair
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def pair_subckt(name, pair: InvPair):
+    """The inverter pair as xschem netlists it, for test circuits built outside xschem."""
+    common = f"l={um(pair.length)} ng={pair.fingers} m=1"
+    wn, wp = um(pair.fingers * pair.wn), um(pair.fingers * pair.wp)
+    return "\n".join([
+        f".subckt {name} ina inb outa outb vdd vss",
+        f"XMPA outa ina vdd vdd sg13_lv_pmos w={wp} {common}",
+        f"XMNA outa ina vss vss sg13_lv_nmos w={wn} {common}",
+        f"XMPB outb inb vdd vdd sg13_lv_pmos w={wp} {common}",
+        f"XMNB outb inb vss vss sg13_lv_nmos w={wn} {common}",
+        ".ends",
+    ])
+
+
+def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None):
+    """Run one deck in its own folder with the kit's .spiceinit and one thread; return the log text."""
+    kit = kit or open_kit()
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.ngspice / ".spiceinit", folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{deck}: ngspice failed (exit {result.returncode}): {' | '.join(errors[:3])}")
+    return log
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file; the scale column repeats before each vector and is dropped."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no data written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable data ({error})") from None
+    if data.shape[1] != 2 * columns or data.shape[0] == 0:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    return data[:, 0], data[:, 1::2]
+
+
+def biquad_netlist(design, name="gmc_biquad", fingers=None):
+    """The biquad as xschem netlists it, with optional finger counts swapped in for some roles."""
+    from .biquad import CAPS, PAIRS
+
+    fingers = {**design.fingers, **(fingers or {})}
+    blocks = []
+    cells = {}
+    for role in PAIRS:
+        pair = InvPair(fingers[role], design.wn, design.wp, design.pairs[role].length)
+        cell = f"{name}_{role}"
+        cells[role] = cell
+        blocks.append(pair_subckt(cell, pair))
+    side = um(design.cap.side)
+    blocks.append("\n".join([f".subckt {name}_cf a b", f"XC1 a b cap_cmim w={side} l={side} m=1",
+                             f"XC2 b a cap_cmim w={side} l={side} m=1", ".ends"]))
+    top = [f".subckt {name} inp inn out1p out1n out2p out2n vddc vddq vss"]
+    for role, (supply, ina, inb, outa, outb) in PAIRS.items():
+        top.append(f"x{role} {ina} {inb} {outa} {outb} {supply} vss {cells[role]}")
+    for role, (a, b) in CAPS.items():
+        top.append(f"x{role} {a} {b} {name}_cf")
+    top.append(".ends")
+    return "\n".join(blocks + ["\n".join(top)]) + "\n"
