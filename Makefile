@@ -4,13 +4,24 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all fit schematic layout netlist powerup boundary-plot views test clean
+.PHONY: all fit predict check size schematic layout netlist powerup boundary-plot views test clean
 
-all: fit schematic layout netlist
+all: fit schematic layout netlist predict
 
-# model fit at every corner, two workers
+# model fit at every corner for the lengths of the design, two workers
 fit:
 	$(RUBIQ) fit --jobs 2
+
+predict: fit
+	$(RUBIQ) predict
+
+check: predict
+	$(RUBIQ) check design/gmc_biquad.toml
+
+# sizing, outside CI: fit every candidate length, then search and rewrite design/gmc_biquad.toml
+size:
+	$(RUBIQ) fit --lengths 0.13 0.18 0.25 --out build/rubiq/fit_size --work build/rubiq/fit_size/work --jobs 2
+	$(RUBIQ) size --fit build/rubiq/fit_size --jobs 2
 
 schematic:
 	$(RUBIQ) schematic --out build/xschem

@@ -31,8 +31,9 @@ the boundary bench was built.
      - The CM pairs run from VDDC and only the GEN pairs from VDDQ. The tool
        holds A_cm <= 0.5 at every tuned point and A_cm < 1 for every VDDQ
        from 0 V to the ceiling.
-     - Sizing test at all three corners, start_up_cm and start_up_cm_mc rows
-       (startup bench, both supply orders). Not built yet.
+     - ``rubiq check`` rules a_cm_tuned and a_cm_any_vddq at all five fitted
+       corners (doc/sizing.rst). The start_up_cm and start_up_cm_mc rows
+       (startup bench, both supply orders) are not built yet.
    * - R2
      - A boundary bench that sweeps a node inside the biquad sees gm3 and gm4
        add gm^2/T2 (about 25 gm) to the node conductance. The sign change then
@@ -56,8 +57,9 @@ the boundary bench was built.
      - major
      - 1/Q_H = 1/Q - 2 w0/wB, with w0 the centre frequency and wB = gm/Cgd
        from the fit.
-     - Unit test against an ngspice biquad with a known excess phase, model_q
-       row (model bench). Not built yet.
+     - tests/test_sizing.py, the model against an ngspice behavioural biquad
+       with 12 fF of gate-drain coupling; model_q row (model bench), met at
+       tt, ss_cold and ff_hot.
    * - R4
      - The tool's capacitance and the knob-coverage check left out the cap
        corner. At ff_hot (bcs, 0.9 times) the extracted fc lands at least 10%
@@ -67,8 +69,9 @@ the boundary bench was built.
      - The tool reads cap and res of each locked corner and scales cap_carea
        and cap_cpara. The window rules run with the cap setting of each
        corner.
-     - model_fc and fc_reach rows at ss_cold and ff_hot (model and tune
-       benches). Not built yet.
+     - model_fc row (model bench), met at tt, ss_cold and ff_hot, and the
+       fc_window rule of ``rubiq check``. The fc_reach row (tune bench) is not
+       built yet.
    * - R5
      - The fit held input and output at the trip point only. With VDDQ apart
        from VDDC every inverter sits tens of millivolts off its trip point,
@@ -114,8 +117,9 @@ the boundary bench was built.
        tuned VDDC and VDDQ against the 50 mV window margins. The Pelgrom area
        terms and the width and length offset terms are fitted separately from
        two unit sizes. The control pairs may use a longer L.
-     - no_oscillation_mc and start_up_cm_mc rows (startup bench, 30 samples),
-       and a sizing test. Not built yet.
+     - vddc_spread and vddq_spread rules of ``rubiq check``. The
+       no_oscillation_mc and start_up_cm_mc rows (startup bench, 30 samples)
+       are not built yet.
    * - R9
      - The response is near -180 degrees at the peak, where the wrapped phase
        jumps by about 340 degrees. A finite-difference slope then calls a
@@ -127,8 +131,9 @@ the boundary bench was built.
        Inverter-Type Gm-C Bandpass Filter", section 3.2). A behavioural
        biquad at T1 + T2 = +gm/10 and -gm/10 tests both signs.
      - tests/test_model.py, the signed Q of a behavioural biquad at Q = +10,
-       -10, +3 and -3 with the peak near 180 degrees. The ngspice behavioural
-       biquad and the model_q row are not built yet.
+       -10, +3 and -3 with the peak near 180 degrees; tests/test_sizing.py,
+       an ngspice behavioural biquad at T1 + T2 = +gm/10 and -gm/10; the
+       model_q row, met at every corner.
    * - R10
      - Equation (14) of "Analysis and Design of Inverter-Type Gm-C Bandpass
        Filter", as printed, divides by gm1 where its own derivation divides by
@@ -138,7 +143,8 @@ the boundary bench was built.
      - The tool uses gm1 squared and fits gamma from .noise. The gain may be
        set up to +2 dB, and the datasheet prints the predicted noise and its
        power cost at each corner. The stretch limit is unchanged.
-     - noise_model row (noise bench). Not built yet.
+     - ``rubiq predict`` gives the noise with gm1 squared and fitted gamma
+       (doc/sizing.rst). The noise_model row (noise bench) is not built yet.
    * - R11
      - The Q budget is thin. T1 + T2 is the remainder of about 0.34 gm of
        output conductance and 1.4 gm of control conductance per node, so an
@@ -147,8 +153,8 @@ the boundary bench was built.
      - minor
      - Every inverter is a whole number of unit fingers. The tool writes a Q
        error budget for each corner.
-     - model_q row (model bench) and the Q budget in the datasheet. Not built
-       yet.
+     - model_q row (model bench), met at every corner, and the Q error budget
+       of ``rubiq predict`` (doc/sizing.rst).
    * - R12
      - The fit covers only the tt, ss and ff corners of the specification,
        while cornerMOSlv has five process corners (tt, ss, ff, sf and fs). On
@@ -160,10 +166,11 @@ the boundary bench was built.
      - ``rubiq fit`` fits all five cornerMOSlv process corners. ``rubiq size``
        and ``rubiq check`` apply the knob-window, stability and A_cm rules at
        sf and fs as well.
-     - The fit covers sf and fs (``rubiq fit``, tests/test_model.py). The rules
-       of ``rubiq size`` and ``rubiq check`` at sf and fs are not built yet.
-       The locked pending list cannot take a new row, so the case is kept in
-       this table and in the README.
+     - The fit covers sf and fs (``rubiq fit``, tests/test_model.py), and
+       ``rubiq size`` and ``rubiq check`` hold every rule at sf and fs
+       (doc/sizing.rst). No specification row runs at sf or fs, because the
+       locked specification has no such corner and its pending list takes no
+       new row.
    * - R13
      - The plan puts the biquad's stability boundary at T1 + T2 = 0, which
        assumes equal node capacitances. A node-1 GEN pair wide enough to reach
@@ -183,8 +190,7 @@ Steep Q knob
 ------------
 
 The plan's own quick checks showed that, with the CM pairs on VDDC, the Q knob
-is steep. At tt, Q moves from 10 to 12 for a few millivolts of VDDQ, and for
-fewer still at ss_cold. This is a property of the topology and not a fault
-of one part, so there is no fix in the circuit. The tool will report dQ/dVDDQ
-and the knob resolution needed at each corner to hold Q between 8 and 12. That
-report is not built yet.
+is steep. This is a property of the topology and not a fault of one part, so
+there is no fix in the circuit. ``rubiq predict`` reports dQ/dVDDQ and the
+VDDQ span that holds Q between 8 and 12 at each corner (330 to 410 per volt
+and 10.4 to 12.8 mV for the sized design, doc/sizing.rst).

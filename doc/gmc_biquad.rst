@@ -20,12 +20,10 @@ vddq                   supply     gen1, gen2 (Q knob)
 vss                    ground     substrate ring and every NMOS source
 =====================  =========  =================================================
 
-Sizes are read from design/gmc_biquad.toml. The file now holds a fixed
-starting point written without the sizing tool: a unit finger of 0.5 um NMOS
-and 1 um PMOS at L = 0.13 um, gm3 = gm4 = 2 fingers, gm1 = 1 finger, every
-control pair 2 fingers and Cf = 0.3 pF. ``rubiq schematic`` and ``rubiq
-layout`` build the block and one sub-cell for each pair role (gmc_gm1 to
-gmc_gen2) and for the capacitor (gmc_cf) from it.
+Sizes are read from design/gmc_biquad.toml, which ``rubiq size`` writes
+(doc/sizing.rst). ``rubiq schematic`` and ``rubiq layout`` build the block and
+one sub-cell for each pair role (gmc_gm1 to gmc_gen2) and for the capacitor
+(gmc_cf) from it.
 
 Floorplan
 ---------
@@ -46,7 +44,11 @@ Floorplan
 Results
 -------
 
-Every figure below is from the starting point above.
+Every figure in this section is from the fixed starting point that the block
+was first drawn at: a unit finger of 0.5 um NMOS and 1 um PMOS at
+L = 0.13 um, gm3 = gm4 = 2 fingers, gm1 = 1 finger, every control pair
+2 fingers and Cf = 0.3 pF (tests/cases/biquad_start.toml). The sized block is
+reported in doc/sizing.rst.
 
 ============================================  ==========================  ================================================
 figure                                        value                       command

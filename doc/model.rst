@@ -25,7 +25,7 @@ devices                 NMOS and PMOS drain current, gm and gds over gate and dr
                         point values of the PSP model); the effective uCox Esat (gm / W),
                         Vth (Vgs - 2 I / gm) and lambda (gds / I) at each bias
 capacitances            Cgg, Cgd, Cdg and Cdd of each device over the same voltages in
-                        100 mV steps, from one AC point at 10 MHz with gate or drain
+                        50 mV steps, from one AC point at 10 MHz with gate or drain
                         excited
 trip                    at each VDD from 0.75 to 1.35 V in 25 mV steps: the trip point,
                         inverter gm, output conductance, the four capacitances, the
@@ -37,20 +37,25 @@ mismatch                30 fixed-seed samples (seeds 1 to 30) of a unit inverter
                         gm and input offset, and the area, width and length coefficients
 ======================  ==================================================================
 
-Every table is taken from two-finger devices and halved, so that a finger
-carries half a shared drain as it does in every pair of the layout. A
-single-finger fit overstated the drain capacitance by a third and moved the
-biquad boundary by 2.8% at the knob floor.
+Every table is taken from eight-finger devices and divided by eight, so that a
+finger carries the shared diffusion and the edge of a finger inside a pair, as
+it does in the layout and in a netlist device with ng. The drain capacitance of
+one finger falls from 0.49 fF alone to 0.36 fF in a two-finger device, 0.32 fF
+in an eight-finger one and 0.31 fF in a 300-finger one (tt, L = 0.18 um). A
+two-finger fit overstated the capacitance of a 850-finger GEN pair by 14% and
+moved the knob-floor boundary at ss_cold by 8%.
+
+Currents and conductances are looked up by bilinear interpolation of their
+logarithms, because they run exponentially below threshold, and capacitances
+by bilinear interpolation of their values.
 
 The inverter currents of NMOS and PMOS depend only on their own gate and drain
 voltages, so the two device tables cover every combination of VDD, input and
-output voltage that the issue asks for (VDD 0.75 to 1.35 V, input and output
-0.35 to 0.75 V) and more. Bilinear lookup of the tables agreed with direct AC
-runs at the trip point to 0.5% in gm and go and 1% in the capacitances at tt
-(VDD 0.75 to 1.35 V).
+output voltage from 0.75 to 1.35 V of supply and 0.35 to 0.75 V of input and
+output, and more.
 
-The fit of five corners took 31.6 s on two workers on this machine
-(``make fit``). Not fitted yet: the resistance corners (no resistor is used),
+The fit of five corners at the one length of the sized design took 91.4 s on
+two workers on this machine (``make fit``). Not fitted yet: the resistance corners (no resistor is used),
 flicker noise, temperature between the corners, and lengths other than those
 of the design file.
 
@@ -87,9 +92,9 @@ where T1 > 0 and T2 > 0, and ``rubiq.model.node_conditions`` reports it with
 lambda Vsat at the node's own bias.
 
 A GEN pair wide enough to reach the boundary with VDDQ at the knob floor adds
-about 5% to the node-1 capacitance. T1 + T2 = 0 then misplaced the boundary by
-7.3% at tt against the ngspice sweep, and the general condition above brought
-it to 1.0%.
+to the node-1 capacitance. For the fixed starting point at tt, T1 + T2 = 0
+misplaced that boundary by 7.3% against the ngspice sweep, and the general
+condition above brought it to 1.0%.
 
 Boundary bench
 --------------
@@ -116,14 +121,16 @@ points. ``signoff run signoff/gmc_biquad.toml`` gave:
 corner     error_pct  biquad, VDDQ 1.2 V            biquad, VDDQ at 0.8 V
                       (ngspice / tool)              (ngspice / tool)
 =========  =========  ============================  ============================
-tt         0.995      2.794 / 2.794                 27.25 / 27.52
-ss_cold    2.044      2.658 / 2.658                 38.65 / 39.44
-ff_hot     0.340      2.993 / 2.995                 12.80 / 12.84
+tt         0.197      7.576 / 7.576                 41.89 / 41.97
+ss_cold    1.414      7.295 / 7.294                 160.4 / 162.6
+ff_hot     0.044      8.201 / 8.200                 24.47 / 24.48
 =========  =========  ============================  ============================
 
-The lone-transconductor points agree within 0.01% at every corner, because
-all three pairs sit at the trip point on one supply. The worst point is always
-the knob floor, where node 1 sits 130 mV below its trip point.
+These figures are for the sized design of doc/sizing.rst. The lone-transconductor
+points agree within 0.01% at every corner, because all three pairs sit at the
+trip point on one supply. The worst point is always the knob floor, where node
+1 sits far below its trip point and, at ss_cold, the GEN pair needs 160
+fingers, so its capacitance dominates node 1.
 
 .. image:: boundary_tt.png
 

@@ -105,9 +105,10 @@ def biquad_deck(header, design, counts, vddc, vddq, wiring=()):
 
 
 def biquad_sweep(header, design, folder, vddc, vddq, centre, tag, wiring=()):
-    """Sweep node-1 GEN fingers over eight counts around centre; the crossing must fall inside."""
-    first = max(1, round(centre) - 3)
-    counts = list(range(first, first + 8))
+    """Sweep node-1 GEN fingers over eight counts around centre, in steps of about 3% of it."""
+    step = max(1, round(0.03 * centre))
+    first = max(1, round(centre) - 3 * step)
+    counts = [first + k * step for k in range(8)]
     run_ngspice(biquad_deck(header, design, counts, vddc, vddq, wiring), folder, tag)
     frequency, data = read_columns(Path(folder) / f"{tag}.dat", 2 * len(counts))
     inverse_q, peaks = [], []
@@ -122,6 +123,8 @@ def biquad_sweep(header, design, folder, vddc, vddq, centre, tag, wiring=()):
             if any(v < 0 for _, v in valid):
                 break
             raise ModelError(f"no resonance peak at {n} node-1 GEN fingers before the boundary")
+        if value < 0 and not valid:
+            raise ModelError(f"1/Q is negative already at {n} node-1 GEN fingers: the boundary lies below the sweep")
         valid.append((n, value))
         if value < 0:
             break

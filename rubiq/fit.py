@@ -12,12 +12,14 @@ from .spice import SimulationError, read_columns, run_ngspice, um
 
 STEP = 0.01
 SPAN = 1.4
-CAP_STEP = 0.1
+CAP_STEP = 0.05
+CAP_ROWS = 8
 VDD_GRID = [round(0.75 + 0.025 * i, 4) for i in range(25)]
 BIAS_VDD = 1.2
 SAMPLES = 30
-# tables come from two-finger devices and are halved, so a finger carries half a shared drain as in every pair
-FINGERS = 2
+# tables come from eight-finger devices and are divided by eight, so that a finger carries the shared
+# diffusion and edge of a finger inside a pair, as in the layout and in the netlists with ng
+FINGERS = 8
 NOISE_FREQUENCY = 100e6
 CAP_FREQUENCY = 10e6
 BOLTZMANN = 1.380649e-23
@@ -86,49 +88,52 @@ def _device_tables(corner, units, folder, kit):
 
 # DEVICE CAPACITANCES
 
-def _cap_deck(corner, units):
+def _cap_deck(corner, unit, kind, rows):
     """One device copy for each bias and excitation, so that one AC point gives every capacitance."""
+    wn, wp, length = unit
     volts = grid(CAP_STEP)
-    lines = [f"* rubiq fit: device capacitances at {corner.name}", *corner.model_lines()]
+    width, sign = (wn, 1) if kind == "n" else (wp, -1)
+    model = f"sg13_lv_{kind}mos"
+    lines = [f"* rubiq fit: {model} capacitances at {corner.name}", *corner.model_lines()]
     probes = []
-    for k, (wn, wp, length) in enumerate(units):
-        for kind, width, sign in (("n", wn, 1), ("p", wp, -1)):
-            model = f"sg13_lv_{kind}mos"
-            for i, vg in enumerate(volts):
-                for j, vd in enumerate(volts):
-                    tag = f"{kind}{k}_{i}_{j}"
-                    g, d = sign * vg, sign * vd
-                    lines += [f"VG{tag}a g{tag}a 0 dc {g:.4f} ac 1", f"VD{tag}a d{tag}a 0 dc {d:.4f}",
-                              f"X{tag}a d{tag}a g{tag}a 0 0 {model} w={um(FINGERS * width)} l={um(length)} ng={FINGERS}",
-                              f"VG{tag}b g{tag}b 0 dc {g:.4f}", f"VD{tag}b d{tag}b 0 dc {d:.4f} ac 1",
-                              f"X{tag}b d{tag}b g{tag}b 0 0 {model} w={um(FINGERS * width)} l={um(length)} ng={FINGERS}"]
-                    probes.append(tag)
+    for i in rows:
+        for j, vd in enumerate(volts):
+            tag = f"{i}_{j}"
+            g, d = sign * volts[i], sign * vd
+            size = f"w={um(FINGERS * width)} l={um(length)} ng={FINGERS}"
+            lines += [f"VG{tag}a g{tag}a 0 dc {g:.4f} ac 1", f"VD{tag}a d{tag}a 0 dc {d:.4f}",
+                      f"X{tag}a d{tag}a g{tag}a 0 0 {model} {size}",
+                      f"VG{tag}b g{tag}b 0 dc {g:.4f}", f"VD{tag}b d{tag}b 0 dc {d:.4f} ac 1",
+                      f"X{tag}b d{tag}b g{tag}b 0 0 {model} {size}"]
+            probes.append((i, j))
     lines += [".control", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-              "wrdata caps.dat " + " ".join(f"imag(i(VG{t}a)) imag(i(VD{t}a)) imag(i(VD{t}b)) imag(i(VG{t}b))" for t in probes),
+              "wrdata caps.dat " + " ".join(f"imag(i(VG{i}_{j}a)) imag(i(VD{i}_{j}a)) imag(i(VD{i}_{j}b)) imag(i(VG{i}_{j}b))"
+                                           for i, j in probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
 def _cap_tables(corner, units, tables, folder, kit):
-    deck, probes = _cap_deck(corner, units)
-    run_ngspice(deck, folder, "caps", kit=kit)
-    _, data = read_columns(Path(folder) / "caps.dat", 4 * len(probes))
+    # a few gate rows a run: one deck with every bias grows far faster than its device count
     omega = 2 * math.pi * CAP_FREQUENCY * FINGERS
     size = len(grid(CAP_STEP))
-    values = data[0]
-    for k, (wn, wp, length) in enumerate(units):
+    for wn, wp, length in units:
         for kind, name in (("n", "nmos"), ("p", "pmos")):
             caps = {c: np.zeros((size, size)) for c in ("cgg", "cdg", "cdd", "cgd")}
-            for index, tag in enumerate(probes):
-                if not tag.startswith(f"{kind}{k}_"):
-                    continue
-                _, i, j = tag.split("_")
-                gate_a, drain_a, drain_b, gate_b = values[4 * index: 4 * index + 4]
-                # source currents flow into the source's + node, so the device takes the opposite
-                caps["cgg"][int(i), int(j)] = -gate_a / omega
-                caps["cdg"][int(i), int(j)] = drain_a / omega
-                caps["cdd"][int(i), int(j)] = -drain_b / omega
-                caps["cgd"][int(i), int(j)] = gate_b / omega
+            for start in range(0, size, CAP_ROWS):
+                rows = range(start, min(size, start + CAP_ROWS))
+                deck, probes = _cap_deck(corner, (wn, wp, length), kind, rows)
+                part = Path(folder) / f"caps_{kind}{start}"
+                run_ngspice(deck, part, "caps", kit=kit)
+                _, data = read_columns(part / "caps.dat", 4 * len(probes))
+                values = data[0]
+                for index, (i, j) in enumerate(probes):
+                    gate_a, drain_a, drain_b, gate_b = values[4 * index: 4 * index + 4]
+                    # source currents flow into the source's + node, so the device takes the opposite
+                    caps["cgg"][i, j] = -gate_a / omega
+                    caps["cdg"][i, j] = drain_a / omega
+                    caps["cdd"][i, j] = -drain_b / omega
+                    caps["cgd"][i, j] = gate_b / omega
             tables[_key(length)][name].update(caps)
 
 
@@ -282,8 +287,12 @@ def fit_corner(corner: Corner, units, folder, samples=SAMPLES, kit=None):
     kit = kit or open_kit()
     start = time.monotonic()
     folder = Path(folder)
-    tables = _device_tables(corner, units, folder, kit)
-    _cap_tables(corner, units, tables, folder, kit)
+    # one run a unit: a deck with every unit at once grows far faster than the unit count
+    tables = {}
+    for k, unit in enumerate(units):
+        part = _device_tables(corner, [unit], folder / f"unit{k}", kit)
+        _cap_tables(corner, [unit], part, folder / f"unit{k}", kit)
+        tables.update(part)
     trip = _trip_tables(corner, units, tables, folder, kit)
     trips = [trip[_key(length)]["vtrip"] for _, _, length in units]
     mismatch = _mismatch(corner, units, trips, folder, kit, samples)
@@ -334,11 +343,25 @@ class DeviceTables:
 
     CAPS = ("cgg", "cgd", "cdg", "cdd")
 
+    # currents and conductances run exponentially below threshold, so they are interpolated as logarithms
+    LOGARITHMIC = ("id", "gm", "gds")
+    FLOOR = 1e-18
+
     def __init__(self, entry):
-        self.arrays = {(kind, name): np.asarray(entry[kind][name], dtype=float)
-                       for kind in ("nmos", "pmos") for name in ("id", "gm", "gds") + self.CAPS if name in entry[kind]}
+        self._trips = {}
+        self.arrays = {}
+        for kind in ("nmos", "pmos"):
+            for name in ("id", "gm", "gds") + self.CAPS:
+                if name not in entry[kind]:
+                    continue
+                table = np.asarray(entry[kind][name], dtype=float)
+                self.arrays[kind, name] = np.log(np.maximum(table, self.FLOOR)) if name in self.LOGARITHMIC else table
 
     def _lookup(self, kind, name, vg, vd):
+        value = self._bilinear(kind, name, vg, vd)
+        return math.exp(value) if name in self.LOGARITHMIC else value
+
+    def _bilinear(self, kind, name, vg, vd):
         table = self.arrays[kind, name]
         step = STEP if name in ("id", "gm", "gds") else CAP_STEP
         last = table.shape[0] - 1
@@ -366,8 +389,14 @@ class DeviceTables:
         return {name: n[name] + p[name] for name in self.CAPS}
 
     def trip(self, vdd):
+        key = round(vdd, 9)
+        if key not in self._trips:
+            self._trips[key] = self._trip(vdd)
+        return self._trips[key]
+
+    def _trip(self, vdd):
         low, high = 0.0, vdd
-        for _ in range(60):
+        for _ in range(48):
             mid = (low + high) / 2
             if self.inverter(vdd, mid, mid)["current"] > 0:
                 low = mid

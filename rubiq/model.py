@@ -94,6 +94,31 @@ class BiquadPoint:
     g: list  # half-circuit conductance matrix, current leaving node i per volt on node j
     c: list  # half-circuit capacitance matrix, same sense
     input_cm: float
+    g_input: float = 0.0  # gm1, current leaving node 1 per volt of half input
+    c_input: float = 0.0  # gate-drain coupling of gm1, same sense
+    g_cm: tuple = (0.0, 0.0)  # common-mode conductance of each node
+    currents: dict = None  # supply current drawn from each supply
+
+    @property
+    def a_cm(self):
+        """DC gain of the common-mode loop through gm3 and gm4."""
+        return self.gm3 * self.gm4 / (self.g_cm[0] * self.g_cm[1])
+
+    def power(self, vddc, vddq):
+        return vddc * self.currents["vddc"] + vddq * self.currents["vddq"]
+
+    def response(self, frequency):
+        """Differential gain from the input to node 1 at each frequency, from the half-circuit matrices."""
+        import numpy as np
+
+        omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        g, c = np.asarray(self.g), np.asarray(self.c)
+        result = []
+        for w in omega:
+            y = g + 1j * w * c
+            drive = -np.array([self.g_input - 1j * w * self.c_input, 0.0])
+            result.append(np.linalg.solve(y, drive)[0])
+        return np.array(result)
 
     @property
     def t1(self):
@@ -184,7 +209,8 @@ def wiring_matrix(wiring):
     return c
 
 
-def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=None, cap_scale=None, wiring=()):
+def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=None, cap_scale=None, wiring=(),
+                 gm_scale=None, go_scale=1.0):
     """Node common modes and the half-circuit G and C matrices of the biquad at its DC operating point."""
     fingers = {**design.fingers, **(fingers or {})}
     tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
@@ -210,18 +236,29 @@ def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=No
 
     g = [[0.0, 0.0], [0.0, 0.0]]
     c = [[0.0, 0.0], [0.0, 0.0]]
+    g_cm = [0.0, 0.0]
+    currents = {"vddc": 0.0, "vddq": 0.0}
+    coupling = {}
     for role in PAIRS:
         _, ina, _, outa, _ = PAIRS[role]
         (x, sx), (y, sy) = _net(ina), _net(outa)
         vin_role, vout = biases(role, v1, v2)
         n = fingers[role]
-        small = tables[role].inverter(supply[role], vin_role, vout)
+        small = dict(tables[role].inverter(supply[role], vin_role, vout))
+        small["gm"] *= (gm_scale or {}).get(role, 1.0)
+        small["go"] *= go_scale
         caps = tables[role].capacitances(supply[role], vin_role, vout)
+        # both halves draw supply current
+        currents[PAIRS[role][0]] += 2 * n * small["id_p"]
         y, sign = y - 1, sx * sy
         g[y][y] += n * small["go"]
+        g_cm[y] += n * small["go"]
         c[y][y] += n * caps["cdd"]
         if x is None:
+            coupling = {"g": n * small["gm"], "c": n * caps["cdg"]}
             continue
+        if x - 1 == y:
+            g_cm[y] += n * small["gm"]
         x -= 1
         g[y][x] += n * small["gm"] * sign
         c[y][x] -= n * caps["cdg"] * sign
@@ -234,7 +271,7 @@ def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=No
         c[i][i] += 4 * mim_half(design.cap.side, cap_scale)
         for j in (0, 1):
             c[i][j] += extra[i][j]
-    return BiquadPoint(v1, v2, g, c, vin)
+    return BiquadPoint(v1, v2, g, c, vin, coupling["g"], coupling["c"], tuple(g_cm), currents)
 
 
 def _solve_nodes(node_current, guess, top):

@@ -20,7 +20,7 @@ from rubiq.spice import biquad_netlist, pair_subckt, read_columns, run_ngspice
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff" / "gmc_biquad.limits.toml"
-DESIGN = load_biquad(ROOT / "design" / "gmc_biquad.toml")
+DESIGN = load_biquad(CASES / "biquad_start.toml")
 UNITS = [(DESIGN.wn, DESIGN.wp, DESIGN.length_core)]
 
 

@@ -1,0 +1,498 @@
+import math
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from .biquad import CORE, PAIRS, Biquad
+from .fit import load_fit
+from .model import ModelError, _net, biquad_point, mim_half
+from .tuning import _bisect, _polynomial, tune
+
+MARGIN = 0.05  # V inside the knob window
+SIGMAS = 4
+POWER_MAX = 0.8e-3  # W, 20% under the specification
+GAIN_DB = (0.0, 2.0)
+A_CM_TUNED = 0.5
+A_CM_ANY = 1.0
+CF_OVER_PARASITIC = 5.0
+Q_BAND = (8.0, 12.0)
+SWEEP_STEP = 0.1
+BOLTZMANN = 1.380649e-23
+
+# extracted wiring of the first layout, per um of block width: p-n coupling of one node and the rest
+WIRING_PN = 10.5e-15 / 52.8
+WIRING_REST = 12.1e-15 / 52.8
+
+
+class SizingError(ValueError):
+    pass
+
+
+# RULE MARGINS
+
+def window_margin(value, low, high, inside=MARGIN):
+    """Distance of value from the nearer edge of [low + inside, high - inside]; negative outside."""
+    return min(value - (low + inside), (high - inside) - value)
+
+
+def upper_margin(value, limit):
+    return limit - value
+
+
+def lower_margin(value, limit):
+    return value - limit
+
+
+def band_margin(value, low, high):
+    return min(value - low, high - value)
+
+
+@dataclass
+class RuleResult:
+    rule: str
+    corner: str
+    value: float
+    limit: str
+    margin: float
+    unit: str
+
+    @property
+    def passed(self):
+        return self.margin >= 0
+
+
+def least_area(candidates):
+    """The feasible candidate of least area; ties keep the first. Each candidate is (area, design)."""
+    if not candidates:
+        raise SizingError("no candidate to choose from")
+    return min(candidates, key=lambda item: item[0])
+
+
+# WIRING AND AREA
+
+def block_size(design, kit=None):
+    from .layout import draw_biquad
+
+    drawing = draw_biquad(design, kit=kit)
+    box = drawing.cell.bbox()
+    return box.width() / 1000, box.height() / 1000
+
+
+def wiring_estimate(width_um):
+    pn, rest = WIRING_PN * width_um, WIRING_REST * width_um
+    return [("out1p", "out1n", pn), ("out2p", "out2n", pn),
+            ("out1p", "vss", rest), ("out1n", "vss", rest), ("out2p", "vss", rest), ("out2n", "vss", rest)]
+
+
+# PREDICTION AT ONE CORNER
+
+def _mismatch_sigma(fit, design):
+    """Relative gm sigma of one finger at each length, from the fit's samples with every kit term on."""
+    sigma = {}
+    for length in {design.length_core, design.length_control}:
+        entry = fit.data["mismatch"].get(f"{length:.3f}")
+        if entry is None:
+            raise SizingError(f"{fit.path}: no mismatch fit at length {length}")
+        sigma[length] = entry["mechanisms"]["all"]["size1"]["gm_sigma"]
+    return sigma
+
+
+def _spreads(fit, design, corner, tuned, wiring):
+    """Four-sigma-ready spreads of the tuned VDDC and VDDQ from finger gm mismatch."""
+    sigma = _mismatch_sigma(fit, design)
+    point = tuned.point
+    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
+    level = {None: point.input_cm, 1: point.cm1, 2: point.cm2}
+    t_variance = [0.0, 0.0]
+    gm_relative = {}
+    for role, (supply, ina, _, outa, _) in PAIRS.items():
+        vdd = tuned.vddc if supply == "vddc" else tuned.vddq
+        small = tables[role].inverter(vdd, level[_net(ina)[0]], level[_net(outa)[0]])
+        n = design.fingers[role]
+        s = sigma[design.length_core if role in CORE else design.length_control]
+        # each half has n independent fingers and the differential mode averages the halves
+        variance = n * (s * small["gm"]) ** 2 / 2
+        t_variance[_net(outa)[0] - 1] += variance if role[:2] in ("cm", "ge") else 0.0
+        gm_relative[role] = s / math.sqrt(2 * n)
+
+    def total_t(vddq):
+        p = biquad_point(fit, design, tuned.vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring)
+        return p.t1 + p.t2
+
+    def log_fc(vddc):
+        p = biquad_point(fit, design, vddc, tuned.vddq, cap_scale=corner.cap_scale, wiring=wiring)
+        return math.log(p.w0)
+
+    step = 2e-3
+    dt_dvq = (total_t(tuned.vddq + step) - total_t(tuned.vddq - step)) / (2 * step)
+    dlnf_dvc = (log_fc(tuned.vddc + step) - log_fc(tuned.vddc - step)) / (2 * step)
+    sigma_vddq = math.sqrt(sum(t_variance)) / abs(dt_dvq)
+    sigma_vddc = 0.5 * math.hypot(gm_relative["gm3"], gm_relative["gm4"]) / abs(dlnf_dvc)
+    return sigma_vddc, sigma_vddq
+
+
+def _noise(fit, design, tuned, response):
+    """Input-referred noise in the -3 dB band: the paper's section 3.3 with gm1 squared, both halves."""
+    point = tuned.point
+    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
+    level = {None: point.input_cm, 1: point.cm1, 2: point.cm2}
+    temp = fit.data["corner"]["temp"] + 273.15
+    current = [0.0, 0.0]
+    for role, (supply, ina, _, outa, _) in PAIRS.items():
+        vdd = tuned.vddc if supply == "vddc" else tuned.vddq
+        small = tables[role].inverter(vdd, level[_net(ina)[0]], level[_net(outa)[0]])
+        gamma = fit.at_trip(design.length_core if role in CORE else design.length_control, vdd)["gamma"]
+        current[_net(outa)[0] - 1] += 4 * BOLTZMANN * temp * gamma * design.fingers[role] * small["gm"]
+    fc = response.fc
+    bandwidth = fc / abs(response.q)
+    c2 = point.c[1][1]
+    node2 = (point.gm3 / (math.pi * c2)) ** 2 / (4 * fc * fc - bandwidth * bandwidth)
+    gm1 = point.g_input
+    return math.sqrt(2 * bandwidth * (current[0] + node2 * current[1]) / (gm1 * gm1))
+
+
+def _q_at(fit, design, corner, vddc, vddq, wiring):
+    return 1.0 / _polynomial(biquad_point(fit, design, vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring))[1]
+
+
+def _q_budget(fit, design, corner, tuned, wiring):
+    """Estimated error of the predicted Q from each model part, in percent of Q at the tuned supplies.
+
+    fit_gm and fit_go apply the worst gap between table lookup and a direct ngspice run, over the
+    fit's trip points within 50 mV of the tuned supplies, to the GEN gm and to every output
+    conductance. capacitance takes the wiring estimate half as large again and the device
+    capacitance 5% larger. excess_phase is 1% of the gate-drain term, the accuracy of the fitted
+    capacitances at the trip points, and excess_phase_term is the whole term, which the model holds.
+    """
+    def q_of(**changes):
+        p = biquad_point(fit, design, tuned.vddc, tuned.vddq, cap_scale=corner.cap_scale,
+                         wiring=changes.pop("wiring", wiring), **changes)
+        return 1.0 / _polynomial(p)[1]
+
+    q0 = q_of()
+    gap_gm = gap_go = 0.0
+    for length in {design.length_core, design.length_control}:
+        tables, trip = fit.tables(length), fit.data["trip"][f"{length:.3f}"]
+        for vdd, vt, gm, go in zip(trip["vdd"], trip["vtrip"], trip["gm_inv"], trip["go_inv"]):
+            if min(abs(vdd - tuned.vddc), abs(vdd - tuned.vddq)) > 0.05 + 1e-9:
+                continue
+            small = tables.inverter(vdd, vt, vt)
+            gap_gm = max(gap_gm, abs(small["gm"] / gm - 1))
+            gap_go = max(gap_go, abs(small["go"] / go - 1))
+    base = tuned.point
+    plain = replace(base, c=[[base.c[0][0], 0.0], [0.0, base.c[1][1]]])
+    term = abs(_polynomial(base)[1] / _polynomial(plain)[1] - 1)
+    heavier = [(a, b, 1.5 * c) for a, b, c in wiring]
+    devices = replace(base, c=[[base.c[0][0] * 1.0, base.c[0][1] * 1.05], [base.c[1][0] * 1.05, base.c[1][1]]])
+    return {
+        "fit_gm": 100 * abs(q_of(gm_scale={"gen1": 1 + gap_gm, "gen2": 1 + gap_gm}) / q0 - 1),
+        "fit_go": 100 * abs(q_of(go_scale=1 + gap_go) / q0 - 1),
+        "capacitance": 100 * (abs(q_of(wiring=heavier) / q0 - 1) + abs(_polynomial(base)[1] / _polynomial(devices)[1] - 1)),
+        "excess_phase": 100 * 0.01 * term,
+        "excess_phase_term": 100 * term,
+    }
+
+
+@dataclass
+class Prediction:
+    corner: str
+    vddc: float
+    vddq: float
+    reached: bool
+    note: str
+    fc: float
+    q: float
+    gain_db: float
+    power_mw: float
+    noise_uvrms: float
+    a_cm: float
+    a_cm_worst: float
+    a_cm_worst_vddq: float
+    t1: float
+    t2: float
+    cm1: float
+    cm2: float
+    dq_dvddq: float
+    vddq_span_mv: float
+    sigma_vddc_mv: float
+    sigma_vddq_mv: float
+    parasitic_ratio: float
+    q_budget: dict
+    stable_at_floor: bool
+
+
+def predict_corner(fit, design, corner, fc, q, wiring):
+    tuned = tune(fit, design, corner, fc, q, wiring=wiring)
+    point, response = tuned.point, tuned.response
+
+    # common-mode loop over the whole Q knob
+    worst, worst_vddq = 0.0, 0.0
+    for vddq in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP):
+        try:
+            a = biquad_point(fit, design, tuned.vddc, float(vddq), cap_scale=corner.cap_scale, wiring=wiring).a_cm
+        except ModelError:
+            a = math.inf
+        if a > worst:
+            worst, worst_vddq = a, float(vddq)
+
+    # Q knob slope and the VDDQ span that holds Q between 8 and 12
+    step = 1e-3
+    slope = (_q_at(fit, design, corner, tuned.vddc, tuned.vddq + step, wiring)
+             - _q_at(fit, design, corner, tuned.vddc, tuned.vddq - step, wiring)) / (2 * step)
+
+    def inverse_q(v):
+        p = biquad_point(fit, design, tuned.vddc, v, cap_scale=corner.cap_scale, wiring=wiring)
+        return -_polynomial(p)[1]
+
+    low, high = corner.vknob_min, corner.vdd
+    v8, _ = _bisect(lambda v: inverse_q(v) + 1 / Q_BAND[0], low, high, 20)
+    v12, _ = _bisect(lambda v: inverse_q(v) + 1 / Q_BAND[1], low, high, 20)
+
+    sigma_vddc, sigma_vddq = _spreads(fit, design, corner, tuned, wiring)
+    cf = 2 * mim_half(design.cap.side, corner.cap_scale)
+    parasitic = max(point.c[i][i] - 2 * cf for i in (0, 1))
+
+    # stability with the Q knob at its floor and VDDC at its centre-frequency point
+    floor = tune(fit, design, corner, fc, q, wiring=wiring, vddq=corner.vknob_min)
+    return Prediction(
+        corner=corner.name, vddc=tuned.vddc, vddq=tuned.vddq, reached=tuned.reached, note=tuned.note,
+        fc=response.fc, q=response.q, gain_db=response.gain_db, power_mw=1e3 * point.power(tuned.vddc, tuned.vddq),
+        noise_uvrms=1e6 * _noise(fit, design, tuned, response), a_cm=point.a_cm, a_cm_worst=worst,
+        a_cm_worst_vddq=worst_vddq, t1=point.t1, t2=point.t2, cm1=point.cm1, cm2=point.cm2, dq_dvddq=slope,
+        vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
+        parasitic_ratio=cf / parasitic, q_budget=_q_budget(fit, design, corner, tuned, wiring),
+        stable_at_floor=floor.point.damping > 0)
+
+
+def rules(prediction: Prediction, corner):
+    """Every sizing rule at one corner, as margins that are negative where the rule fails."""
+    p, low, high = prediction, corner.vknob_min, corner.vdd
+    name = corner.name
+    return [
+        RuleResult("fc_window", name, p.vddc, f"VDDC in [{low + MARGIN:.2f}, {high - MARGIN:.2f}] V",
+                   window_margin(p.vddc, low, high) if p.reached else -1.0, "V"),
+        RuleResult("q_window", name, p.vddq, f"VDDQ in [{low + MARGIN:.2f}, {high - MARGIN:.2f}] V",
+                   window_margin(p.vddq, low, high) if p.reached else -1.0, "V"),
+        RuleResult("vddc_spread", name, SIGMAS * p.sigma_vddc_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
+                   upper_margin(SIGMAS * p.sigma_vddc_mv, 1e3 * MARGIN), "mV"),
+        RuleResult("vddq_spread", name, SIGMAS * p.sigma_vddq_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
+                   upper_margin(SIGMAS * p.sigma_vddq_mv, 1e3 * MARGIN), "mV"),
+        RuleResult("t1_positive", name, p.t1 * 1e6, "T1 > 0", lower_margin(p.t1 * 1e6, 0.0), "uS"),
+        RuleResult("t2_positive", name, p.t2 * 1e6, "T2 > 0", lower_margin(p.t2 * 1e6, 0.0), "uS"),
+        RuleResult("a_cm_tuned", name, p.a_cm, f"A_cm <= {A_CM_TUNED}", upper_margin(p.a_cm, A_CM_TUNED), ""),
+        RuleResult("a_cm_any_vddq", name, p.a_cm_worst, f"A_cm < {A_CM_ANY} for VDDQ 0 to {high} V",
+                   upper_margin(p.a_cm_worst, A_CM_ANY) - 1e-9, ""),
+        RuleResult("power", name, p.power_mw, f"<= {1e3 * POWER_MAX:.1f} mW", upper_margin(p.power_mw, 1e3 * POWER_MAX), "mW"),
+        RuleResult("gain", name, p.gain_db, f"{GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB", band_margin(p.gain_db, *GAIN_DB), "dB"),
+        RuleResult("cf_over_parasitic", name, p.parasitic_ratio, f">= {CF_OVER_PARASITIC:g}",
+                   lower_margin(p.parasitic_ratio, CF_OVER_PARASITIC), ""),
+        RuleResult("stable_at_floor", name, 1.0 if p.stable_at_floor else 0.0, "T1 + T2 > 0 with VDDQ at the floor",
+                   1.0 if p.stable_at_floor else -1.0, ""),
+    ]
+
+
+def predict(design, corners, fit_dir, fc, q, kit=None, width_um=None):
+    width = width_um if width_um is not None else block_size(design, kit)[0]
+    wiring = wiring_estimate(width)
+    found = {}
+    for corner in corners:
+        fit = load_fit(Path(fit_dir) / f"{corner.name}.json")
+        found[corner.name] = predict_corner(fit, design, corner, fc, q, wiring)
+    return found
+
+
+def prediction_json(design, predictions, fc, q, area_um2):
+    return {
+        "target": {"fc": fc, "q": q},
+        "design": {"fingers": design.fingers, "wn": design.wn, "wp": design.wp, "length_core": design.length_core,
+                   "length_control": design.length_control, "cf": design.cf, "mim_side_um": design.cap.side},
+        "area_um2": area_um2,
+        "corners": {name: asdict(p) for name, p in predictions.items()},
+    }
+
+
+# SEARCH
+
+@dataclass
+class Options:
+    core_lengths: tuple = (0.18, 0.25)
+    control_lengths: tuple = (0.18, 0.25)
+    gm1_fingers: tuple = (1,)
+    cf_range: tuple = (0.1e-12, 4e-12)
+
+
+def _quick(fits, design, corners, fc, q, wiring):
+    """Tuned knobs at each corner, from the polynomial alone."""
+    found = {}
+    for corner in corners:
+        found[corner.name] = tune(fits[corner.name], design, corner, fc, q, wiring=wiring, measured=False)
+    return found
+
+
+def _centre_cf(fits, design, corners, fc, q, wiring, cf_range):
+    """Cf that puts the slow and fast corners equally far inside the VDDC window."""
+    slow, fast = _extremes(corners)
+
+    def imbalance(cf):
+        trial = replace_cf(design, cf)
+        s = tune(fits[slow.name], trial, slow, fc, q, wiring=wiring, measured=False)
+        f = tune(fits[fast.name], trial, fast, fc, q, wiring=wiring, measured=False)
+        return (slow.vdd - s.vddc) - (f.vddc - fast.vknob_min)
+
+    low, high = math.log(cf_range[0]), math.log(cf_range[1])
+    if imbalance(math.exp(low)) < 0 or imbalance(math.exp(high)) > 0:
+        return None
+    for _ in range(11):
+        mid = (low + high) / 2
+        if imbalance(math.exp(mid)) > 0:
+            low = mid
+        else:
+            high = mid
+    return float(f"{math.exp((low + high) / 2):.4g}")
+
+
+def replace_cf(design, cf):
+    return Biquad(dict(design.fingers), design.wn, design.wp, design.length_core, design.length_control, cf)
+
+
+def with_fingers(design, **changes):
+    return Biquad({**design.fingers, **changes}, design.wn, design.wp, design.length_core, design.length_control, design.cf)
+
+
+_FITS = {}
+
+
+def _fits(fit_dir, corners):
+    key = (str(fit_dir), tuple(c.name for c in corners))
+    if key not in _FITS:
+        _FITS[key] = {c.name: load_fit(Path(fit_dir) / f"{c.name}.json") for c in corners}
+    return _FITS[key]
+
+
+def _evaluate(task):
+    """Size Cf and GEN for one candidate and hold it against every rule; returns (area, design, failed, text)."""
+    fit_dir, corners, fc, q, options, base = task
+    fits = _fits(fit_dir, corners)
+    f = base.fingers
+    label = (f"L {base.length_core}/{base.length_control} gm1 {f['gm1']} gm {f['gm3']} cm {f['cm1']}")
+    design = _fit_gen_and_cf(fits, base, corners, fc, q, options, None)
+    if design is None:
+        return None, None, ["fc_window"], f"{label}: no Cf centres VDDC in the window"
+    width, height = block_size(design)
+    wiring = wiring_estimate(width)
+    failed = []
+    for corner in corners:
+        try:
+            prediction = predict_corner(fits[corner.name], design, corner, fc, q, wiring)
+        except ModelError as error:
+            failed.append("fc_window")
+            return None, design, failed, f"{label}: {error}"
+        failed += [f"{r.rule}@{r.corner}" for r in rules(prediction, corner) if not r.passed]
+    area = width * height
+    text = (f"{label} gen {design.fingers['gen1']}/{design.fingers['gen2']} Cf {design.cf * 1e12:.3f} pF "
+            f"area {area:.0f} um2: " + (", ".join(sorted(set(failed))) if failed else "meets every rule"))
+    return area, design, failed, text
+
+
+def candidates(fc, q, options=Options(), unit=(0.5, 1.0)):
+    """Starting points of the search: lengths, gm1, gm3 = gm4 from the gain band and equal CM pairs."""
+    wn, wp = unit
+    found = []
+    for core in options.core_lengths:
+        for control in options.control_lengths:
+            for gm1 in options.gm1_fingers:
+                # peak gain is near Q gm1 / gm3, so the gain band fixes gm3 for each gm1
+                low = math.ceil(gm1 * q / 10 ** (GAIN_DB[1] / 20))
+                high = math.floor(gm1 * q / 10 ** (GAIN_DB[0] / 20))
+                for n in range(low, high + 1):
+                    # the CM pairs must hold A_cm under one with the GEN pairs off
+                    for cm in range(max(1, math.floor(0.7 * n)), n + 3):
+                        found.append(Biquad({"gm1": gm1, "gm3": n, "gm4": n, "cm1": cm, "cm2": cm, "gen1": cm + 1,
+                                             "gen2": cm + 1}, wn, wp, core, control, 1e-12))
+    return found
+
+
+def search(fit_dir, corners, fc, q, options=Options(), unit=(0.5, 1.0), jobs=2, log=print):
+    """Least-area design that meets every rule at every corner; SizingError names the rule none meets."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    tasks = [(fit_dir, corners, fc, q, options, base) for base in candidates(fc, q, options, unit)]
+    if not tasks:
+        raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
+    feasible, counts = [], {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for area, design, failed, text in pool.map(_evaluate, tasks):
+            log(text)
+            for name in {item.split("@")[0] for item in failed}:
+                counts[name] = counts.get(name, 0) + 1
+            if design is not None and not failed:
+                feasible.append((area, design))
+    if not feasible:
+        rule = max(counts, key=counts.get)
+        raise SizingError(f"no size meets rule {rule}: it failed for {counts[rule]} of {len(tasks)} candidates")
+    return least_area(feasible)
+
+
+def _extremes(corners):
+    slow = [c for c in corners if c.process == "ss"] or corners[:1]
+    fast = [c for c in corners if c.process == "ff"] or corners[-1:]
+    return [min(slow, key=lambda c: c.temp), max(fast, key=lambda c: c.temp)]
+
+
+def _fit_gen_and_cf(fits, base, corners, fc, q, options, kit):
+    """Centre Cf for VDDC, then the GEN count that centres VDDQ, then Cf again for the new load.
+
+    Only the slow-cold and fast-hot corners are tuned here; the full rules run on every corner after.
+    """
+    corners = _extremes(corners)
+    width = block_size(base, kit)[0]
+    wiring = wiring_estimate(width)
+    cf = _centre_cf(fits, base, corners, fc, q, wiring, options.cf_range)
+    if cf is None:
+        return None
+    design = replace_cf(base, cf)
+    best, best_margin = None, -math.inf
+    cm = base.fingers["cm1"]
+    for gen in range(max(1, cm - 1), cm + 5):
+        for split in (0, 1):
+            trial = with_fingers(design, gen1=gen + split, gen2=gen)
+            try:
+                quick = _quick(fits, trial, corners, fc, q, wiring)
+            except ModelError:
+                continue
+            margin = min(window_margin(t.vddq, c.vknob_min, c.vdd) for c, t in zip(corners, quick.values()))
+            # both nodes must stay damped on their own
+            if min(min(t.point.t1, t.point.t2) for t in quick.values()) <= 0:
+                continue
+            if margin > best_margin:
+                best, best_margin = trial, margin
+    if best is None:
+        return None
+    cf = _centre_cf(fits, best, corners, fc, q, wiring_estimate(block_size(best, kit)[0]), options.cf_range)
+    return replace_cf(best, cf) if cf is not None else None
+
+
+def prescreen(fit_dir, corners, fc, q, options=Options(), unit=(0.5, 1.0)):
+    """Quick bounds before the search: the slow corner must reach fc at the top of its window with the
+    least Cf, and the fast corner must come down to fc at the bottom of its window with the largest."""
+    slow, fast = _extremes(corners)
+    fits = _fits(fit_dir, corners)
+    found = candidates(fc, q, options, unit)
+    if not found:
+        raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
+    highest = lowest = None
+    for base in found:
+        small, large = replace_cf(base, options.cf_range[0]), replace_cf(base, options.cf_range[1])
+        top = slow.vdd - MARGIN
+        f_top = biquad_point(fits[slow.name], small, top, top, cap_scale=slow.cap_scale).w0 / (2 * math.pi)
+        bottom = fast.vknob_min + MARGIN
+        f_bottom = biquad_point(fits[fast.name], large, bottom, bottom, cap_scale=fast.cap_scale).w0 / (2 * math.pi)
+        highest = f_top if highest is None else max(highest, f_top)
+        lowest = f_bottom if lowest is None else min(lowest, f_bottom)
+    if highest < fc:
+        raise SizingError(f"no size meets rule fc_window: at {slow.name} the fastest candidate reaches "
+                          f"{highest / 1e6:.1f} MHz with VDDC at {slow.vdd - MARGIN:.2f} V, under {fc / 1e6:g} MHz")
+    if lowest > fc:
+        raise SizingError(f"no size meets rule fc_window: at {fast.name} the slowest candidate stays at "
+                          f"{lowest / 1e6:.1f} MHz with VDDC at {fast.vknob_min + MARGIN:.2f} V, over {fc / 1e6:g} MHz")

@@ -1,0 +1,134 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .model import ModelError, biquad_point
+
+
+@dataclass
+class Response:
+    fc: float  # frequency of the magnitude peak
+    q: float  # signed by the slope of the unwrapped phase at the peak
+    gain_db: float
+
+
+def measure(point, guess=None):
+    """Peak frequency, signed Q and peak gain of the model response, as the benches measure them."""
+    guess = guess or point.w0 / (2 * math.pi)
+    low, high = 0.5 * guess, 2.0 * guess
+
+    def magnitude(f):
+        return abs(point.response(f)[0])
+
+    # coarse scan, then golden section around the largest sample
+    grid = np.geomspace(low, high, 241)
+    values = np.abs(point.response(grid))
+    k = int(np.argmax(values))
+    if k == 0 or k == len(grid) - 1:
+        return None
+    a, b = grid[k - 1], grid[k + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+        if magnitude(c) > magnitude(d):
+            b = d
+        else:
+            a = c
+    peak = (a + b) / 2
+    step = peak * 1e-5
+    phase = np.unwrap(np.angle(point.response([peak - step, peak, peak + step])))
+    slope = (phase[2] - phase[0]) / (2 * math.pi * 2 * step)
+    q = -2 * math.pi * peak * slope / 2
+    return Response(peak, float(q), float(20 * math.log10(magnitude(peak))))
+
+
+@dataclass
+class Tuned:
+    vddc: float
+    vddq: float
+    point: object
+    response: Response
+    reached: bool
+    note: str = ""
+
+
+def _bisect(function, low, high, steps):
+    """Root of an increasing function; returns the nearer end where the root lies outside."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0:
+        return low, False
+    if f_high < 0:
+        return high, False
+    for _ in range(steps):
+        mid = (low + high) / 2
+        if function(mid) < 0:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2, True
+
+
+def _polynomial(point):
+    b2, b1, b0 = point.coefficients
+    return point.w0 / (2 * math.pi), b1 / (b0 * b2) ** 0.5
+
+
+def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None, measured=True):
+    """VDDC for the centre frequency and VDDQ for Q inside the knob window of the corner.
+
+    Newton on (log fc, 1/Q) with the polynomial w0 and Q finds the point; where it would leave the
+    window, alternating bisections take over and report the knob that ran out. A fixed vddq tunes
+    VDDC alone. The result is measured on the response, as the benches measure it.
+    """
+    low, high = window or (corner.vknob_min, corner.vdd)
+    scale = corner.cap_scale
+
+    def point(vddc, vddq_):
+        return biquad_point(fit, design, vddc, vddq_, cap_scale=scale, wiring=wiring)
+
+    def errors(vddc, vddq_):
+        f, inverse_q = _polynomial(point(vddc, vddq_))
+        return math.log(f / fc), inverse_q - 1.0 / q
+
+    reached_c = reached_q = True
+    if vddq is None:
+        vc = vq = (low + high) / 2
+        solved = False
+        for _ in range(12):
+            e1, e2 = errors(vc, vq)
+            if abs(e1) < 1e-6 and abs(e2) < 1e-6:
+                solved = True
+                break
+            h = 1e-3
+            a, c = [(x - y) / h for x, y in zip(errors(vc + h, vq), (e1, e2))]
+            b, d = [(x - y) / h for x, y in zip(errors(vc, vq + h), (e1, e2))]
+            det = a * d - b * c
+            if det == 0:
+                break
+            dc, dq = (d * e1 - b * e2) / det, (a * e2 - c * e1) / det
+            vc, vq = vc - max(-0.1, min(0.1, dc)), vq - max(-0.1, min(0.1, dq))
+            if not (low <= vc <= high and low <= vq <= high):
+                break
+        if not solved:
+            vq = (low + high) / 2
+            for _ in range(3):
+                vc, reached_c = _bisect(lambda v: errors(v, vq)[0], low, high, steps)
+                # 1/Q falls with VDDQ through zero into the unstable region
+                vq, reached_q = _bisect(lambda v: -errors(vc, v)[1], low, high, steps)
+    else:
+        vq = vddq
+        vc, reached_c = _bisect(lambda v: errors(v, vq)[0], low, high, steps)
+    final = point(vc, vq)
+    if not measured:
+        f, inverse_q = _polynomial(final)
+        return Tuned(vc, vq, final, Response(f, 1.0 / inverse_q if inverse_q else math.inf, 0.0), reached_c and reached_q)
+    response = measure(final)
+    if response is None:
+        raise ModelError(f"no resonance peak at VDDC {vc:.3f} V, VDDQ {vq:.3f} V")
+    note = []
+    if not reached_c:
+        note.append(f"fc needs VDDC outside [{low}, {high}] V")
+    if not reached_q:
+        note.append(f"Q needs VDDQ outside [{low}, {high}] V")
+    return Tuned(vc, vq, final, response, reached_c and reached_q, "; ".join(note))

@@ -1,0 +1,138 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rubiq.boundary import signed_q
+from rubiq.corners import find_corner
+from rubiq.design import load_biquad
+from rubiq.fit import FitError
+from rubiq.model import BiquadPoint
+from rubiq.sizing import (Prediction, SizingError, band_margin, least_area, lower_margin, predict, rules, upper_margin,
+                          window_margin)
+from rubiq.spice import read_columns, run_ngspice
+from rubiq.tuning import _polynomial, measure
+
+ROOT = Path(__file__).parent.parent
+LIMITS = ROOT / "signoff" / "gmc_biquad.limits.toml"
+
+
+# RULE MARGINS
+
+def test_window_margin_edges():
+    assert window_margin(0.85, 0.8, 1.32) == pytest.approx(0.0)
+    assert window_margin(0.849, 0.8, 1.32) < 0 < window_margin(0.851, 0.8, 1.32)
+    assert window_margin(1.271, 0.8, 1.32) < 0 < window_margin(1.269, 0.8, 1.32)
+
+
+def test_other_margins_edges():
+    assert upper_margin(0.8001, 0.8) < 0 < upper_margin(0.7999, 0.8)
+    assert lower_margin(4.999, 5) < 0 < lower_margin(5.001, 5)
+    assert band_margin(-0.01, 0, 2) < 0 < band_margin(0.01, 0, 2)
+    assert band_margin(2.01, 0, 2) < 0 < band_margin(1.99, 0, 2)
+
+
+def _prediction(**changes):
+    base = Prediction(corner="tt", vddc=1.0, vddq=1.0, reached=True, note="", fc=1e8, q=10.0, gain_db=1.0,
+                      power_mw=0.5, noise_uvrms=400.0, a_cm=0.3, a_cm_worst=0.6, a_cm_worst_vddq=0.0, t1=5e-5, t2=5e-5,
+                      cm1=0.5, cm2=0.5, dq_dvddq=500.0, vddq_span_mv=8.0, sigma_vddc_mv=2.0, sigma_vddq_mv=3.0,
+                      parasitic_ratio=6.0, q_budget={}, stable_at_floor=True)
+    return replace(base, **changes)
+
+
+def _failed(prediction):
+    return {r.rule for r in rules(prediction, find_corner("tt", LIMITS)) if not r.passed}
+
+
+@pytest.mark.parametrize("field, bad, good, rule", [
+    ("power_mw", 0.8001, 0.7999, "power"),
+    ("a_cm", 0.5001, 0.4999, "a_cm_tuned"),
+    ("a_cm_worst", 1.0, 0.9999, "a_cm_any_vddq"),
+    ("gain_db", 2.001, 1.999, "gain"),
+    ("gain_db", -0.001, 0.001, "gain"),
+    ("parasitic_ratio", 4.999, 5.001, "cf_over_parasitic"),
+    ("sigma_vddq_mv", 12.51, 12.49, "vddq_spread"),
+    ("sigma_vddc_mv", 12.51, 12.49, "vddc_spread"),
+    ("vddc", 1.2701, 1.2699, "fc_window"),
+    ("vddq", 0.8499, 0.8501, "q_window"),
+    ("t1", -1e-9, 1e-9, "t1_positive"),
+    ("t2", -1e-9, 1e-9, "t2_positive"),
+])
+def test_rule_just_past_its_limit(field, bad, good, rule):
+    assert rule in _failed(_prediction(**{field: bad}))
+    assert rule not in _failed(_prediction(**{field: good}))
+
+
+def test_clean_prediction_meets_every_rule():
+    assert _failed(_prediction()) == set()
+    assert _failed(_prediction(stable_at_floor=False)) == {"stable_at_floor"}
+    assert {"fc_window", "q_window"} <= _failed(_prediction(reached=False))
+
+
+def test_least_area_in_both_orders():
+    assert least_area([(120.0, "wide"), (90.0, "narrow")]) == (90.0, "narrow")
+    assert least_area([(90.0, "narrow"), (120.0, "wide")]) == (90.0, "narrow")
+    with pytest.raises(SizingError):
+        least_area([])
+
+
+def test_missing_fit(tmp_path):
+    design = load_biquad(ROOT / "design" / "gmc_biquad.toml")
+    with pytest.raises(FitError, match="no fit file"):
+        predict(design, [find_corner("tt", LIMITS)], tmp_path, 100e6, 10, width_um=50.0)
+
+
+# BEHAVIOURAL BIQUADS IN NGSPICE
+
+def behavioural_deck(point):
+    """Two half-circuit nodes from controlled sources: G for conductances, C through buffered copies."""
+    lines = ["* behavioural biquad", "Vin in 0 dc 0 ac 1", "Ginj n1 0 in 0 {:.6e}".format(point.g_input)]
+    for i in (1, 2):
+        lines.append(f"E{i} x{i} 0 n{i} 0 1")
+        for j in (1, 2):
+            g, c = point.g[i - 1][j - 1], point.c[i - 1][j - 1]
+            lines.append(f"G{i}{j} n{i} 0 n{j} 0 {g:.6e}")
+            # current c dv/dt through a capacitor on a buffered copy of node j, moved into node i
+            lines += [f"C{i}{j} x{j} s{i}{j} {abs(c):.6e}", f"V{i}{j} s{i}{j} 0 0",
+                      f"F{i}{j} n{i} 0 V{i}{j} {1 if c > 0 else -1}"]
+    lines += [".control", "ac lin 20001 50meg 200meg", "wrdata h.dat real(v(n1)) imag(v(n1))", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulated_q(point, folder, kit):
+    run_ngspice(behavioural_deck(point), folder, "bq", kit=kit)
+    frequency, data = read_columns(Path(folder) / "h.dat", 2)
+    return signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+
+
+def _point(t, coupling=0.0):
+    gm, c = 1e-3, 1.6e-12
+    # gate-drain coupling as in gm4 (straight) and gm3 (crossed): C12 = -Cdg, C21 = +Cdg, a phase lag
+    return BiquadPoint(cm1=0.6, cm2=0.6, g=[[t, gm], [-gm, t]], c=[[c, -coupling], [coupling, c]], input_cm=0.6,
+                       g_input=1e-4, c_input=0.0, g_cm=(1e-3, 1e-3), currents={"vddc": 0, "vddq": 0})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_signed_q_on_behavioural_biquad(tmp_path, kit, sign):
+    # T1 + T2 = +-gm/10 gives Q = +-10 (w0 = 99.5 MHz)
+    point = _point(sign * 1e-3 / 20)
+    q, fc = simulated_q(point, tmp_path, kit)
+    assert q == pytest.approx(sign * 10.0, rel=0.02)
+    assert fc == pytest.approx(point.w0 / (2 * math.pi), rel=0.01)
+    assert measure(point).q == pytest.approx(q, rel=0.02)
+
+
+def test_excess_phase_against_ngspice(tmp_path, kit):
+    # gate-drain coupling of 12 fF on a 1 mS loop: the lag moves Q from 10 to about 11.8
+    point = _point(1e-3 / 20, coupling=12e-15)
+    q, _ = simulated_q(point, tmp_path, kit)
+    model = _polynomial(point)[1]
+    assert 1 / model == pytest.approx(q, rel=0.02)
+    # the term left out, doubled or taken Q times too large misses by far more than the tolerance
+    for wrong in (0.0, 24e-15, 120e-15):
+        assert abs(1 / _polynomial(_point(1e-3 / 20, coupling=wrong))[1] - q) / q > 0.1
+    # the planning form 1/Q_H = 1/Q - 2 w0 / wB, with wB = gm / C12
+    w0 = point.w0
+    assert 1 / (1 / 10 - 2 * w0 * 12e-15 / 1e-3) == pytest.approx(q, rel=0.03)
