@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all fit predict check size schematic layout netlist powerup boundary-plot views test clean
+.PHONY: all fit predict check size schematic layout netlist boundary-plot views test clean
 
 all: fit schematic layout netlist predict
 
@@ -31,14 +31,6 @@ layout:
 
 netlist: schematic
 	$(RUBIQ) netlist --schematics build/xschem --out build/netlist
-
-# schematic-level power-up transient at tt, outside sign-off
-powerup: netlist
-	mkdir -p build/sim/powerup
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/sim/powerup/
-	cp benches/powerup_schematic.sp build/sim/powerup/
-	cd build/sim/powerup && ngspice -b powerup_schematic.sp > powerup.log 2>&1
-	grep -E "^(cm[12]_(op|end)|order|ringing_mv|cm_shift_mv) = " build/sim/powerup/powerup.log
 
 # boundary plot of the design notes at tt, after make and a signoff run; needs the plot extra
 boundary-plot:

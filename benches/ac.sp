@@ -5,8 +5,8 @@ Vc vddc 0 {vddc_set}
 Vq vddq 0 {vddq_set}
 
 * input common mode from a self-biased replica of the core inverter
-XMNR vcm vcm 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPR vcm vcm vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1
+.include $ROOT/build/netlist/testbench.spice
+Xrep vcm vddc replica
 Vinp inp vcm dc 0 ac 0.5
 Vinn inn vcm dc 0 ac 0.5 180
 

@@ -32,8 +32,8 @@ the boundary bench was built.
        holds A_cm <= 0.5 at every tuned point and A_cm < 1 for every VDDQ
        from 0 V to the ceiling.
      - ``rubiq check`` rules a_cm_tuned and a_cm_any_vddq at all five fitted
-       corners (doc/sizing.rst). The start_up_cm and start_up_cm_mc rows
-       (startup bench, both supply orders) are not built yet.
+       corners (doc/sizing.rst); start_up_cm and start_up_cm_mc rows (startup
+       bench, both supply orders), met at every corner and sample.
    * - R2
      - A boundary bench that sweeps a node inside the biquad sees gm3 and gm4
        add gm^2/T2 (about 25 gm) to the node conductance. The sign change then
@@ -70,8 +70,8 @@ the boundary bench was built.
        and cap_cpara. The window rules run with the cap setting of each
        corner.
      - model_fc row (model bench), met at tt, ss_cold and ff_hot, and the
-       fc_window rule of ``rubiq check``. The fc_reach row (tune bench) is not
-       built yet.
+       fc_window rule of ``rubiq check``; fc_reach row (tune bench), met at
+       ss_cold and ff_hot with their cap settings.
    * - R5
      - The fit held input and output at the trip point only. With VDDQ apart
        from VDDC every inverter sits tens of millivolts off its trip point,
@@ -117,9 +117,10 @@ the boundary bench was built.
        tuned VDDC and VDDQ against the 50 mV window margins. The Pelgrom area
        terms and the width and length offset terms are fitted separately from
        two unit sizes. The control pairs may use a longer L.
-     - vddc_spread and vddq_spread rules of ``rubiq check``. The
-       no_oscillation_mc and start_up_cm_mc rows (startup bench, 30 samples)
-       are not built yet.
+     - vddc_spread and vddq_spread rules of ``rubiq check``; no_oscillation_mc
+       and start_up_cm_mc rows (startup bench, 30 samples), met. The measured
+       spread of the tuned supplies is about a third above the tool's
+       (doc/benches.rst).
    * - R9
      - The response is near -180 degrees at the peak, where the wrapped phase
        jumps by about 340 degrees. A finite-difference slope then calls a

@@ -87,11 +87,12 @@ benches must catch (design review R9). The signed measurement is not built yet.
 Power-up
 --------
 
-``make powerup`` runs benches/powerup_schematic.sp with plain ngspice on the
-xschem netlist at tt and 27 C, outside sign-off. Both supplies ramp from 0 V in
-100 ns, once with VDDC first and VDDQ 50 ns later and once the other way
-round. A 20 mV differential kick is applied at 300 ns and the run ends at
-1 us.
+A schematic-level power-up transient of the starting point at tt and 27 C was
+run with plain ngspice on the xschem netlist (benches/powerup_schematic.sp and
+``make powerup`` of that revision, since replaced by the startup bench of
+doc/benches.rst). Both supplies ramped from 0 V in 100 ns, once with VDDC
+first and VDDQ 50 ns later and once the other way round, with a 20 mV
+differential kick at 300 ns and the run ending at 1 us.
 
 =================  =================  ==================  ================
 supply order       ringing 0.8-1 us   common mode shift   node 1, 2 DC CM
@@ -100,8 +101,6 @@ VDDC first         1.1e-8 mV          0.0004 mV           0.6213 V
 VDDQ first         1.1e-8 mV          0.0004 mV           0.6213 V
 =================  =================  ==================  ================
 
-The starting point settles to its operating point in both orders with no
-common-mode latch at VDDC = VDDQ = 1.2 V. The same deck with VDDQ = 1.3 V
-(the parameter vq edited in a scratch copy) rang at 937 mV and shifted the
-common mode by 5 mV, as noted above. Neither run was made on the extracted
-netlist or at another corner.
+The starting point settled to its operating point in both orders with no
+common-mode latch at VDDC = VDDQ = 1.2 V. The same deck with VDDQ = 1.3 V rang
+at 937 mV and shifted the common mode by 5 mV, as noted above.

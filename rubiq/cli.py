@@ -34,8 +34,11 @@ def _layout(args):
 
 
 def _netlist(args):
+    from .benches import write_testbench
+
     for path in netlist(args.schematics, args.out, args.cells or TOP_CELLS, open_kit(args.kit)):
         print(path)
+    print(write_testbench(load_biquad(args.design), Path(args.out) / "testbench.spice"))
 
 
 def _fit(args):
@@ -152,6 +155,7 @@ def main(argv=None):
     command.add_argument("cells", nargs="*")
     command.add_argument("--schematics", default="build/xschem")
     command.add_argument("--out", default="build/netlist")
+    command.add_argument("--design", default="design/gmc_biquad.toml")
     command.add_argument("--kit", default="ihp-sg13g2")
     command.set_defaults(run=_netlist)
 

@@ -61,6 +61,8 @@ def read_columns(path, columns):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: no data written")
+    if path.stat().st_size == 0:
+        raise SimulationError(f"{path}: empty, expected {2 * columns} columns")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:

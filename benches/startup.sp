@@ -1,0 +1,5 @@
+* GMC biquad power-up bench: ringing and common-mode shift after both supply orders
+.include $ROOT/build/netlist/testbench.spice
+.include $ROOT/benches/tuning.inc
+.include $ROOT/benches/powerup.inc
+.end

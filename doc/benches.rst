@@ -1,0 +1,77 @@
+Tuning and power-up benches
+===========================
+
+The block is tuned per die at power-up, so every corner and every mismatch
+sample is tuned by the bench before it is judged. Both benches are plain
+ngspice decks on the extracted block and share one testbench,
+benches/tuning.inc.
+
+=========================  ==========================================================
+part                       description
+=========================  ==========================================================
+supplies                   VDDC and VDDQ from ideal sources; a 0 V source in series
+                           with the block's VDDC measures its current apart from the
+                           testbench
+input common mode          a self-biased replica of one core finger on VDDC
+                           (build/netlist/testbench.spice, written from the design
+                           file by ``rubiq netlist``), so it follows the tuned supply
+input                      0.5 V AC on each input in antiphase; a 20 mV differential
+                           kick of 5 ns at 300 ns for the transients
+tuning                     four bisection passes of 16 steps inside [vknob_min, vdd]:
+                           VDDC on fc with VDDQ = VDDC, VDDQ on 1/Q, VDDC on fc,
+                           VDDQ on 1/Q
+measurement                AC from 100 kHz to 5 GHz at 400 points a decade; fc is the
+                           geometric mean of the -3 dB points and the magnitude of Q is fc over
+                           their distance
+sign of Q                  the continuous phase (cph) at 0.5% either side of fc; a
+                           rising phase is a right-half-plane pole pair and makes Q
+                           negative ("Analysis and Design of Inverter-Type Gm-C
+                           Bandpass Filter", section 3.2)
+=========================  ==========================================================
+
+A filter with no stable setting in the window drives the VDDQ search to the
+floor, where the last VDDC pass puts fc on target. The bench then reports that
+setting with its negative Q, and the power-up bench runs its transients there,
+so an unstable block is judged and never voided.
+
+The power-up part, benches/powerup.inc, ramps both supplies from 0 V in
+100 ns, once with VDDC first and VDDQ 50 ns later and once the other way round,
+and runs each transient to 1 us. ringing_mv is the largest differential
+peak-to-peak at either node between 0.8 and 1 us over both orders, and
+cm_shift_mv the largest distance of a node common mode at 1 us from its value
+in the operating point at the tuned supplies. tests/test_benches.py runs that
+measurement on stand-in sources with known ringing and drift on both sides of
+the limits.
+
+Results
+-------
+
+``signoff run signoff/gmc_biquad.toml`` on the sized design gave:
+
+=========  =======  =======  ========  ======  =======  ========  ===========  ===========
+corner     VDDC     VDDQ     fc error  Q       power    gain      ringing      CM shift
+=========  =======  =======  ========  ======  =======  ========  ===========  ===========
+tt         1.0741   1.0980   0.0026%   10.000  0.597    1.90 dB   1.8e-6 mV    0.0005 mV
+ss_cold    1.2228   1.2372   0.0010%   9.999   0.646    1.91 dB   1.6e-6 mV    0.0002 mV
+ff_hot     0.8966   0.9415   0.0010%   10.002  0.578    1.91 dB   2.0e-6 mV    0.0003 mV
+=========  =======  =======  ========  ======  =======  ========  ===========  ===========
+
+Supplies are in V and power in mW. The tuned supplies lie within 0.5 mV of
+those that ``rubiq predict`` gave (doc/sizing.rst).
+
+Over the 30 mismatch samples at tt of the same run every sample tuned to Q
+between 9.996 and 10.003 and settled, with ringing under 2.5e-6 mV and a common-mode shift
+under 0.0005 mV. The tuned VDDC ranged from 1.0685 to 1.0836 V (sigma 2.9 mV)
+and VDDQ from 1.0908 to 1.1105 V (sigma 5.0 mV). The tool predicted sigmas of
+1.8 and 3.7 mV, so it underestimates the spread by about a third. Four sigma
+of the measured spread is 11.5 and 20 mV, inside the 50 mV margins.
+
+Run time
+--------
+
+The whole ``signoff run`` took 5 min 48 s of wall time and 40 min of CPU time
+on this machine (8 cores). One startup run (tuning and two 1 us transients)
+takes about 70 s of CPU, one tune run about 21 s, and the boundary and model
+benches about 6 and 3 s a corner. On two cores the 33 startup runs (three
+corners and 30 samples) take about 19 min, and the whole CI run is estimated at
+25 min.

@@ -16,7 +16,7 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
     make          # model fit, schematics, layouts and netlists into build/
     make test     # pytest, then signoff run signoff/gmc_biquad.toml
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed, and `make powerup` runs the schematic-level power-up transient at tt. `rubiq wiring NETLIST` lists the extracted capacitance on each net. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` fits every candidate length and runs `rubiq size`, which rewrites design/gmc_biquad.toml; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `rubiq boundary` and `rubiq bench model` are benches that signoff runs; `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` fits every candidate length and runs `rubiq size`, which rewrites design/gmc_biquad.toml; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `rubiq boundary` and `rubiq bench model` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
 
 ## Tools
 
@@ -32,4 +32,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN. The block is drawn at the sizes of `rubiq size` (3500 um2), and the rows stability_boundary, model_fc, model_q and area are met at all three corners. The tuning and power-up benches are not built yet, and their rows stand in signoff/pending. The fit covers all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` hold every rule at sf and fs as well (design review R12).
+The primitives and the block pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is now SIGNOFF PASS. The block is drawn at the sizes of `rubiq size` (3500 um2), and every binding row of the specification is met at all three corners and over the 30 mismatch samples. The stretch rows for noise and IIP3 have no bench yet. signoff/pending still holds the project's own rows for the planted faults and the crossing runs. The fit covers all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` hold every rule at sf and fs as well (design review R12).
