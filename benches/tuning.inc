@@ -57,20 +57,40 @@ while $pass < 5
   let h = v(out1p) - v(out1n)
   let hdb = db(h)
   meas ac gpk max hdb
+  let top = hdb ge (gpk - 0.001)
+  let fpk = mean(real(frequency) * top) / mean(top)
+
+  * a heavily damped or unstable response may have no -3 dB band in the sweep: flo and fhi may fail
+  let flo = 0
+  let fhi = 0
   let edge = gpk - 3.0103
   meas ac flo when hdb=edge rise=1
   meas ac fhi when hdb=edge fall=1
-  let fcm = sqrt(flo * fhi)
-  let qm = fcm / (fhi - flo)
+  let banded = (flo gt 0) and (fhi gt flo)
+  if banded
+    let fcm = sqrt(flo * fhi)
+  else
+    let fcm = fpk
+  end
 
   * Q takes the sign of the unwrapped phase slope at the centre (section 3.2): rising phase is unstable
   let ph = cph(h)
-  let f1 = fcm * 0.995
-  let f2 = fcm * 1.005
+  * a peak at an end of the sweep (real poles, no resonance) keeps both phase points inside it
+  let f1 = min(max(fcm * 0.995, 1.01e5), 4.9e9)
+  let f2 = f1 * 1.01
   meas ac p1 find ph at=$&f1
   meas ac p2 find ph at=$&f2
-  if p2 > p1
-    let qm = -qm
+  if banded
+    let qm = fcm / (fhi - flo)
+    if p2 > p1
+      let qm = -qm
+    end
+  else
+    * without a band, Q comes from the phase slope alone
+    let qm = -fcm * (p2 - p1) / (f2 - f1) / 2
+  end
+  if abs(qm) lt 1e-6
+    let qm = 1e-6
   end
   let iq = 1 / qm - 1 / $target_q
   set fc_now = $&fcm

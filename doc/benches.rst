@@ -39,9 +39,17 @@ The power-up part, benches/powerup.inc, ramps both supplies from 0 V in
 and runs each transient to 1 us. ringing_mv is the largest differential
 peak-to-peak at either node between 0.8 and 1 us over both orders, and
 cm_shift_mv the largest distance of a node common mode at 1 us from its value
-in the operating point at the tuned supplies. tests/test_benches.py runs that
-measurement on stand-in sources with known ringing and drift on both sides of
-the limits.
+in the operating point at the tuned supplies. latch_mv is the largest
+differential output held at either node at 1 us, because a block whose node
+latches rings no longer (design review R14). The project's own rows no_latch
+and no_latch_mc hold it under 100 mV at every corner and sample.
+tests/test_benches.py runs that measurement on stand-in sources with known
+ringing, drift and held output on both sides of the limits.
+
+Where the response has no -3 dB band inside the sweep (real poles, or a
+strongly negative damping), fc is taken at the magnitude peak and Q from the
+phase slope alone, Q = -(fc / 2) dphi/df, and the measures flo and fhi are
+listed as may_fail.
 
 Results
 -------
@@ -69,9 +77,59 @@ of the measured spread is 11.5 and 20 mV, inside the 50 mV margins.
 Run time
 --------
 
-The whole ``signoff run`` took 5 min 48 s of wall time and 40 min of CPU time
-on this machine (8 cores). One startup run (tuning and two 1 us transients)
-takes about 70 s of CPU, one tune run about 21 s, and the boundary and model
-benches about 6 and 3 s a corner. On two cores the 33 startup runs (three
-corners and 30 samples) take about 19 min, and the whole CI run is estimated at
-25 min.
+The whole ``signoff run``, with both planted faults, took 7 min 11 s of wall
+time and 40 min of CPU time on this machine (8 cores): 273 s for the
+specification rows and 156 s for the faults. One startup run (tuning and two
+1 us transients) takes about 70 s of CPU and up to 150 s where the faulted
+block oscillates, one tune run about 21 s, and the boundary and model benches
+about 6 and 3 s a corner. On two cores the 33 startup runs of the rows take
+about 19 min and the fault runs about 4 min, so the whole CI run is estimated
+at 30 min.
+
+Planted faults
+--------------
+
+Both faults apply tests/faults/wide_gain_boost.patch to a copy of the
+project. It widens the node-1 GEN pair from 6 to 48 fingers, the next whole
+number above 1.3 times 36.19 fingers, the width at which the damping of the
+biquad changes sign at tt with VDDQ at the 0.8 V floor and VDDC at its fc
+point (``rubiq gen1-limit tt``, which solves the GEN count and the fc point
+together because the wider pair loads node 1).
+
+======================================  ==========================================  =============================
+fault                                   build and check                             caught by
+======================================  ==========================================  =============================
+wide_gain_boost_oscillates              ``make schematic layout netlist``, which    the no_oscillation row
+                                        never re-runs ``rubiq size``
+wide_gain_boost_flagged                 ``rubiq check design/gmc_biquad.toml``      exit 1 and "unstable"
+======================================  ==========================================  =============================
+
+On the faulted copy the tune bench at tt reached fc with VDDC = 1.162 V but
+drove VDDQ to the floor and reported Q = -4.26, and the startup bench rang at
+1266 mV peak to peak with a common-mode shift of 76 mV (``signoff sim
+signoff/gmc_biquad.toml startup --corner tt --samples 0`` in that copy).
+``rubiq check`` reported 32 failed rules and "unstable" at tt, ff_hot, sf and
+fs.
+
+In the fault run of ``signoff run signoff/gmc_biquad.toml`` the startup bench
+gave:
+
+=========  =======  =======  ======  ==========  ==========  ==========
+corner     VDDC     VDDQ     Q       ringing     CM shift    held
+=========  =======  =======  ======  ==========  ==========  ==========
+tt         1.1617   0.8000   -4.26   1266 mV     75.9 mV     602 mV
+ss_cold    1.2682   0.9240   +10.00  1553 mV     46.5 mV     763 mV
+ff_hot     0.8000   0.8000   -0.02   0.0 mV      17.9 mV     664 mV
+=========  =======  =======  ======  ==========  ==========  ==========
+
+At ss_cold the faulted block tunes to Q = +10, so its operating point is
+damped for small signals (its floor boundary lies at 130 fingers), but node 1
+alone is regenerative (``rubiq check`` gives T1 = -313 uS) and the power-up
+transient still ends in a large oscillation. A damped operating point alone
+does not make a safe start-up, which is why the sizing rules keep T1 > 0 and
+T2 > 0 as well.
+
+tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
+build, extracts the block with ``signoff extract`` and finds 2 x 48 finger
+devices of 0.5 um NMOS and 1 um PMOS in the node-1 GEN pair. It also checks
+that the width stated in the patch is what ``rubiq gen1-limit tt`` prints.

@@ -9,8 +9,9 @@ no limit of the specification was eased.
 
 The covering tests and runs named in the table are those of the repository
 today. Where a row says "not built yet", the test or run is planned and does
-not exist. R12 came from a second pass over the plan, and R13 was found while
-the boundary bench was built.
+not exist. R12 came from a second pass over the plan, R13 was found while
+the boundary bench was built, and R14 by a run of the planted fault at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +94,8 @@ the boundary bench was built.
      - major
      - A per-node condition in the form of equation (7), lambda Vsat (sum of
        W) >= W_gen - W_cm, with fitted coefficients.
-     - stability_boundary row (boundary bench). The wide_gain_boost_flagged
-       fault is not built yet.
+     - stability_boundary row (boundary bench) and the
+       wide_gain_boost_flagged fault, caught by ``rubiq check``.
    * - R7
      - The fault build called ``make``, which re-ran ``rubiq size`` and
        overwrote the patched sizes, so the planted GEN width never reached the
@@ -105,9 +106,10 @@ the boundary bench was built.
        startup print their figures when the search fails, and startup then
        runs at the VDDQ floor. ``rubiq check`` scans the knob window and prints
        "unstable".
-     - wide_gain_boost_oscillates and wide_gain_boost_flagged faults, and a
-       test that the patched width reaches the extracted netlist. Not built
-       yet.
+     - wide_gain_boost_oscillates and wide_gain_boost_flagged faults, both
+       caught; tests/test_faults.py checks that the patched width reaches the
+       extracted netlist. The tune and startup benches print their figures
+       when the search finds no stable setting.
    * - R8
      - An untuned 4 sigma rule on T1 + T2 (sigma 0.055 gm at tt with the
        kit's mismatch) needs 5 to 17 times the gate area, and that area breaks
@@ -186,6 +188,18 @@ the boundary bench was built.
        positive. The gate-drain terms carry the excess phase of R3.
      - stability_boundary row (knob-floor sweep, 1.0% at tt), and
        tests/test_model.py, G and C against a simulated admittance matrix.
+   * - R14
+     - A planted GEN pair wide enough to break the boundary at tt leaves
+       ff_hot with real poles. The block then holds node 1 at a differential
+       DC state of 664 mV and rings no longer, so the ringing and
+       common-mode rows of the locked specification pass there.
+     - major
+     - The power-up bench also reports latch_mv, the largest differential
+       output held at the end of either transient, and the project's own rows
+       no_latch and no_latch_mc hold it under 100 mV. Mismatch gives at most
+       13.4 mV over the 30 samples at tt.
+     - no_latch and no_latch_mc rows (startup bench); tests/test_benches.py
+       on stand-in outputs either side of 100 mV.
 
 Steep Q knob
 ------------

@@ -113,9 +113,24 @@ def _check(args):
                   f"margin {result.margin:+.4g}  ({result.limit})")
     unstable = [c.name for c in corners if not predictions[c.name].stable_at_floor]
     if unstable:
-        print(f"unstable: no VDDQ in the knob window gives T1 + T2 > 0 at {', '.join(unstable)}")
+        print(f"unstable: no VDDQ in the knob window gives a damped biquad at {', '.join(unstable)}")
     print(f"{failed} rule{'s' if failed != 1 else ''} failed")
     return 1 if failed else 0
+
+
+def _gen1_limit(args):
+    import math
+
+    from .fit import load_fit
+    from .sizing import block_size, floor_boundary, wiring_estimate
+
+    design = load_biquad(args.design)
+    wiring = wiring_estimate(block_size(design)[0])
+    for corner in [find_corner(name) for name in args.corners] if args.corners else fit_corners():
+        fit = load_fit(Path(args.fit) / f"{corner.name}.json")
+        count, vddc = floor_boundary(fit, design, corner, args.fc, args.q, wiring)
+        print(f"{corner.name}: node-1 GEN boundary {count:.2f} fingers with VDDQ {corner.vknob_min} V and VDDC "
+              f"{vddc:.4f} V at fc; {args.factor} times is {math.ceil(args.factor * count)} fingers")
 
 
 def _wiring(args):
@@ -192,6 +207,15 @@ def main(argv=None):
         command.add_argument("--q", type=float, default=10.0)
         command.add_argument("--fit", default="build/rubiq/fit")
         command.set_defaults(run=run)
+
+    command = commands.add_parser("gen1-limit", help="node-1 GEN width at the stability boundary with VDDQ at the floor")
+    command.add_argument("corners", nargs="*")
+    command.add_argument("--design", default="design/gmc_biquad.toml")
+    command.add_argument("--fit", default="build/rubiq/fit")
+    command.add_argument("--fc", type=float, default=100e6)
+    command.add_argument("--q", type=float, default=10.0)
+    command.add_argument("--factor", type=float, default=1.3)
+    command.set_defaults(run=_gen1_limit)
 
     commands.add_parser("bench", help="the project's own benches, run by signoff", add_help=False)
     commands.add_parser("boundary", help="stability-boundary bench (signoff runs it at each corner)", add_help=False)

@@ -90,36 +90,29 @@ class Drawing:
         text = db.Text(net, db.Trans(db.Point((x0 + x1) // 2, (y0 + y1) // 2)))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
 
-    def contacts_along(self, name, x0, x1, cy, size, space, inset):
-        """A row of square cuts centred in [x0, x1] with at least inset to either end."""
-        room = x1 - x0 - 2 * inset
+    @staticmethod
+    def cut_starts(low, high, size, space, inset):
+        """Lower edges of a row of square cuts centred in [low, high], at least inset from either end."""
+        room = high - low - 2 * inset
         count = max(1, (room - size) // (size + space) + 1)
         used = count * size + (count - 1) * space
-        start = x0 + ((x1 - x0 - used) // 2 // 5) * 5
-        for index in range(count):
-            left = start + index * (size + space)
+        start = low + ((high - low - used) // 2 // 5) * 5
+        return [start + index * (size + space) for index in range(count)]
+
+    def contacts_along(self, name, x0, x1, cy, size, space, inset):
+        for left in self.cut_starts(x0, x1, size, space, inset):
             self.box(name, left, cy - size // 2, left + size, cy - size // 2 + size)
 
     def contacts_along_y(self, name, cx, y0, y1, size, space, inset):
-        room = y1 - y0 - 2 * inset
-        count = max(1, (room - size) // (size + space) + 1)
-        used = count * size + (count - 1) * space
-        start = y0 + ((y1 - y0 - used) // 2 // 5) * 5
-        for index in range(count):
-            bottom = start + index * (size + space)
+        for bottom in self.cut_starts(y0, y1, size, space, inset):
             self.box(name, cx - size // 2, bottom, cx - size // 2 + size, bottom + size)
 
     def contact_column(self, cx, y0, y1):
-        room = y1 - y0 - 2 * CONT_IN_ACTIV
-        count = max(1, (room - CONT) // (CONT + CONT_SPACE) + 1)
-        used = count * CONT + (count - 1) * CONT_SPACE
-        start = y0 + ((y1 - y0 - used) // 2 // 5) * 5
-        cuts = []
-        for index in range(count):
-            bottom = start + index * (CONT + CONT_SPACE)
+        """Contacts up a source or drain; returns the lowest and highest cut edge."""
+        starts = self.cut_starts(y0, y1, CONT, CONT_SPACE, CONT_IN_ACTIV)
+        for bottom in starts:
             self.box("Cont", cx - CONT // 2, bottom, cx + CONT // 2, bottom + CONT)
-            cuts.append((bottom, bottom + CONT))
-        return cuts[0][0], cuts[-1][1]
+        return starts[0], starts[-1] + CONT
 
     def write(self, path):
         path = Path(path)

@@ -149,13 +149,14 @@ class BiquadPoint:
 
     @property
     def w0(self):
+        """Resonance frequency; zero where the poles are real and there is none."""
         b2, _, b0 = self.coefficients
-        return (b0 / b2) ** 0.5
+        return (b0 / b2) ** 0.5 if b0 * b2 > 0 else 0.0
 
     @property
     def q(self):
         b2, b1, b0 = self.coefficients
-        return (b0 * b2) ** 0.5 / b1
+        return (b0 * b2) ** 0.5 / b1 if b0 * b2 > 0 else 0.0
 
 
 def _net(name):

@@ -496,3 +496,21 @@ def prescreen(fit_dir, corners, fc, q, options=Options(), unit=(0.5, 1.0)):
     if lowest > fc:
         raise SizingError(f"no size meets rule fc_window: at {fast.name} the slowest candidate stays at "
                           f"{lowest / 1e6:.1f} MHz with VDDC at {fast.vknob_min + MARGIN:.2f} V, over {fc / 1e6:g} MHz")
+
+
+def floor_boundary(fit, design, corner, fc, q, wiring, passes=6):
+    """Node-1 GEN fingers at which the damping changes sign with VDDQ at the knob floor and VDDC at its
+    fc point. The GEN pair loads node 1 and so moves the fc point, so the two are solved together."""
+    from .model import biquad_boundary
+
+    count = float(design.fingers["gen1"])
+    vddc = None
+    for _ in range(passes):
+        trial = with_fingers(design, gen1=max(1, round(count)))
+        vddc = tune(fit, trial, corner, fc, q, wiring=wiring, vddq=corner.vknob_min, measured=False).vddc
+        updated = biquad_boundary(fit, design, vddc, corner.vknob_min, cap_scale=corner.cap_scale, wiring=wiring)
+        if abs(updated - count) < 0.01:
+            count = updated
+            break
+        count = updated
+    return count, vddc

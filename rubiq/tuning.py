@@ -70,7 +70,10 @@ def _bisect(function, low, high, steps):
 
 
 def _polynomial(point):
+    """fc and 1/Q from the characteristic polynomial; real poles give fc = 0 and an infinite 1/Q."""
     b2, b1, b0 = point.coefficients
+    if b0 * b2 <= 0:
+        return 0.0, math.inf
     return point.w0 / (2 * math.pi), b1 / (b0 * b2) ** 0.5
 
 
@@ -89,7 +92,7 @@ def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None
 
     def errors(vddc, vddq_):
         f, inverse_q = _polynomial(point(vddc, vddq_))
-        return math.log(f / fc), inverse_q - 1.0 / q
+        return math.log(max(f, 1.0) / fc), inverse_q - 1.0 / q
 
     reached_c = reached_q = True
     if vddq is None:

@@ -1,0 +1,71 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rubiq.design import load_biquad
+from rubiq.netlist import read_subckts, spice_number
+
+ROOT = Path(__file__).parent.parent
+PATCH = ROOT / "tests" / "faults" / "wide_gain_boost.patch"
+KEEP = ("rubiq", "design", "signoff", "benches", "xschem", "Makefile", "pyproject.toml")
+
+
+def _gen1_devices(netlist):
+    """Finger devices of the node-1 GEN pair: gate on one node-1 half, channel from the other to its rail."""
+    devices = read_subckts(netlist)["gmc_biquad"]["devices"]
+    found = {"sg13_lv_nmos": [], "sg13_lv_pmos": []}
+    rails = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vddq"}
+    for _, nodes, model, parameters in devices:
+        if model not in found:
+            continue
+        drain, gate, source = nodes[0], nodes[1], nodes[2]
+        channel = {drain, source}
+        if rails[model] in channel and {gate} | (channel - {rails[model]}) == {"out1p", "out1n"}:
+            found[model].append(spice_number(parameters["w"]))
+    return found["sg13_lv_nmos"], found["sg13_lv_pmos"]
+
+
+def test_planted_width_reaches_the_extracted_netlist(tmp_path):
+    copy = tmp_path / "project"
+    copy.mkdir()
+    for name in KEEP:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name)
+        else:
+            shutil.copy(source, copy / name)
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+    design = load_biquad(copy / "design" / "gmc_biquad.toml")
+    assert design.fingers["gen1"] == 48
+
+    env = dict(os.environ, HOME=os.environ.get("HOME") or str(tmp_path))
+    subprocess.run(["make", "schematic", "layout", "netlist", f"PYTHON={sys.executable}"], cwd=copy, env=env,
+                   check=True, capture_output=True)
+    result = subprocess.run(["signoff", "extract", "signoff/gmc_biquad.toml", "gmc_biquad"], cwd=copy, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    nmos, pmos = _gen1_devices(copy / "build" / "extracted" / "gmc_biquad.spice")
+
+    # one device a finger in each half, each as wide as the unit finger
+    assert len(nmos) == len(pmos) == 2 * 48
+    assert sum(nmos) == pytest.approx(2 * 48 * design.wn * 1e-6)
+    assert sum(pmos) == pytest.approx(2 * 48 * design.wp * 1e-6)
+
+
+def test_patch_states_what_the_tool_computes():
+    text = PATCH.read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug")
+    stated = float(re.search(r"1\.3 times (\d+\.\d+)", text).group(1))
+    planted = int(re.search(r"^\+gen1 = (\d+)$", text, re.M).group(1))
+    assert planted == int(-(-1.3 * stated // 1))
+    fit = ROOT / "build" / "rubiq" / "fit" / "tt.json"
+    assert fit.is_file(), "run make fit before the tests"
+    result = subprocess.run([sys.executable, "-m", "rubiq", "gen1-limit", "tt"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    computed = float(re.search(r"boundary (\d+\.\d+) fingers", result.stdout).group(1))
+    assert computed == pytest.approx(stated, abs=0.01)
