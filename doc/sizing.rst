@@ -123,9 +123,9 @@ Q error budget, in percent of Q, from ``make predict``:
 =========  ======  ======  ===========  ============  ==================
 corner     fit_gm  fit_go  capacitance  excess_phase  excess_phase_term
 =========  ======  ======  ===========  ============  ==================
-tt         0.53    0.06    0.44         0.06          6.3
-ss_cold    0.80    0.08    0.40         0.06          5.9
-ff_hot     0.52    0.01    0.49         0.07          6.9
+tt         0.53    0.06    0.42         0.06          6.3
+ss_cold    0.80    0.08    0.38         0.06          5.9
+ff_hot     0.52    0.01    0.47         0.07          6.9
 =========  ======  ======  ===========  ============  ==================
 
 fit_gm and fit_go are the worst gaps between table lookup and a direct

@@ -6,7 +6,7 @@ import numpy as np
 
 from .biquad import CORE, PAIRS, Biquad
 from .fit import load_fit
-from .model import ModelError, _net, biquad_point, mim_half
+from .model import ModelError, _net, biquad_point, mim_half, wiring_matrix
 from .tuning import _bisect, _polynomial, tune
 
 MARGIN = 0.05  # V inside the knob window
@@ -113,7 +113,8 @@ def _spreads(fit, design, corner, tuned, wiring):
         s = sigma[design.length_core if role in CORE else design.length_control]
         # each half has n independent fingers and the differential mode averages the halves
         variance = n * (s * small["gm"]) ** 2 / 2
-        t_variance[_net(outa)[0] - 1] += variance if role[:2] in ("cm", "ge") else 0.0
+        if role.startswith(("cm", "gen")):
+            t_variance[_net(outa)[0] - 1] += variance
         gm_relative[role] = s / math.sqrt(2 * n)
 
     def total_t(vddq):
@@ -184,7 +185,10 @@ def _q_budget(fit, design, corner, tuned, wiring):
     plain = replace(base, c=[[base.c[0][0], 0.0], [0.0, base.c[1][1]]])
     term = abs(_polynomial(base)[1] / _polynomial(plain)[1] - 1)
     heavier = [(a, b, 1.5 * c) for a, b, c in wiring]
-    devices = replace(base, c=[[base.c[0][0] * 1.0, base.c[0][1] * 1.05], [base.c[1][0] * 1.05, base.c[1][1]]])
+    # device capacitance is what the node holds beyond Cf and the wiring estimate
+    cf_node, extra = 4 * mim_half(design.cap.side, corner.cap_scale), wiring_matrix(wiring)
+    devices = replace(base, c=[[base.c[i][j] + 0.05 * (base.c[i][j] - extra[i][j] - (cf_node if i == j else 0.0))
+                                for j in (0, 1)] for i in (0, 1)])
     return {
         "fit_gm": 100 * abs(q_of(gm_scale={"gen1": 1 + gap_gm, "gen2": 1 + gap_gm}) / q0 - 1),
         "fit_go": 100 * abs(q_of(go_scale=1 + gap_go) / q0 - 1),
