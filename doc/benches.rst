@@ -133,3 +133,33 @@ tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
 build, extracts the block with ``signoff extract`` and finds 2 x 48 finger
 devices of 0.5 um NMOS and 1 um PMOS in the node-1 GEN pair. It also checks
 that the width stated in the patch is what ``rubiq gen1-limit tt`` prints.
+
+Crossings
+---------
+
+The tune and startup benches were run once outside CI at the crossings that
+the ranges of the specification allow, with ``signoff sim
+signoff/crossings.toml tune --samples 0`` and the same for startup.
+signoff/crossings.toml holds the crossing corners beside the locked ones.
+
+============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
+crossing      process    temp    cap   VDDC     VDDQ     fc err   Q       power    start-up
+============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
+ss_cold_bcs   ss         -40 C   bcs   1.1723   1.1840   0.005%   10.003  0.454    settles
+ff_hot_wcs    ff         125 C   wcs   0.9736   1.0278   0.003%   9.998   0.855    settles
+ss_hot        ss         125 C   wcs   1.2238   1.2669   0.002%   10.002  1.094    settles
+ff_cold       ff         -40 C   bcs   0.9486   0.9641   0.000%   9.999   0.364    settles
+ff_hot_floor  ff         125 C   bcs   0.8000   0.8000   23.8%    4.08    0.308    settles
+============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
+
+Supplies are in V and power in mW. "settles" means ringing under 2e-6 mV, a
+common-mode shift under 0.0005 mV and a held differential output under
+1e-7 mV after both supply orders.
+
+* ss_hot misses the power row: the slow devices need VDDC = 1.224 V for fc
+  and draw more current hot than cold, 1.094 mW against 1 mW. The sizing
+  rules do not run at this corner, and the miss stands in signoff/pending.
+* ff_hot_floor pins both knobs at the 0.8 V floor. The block cannot tune
+  there (fc 23.8% low, Q 4.1), which no row asks of it, and it starts up
+  cleanly, so the floor holds no latch or oscillation.
+* Every other row held at every crossing.

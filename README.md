@@ -32,4 +32,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is now SIGNOFF PASS. The block is drawn at the sizes of `rubiq size` (3500 um2), and every binding row of the specification is met at all three corners and over the 30 mismatch samples. The stretch rows for noise and IIP3 have no bench yet. The planted faults of design review R7 are caught on every run (doc/benches.rst). signoff/pending still holds the project's own row for the crossing runs. The fit covers all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` hold every rule at sf and fs as well (design review R12).
+The primitives and the block pass DRC, LVS and extraction in `signoff run signoff/gmc_biquad.toml`, whose verdict is now SIGNOFF PASS. The block is drawn at the sizes of `rubiq size` (3500 um2), and every binding row of the specification is met at all three corners and over the 30 mismatch samples. The stretch rows for noise and IIP3 have no bench yet. The planted faults of design review R7 are caught on every run (doc/benches.rst). The crossing runs outside CI met every row but power at ss and 125 C (1.094 mW), which stands in signoff/pending (doc/benches.rst). The fit covers all five cornerMOSlv process corners (tt, ss, ff, sf and fs), and `rubiq size` and `rubiq check` hold every rule at sf and fs as well (design review R12).
