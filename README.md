@@ -2,7 +2,7 @@
 
 rubiq sizes inverter-only Gm-C filters on IHP SG13G2 with the 1.2 V sg13_lv_nmos and sg13_lv_pmos devices. The first block is a fully differential shared-control biquad at 100 MHz and Q 10, tuned by its core supply (VDDC, centre frequency) and its control supply (VDDQ, Q). It follows "Analysis and Design of Inverter-Type Gm-C Bandpass Filter", section 3.1.
 
-The block is built from two primitives of our own, drawn with klayout.db on the kit's layers and drawn as xschem schematics by the tool:
+The block is built from two primitives of our own, drawn with klayout.db on the kit's layers and written as xschem schematics by the tool:
 
 | primitive | contents | ports |
 |---|---|---|
@@ -13,7 +13,7 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
 
 ## Use
 
-    make          # model fit, schematics, layouts and netlists into build/
+    make          # model fit, schematics, layouts, netlists and predictions into build/
     make test     # pytest, then signoff run signoff/gmc_biquad.toml
 
 `make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` fits every candidate length and runs `rubiq size`, which rewrites design/gmc_biquad.toml; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `rubiq boundary` and `rubiq bench model` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
@@ -26,7 +26,8 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
 | IHP SG13G2 kit under PDK_ROOT | layer map, xschem symbols, ngspice models |
 | KLayout (Python module klayout) | drawing the layouts |
 | xschem | netlisting the schematics |
-| Magic, Netgen, ngspice | run by signoff |
+| ngspice | the model fit, the boundary and model benches, and the decks that signoff runs |
+| Magic, Netgen | run by signoff for LVS and extraction |
 
 Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed stands on the pending list (signoff/pending), which CI prints. Every package the brief names is served on this machine, so none is replaced.
 
