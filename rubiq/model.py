@@ -164,6 +164,27 @@ def _net(name):
     return (NODES[name], 1 if name.endswith("p") else -1) if name in NODES else (None, 0)
 
 
+def length_of(design: Biquad, role):
+    return design.length_core if role in CORE else design.length_control
+
+
+def role_tables(fit: Fit, design: Biquad):
+    """The fitted unit tables of each pair role, at the role's own length."""
+    return {role: fit.tables(length_of(design, role)) for role in PAIRS}
+
+
+def small_signals(fit: Fit, design: Biquad, point, vddc, vddq):
+    """Supply, output node and unit-inverter small-signal values of each pair role at a solved point."""
+    tables = role_tables(fit, design)
+    level = {None: point.input_cm, 1: point.cm1, 2: point.cm2}
+    found = {}
+    for role, (supply, ina, _, outa, _) in PAIRS.items():
+        vdd = vddc if supply == "vddc" else vddq
+        node = _net(outa)[0]
+        found[role] = (vdd, node, tables[role].inverter(vdd, level[_net(ina)[0]], level[node]))
+    return found
+
+
 def node_conditions(fit: Fit, design: Biquad, vddc, vddq, fingers=None):
     """Per-node stability condition in the form of equation (7), lambda Vsat (sum of W) >= W_gen - W_cm.
 
@@ -172,17 +193,14 @@ def node_conditions(fit: Fit, design: Biquad, vddc, vddq, fingers=None):
     """
     fingers = {**design.fingers, **(fingers or {})}
     point = biquad_point(fit, design, vddc, vddq, fingers)
-    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
-    unit = tables["gm1"].inverter(vddc, point.input_cm, point.input_cm)["gm"]
-    level = {1: point.cm1, 2: point.cm2}
+    unit = role_tables(fit, design)["gm1"].inverter(vddc, point.input_cm, point.input_cm)["gm"]
+    signals = small_signals(fit, design, point, vddc, vddq)
     result = {}
     for node in (1, 2):
         width = go = boost = 0.0
-        for role, (supply, ina, _, outa, _) in PAIRS.items():
-            if _net(outa)[0] != node:
+        for role, (_, out_node, small) in signals.items():
+            if out_node != node:
                 continue
-            vin = point.input_cm if _net(ina)[0] is None else level[_net(ina)[0]]
-            small = tables[role].inverter(vddc if supply == "vddc" else vddq, vin, level[node])
             width += fingers[role] * small["gm"] / unit
             go += fingers[role] * small["go"]
             if role.startswith("gen"):
@@ -214,7 +232,7 @@ def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=No
                  gm_scale=None, go_scale=1.0):
     """Node common modes and the half-circuit G and C matrices of the biquad at its DC operating point."""
     fingers = {**design.fingers, **(fingers or {})}
-    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
+    tables = role_tables(fit, design)
     supply = {role: (vddc if PAIRS[role][0] == "vddc" else vddq) for role in PAIRS}
     vin = tables["gm1"].trip(vddc) if input_cm is None else input_cm
     if cap_scale is None:

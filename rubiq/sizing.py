@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import CORE, PAIRS, Biquad
+from .biquad import Biquad
 from .fit import load_fit
-from .model import ModelError, _net, biquad_point, mim_half, wiring_matrix
+from .model import ModelError, biquad_point, length_of, mim_half, small_signals, wiring_matrix
 from .tuning import _bisect, _polynomial, tune
 
 MARGIN = 0.05  # V inside the knob window
@@ -101,20 +101,15 @@ def _mismatch_sigma(fit, design):
 def _spreads(fit, design, corner, tuned, wiring):
     """Four-sigma-ready spreads of the tuned VDDC and VDDQ from finger gm mismatch."""
     sigma = _mismatch_sigma(fit, design)
-    point = tuned.point
-    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
-    level = {None: point.input_cm, 1: point.cm1, 2: point.cm2}
     t_variance = [0.0, 0.0]
     gm_relative = {}
-    for role, (supply, ina, _, outa, _) in PAIRS.items():
-        vdd = tuned.vddc if supply == "vddc" else tuned.vddq
-        small = tables[role].inverter(vdd, level[_net(ina)[0]], level[_net(outa)[0]])
+    for role, (_, node, small) in small_signals(fit, design, tuned.point, tuned.vddc, tuned.vddq).items():
         n = design.fingers[role]
-        s = sigma[design.length_core if role in CORE else design.length_control]
+        s = sigma[length_of(design, role)]
         # each half has n independent fingers and the differential mode averages the halves
         variance = n * (s * small["gm"]) ** 2 / 2
         if role.startswith(("cm", "gen")):
-            t_variance[_net(outa)[0] - 1] += variance
+            t_variance[node - 1] += variance
         gm_relative[role] = s / math.sqrt(2 * n)
 
     def total_t(vddq):
@@ -136,15 +131,11 @@ def _spreads(fit, design, corner, tuned, wiring):
 def _noise(fit, design, tuned, response):
     """Input-referred noise in the -3 dB band: the paper's section 3.3 with gm1 squared, both halves."""
     point = tuned.point
-    tables = {role: fit.tables(design.length_core if role in CORE else design.length_control) for role in PAIRS}
-    level = {None: point.input_cm, 1: point.cm1, 2: point.cm2}
     temp = fit.data["corner"]["temp"] + 273.15
     current = [0.0, 0.0]
-    for role, (supply, ina, _, outa, _) in PAIRS.items():
-        vdd = tuned.vddc if supply == "vddc" else tuned.vddq
-        small = tables[role].inverter(vdd, level[_net(ina)[0]], level[_net(outa)[0]])
-        gamma = fit.at_trip(design.length_core if role in CORE else design.length_control, vdd)["gamma"]
-        current[_net(outa)[0] - 1] += 4 * BOLTZMANN * temp * gamma * design.fingers[role] * small["gm"]
+    for role, (vdd, node, small) in small_signals(fit, design, point, tuned.vddc, tuned.vddq).items():
+        gamma = fit.at_trip(length_of(design, role), vdd)["gamma"]
+        current[node - 1] += 4 * BOLTZMANN * temp * gamma * design.fingers[role] * small["gm"]
     fc = response.fc
     bandwidth = fc / abs(response.q)
     c2 = point.c[1][1]
