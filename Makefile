@@ -18,10 +18,11 @@ predict: fit
 check: predict
 	$(RUBIQ) check design/gmc_biquad.toml
 
-# sizing, outside CI: fit every candidate length, then search and rewrite design/gmc_biquad.toml
+# sizing, outside CI: fit every candidate finger and length, then search and rewrite design/gmc_biquad.toml
+JOBS ?= 2
 size:
-	$(RUBIQ) fit --lengths 0.13 0.18 0.25 --out build/rubiq/fit_size --work build/rubiq/fit_size/work --jobs 2
-	$(RUBIQ) size --fit build/rubiq/fit_size --jobs 2
+	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out build/rubiq/fit_size --work build/rubiq/fit_size/work --jobs $(JOBS)
+	$(RUBIQ) size --fit build/rubiq/fit_size --jobs $(JOBS)
 
 schematic:
 	$(RUBIQ) schematic --out build/xschem

@@ -2,4 +2,9 @@
 .include $ROOT/build/netlist/testbench.spice
 .include $ROOT/benches/tuning.inc
 .include $ROOT/benches/powerup.inc
+
+.control
+echo "vddc_code = $code_c"
+echo "vddq_code = $code_q"
+.endc
 .end

@@ -9,25 +9,44 @@ benches/tuning.inc.
 =========================  ==========================================================
 part                       description
 =========================  ==========================================================
-supplies                   VDDC and VDDQ from ideal sources; a 0 V source in series
-                           with the block's VDDC measures its current apart from the
-                           testbench
+supplies                   VDDC and VDDQ from ideal sources set on the knob grid; a
+                           0 V source in series with the block's VDDC measures its
+                           current apart from the testbench
 input common mode          a self-biased replica of one core finger on VDDC
                            (build/netlist/testbench.spice, written from the design
                            file by ``rubiq netlist``), so it follows the tuned supply
 input                      0.5 V AC on each input in antiphase; a 20 mV differential
                            kick of 5 ns at 300 ns for the transients
-tuning                     four bisection passes of 16 steps inside [vknob_min, vdd]:
-                           VDDC on fc with VDDQ = VDDC, VDDQ on 1/Q, VDDC on fc,
-                           VDDQ on 1/Q
-measurement                AC from 100 kHz to 5 GHz at 400 points a decade; fc is the
-                           geometric mean of the -3 dB points and the magnitude of Q is fc over
-                           their distance
+tuning                     knob codes from vknob_min in steps of knob_step (2 mV,
+                           codes 0 to 260); four passes: the VDDC code on fc with
+                           VDDQ on the same code, the VDDQ code on Q, the VDDC code
+                           on fc, the VDDQ code on Q
+measurement                an operating point, then AC from 100 kHz to 5 GHz at 400
+                           points a decade; fc is the geometric mean of the -3 dB
+                           points and the magnitude of Q is fc over their distance
 sign of Q                  the continuous phase (cph) at 0.5% either side of fc; a
                            rising phase is a right-half-plane pole pair and makes Q
                            negative ("Analysis and Design of Inverter-Type Gm-C
                            Bandpass Filter", section 3.2)
 =========================  ==========================================================
+
+Each pass bisects the codes of one knob with the other held. It then takes the
+nearer of the two codes around the target (by |fc - 100 MHz| or |Q - 10|), or
+the code at the window edge where the target lies outside the window. The
+bench prints the codes as vddc_code and vddq_code beside the volts, and
+q_tuned and fc_reach are judged at the codes the search ends on. On a
+behavioural stand-in with the measured steepness (tests/test_benches.py) the
+search ends on the nearest code, takes the last code of the window and the
+floor where the root lies just beyond them, and ends outside Q 8 to 12 where
+one code moves 1/Q by more than the whole band.
+
+A node latched at DC and a real right-half-plane pole both read as a heavily
+damped filter in the AC magnitude, with a small positive Q from the phase
+slope (design review R26). The bench therefore also counts Q as negative where
+the operating point holds either node more than 100 mV off balance, or where
+the response at 100 kHz does not invert. The constant term of the
+characteristic polynomial, T1 T2 + gm3 gm4, is then negative, and the block
+latches at power-up.
 
 A filter with no stable setting in the window drives the VDDQ search to the
 floor, where the last VDDC pass puts fc on target. The bench then reports that
@@ -44,7 +63,9 @@ differential output held at either node at 1 us, because a block whose node
 latches rings no longer (design review R14). The project's own rows no_latch
 and no_latch_mc hold it under 100 mV at every corner and sample.
 tests/test_benches.py runs that measurement on stand-in sources with known
-ringing, drift and held output on both sides of the limits.
+ringing, drift and held output on both sides of the limits. A block that
+settles well rings at a few nanovolts, so the three figures are listed in the
+bench's as_printed and signoff judges them as printed (design review R25).
 
 Where the response has no -3 dB band inside the sweep (real poles, or a
 strongly negative damping), fc is taken at the magnitude peak and Q from the
@@ -56,45 +77,58 @@ Results
 
 ``signoff run signoff/gmc_biquad.toml`` on the sized design gave:
 
-=========  =======  =======  ========  ======  =======  ========  ===========  ===========
-corner     VDDC     VDDQ     fc error  Q       power    gain      ringing      CM shift
-=========  =======  =======  ========  ======  =======  ========  ===========  ===========
-tt         1.0741   1.0980   0.0026%   10.000  0.597    1.90 dB   1.8e-6 mV    0.0005 mV
-ss_cold    1.2228   1.2372   0.0010%   9.999   0.646    1.91 dB   1.6e-6 mV    0.0002 mV
-ff_hot     0.8966   0.9415   0.0010%   10.002  0.578    1.91 dB   2.0e-6 mV    0.0003 mV
-=========  =======  =======  ========  ======  =======  ========  ===========  ===========
+=========  =============  =============  ========  ======  =======  ========  ===========  ===========
+corner     VDDC (code)    VDDQ (code)    fc error  Q       power    gain      ringing      CM shift
+=========  =============  =============  ========  ======  =======  ========  ===========  ===========
+tt         1.084 (142)    1.072 (136)    0.040%    10.474  0.425    1.33 dB   3.0e-6 mV    0.0003 mV
+ss_cold    1.258 (229)    1.240 (220)    0.254%    9.464   0.471    0.45 dB   4.5e-7 mV    0.0003 mV
+ff_hot     0.864 (32)     0.862 (31)     0.201%    9.467   0.375    0.43 dB   9.9e-7 mV    0.0001 mV
+ss_hot     1.196 (198)    1.184 (192)    0.130%    9.652   0.698    0.60 dB   1.7e-6 mV    0.0004 mV
+=========  =============  =============  ========  ======  =======  ========  ===========  ===========
 
-Supplies are in V and power in mW. The tuned supplies lie within 0.5 mV of
-those that ``rubiq predict`` gave (doc/sizing.rst).
+Supplies are in V and power in mW. The bench ends one code above the tool's
+prediction for both knobs at tt, ss_hot and ff_hot, and on the same codes at
+ss_cold (doc/sizing.rst). Q lies within half a code of 10, which at these
+sizes is 0.2 to 0.4 of Q.
 
 Over the 30 mismatch samples at tt of the same run every sample tuned to Q
-between 9.996 and 10.003 and settled, with ringing under 2.5e-6 mV and a common-mode shift
-under 0.0005 mV. The tuned VDDC ranged from 1.0685 to 1.0836 V (sigma 2.9 mV)
-and VDDQ from 1.0908 to 1.1105 V (sigma 5.0 mV). The tool predicted sigmas of
-1.8 and 3.7 mV, so it underestimates the spread by about a third. Four sigma
-of the measured spread is 11.5 and 20 mV, inside the 50 mV margins.
+between 9.42 and 10.51 and settled, with ringing under 4e-6 mV, a common-mode
+shift under 0.0005 mV and a held differential output of 2.7 to 15.4 mV. The
+tuned VDDC ranged from 1.076 to 1.088 V (codes 138 to 144, sigma 3.4 mV) and
+VDDQ from 1.054 to 1.080 V (codes 127 to 140, sigma 6.4 mV). The tool
+predicted sigmas of 2.3 and 3.7 mV, so it underestimates the spread by a third
+to a half. Four sigma of the measured spread is 14 and 26 mV, inside the
+50 mV margins.
 
 Run time
 --------
 
-The whole ``signoff run``, with both planted faults, took 7 min 11 s of wall
-time and 40 min of CPU time on this machine (8 cores): 273 s for the
-specification rows and 156 s for the faults. One startup run (tuning and two
-1 us transients) takes about 70 s of CPU and up to 150 s where the faulted
-block oscillates, one tune run about 21 s, and the boundary and model benches
-about 6 and 3 s a corner. On two cores the 33 startup runs of the rows take
-about 19 min and the fault runs about 4 min, so the whole CI run is estimated
-at 30 min.
+The whole ``signoff run``, with both planted faults, took 4 min 8 s of wall
+time and 24 min of CPU time on this machine (8 cores): 159 s for the
+specification rows and 88 s for the faults. The tuning search now takes about
+45 AC runs, where the bisection in volts took 65. On two cores the run is
+estimated at 12 min, and the whole CI run at about 16 min.
 
 Planted faults
 --------------
 
 Both faults apply tests/faults/wide_gain_boost.patch to a copy of the
-project. It widens the node-1 GEN pair from 6 to 48 fingers, the next whole
-number above 1.3 times 36.19 fingers, the width at which the damping of the
+project. It widens the node-1 GEN pair from 9 to 70 fingers, the next whole
+number above 1.2 times 58.17 fingers, the width at which the damping of the
 biquad changes sign at tt with VDDQ at the 0.8 V floor and VDDC at its fc
 point (``rubiq gen1-limit tt``, which solves the GEN count and the fc point
-together because the wider pair loads node 1).
+together because the wider pair loads node 1). No VDDQ in the window damps
+that block at tt.
+
+The plan planted 1.3 times the boundary. At the present sizes that pair (76
+fingers) makes node 1 a latch: in the fault run the transient held 820 to
+1010 mV at tt, ff_hot and ss_hot without ringing, and ss_cold tuned and
+settled, so no_oscillation could not catch it (design review R26). A
+schematic-level power-up transient at tt, with VDDC = 1.124 V, VDDQ at the
+floor and the node-1 GEN count swapped into the xschem netlist (a scratch deck
+around benches/powerup.inc, not kept), rang at 1140 to 1333 mV for 56 to 72
+fingers and latched at 76. The factor is therefore 1.2, which breaks the
+stability condition and oscillates, as the fault is meant to.
 
 ======================================  ==========================================  =============================
 fault                                   build and check                             caught by
@@ -104,35 +138,29 @@ wide_gain_boost_oscillates              ``make schematic layout netlist``, which
 wide_gain_boost_flagged                 ``rubiq check design/gmc_biquad.toml``      exit 1 and "unstable"
 ======================================  ==========================================  =============================
 
-On the faulted copy the tune bench at tt reached fc with VDDC = 1.162 V but
-drove VDDQ to the floor and reported Q = -4.26, and the startup bench rang at
-1266 mV peak to peak with a common-mode shift of 76 mV (``signoff sim
-signoff/gmc_biquad.toml startup --corner tt --samples 0`` in that copy).
-``rubiq check`` reported 32 failed rules and "unstable" at tt, ff_hot, sf and
-fs.
-
 In the fault run of ``signoff run signoff/gmc_biquad.toml`` the startup bench
 gave:
 
-=========  =======  =======  ======  ==========  ==========  ==========
-corner     VDDC     VDDQ     Q       ringing     CM shift    held
-=========  =======  =======  ======  ==========  ==========  ==========
-tt         1.1617   0.8000   -4.26   1266 mV     75.9 mV     602 mV
-ss_cold    1.2682   0.9240   +10.00  1553 mV     46.5 mV     763 mV
-ff_hot     0.8000   0.8000   -0.02   0.0 mV      17.9 mV     664 mV
-=========  =======  =======  ======  ==========  ==========  ==========
+=========  =======  =======  ========  ==========  ==========
+corner     VDDC     VDDQ     Q         ringing     held
+=========  =======  =======  ========  ==========  ==========
+tt         1.148    0.800    -7.30     1277 mV     619 mV
+ss_cold    1.294    0.888    +10.02    6.5e-7 mV   1.9e-7 mV
+ff_hot     1.320    0.800    -0.007    9.5e-8 mV   538 mV
+ss_hot     1.296    0.800    -19.46    957 mV      423 mV
+=========  =======  =======  ========  ==========  ==========
 
-At ss_cold the faulted block tunes to Q = +10, so its operating point is
-damped for small signals (its floor boundary lies at 130 fingers), but node 1
-alone is regenerative (``rubiq check`` gives T1 = -313 uS) and the power-up
-transient still ends in a large oscillation. A damped operating point alone
-does not make a safe start-up, which is why the sizing rules keep T1 > 0 and
-T2 > 0 as well.
+At ss_cold the faulted block tunes to Q = +10 and settles, although ``rubiq
+check`` gives T1 = -275 uS there: node 1 is regenerative on its own, and
+check names ss_cold as unstable for that reason (design review R24). At ff_hot
+the block latches, which the no_latch row catches. ``rubiq check`` on the
+faulted design failed 63 rules and printed "unstable" for every fitted corner.
 
 tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
-build, extracts the block with ``signoff extract`` and finds 2 x 48 finger
-devices of 0.5 um NMOS and 1 um PMOS in the node-1 GEN pair. It also checks
-that the width stated in the patch is what ``rubiq gen1-limit tt`` prints.
+build, extracts the block with ``signoff extract`` and finds 2 x 70 finger
+devices of 0.3 um NMOS and 0.6 um PMOS in the node-1 GEN pair. It also checks
+that the width stated in the patch is what ``rubiq gen1-limit tt`` prints, and
+that ``rubiq check`` on the faulted design names ss_cold as regenerative.
 
 Crossings
 ---------
@@ -140,26 +168,26 @@ Crossings
 The tune and startup benches were run once outside CI at the crossings that
 the ranges of the specification allow, with ``signoff sim
 signoff/crossings.toml tune --samples 0`` and the same for startup.
-signoff/crossings.toml holds the crossing corners beside the locked ones.
+signoff/crossings.toml holds the crossing corners beside the locked ones, and
+``rubiq check`` holds every sizing rule at them too. Slow and hot (ss_hot) is
+now a locked corner.
 
-============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
-crossing      process    temp    cap   VDDC     VDDQ     fc err   Q       power    start-up
-============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
-ss_cold_bcs   ss         -40 C   bcs   1.1723   1.1840   0.005%   10.003  0.454    settles
-ff_hot_wcs    ff         125 C   wcs   0.9736   1.0278   0.003%   9.998   0.855    settles
-ss_hot        ss         125 C   wcs   1.2238   1.2669   0.002%   10.002  1.094    settles
-ff_cold       ff         -40 C   bcs   0.9486   0.9641   0.000%   9.999   0.364    settles
-ff_hot_floor  ff         125 C   bcs   0.8000   0.8000   23.8%    4.08    0.308    settles
-============  =========  ======  ====  =======  =======  =======  ======  =======  ==========
+============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
+crossing      process    temp    cap   VDDC (code)    VDDQ (code)    fc err   Q       power    start-up
+============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
+ss_cold_bcs   ss         -40 C   bcs   1.214 (207)    1.198 (199)    0.121%   9.607   0.339    settles
+ff_hot_wcs    ff         125 C   wcs   0.926 (63)     0.926 (63)     0.078%   10.059  0.536    settles
+ff_cold       ff         -40 C   bcs   0.972 (86)     0.960 (80)     0.398%   9.712   0.278    settles
+ff_hot_floor  ff         125 C   bcs   0.800 (0)      0.800 (0)      19.6%    10.93   0.252    settles
+============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
 
-Supplies are in V and power in mW. "settles" means ringing under 2e-6 mV, a
-common-mode shift under 0.0005 mV and a held differential output under
-1e-7 mV after both supply orders.
+Supplies are in V and power in mW. "settles" means ringing under 2.1e-4 mV,
+a common-mode shift under 0.0005 mV and a held differential output under
+1e-6 mV after both supply orders.
 
-* ss_hot misses the power row: the slow devices need VDDC = 1.224 V for fc
-  and draw more current hot than cold, 1.094 mW against 1 mW. The sizing
-  rules do not run at this corner, and the miss stands in signoff/pending.
 * ff_hot_floor pins both knobs at the 0.8 V floor. The block cannot tune
-  there (fc 23.8% low, Q 4.1), which no row asks of it, and it starts up
-  cleanly, so the floor holds no latch or oscillation.
-* Every other row held at every crossing.
+  there (fc 19.6% low), which the knob window of the specification does not
+  ask of it, and it starts up cleanly, so the floor holds no latch or
+  oscillation.
+* Every row held at every other crossing, and at the four locked corners
+  that the same runs repeated.

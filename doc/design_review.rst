@@ -3,15 +3,19 @@ Design review
 
 The design review covers the plan of the shared-control GMC biquad and of the
 rubiq sizing tool. The plan was read against the brief and the locked
-specification, and every failing case below was worked out by hand calculation.
-Nothing was simulated for these findings. Each fix is now part of the plan, and
-no limit of the specification was eased.
+specification, and the failing cases R1 to R11 were worked out by hand
+calculation, with nothing simulated. Each fix is now part of the plan, and no
+limit of the specification was eased.
 
 The covering tests and runs named in the table are those of the repository
 today. Where a row says "not built yet", the test or run is planned and does
 not exist. R12 came from a second pass over the plan, R13 was found while
 the boundary bench was built, and R14 by a run of the planted fault at every
-corner.
+corner. R17 and R23 to R25 came from a review of the landed block before
+tape-out and the crossing run at ss and 125 C, and R26 from the planted fault
+at the sizes that followed. The numbers R15, R16 and R18 to R22 belong to the
+plan's review of the hold after tuning and of the complex bandpass, and their
+rows come with that work.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +204,74 @@ corner.
        13.4 mV over the 30 samples at tt.
      - no_latch and no_latch_mc rows (startup bench); tests/test_benches.py
        on stand-in outputs either side of 100 mV.
+   * - R17
+     - At ss, 125 C and wcs caps the tuned block drew 1.094 mW against the
+       1 mW limit, because slow devices need VDDC near 1.22 V and draw more
+       current hot than cold. The sizing rules did not run at that corner,
+       and with the unit finger held at 0.5/1 um no candidate of the search
+       meets the tool's 0.8 mW there.
+     - major
+     - ss_hot is a locked corner, and the tool fits it and holds every rule
+       there and at the crossings. The unit finger width (0.3 to 0.5 um
+       NMOS) joins the search, with both lengths from 0.13 to 0.25 um and
+       gm1 of one or two fingers. The least-area design uses a 0.3/0.6 um
+       finger at L = 0.18 um and is predicted at 0.691 mW at ss_hot.
+     - power row at ss_hot (0.698 mW in ``signoff run``) and the power rule of
+       ``rubiq check`` at every fitted corner (doc/sizing.rst, which lists the
+       power of each lever).
+   * - R23
+     - The tune bench bisected both knobs in 7.9 uV steps and ended on its
+       last midpoint, so a tuned Q of 10.000 was a property of the bench. A
+       regulator sets the knobs in 2 mV codes, where Q moves by 0.4 to 0.7 a
+       code, and a tuner that ends between codes can be off by half a code
+       (design review R15 of the plan).
+     - minor
+     - The benches and the tool search knob codes counted from vknob_min in
+       steps of knob_step: VDDC on fc, then VDDQ on Q at that VDDC, twice.
+       Each pass ends on the nearer of the two codes around the target, or
+       on the window edge where the target lies outside. The codes are
+       printed beside the volts, and the tool holds Q between 8 and 12 at the
+       chosen codes (rule q_on_grid).
+     - tests/test_benches.py, the search of the tune bench on a behavioural
+       stand-in of the measured steepness (nearest code, last code in the
+       window, the floor, a grid too coarse for Q 8 to 12 that must fail);
+       tests/test_sizing.py, the same cases for the tool; fc_reach and
+       q_tuned rows, met on the grid at every corner.
+   * - R24
+     - ``rubiq check`` printed "unstable" only where no VDDQ in the window
+       damps the biquad. The planted pair at ss_cold tunes to Q = +10 with
+       T1 = -313 uS and rang at 1553 mV at power-up, and check did not name
+       ss_cold.
+     - major
+     - Check also prints "unstable" for every corner where T1 or T2 is
+       negative at the tuned point, with both values.
+     - tests/test_faults.py, check on the planted design names ss_cold as
+       regenerative; wide_gain_boost_flagged fault.
+   * - R25
+     - A block that settles well rings at a few nanovolts. signoff took a
+       ringing of 1.5e-4 mV as a figure that lacks its unit's prefix and
+       voided it, so a better block read "not measured".
+     - minor
+     - The startup bench lists ringing_mv, cm_shift_mv and latch_mv in its
+       as_printed.
+     - no_oscillation and start_up_cm rows and their 30-sample rows, judged
+       at 3e-6 mV and below in ``signoff run``.
+   * - R26
+     - At the new sizes the planted pair at 1.3 times the boundary makes node
+       1 a latch. The characteristic polynomial then has a real
+       right-half-plane pole, which the AC magnitude and the phase slope at
+       the peak both read as a heavily damped filter (Q = +0.16 at tt). The
+       tune bench raised VDDQ into the latch, and the power-up transient held
+       919 mV without ringing, so spec:no_oscillation did not catch the fault.
+     - major
+     - The tune bench counts Q as negative where a node sits more than
+       100 mV off balance at DC or where the response at 100 kHz does not
+       invert, the mark of a real right-half-plane pole. The planted pair is
+       the next whole count above 1.2 times the boundary, which still breaks
+       the stability condition at tt with VDDQ at the floor and oscillates.
+     - tests/test_benches.py, stand-ins with a latched node and with a real
+       right-half-plane pole; wide_gain_boost_oscillates fault, caught at tt
+       (1277 mV) and ss_hot (957 mV).
 
 Steep Q knob
 ------------
@@ -207,5 +279,6 @@ Steep Q knob
 The plan's own quick checks showed that, with the CM pairs on VDDC, the Q knob
 is steep. This is a property of the topology and not a fault of one part, so
 there is no fix in the circuit. ``rubiq predict`` reports dQ/dVDDQ and the
-VDDQ span that holds Q between 8 and 12 at each corner (330 to 410 per volt
-and 10.4 to 12.8 mV for the sized design, doc/sizing.rst).
+VDDQ span that holds Q between 8 and 12 at each corner, in 2 mV knob steps
+(0.42 to 0.74 per millivolt and 2.7 to 4.7 steps for the sized design,
+doc/sizing.rst).

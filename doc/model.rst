@@ -12,10 +12,15 @@ Fit
 ---
 
 ``rubiq fit`` (``make fit``) runs ngspice on unit fingers of the design's
-widths and lengths at every corner of the locked specification, and at the
-skewed cornerMOSlv corners sf and fs at 27 C and typical capacitance. Each
-corner is one worker with its own run folder under build/rubiq/fit/work, two
-workers by default, and the result is build/rubiq/fit/CORNER.json.
+widths and lengths at every corner of the locked specification, at the
+skewed cornerMOSlv corners sf and fs at 27 C and typical capacitance, and at
+the crossing corners of signoff/crossings.toml. Corners with the same
+process, temperature and cap setting share one fit (ff_hot_floor takes that of
+ff_hot). Each fit is one worker with its own run folder under
+build/rubiq/fit/work, two workers by default, and the result is
+build/rubiq/fit/CORNER.json. ``--widths`` and ``--lengths`` add units for the
+search, where each NMOS width keeps the design's PMOS ratio. The tables of a
+unit are keyed by its NMOS width, PMOS width and length.
 
 ======================  ==================================================================
 table                   contents
@@ -54,10 +59,12 @@ voltages, so the two device tables cover every combination of VDD, input and
 output voltage from 0.75 to 1.35 V of supply and 0.35 to 0.75 V of input and
 output, and more.
 
-The fit of five corners at the one length of the sized design took 91.4 s on
-two workers on this machine (``make fit``). Not fitted yet: the resistance corners (no resistor is used),
-flicker noise, temperature between the corners, and lengths other than those
-of the design file.
+The fit of the ten corners (nine distinct fits) at the one unit of the sized
+design took 58.9 s on two workers on this machine (``make fit``). The fit of
+the sizing search, three widths and three lengths at the same corners, took
+239 s on seven workers. Not fitted yet: the resistance corners (no resistor is
+used), flicker noise, temperatures between the corners, and units other than
+those asked for.
 
 Stability of one transconductor
 -------------------------------
@@ -121,15 +128,16 @@ points. ``signoff run signoff/gmc_biquad.toml`` gave:
 corner     error_pct  biquad, VDDQ 1.2 V            biquad, VDDQ at 0.8 V
                       (ngspice / tool)              (ngspice / tool)
 =========  =========  ============================  ============================
-tt         0.197      7.576 / 7.576                 41.89 / 41.97
-ss_cold    1.414      7.295 / 7.294                 160.4 / 162.6
-ff_hot     0.044      8.201 / 8.200                 24.47 / 24.48
+tt         0.228      9.293 / 9.292                 64.39 / 64.53
+ss_cold    0.426      8.812 / 8.813                 97.43 / 97.85
+ff_hot     0.096      10.205 / 10.204               35.84 / 35.87
+ss_hot     0.127      9.473 / 9.473                 58.55 / 58.63
 =========  =========  ============================  ============================
 
 These figures are for the sized design of doc/sizing.rst. The lone-transconductor
 points agree within 0.01% at every corner, because all three pairs sit at the
 trip point on one supply. The worst point is always the knob floor, where node
-1 sits far below its trip point and, at ss_cold, the GEN pair needs 160
+1 sits far below its trip point and, at ss_cold, the GEN pair needs 97
 fingers, so its capacitance dominates node 1.
 
 .. image:: boundary_tt.png

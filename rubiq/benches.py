@@ -53,6 +53,8 @@ def model_bench(corner_name, folder, prediction_path, design_path, netlist, head
     if q is None:
         raise SimulationError(f"{folder}: no resonance peak between {SWEEP[0]:g} and {SWEEP[1]:g} Hz")
     return {"fc": fc, "q": q, "fc_predicted": prediction["fc"], "q_predicted": prediction["q"],
+            "vddc": prediction["vddc"], "vddq": prediction["vddq"],
+            "vddc_code": prediction.get("vddc_code"), "vddq_code": prediction.get("vddq_code"),
             "fc_error_pct": 100 * abs(fc - prediction["fc"]) / prediction["fc"],
             "q_error_pct": 100 * abs(q - prediction["q"]) / abs(prediction["q"])}
 
@@ -74,6 +76,10 @@ def main(argv=None):
         print(f"rubiq bench: no {', '.join(missing)} (run under signoff, or give them)", file=sys.stderr)
         return 2
     result = model_bench(args.corner, args.out, args.prediction, args.design, args.netlist, args.header)
+    print(f"vddc = {result['vddc']:.4f}")
+    print(f"vddq = {result['vddq']:.4f}")
+    print(f"vddc_code = {result['vddc_code']}")
+    print(f"vddq_code = {result['vddq_code']}")
     print(f"fc_mhz = {result['fc'] / 1e6:.4f}")
     print(f"q = {result['q']:.4f}")
     print(f"fc_predicted_mhz = {result['fc_predicted'] / 1e6:.4f}")

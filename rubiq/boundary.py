@@ -9,7 +9,7 @@ import numpy as np
 from .corners import find_corner
 from .design import load_biquad
 from .fit import load_fit
-from .model import ModelError, biquad_boundary, crossing, nauta_boundary, worst
+from .model import ModelError, biquad_boundary, crossing, nauta_boundary, unit_of, worst
 from .primitives import InvPair
 from .netlist import capacitors
 from .spice import SimulationError, biquad_netlist, pair_subckt, read_columns, run_ngspice
@@ -148,7 +148,7 @@ def run(corner_name, folder, design_path="design/gmc_biquad.toml", fit_dir="buil
     n_core, nauta = nauta_sweep(header, design, folder)
     errors = {}
     for n_cm, point in nauta.items():
-        tool = nauta_boundary(fit, n_core, n_cm, BENCH_VDD, design.length_core, design.length_control).boundary
+        tool = nauta_boundary(fit, n_core, n_cm, BENCH_VDD, unit_of(design, "gm3"), unit_of(design, "cm1")).boundary
         point["tool"] = tool
         errors[f"nauta_cm{n_cm}"] = 100 * (tool - point["boundary"]) / point["boundary"]
 

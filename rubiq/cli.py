@@ -9,7 +9,7 @@ from .model import ModelError
 from .spice import SimulationError
 from .kit import KitError, open_kit
 from .netlist import NetlistError, netlist, wiring_capacitance
-from .primitives import SizeError
+from .primitives import InvPair, SizeError
 from .sizing import SizingError
 
 TOP_CELLS = ["inv_pair", "mim_pair", "gmc_biquad"]
@@ -48,7 +48,11 @@ def _fit(args):
 
     design = load_biquad(args.design)
     lengths = {design.length_core, design.length_control} | set(args.lengths or ())
-    units = sorted((design.wn, design.wp, length) for length in lengths)
+    ratio = design.wp / design.wn
+    widths = {design.wn} | set(args.widths or ())
+    # the PMOS finger keeps the design's ratio to the NMOS finger
+    units = sorted({(p.wn, p.wp, p.length) for p in (InvPair(1, wn, round(ratio * wn, 3), length)
+                                                    for wn in widths for length in lengths)})
     corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners()
     start = time.monotonic()
     for path, seconds in fit_all(corners, units, args.out, args.work, args.samples, args.jobs):
@@ -69,15 +73,18 @@ def _write_design(path, design, fc, q, area):
 
 
 def _size(args):
-    from .sizing import Options, prescreen, search
+    from .sizing import Options, prescreen, range_edges, search
 
     corners = fit_corners()
-    options = Options(tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
+    options = Options(tuple(args.widths), tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
     prescreen(args.fit, corners, args.fc, args.q, options)
     area, design = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
     # the committed design is written only once a candidate met every rule
     _write_design(args.out, design, args.fc, args.q, area)
-    print(f"{args.out}: area {area:.0f} um2, fingers {design.fingers}, Cf {design.cf * 1e12:.3f} pF")
+    print(f"{args.out}: area {area:.0f} um2, unit {design.wn}/{design.wp} um, L {design.length_core}/"
+          f"{design.length_control} um, fingers {design.fingers}, Cf {design.cf * 1e12:.3f} pF")
+    for edge in range_edges(design, options, args.q):
+        print(f"edge: {edge}")
 
 
 def _predict(args):
@@ -90,10 +97,16 @@ def _predict(args):
     predictions = predict(design, fit_corners(), args.fit, args.fc, args.q, width_um=width)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(prediction_json(design, predictions, args.fc, args.q, width * height), indent=1))
-    print(f"{'corner':8} {'VDDC':>7} {'VDDQ':>7} {'fc MHz':>8} {'Q':>7} {'mW':>6} {'gain dB':>7} {'noise uV':>8}")
+    print(f"{'corner':12} {'VDDC':>6} {'code':>4} {'VDDQ':>6} {'code':>4} {'fc MHz':>8} {'Q':>7} {'mW':>6} "
+          f"{'gain dB':>7} {'noise uV':>8} {'dQ/dVDDQ':>8} {'Q 8-12':>6}")
     for name, p in predictions.items():
-        print(f"{name:8} {p.vddc:7.4f} {p.vddq:7.4f} {p.fc / 1e6:8.3f} {p.q:7.3f} {p.power_mw:6.3f} {p.gain_db:7.2f} "
-              f"{p.noise_uvrms:8.1f}")
+        if p.fixed:
+            print(f"{name:12} {p.vddc:6.3f} {p.vddc_code:4d} {p.vddq:6.3f} {p.vddq_code:4d}   both knobs at the floor: "
+                  f"T1 {p.t1 * 1e6:.1f} uS, T2 {p.t2 * 1e6:.1f} uS, {p.power_mw:.3f} mW")
+            continue
+        print(f"{name:12} {p.vddc:6.3f} {p.vddc_code:4d} {p.vddq:6.3f} {p.vddq_code:4d} {p.fc / 1e6:8.3f} {p.q:7.3f} "
+              f"{p.power_mw:6.3f} {p.gain_db:7.2f} {p.noise_uvrms:8.1f} {p.dq_dvddq / 1e3:8.3f} {p.vddq_span_codes:6.1f}")
+    print("dQ/dVDDQ per mV; Q 8-12 is the VDDQ span that holds Q between 8 and 12, in knob steps")
     print(args.out)
 
 
@@ -114,6 +127,11 @@ def _check(args):
     unstable = [c.name for c in corners if not predictions[c.name].stable_at_floor]
     if unstable:
         print(f"unstable: no VDDQ in the knob window gives a damped biquad at {', '.join(unstable)}")
+    # a damped response with one node regenerative on its own still oscillates at power-up
+    regenerative = [f"{c.name} (T1 {p.t1 * 1e6:.1f} uS, T2 {p.t2 * 1e6:.1f} uS)" for c in corners
+                    for p in (predictions[c.name],) if p.t1 < 0 or p.t2 < 0]
+    if regenerative:
+        print(f"unstable: a node is regenerative at the tuned point at {', '.join(regenerative)}")
     print(f"{failed} rule{'s' if failed != 1 else ''} failed")
     return 1 if failed else 0
 
@@ -122,11 +140,11 @@ def _gen1_limit(args):
     import math
 
     from .fit import load_fit
-    from .sizing import block_size, floor_boundary, wiring_estimate
+    from .sizing import block_size, floor_boundary, tunable, wiring_estimate
 
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
-    for corner in [find_corner(name) for name in args.corners] if args.corners else fit_corners():
+    for corner in [find_corner(name) for name in args.corners] if args.corners else tunable(fit_corners()):
         fit = load_fit(Path(args.fit) / f"{corner.name}.json")
         count, vddc = floor_boundary(fit, design, corner, args.fc, args.q, wiring)
         print(f"{corner.name}: node-1 GEN boundary {count:.2f} fingers with VDDQ {corner.vknob_min} V and VDDC "
@@ -180,6 +198,7 @@ def main(argv=None):
     command.add_argument("--out", default="build/rubiq/fit")
     command.add_argument("--work", default="build/rubiq/fit/work")
     command.add_argument("--lengths", type=float, nargs="*", help="more unit lengths to fit, in um")
+    command.add_argument("--widths", type=float, nargs="*", help="more NMOS finger widths to fit, in um")
     command.add_argument("--samples", type=int, default=30)
     command.add_argument("--jobs", type=int, default=2)
     command.set_defaults(run=_fit)
@@ -189,9 +208,10 @@ def main(argv=None):
     command.add_argument("--q", type=float, default=10.0)
     command.add_argument("--fit", default="build/rubiq/fit_size", help="fit with every candidate length")
     command.add_argument("--out", default="design/gmc_biquad.toml")
-    command.add_argument("--core-lengths", type=float, nargs="+", default=[0.18, 0.25])
+    command.add_argument("--widths", type=float, nargs="+", default=[0.3, 0.4, 0.5], help="NMOS finger widths, um")
+    command.add_argument("--core-lengths", type=float, nargs="+", default=[0.13, 0.18, 0.25])
     command.add_argument("--control-lengths", type=float, nargs="+", default=[0.13, 0.18, 0.25])
-    command.add_argument("--gm1", type=int, nargs="+", default=[1])
+    command.add_argument("--gm1", type=int, nargs="+", default=[1, 2])
     command.add_argument("--jobs", type=int, default=2)
     command.set_defaults(run=_size)
 
@@ -214,7 +234,8 @@ def main(argv=None):
     command.add_argument("--fit", default="build/rubiq/fit")
     command.add_argument("--fc", type=float, default=100e6)
     command.add_argument("--q", type=float, default=10.0)
-    command.add_argument("--factor", type=float, default=1.3)
+    # at 1.3 times the sized block latches at power-up instead of oscillating, so the planted pair takes 1.2
+    command.add_argument("--factor", type=float, default=1.2)
     command.set_defaults(run=_gen1_limit)
 
     commands.add_parser("bench", help="the project's own benches, run by signoff", add_help=False)

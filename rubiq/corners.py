@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,20 +34,52 @@ class Corner:
     def vknob_min(self):
         return float(self.params.get("vknob_min", 0.8))
 
+    @property
+    def knob_step(self):
+        return float(self.params["knob_step"])
+
+    @property
+    def codes(self):
+        """Highest knob code inside the window; code 0 is vknob_min."""
+        return int(math.floor((self.vdd - self.vknob_min) / self.knob_step + 1e-6))
+
+    def volts(self, code):
+        return round(self.vknob_min + code * self.knob_step, 6)
+
+    def code(self, volts):
+        """Nearest code to a voltage, clamped to the window."""
+        return min(self.codes, max(0, int(round((volts - self.vknob_min) / self.knob_step))))
+
+    @property
+    def fixed(self):
+        """A window of one point: both knobs sit at the floor and nothing can be tuned."""
+        return self.codes == 0
+
+    @property
+    def models(self):
+        return (self.process, self.temp, self.cap, self.res)
+
     def model_lines(self):
         return [f".lib cornerMOSlv.lib mos_{self.process}", f".lib cornerCAP.lib cap_{self.cap}", f".temp {self.temp:g}"]
 
 
-def _corner(entry, source):
+def _corner(entry, source, defaults=None):
     try:
         corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry.get("vdd", 1.32)),
-                        str(entry.get("cap", "typ")), str(entry.get("res", "typ")), dict(entry.get("params", {})))
+                        str(entry.get("cap", "typ")), str(entry.get("res", "typ")),
+                        {**(defaults or {}), **dict(entry.get("params", {}))})
     except (KeyError, TypeError, ValueError) as error:
         raise CornerError(f"{source}: corner {entry!r} cannot be read ({error})") from None
     if corner.process not in PROCESSES:
         raise CornerError(f"{source}: corner {corner.name} has process {corner.process!r}, not one of {PROCESSES}")
     if corner.cap not in CAP_SCALE:
         raise CornerError(f"{source}: corner {corner.name} has cap {corner.cap!r}, not one of {tuple(CAP_SCALE)}")
+    try:
+        step = corner.knob_step
+    except (KeyError, TypeError, ValueError):
+        raise CornerError(f"{source}: corner {corner.name} has no knob_step parameter") from None
+    if not step > 0 or corner.vdd < corner.vknob_min:
+        raise CornerError(f"{source}: corner {corner.name} has an empty knob window or a knob step that is not positive")
     return corner
 
 
@@ -61,11 +94,29 @@ def locked_corners(limits=LIMITS):
     return [_corner(entry, limits) for entry in entries]
 
 
+def crossing_corners(limits=LIMITS):
+    """Corners of the crossing runs outside CI, from crossings.toml beside the limits file."""
+    path = Path(limits).with_name("crossings.toml")
+    try:
+        table = read_toml(path)
+    except DesignError as error:
+        raise CornerError(str(error)) from None
+    defaults = locked_corners(limits)[0].params
+    return [_corner(entry, path, defaults) for entry in table.get("corner", [])]
+
+
 def fit_corners(limits=LIMITS):
-    """The specification's corners, then the skewed process corners at room temperature."""
+    """The specification's corners, the skewed process corners at room temperature, then the crossings."""
     corners = locked_corners(limits)
+    defaults = corners[0].params
+    extra = [_corner(entry, "rubiq", defaults) for entry in SKEWED] + crossing_corners(limits)
     names = {c.name for c in corners}
-    return corners + [_corner(entry, "rubiq") for entry in SKEWED if entry["name"] not in names]
+    for corner in extra:
+        if corner.name in names:
+            raise CornerError(f"corner {corner.name} is named twice among the locked, skewed and crossing corners")
+        corners.append(corner)
+        names.add(corner.name)
+    return corners
 
 
 def find_corner(name, limits=LIMITS):

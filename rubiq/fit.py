@@ -39,8 +39,8 @@ def grid(step=STEP):
     return np.round(np.arange(0, SPAN + step / 2, step), 4)
 
 
-def _key(length):
-    return f"{length:.3f}"
+def unit_key(wn, wp, length):
+    return f"{wn:.3f}/{wp:.3f}/{length:.3f}"
 
 
 # DEVICE TABLES
@@ -82,7 +82,7 @@ def _device_tables(corner, units, folder, kit):
                 lam = np.where(current > 0, gds / current, np.nan)
             entry[kind] = {"width": width, "id": current, "gm": gm, "gds": gds,
                            "kp_esat": gm / width, "vth": vth, "lambda": lam}
-        tables[_key(length)] = entry
+        tables[unit_key(wn, wp, length)] = entry
     return tables
 
 
@@ -134,7 +134,7 @@ def _cap_tables(corner, units, tables, folder, kit):
                     caps["cdg"][i, j] = drain_a / omega
                     caps["cdd"][i, j] = -drain_b / omega
                     caps["cgd"][i, j] = gate_b / omega
-            tables[_key(length)][name].update(caps)
+            tables[unit_key(wn, wp, length)][name].update(caps)
 
 
 # INVERTER AT ITS TRIP POINT
@@ -195,7 +195,7 @@ def _parse_echo(log, tag, width):
 def _trip_tables(corner, units, tables, folder, kit):
     trips = []
     for wn, wp, length in units:
-        devices = DeviceTables(tables[_key(length)])
+        devices = DeviceTables(tables[unit_key(wn, wp, length)])
         trips.append([devices.trip(vdd) for vdd in VDD_GRID])
     log = run_ngspice(_trip_deck(corner, units, trips), folder, "trip", kit=kit)
     caps = _parse_echo(log, "trip", 6)
@@ -213,7 +213,7 @@ def _trip_tables(corner, units, tables, folder, kit):
             density = noise[k, index][0] / math.sqrt(FINGERS)
             columns["noise"].append(density)
             columns["gamma"].append(density ** 2 / (4 * BOLTZMANN * temp * values["gm_inv"]))
-        result[_key(length)] = {"vdd": VDD_GRID, "vtrip": trips[k], **columns}
+        result[unit_key(wn, wp, length)] = {"vdd": VDD_GRID, "vtrip": trips[k], **columns}
     return result
 
 
@@ -247,7 +247,7 @@ def _mismatch_deck(corner, units, trips, mechanism, samples):
 
 
 def _mismatch(corner, units, trips, folder, kit, samples):
-    result = {_key(length): {"sizes": [[wn, wp], [2 * wn, 2 * wp]], "mechanisms": {}} for wn, wp, length in units}
+    result = {unit_key(wn, wp, length): {"sizes": [[wn, wp], [2 * wn, 2 * wp]], "mechanisms": {}} for wn, wp, length in units}
     for mechanism in MECHANISMS:
         log = run_ngspice(_mismatch_deck(corner, units, trips, mechanism, samples), folder, f"mismatch_{mechanism}", kit=kit)
         draws = {}
@@ -257,7 +257,7 @@ def _mismatch(corner, units, trips, folder, kit, samples):
                 k, scale = int(words[2]), int(words[3])
                 draws.setdefault((k, scale), []).append([float(w) for w in words[4:]])
         for k, (wn, wp, length) in enumerate(units):
-            entry = result[_key(length)]["mechanisms"].setdefault(mechanism, {})
+            entry = result[unit_key(wn, wp, length)]["mechanisms"].setdefault(mechanism, {})
             for scale in (1, 2):
                 rows = np.array(draws.get((k, scale), []))
                 if rows.shape != (samples, 3):
@@ -269,7 +269,7 @@ def _mismatch(corner, units, trips, folder, kit, samples):
                     "offset_sigma": float(np.std(out / np.mean(gm), ddof=1)),
                 }
     for wn, wp, length in units:
-        entry = result[_key(length)]
+        entry = result[unit_key(wn, wp, length)]
         found = entry["mechanisms"]
         area = wn * length
         # Pelgrom area term per sqrt(um2), width term times um, length term times um; both sizes averaged
@@ -294,7 +294,7 @@ def fit_corner(corner: Corner, units, folder, samples=SAMPLES, kit=None):
         _cap_tables(corner, [unit], part, folder / f"unit{k}", kit)
         tables.update(part)
     trip = _trip_tables(corner, units, tables, folder, kit)
-    trips = [trip[_key(length)]["vtrip"] for _, _, length in units]
+    trips = [trip[unit_key(*unit)]["vtrip"] for unit in units]
     mismatch = _mismatch(corner, units, trips, folder, kit, samples)
     return {
         "kind": "rubiq-fit",
@@ -321,19 +321,27 @@ def _compact(value):
 
 
 def _fit_one(arguments):
-    corner, units, folder, samples, out = arguments
+    corner, units, folder, samples, out, names = arguments
     result = fit_corner(corner, units, folder, samples)
-    path = Path(out) / f"{corner.name}.json"
-    path.write_text(json.dumps(result, allow_nan=False))
-    return path, result["seconds"]
+    written = []
+    # corners that share process, temperature and cap setting share one fit under each name
+    for name in names:
+        result["corner"]["name"] = name
+        path = Path(out) / f"{name}.json"
+        path.write_text(json.dumps(result, allow_nan=False))
+        written.append((path, result["seconds"]))
+    return written
 
 
 def fit_all(corners, units, out, work, samples=SAMPLES, jobs=2):
     out, work = Path(out), Path(work)
     out.mkdir(parents=True, exist_ok=True)
-    tasks = [(corner, units, work / corner.name, samples, out) for corner in corners]
+    groups = {}
+    for corner in corners:
+        groups.setdefault(corner.models, []).append(corner)
+    tasks = [(group[0], units, work / group[0].name, samples, out, [c.name for c in group]) for group in groups.values()]
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(_fit_one, tasks))
+        return [item for written in pool.map(_fit_one, tasks) for item in written]
 
 
 # READING A FIT
@@ -441,12 +449,22 @@ class Fit:
         self.cap_scale = CAP_SCALE.get(data["corner"].get("cap", "typ"), 1.0)
         self._tables = {key: DeviceTables(entry) for key, entry in data["devices"].items()}
 
-    def tables(self, length):
-        key = _key(length)
+    def _unit(self, wn, wp, length):
+        key = unit_key(wn, wp, length)
         if key not in self._tables:
-            raise FitError(f"{self.path}: no unit of length {length} um was fitted (have {sorted(self._tables)})")
-        return self._tables[key]
+            raise FitError(f"{self.path}: no unit of {wn:g}/{wp:g} um at length {length:g} um was fitted "
+                           f"(have {', '.join(sorted(self._tables))})")
+        return key
 
-    def at_trip(self, length, vdd):
-        entry = self.data["trip"][_key(length)]
+    def tables(self, wn, wp, length):
+        return self._tables[self._unit(wn, wp, length)]
+
+    def trip_table(self, wn, wp, length):
+        return self.data["trip"][self._unit(wn, wp, length)]
+
+    def mismatch(self, wn, wp, length):
+        return self.data["mismatch"][self._unit(wn, wp, length)]
+
+    def at_trip(self, wn, wp, length, vdd):
+        entry = self.trip_table(wn, wp, length)
         return {name: float(np.interp(vdd, entry["vdd"], entry[name])) for name in entry if name != "vdd"}

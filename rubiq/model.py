@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .biquad import CORE, PAIRS, Biquad
+from .biquad import PAIRS, Biquad
 from .fit import Fit
 
 NODES = {"out1p": 1, "out1n": 1, "out2p": 2, "out2n": 2}
@@ -52,14 +52,14 @@ class NautaPoint:
     output_cm: float
 
 
-def nauta_boundary(fit: Fit, n_core, n_cm, vdd, length_core, length_control, input_cm=None):
+def nauta_boundary(fit: Fit, n_core, n_cm, vdd, core_unit, control_unit, input_cm=None):
     """GEN finger count where the DC differential output conductance of one Nauta transconductor is zero.
 
     The core pair, the CM pair and the GEN pair share one supply. The core inputs sit at input_cm,
     by default the trip point of a core unit inverter, and the output common mode is solved from the
     fitted currents for each trial count, because it moves when the lengths differ.
     """
-    core, control = fit.tables(length_core), fit.tables(length_control)
+    core, control = fit.tables(*core_unit), fit.tables(*control_unit)
     vin = core.trip(vdd) if input_cm is None else input_cm
     n_gen = float(n_cm)
     for _ in range(20):
@@ -164,13 +164,15 @@ def _net(name):
     return (NODES[name], 1 if name.endswith("p") else -1) if name in NODES else (None, 0)
 
 
-def length_of(design: Biquad, role):
-    return design.length_core if role in CORE else design.length_control
+def unit_of(design: Biquad, role):
+    """Finger widths and length of a pair role, the key of its fitted tables."""
+    pair = design.pairs[role]
+    return pair.wn, pair.wp, pair.length
 
 
 def role_tables(fit: Fit, design: Biquad):
     """The fitted unit tables of each pair role, at the role's own length."""
-    return {role: fit.tables(length_of(design, role)) for role in PAIRS}
+    return {role: fit.tables(*unit_of(design, role)) for role in PAIRS}
 
 
 def small_signals(fit: Fit, design: Biquad, point, vddc, vddq):

@@ -6,8 +6,8 @@ import numpy as np
 
 from .biquad import Biquad
 from .fit import load_fit
-from .model import ModelError, biquad_point, length_of, mim_half, small_signals, wiring_matrix
-from .tuning import _bisect, _polynomial, tune
+from .model import ModelError, biquad_point, mim_half, small_signals, unit_of, wiring_matrix
+from .tuning import _bisect, _polynomial, measure, tune
 
 MARGIN = 0.05  # V inside the knob window
 SIGMAS = 4
@@ -88,13 +88,11 @@ def wiring_estimate(width_um):
 # PREDICTION AT ONE CORNER
 
 def _mismatch_sigma(fit, design):
-    """Relative gm sigma of one finger at each length, from the fit's samples with every kit term on."""
+    """Relative gm sigma of one finger of each unit, from the fit's samples with every kit term on."""
     sigma = {}
-    for length in {design.length_core, design.length_control}:
-        entry = fit.data["mismatch"].get(f"{length:.3f}")
-        if entry is None:
-            raise SizingError(f"{fit.path}: no mismatch fit at length {length}")
-        sigma[length] = entry["mechanisms"]["all"]["size1"]["gm_sigma"]
+    for role in design.pairs:
+        unit = unit_of(design, role)
+        sigma[unit] = fit.mismatch(*unit)["mechanisms"]["all"]["size1"]["gm_sigma"]
     return sigma
 
 
@@ -105,7 +103,7 @@ def _spreads(fit, design, corner, tuned, wiring):
     gm_relative = {}
     for role, (_, node, small) in small_signals(fit, design, tuned.point, tuned.vddc, tuned.vddq).items():
         n = design.fingers[role]
-        s = sigma[length_of(design, role)]
+        s = sigma[unit_of(design, role)]
         # each half has n independent fingers and the differential mode averages the halves
         variance = n * (s * small["gm"]) ** 2 / 2
         if role.startswith(("cm", "gen")):
@@ -134,9 +132,12 @@ def _noise(fit, design, tuned, response):
     temp = fit.data["corner"]["temp"] + 273.15
     current = [0.0, 0.0]
     for role, (vdd, node, small) in small_signals(fit, design, point, tuned.vddc, tuned.vddq).items():
-        gamma = fit.at_trip(length_of(design, role), vdd)["gamma"]
+        gamma = fit.at_trip(*unit_of(design, role), vdd)["gamma"]
         current[node - 1] += 4 * BOLTZMANN * temp * gamma * design.fingers[role] * small["gm"]
     fc = response.fc
+    # only a damped resonance has a -3 dB band to integrate over
+    if not (fc > 0 and 0.5 < response.q < math.inf):
+        return math.nan
     bandwidth = fc / abs(response.q)
     c2 = point.c[1][1]
     node2 = (point.gm3 / (math.pi * c2)) ** 2 / (4 * fc * fc - bandwidth * bandwidth)
@@ -164,8 +165,8 @@ def _q_budget(fit, design, corner, tuned, wiring):
 
     q0 = q_of()
     gap_gm = gap_go = 0.0
-    for length in {design.length_core, design.length_control}:
-        tables, trip = fit.tables(length), fit.data["trip"][f"{length:.3f}"]
+    for unit in {unit_of(design, role) for role in design.pairs}:
+        tables, trip = fit.tables(*unit), fit.trip_table(*unit)
         for vdd, vt, gm, go in zip(trip["vdd"], trip["vtrip"], trip["gm_inv"], trip["go_inv"]):
             if min(abs(vdd - tuned.vddc), abs(vdd - tuned.vddq)) > 0.05 + 1e-9:
                 continue
@@ -215,9 +216,29 @@ class Prediction:
     parasitic_ratio: float
     q_budget: dict
     stable_at_floor: bool
+    vddc_code: int = None
+    vddq_code: int = None
+    vddq_span_codes: float = None
+    fixed: bool = False  # both knobs at the floor of a one-point window; only the stability rules apply
+
+
+def predict_fixed(fit, design, corner, wiring):
+    """A corner whose window is one point: the block at both knobs' floor, where only stability is judged."""
+    volts = corner.vknob_min
+    point = biquad_point(fit, design, volts, volts, cap_scale=corner.cap_scale, wiring=wiring)
+    response = measure(point) if point.w0 > 0 else None
+    return Prediction(
+        corner=corner.name, vddc=volts, vddq=volts, reached=False, note="both knobs fixed at the floor",
+        fc=response.fc if response else 0.0, q=response.q if response else 0.0,
+        gain_db=response.gain_db if response else 0.0, power_mw=1e3 * point.power(volts, volts), noise_uvrms=0.0,
+        a_cm=point.a_cm, a_cm_worst=point.a_cm, a_cm_worst_vddq=volts, t1=point.t1, t2=point.t2, cm1=point.cm1,
+        cm2=point.cm2, dq_dvddq=0.0, vddq_span_mv=0.0, sigma_vddc_mv=0.0, sigma_vddq_mv=0.0, parasitic_ratio=0.0,
+        q_budget={}, stable_at_floor=point.damping > 0, vddc_code=0, vddq_code=0, vddq_span_codes=0.0, fixed=True)
 
 
 def predict_corner(fit, design, corner, fc, q, wiring):
+    if corner.fixed:
+        return predict_fixed(fit, design, corner, wiring)
     tuned = tune(fit, design, corner, fc, q, wiring=wiring)
     point, response = tuned.point, tuned.response
 
@@ -257,13 +278,21 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         a_cm_worst_vddq=worst_vddq, t1=point.t1, t2=point.t2, cm1=point.cm1, cm2=point.cm2, dq_dvddq=slope,
         vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
         parasitic_ratio=cf / parasitic, q_budget=_q_budget(fit, design, corner, tuned, wiring),
-        stable_at_floor=floor.point.damping > 0)
+        stable_at_floor=floor.point.damping > 0, vddc_code=tuned.code_c, vddq_code=tuned.code_q,
+        vddq_span_codes=abs(v12 - v8) / corner.knob_step)
 
 
 def rules(prediction: Prediction, corner):
     """Every sizing rule at one corner, as margins that are negative where the rule fails."""
     p, low, high = prediction, corner.vknob_min, corner.vdd
     name = corner.name
+    stable = RuleResult("stable_at_floor", name, 1.0 if p.stable_at_floor else 0.0, "T1 + T2 > 0 with VDDQ at the floor",
+                        1.0 if p.stable_at_floor else -1.0, "")
+    t1 = RuleResult("t1_positive", name, p.t1 * 1e6, "T1 > 0", lower_margin(p.t1 * 1e6, 0.0), "uS")
+    t2 = RuleResult("t2_positive", name, p.t2 * 1e6, "T2 > 0", lower_margin(p.t2 * 1e6, 0.0), "uS")
+    if p.fixed:
+        return [stable, t1, t2, RuleResult("a_cm_any_vddq", name, p.a_cm, f"A_cm < {A_CM_ANY} at the floor",
+                                           upper_margin(p.a_cm, A_CM_ANY) - 1e-9, "")]
     return [
         RuleResult("fc_window", name, p.vddc, f"VDDC in [{low + MARGIN:.2f}, {high - MARGIN:.2f}] V",
                    window_margin(p.vddc, low, high) if p.reached else -1.0, "V"),
@@ -273,8 +302,9 @@ def rules(prediction: Prediction, corner):
                    upper_margin(SIGMAS * p.sigma_vddc_mv, 1e3 * MARGIN), "mV"),
         RuleResult("vddq_spread", name, SIGMAS * p.sigma_vddq_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
                    upper_margin(SIGMAS * p.sigma_vddq_mv, 1e3 * MARGIN), "mV"),
-        RuleResult("t1_positive", name, p.t1 * 1e6, "T1 > 0", lower_margin(p.t1 * 1e6, 0.0), "uS"),
-        RuleResult("t2_positive", name, p.t2 * 1e6, "T2 > 0", lower_margin(p.t2 * 1e6, 0.0), "uS"),
+        RuleResult("q_on_grid", name, p.q, f"Q {Q_BAND[0]:g} to {Q_BAND[1]:g} on the knob grid",
+                   band_margin(p.q, *Q_BAND), ""),
+        t1, t2,
         RuleResult("a_cm_tuned", name, p.a_cm, f"A_cm <= {A_CM_TUNED}", upper_margin(p.a_cm, A_CM_TUNED), ""),
         RuleResult("a_cm_any_vddq", name, p.a_cm_worst, f"A_cm < {A_CM_ANY} for VDDQ 0 to {high} V",
                    upper_margin(p.a_cm_worst, A_CM_ANY) - 1e-9, ""),
@@ -282,8 +312,7 @@ def rules(prediction: Prediction, corner):
         RuleResult("gain", name, p.gain_db, f"{GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB", band_margin(p.gain_db, *GAIN_DB), "dB"),
         RuleResult("cf_over_parasitic", name, p.parasitic_ratio, f">= {CF_OVER_PARASITIC:g}",
                    lower_margin(p.parasitic_ratio, CF_OVER_PARASITIC), ""),
-        RuleResult("stable_at_floor", name, 1.0 if p.stable_at_floor else 0.0, "T1 + T2 > 0 with VDDQ at the floor",
-                   1.0 if p.stable_at_floor else -1.0, ""),
+        stable,
     ]
 
 
@@ -297,13 +326,22 @@ def predict(design, corners, fit_dir, fc, q, kit=None, width_um=None):
     return found
 
 
+def _plain(value):
+    """A figure that does not exist (NaN, as the noise of an undamped block) is written as null."""
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
+
+
 def prediction_json(design, predictions, fc, q, area_um2):
     return {
         "target": {"fc": fc, "q": q},
         "design": {"fingers": design.fingers, "wn": design.wn, "wp": design.wp, "length_core": design.length_core,
                    "length_control": design.length_control, "cf": design.cf, "mim_side_um": design.cap.side},
         "area_um2": area_um2,
-        "corners": {name: asdict(p) for name, p in predictions.items()},
+        "corners": {name: _plain(asdict(p)) for name, p in predictions.items()},
     }
 
 
@@ -311,29 +349,37 @@ def prediction_json(design, predictions, fc, q, area_um2):
 
 @dataclass
 class Options:
-    core_lengths: tuple = (0.18, 0.25)
-    control_lengths: tuple = (0.18, 0.25)
-    gm1_fingers: tuple = (1,)
+    widths: tuple = (0.3, 0.4, 0.5)  # NMOS finger, um; the PMOS finger is twice as wide
+    core_lengths: tuple = (0.13, 0.18, 0.25)
+    control_lengths: tuple = (0.13, 0.18, 0.25)
+    gm1_fingers: tuple = (1, 2)
+    cm_above: int = 4  # CM count from 0.7 gm3 to gm3 + cm_above
+    gen_span: tuple = (-1, 4)  # GEN count from the CM count plus these
     cf_range: tuple = (0.1e-12, 4e-12)
 
 
+def tunable(corners):
+    return [c for c in corners if not c.fixed]
+
+
 def _quick(fits, design, corners, fc, q, wiring):
-    """Tuned knobs at each corner, from the polynomial alone."""
-    found = {}
-    for corner in corners:
-        found[corner.name] = tune(fits[corner.name], design, corner, fc, q, wiring=wiring, measured=False)
-    return found
+    """Tuned knobs off the grid at each tunable corner, from the polynomial alone."""
+    return {c.name: tune(fits[c.name], design, c, fc, q, wiring=wiring, measured=False, grid=False)
+            for c in tunable(corners)}
+
+
+def window_balance(corners, vddc):
+    """Room left above the highest tuned VDDC less the room below the lowest, over the corners."""
+    top = min(c.vdd - vddc[c.name] for c in corners)
+    bottom = min(vddc[c.name] - c.vknob_min for c in corners)
+    return top - bottom
 
 
 def _centre_cf(fits, design, corners, fc, q, wiring, cf_range):
-    """Cf that puts the slow and fast corners equally far inside the VDDC window."""
-    slow, fast = _extremes(corners)
-
+    """Cf that leaves equal room in the VDDC window above the slowest corner and below the fastest."""
     def imbalance(cf):
-        trial = replace_cf(design, cf)
-        s = tune(fits[slow.name], trial, slow, fc, q, wiring=wiring, measured=False)
-        f = tune(fits[fast.name], trial, fast, fc, q, wiring=wiring, measured=False)
-        return (slow.vdd - s.vddc) - (f.vddc - fast.vknob_min)
+        quick = _quick(fits, replace_cf(design, cf), corners, fc, q, wiring)
+        return window_balance(tunable(corners), {name: t.vddc for name, t in quick.items()})
 
     low, high = math.log(cf_range[0]), math.log(cf_range[1])
     if imbalance(math.exp(low)) < 0 or imbalance(math.exp(high)) > 0:
@@ -366,81 +412,182 @@ def _fits(fit_dir, corners):
 
 
 def _evaluate(task):
-    """Size Cf and GEN for one candidate and hold it against every rule; returns (area, design, failed, text)."""
+    """Size Cf and GEN for one candidate and hold it against every rule.
+
+    Returns the area, the design, the failed rules (rule@corner), the worst result of each rule over the
+    corners, and a line for the log.
+    """
     fit_dir, corners, fc, q, options, base = task
     fits = _fits(fit_dir, corners)
     f = base.fingers
-    label = (f"L {base.length_core}/{base.length_control} gm1 {f['gm1']} gm {f['gm3']} cm {f['cm1']}")
+    label = (f"W {base.wn}/{base.wp} L {base.length_core}/{base.length_control} gm1 {f['gm1']} gm {f['gm3']} "
+             f"cm {f['cm1']}")
     design = _fit_gen_and_cf(fits, base, corners, fc, q, options, None)
     if design is None:
-        return None, None, ["fc_window"], f"{label}: no Cf centres VDDC in the window"
+        return None, None, ["fc_window"], {}, f"{label}: no Cf centres VDDC in the window"
     width, height = block_size(design)
     wiring = wiring_estimate(width)
-    failed = []
+    failed, results = [], []
     for corner in corners:
         try:
             prediction = predict_corner(fits[corner.name], design, corner, fc, q, wiring)
         except ModelError as error:
-            failed.append("fc_window")
-            return None, design, failed, f"{label}: {error}"
-        failed += [f"{r.rule}@{r.corner}" for r in rules(prediction, corner) if not r.passed]
+            return None, design, ["fc_window"], {}, f"{label}: {error}"
+        results += rules(prediction, corner)
+    failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
     area = width * height
     text = (f"{label} gen {design.fingers['gen1']}/{design.fingers['gen2']} Cf {design.cf * 1e12:.3f} pF "
             f"area {area:.0f} um2: " + (", ".join(sorted(set(failed))) if failed else "meets every rule"))
-    return area, design, failed, text
+    return area, design, failed, worst_results(results), text
 
 
-def candidates(fc, q, options=Options(), unit=(0.5, 1.0)):
-    """Starting points of the search: lengths, gm1, gm3 = gm4 from the gain band and equal CM pairs."""
-    wn, wp = unit
-    found = []
-    for core in options.core_lengths:
-        for control in options.control_lengths:
-            for gm1 in options.gm1_fingers:
-                # peak gain is near Q gm1 / gm3, so the gain band fixes gm3 for each gm1
-                low = math.ceil(gm1 * q / 10 ** (GAIN_DB[1] / 20))
-                high = math.floor(gm1 * q / 10 ** (GAIN_DB[0] / 20))
-                for n in range(low, high + 1):
-                    # the CM pairs must hold A_cm under one with the GEN pairs off
-                    for cm in range(max(1, math.floor(0.7 * n)), n + 3):
-                        found.append(Biquad({"gm1": gm1, "gm3": n, "gm4": n, "cm1": cm, "cm2": cm, "gen1": cm + 1,
-                                             "gen2": cm + 1}, wn, wp, core, control, 1e-12))
+def worst_results(results):
+    """The result of least margin for each rule, over corners (or candidates)."""
+    found = {}
+    for result in results:
+        if result.rule not in found or result.margin < found[result.rule].margin:
+            found[result.rule] = result
     return found
 
 
-def search(fit_dir, corners, fc, q, options=Options(), unit=(0.5, 1.0), jobs=2, log=print):
-    """Least-area design that meets every rule at every corner; SizingError names the rule none meets."""
+def gm3_band(gm1, q):
+    """gm3 = gm4 counts whose peak gain, near Q gm1 / gm3, lies in the gain band."""
+    return math.ceil(gm1 * q / 10 ** (GAIN_DB[1] / 20)), math.floor(gm1 * q / 10 ** (GAIN_DB[0] / 20))
+
+
+def cm_band(gm3, options):
+    """CM counts of the search; fewer than 0.7 gm3 cannot hold A_cm under one with the GEN pairs off."""
+    return max(1, math.floor(0.7 * gm3)), gm3 + options.cm_above
+
+
+def candidates(fc, q, options=Options(), ratio=2.0):
+    """Starting points of the search: unit finger, lengths, gm1, gm3 = gm4 from the gain band and equal CM pairs."""
+    found = []
+    for wn in options.widths:
+        for core in options.core_lengths:
+            for control in options.control_lengths:
+                for gm1 in options.gm1_fingers:
+                    low, high = gm3_band(gm1, q)
+                    for n in range(low, high + 1):
+                        first, last = cm_band(n, options)
+                        for cm in range(first, last + 1):
+                            found.append(Biquad({"gm1": gm1, "gm3": n, "gm4": n, "cm1": cm, "cm2": cm, "gen1": cm + 1,
+                                                 "gen2": cm + 1}, wn, round(ratio * wn, 3), core, control, 1e-12))
+    return found
+
+
+def area_floor(base, options):
+    """Least area a candidate can reach: the least GEN count of the search and the least Cf."""
+    gen = max(1, base.fingers["cm1"] + options.gen_span[0])
+    width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), options.cf_range[0]))
+    return width * height
+
+
+def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=2.0):
+    """Least-area design that meets every rule at every corner; SizingError names the rules none meets.
+
+    Candidates run in order of the least area they could reach, and the search ends once that floor
+    lies above the least area already met, because no later candidate can then be smaller.
+    """
     from concurrent.futures import ProcessPoolExecutor
 
-    tasks = [(fit_dir, corners, fc, q, options, base) for base in candidates(fc, q, options, unit)]
-    if not tasks:
+    bases = candidates(fc, q, options, ratio)
+    if not bases:
         raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
-    feasible, counts = [], {}
+    ordered = sorted(((area_floor(base, options), k, base) for k, base in enumerate(bases)), key=lambda item: item[:2])
+    feasible, counts, closest, evaluated = [], {}, {}, 0
+    batch = 4 * max(1, jobs)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for area, design, failed, text in pool.map(_evaluate, tasks):
-            log(text)
-            for name in {item.split("@")[0] for item in failed}:
-                counts[name] = counts.get(name, 0) + 1
-            if design is not None and not failed:
-                feasible.append((area, design))
+        for start in range(0, len(ordered), batch):
+            if feasible and ordered[start][0] > least_area(feasible)[0]:
+                log(f"{len(ordered) - start} candidates left out: their least area lies above "
+                    f"{least_area(feasible)[0]:.0f} um2")
+                break
+            chunk = ordered[start:start + batch]
+            tasks = [(fit_dir, corners, fc, q, options, base) for _, _, base in chunk]
+            for area, design, failed, worst, text in pool.map(_evaluate, tasks):
+                evaluated += 1
+                log(text)
+                for name in {item.split("@")[0] for item in failed}:
+                    counts[name] = counts.get(name, 0) + 1
+                # the candidate that came closest to each rule, judged at its own worst corner
+                for name, result in worst.items():
+                    if name not in closest or result.margin > closest[name].margin:
+                        closest[name] = result
+                if design is not None and not failed:
+                    feasible.append((area, design))
     if not feasible:
-        rule = max(counts, key=counts.get)
-        raise SizingError(f"no size meets rule {rule}: it failed for {counts[rule]} of {len(tasks)} candidates")
+        raise SizingError(f"no size meets every rule over {evaluated} candidates; failed: " + failure_text(counts, closest))
     return least_area(feasible)
 
 
-def _extremes(corners):
-    slow = [c for c in corners if c.process == "ss"] or corners[:1]
-    fast = [c for c in corners if c.process == "ff"] or corners[-1:]
-    return [min(slow, key=lambda c: c.temp), max(fast, key=lambda c: c.temp)]
+def failure_text(counts, closest=None):
+    """Every failed rule with the number of candidates it failed, most frequent first, and the best figure
+    that any candidate reached at its worst corner."""
+    if not counts:
+        raise SizingError("no failed rule to report")
+    parts = []
+    for rule, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
+        best = (closest or {}).get(rule)
+        reached = f", best {best.value:.4g} {best.unit} at {best.corner} against {best.limit}".replace("  ", " ") if best else ""
+        parts.append(f"{rule} ({count} candidates{reached})")
+    return "; ".join(parts)
+
+
+def range_edges(design, options, q):
+    """Search variables of a design that sit on an edge of their search range."""
+    from .primitives import CONTACTED_WIDTH_UM, MIN_LENGTH_UM
+
+    f = design.fingers
+    low_gm3, high_gm3 = gm3_band(f["gm1"], q)
+    cm_low, cm_high = cm_band(f["gm3"], options)
+    gen = min(f["gen1"], f["gen2"])
+    variables = [
+        ("NMOS finger width", design.wn, min(options.widths), max(options.widths), CONTACTED_WIDTH_UM, "um"),
+        ("core length", design.length_core, min(options.core_lengths), max(options.core_lengths), MIN_LENGTH_UM, "um"),
+        ("control length", design.length_control, min(options.control_lengths), max(options.control_lengths),
+         MIN_LENGTH_UM, "um"),
+        ("gm1 fingers", f["gm1"], min(options.gm1_fingers), max(options.gm1_fingers), 1, ""),
+        ("CM fingers", f["cm1"], cm_low, cm_high, None, ""),
+        ("GEN fingers", gen, max(1, f["cm1"] + options.gen_span[0]), f["cm1"] + options.gen_span[1], 1, ""),
+    ]
+    found = []
+    for name, value, low, high, least, unit in variables:
+        for edge, side in ((low, "lower"), (high, "upper")):
+            if abs(value - edge) < 1e-9:
+                limit = " (the least the kit or a count allows)" if side == "lower" and abs(edge - (least or -1)) < 1e-9 else ""
+                found.append(f"{name} {value:g}{unit and ' ' + unit} is on the {side} edge of {low:g} to {high:g}{limit}")
+    if f["gm3"] in (low_gm3, high_gm3):
+        found.append(f"gm3 fingers {f['gm3']} is on an edge of {low_gm3} to {high_gm3}, which the gain rule sets")
+    return found
+
+
+def prescreen(fit_dir, corners, fc, q, options=Options(), ratio=2.0):
+    """Quick bounds before the search: every corner must reach fc at the top of its window with the least
+    Cf, and come down to fc at the bottom of its window with the largest, for some candidate."""
+    fits = _fits(fit_dir, corners)
+    found = candidates(fc, q, options, ratio)
+    if not found:
+        raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
+    for corner in tunable(corners):
+        top, bottom = corner.vdd - MARGIN, corner.vknob_min + MARGIN
+        highest = max(biquad_point(fits[corner.name], replace_cf(base, options.cf_range[0]), top, top,
+                                   cap_scale=corner.cap_scale).w0 for base in found) / (2 * math.pi)
+        lowest = min(biquad_point(fits[corner.name], replace_cf(base, options.cf_range[1]), bottom, bottom,
+                                  cap_scale=corner.cap_scale).w0 for base in found) / (2 * math.pi)
+        if highest < fc:
+            raise SizingError(f"no size meets rule fc_window: at {corner.name} the fastest candidate reaches "
+                              f"{highest / 1e6:.1f} MHz with VDDC at {top:.2f} V, under {fc / 1e6:g} MHz")
+        if lowest > fc:
+            raise SizingError(f"no size meets rule fc_window: at {corner.name} the slowest candidate stays at "
+                              f"{lowest / 1e6:.1f} MHz with VDDC at {bottom:.2f} V, over {fc / 1e6:g} MHz")
 
 
 def _fit_gen_and_cf(fits, base, corners, fc, q, options, kit):
     """Centre Cf for VDDC, then the GEN count that centres VDDQ, then Cf again for the new load.
 
-    Only the slow-cold and fast-hot corners are tuned here; the full rules run on every corner after.
+    Tuning here is off the grid and from the polynomial; the full rules run on every corner after.
     """
-    corners = _extremes(corners)
     width = block_size(base, kit)[0]
     wiring = wiring_estimate(width)
     cf = _centre_cf(fits, base, corners, fc, q, wiring, options.cf_range)
@@ -449,14 +596,14 @@ def _fit_gen_and_cf(fits, base, corners, fc, q, options, kit):
     design = replace_cf(base, cf)
     best, best_margin = None, -math.inf
     cm = base.fingers["cm1"]
-    for gen in range(max(1, cm - 1), cm + 5):
+    for gen in range(max(1, cm + options.gen_span[0]), cm + options.gen_span[1] + 1):
         for split in (0, 1):
             trial = with_fingers(design, gen1=gen + split, gen2=gen)
             try:
                 quick = _quick(fits, trial, corners, fc, q, wiring)
             except ModelError:
                 continue
-            margin = min(window_margin(t.vddq, c.vknob_min, c.vdd) for c, t in zip(corners, quick.values()))
+            margin = min(window_margin(quick[c.name].vddq, c.vknob_min, c.vdd) for c in tunable(corners))
             # both nodes must stay damped on their own
             if min(min(t.point.t1, t.point.t2) for t in quick.values()) <= 0:
                 continue
@@ -468,31 +615,6 @@ def _fit_gen_and_cf(fits, base, corners, fc, q, options, kit):
     return replace_cf(best, cf) if cf is not None else None
 
 
-def prescreen(fit_dir, corners, fc, q, options=Options(), unit=(0.5, 1.0)):
-    """Quick bounds before the search: the slow corner must reach fc at the top of its window with the
-    least Cf, and the fast corner must come down to fc at the bottom of its window with the largest."""
-    slow, fast = _extremes(corners)
-    fits = _fits(fit_dir, corners)
-    found = candidates(fc, q, options, unit)
-    if not found:
-        raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
-    highest = lowest = None
-    for base in found:
-        small, large = replace_cf(base, options.cf_range[0]), replace_cf(base, options.cf_range[1])
-        top = slow.vdd - MARGIN
-        f_top = biquad_point(fits[slow.name], small, top, top, cap_scale=slow.cap_scale).w0 / (2 * math.pi)
-        bottom = fast.vknob_min + MARGIN
-        f_bottom = biquad_point(fits[fast.name], large, bottom, bottom, cap_scale=fast.cap_scale).w0 / (2 * math.pi)
-        highest = f_top if highest is None else max(highest, f_top)
-        lowest = f_bottom if lowest is None else min(lowest, f_bottom)
-    if highest < fc:
-        raise SizingError(f"no size meets rule fc_window: at {slow.name} the fastest candidate reaches "
-                          f"{highest / 1e6:.1f} MHz with VDDC at {slow.vdd - MARGIN:.2f} V, under {fc / 1e6:g} MHz")
-    if lowest > fc:
-        raise SizingError(f"no size meets rule fc_window: at {fast.name} the slowest candidate stays at "
-                          f"{lowest / 1e6:.1f} MHz with VDDC at {fast.vknob_min + MARGIN:.2f} V, over {fc / 1e6:g} MHz")
-
-
 def floor_boundary(fit, design, corner, fc, q, wiring, passes=6):
     """Node-1 GEN fingers at which the damping changes sign with VDDQ at the knob floor and VDDC at its
     fc point. The GEN pair loads node 1 and so moves the fc point, so the two are solved together."""
@@ -502,7 +624,7 @@ def floor_boundary(fit, design, corner, fc, q, wiring, passes=6):
     vddc = None
     for _ in range(passes):
         trial = with_fingers(design, gen1=max(1, round(count)))
-        vddc = tune(fit, trial, corner, fc, q, wiring=wiring, vddq=corner.vknob_min, measured=False).vddc
+        vddc = tune(fit, trial, corner, fc, q, wiring=wiring, vddq=corner.vknob_min, measured=False, grid=False).vddc
         updated = biquad_boundary(fit, design, vddc, corner.vknob_min, cap_scale=corner.cap_scale, wiring=wiring)
         if abs(updated - count) < 0.01:
             count = updated

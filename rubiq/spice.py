@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,8 +30,11 @@ def pair_subckt(name, pair: InvPair):
     ])
 
 
-def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None):
-    """Run one deck in its own folder with the kit's .spiceinit and one thread; return the log text."""
+def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None, may_fail=()):
+    """Run one deck in its own folder with the kit's .spiceinit and one thread; return the log text.
+
+    may_fail names measures that a search expects to fail at some of its points, as signoff's may_fail does.
+    """
     kit = kit or open_kit()
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -48,7 +52,9 @@ def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None):
         raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    expected = [re.compile(rf"^error: measure\s+{re.escape(measure)}\s", re.I) for measure in may_fail]
+    errors = [line for line in log.splitlines() if (line.lower().startswith("error") or "fatal" in line.lower())
+              and not any(pattern.match(line) for pattern in expected)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck}: ngspice failed (exit {result.returncode}): {' | '.join(errors[:3])}")
     return log

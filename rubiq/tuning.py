@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .model import ModelError, biquad_point
+from .model import biquad_point
 
 
 @dataclass
@@ -51,6 +51,15 @@ class Tuned:
     response: Response
     reached: bool
     note: str = ""
+    code_c: int = None  # knob codes from vknob_min, where the knobs sit on the grid
+    code_q: int = None
+
+
+def nearest_code(corner, root, distance):
+    """The code on either side of a continuous root that gives the least distance from the target."""
+    position = (root - corner.vknob_min) / corner.knob_step
+    codes = sorted({min(corner.codes, max(0, code)) for code in (math.floor(position), math.ceil(position))})
+    return min(codes, key=lambda code: distance(corner.volts(code)))
 
 
 def _bisect(function, low, high, steps):
@@ -77,12 +86,14 @@ def _polynomial(point):
     return point.w0 / (2 * math.pi), b1 / (b0 * b2) ** 0.5
 
 
-def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None, measured=True):
+def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None, measured=True, grid=True):
     """VDDC for the centre frequency and VDDQ for Q inside the knob window of the corner.
 
     Newton on (log fc, 1/Q) with the polynomial w0 and Q finds the point; where it would leave the
     window, alternating bisections take over and report the knob that ran out. A fixed vddq tunes
-    VDDC alone. The result is measured on the response, as the benches measure it.
+    VDDC alone. With grid, both knobs then move to codes of the corner's knob step as the benches
+    place them: the VDDC code nearest fc, then the VDDQ code nearest Q at that VDDC, twice. The
+    result is measured on the response, as the benches measure it.
     """
     low, high = window or (corner.vknob_min, corner.vdd)
     scale = corner.cap_scale
@@ -122,16 +133,39 @@ def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None
     else:
         vq = vddq
         vc, reached_c = _bisect(lambda v: errors(v, vq)[0], low, high, steps)
+
+    code_c = code_q = None
+    if grid and vddq is None:
+        def fc_distance(vc_, vq_):
+            return abs(_polynomial(point(vc_, vq_))[0] - fc)
+
+        def q_distance(vc_, vq_):
+            inverse_q = _polynomial(point(vc_, vq_))[1]
+            return abs((1.0 / inverse_q if inverse_q else math.inf) - q)
+
+        vc_root = vc
+        for _ in range(2):
+            code_c = nearest_code(corner, vc_root, lambda v: fc_distance(v, vq))
+            vc = corner.volts(code_c)
+            vq_root, reached_q = _bisect(lambda v: -errors(vc, v)[1], low, high, steps)
+            code_q = nearest_code(corner, vq_root, lambda v: q_distance(vc, v))
+            vq = corner.volts(code_q)
+            vc_root, reached_c = _bisect(lambda v: errors(v, vq)[0], low, high, steps)
     final = point(vc, vq)
     if not measured:
         f, inverse_q = _polynomial(final)
-        return Tuned(vc, vq, final, Response(f, 1.0 / inverse_q if inverse_q else math.inf, 0.0), reached_c and reached_q)
+        return Tuned(vc, vq, final, Response(f, 1.0 / inverse_q if inverse_q else math.inf, 0.0), reached_c and reached_q,
+                     code_c=code_c, code_q=code_q)
     response = measure(final)
-    if response is None:
-        raise ModelError(f"no resonance peak at VDDC {vc:.3f} V, VDDQ {vq:.3f} V")
     note = []
+    if response is None:
+        # real poles or a peak outside an octave of w0: the polynomial figures stand, and nothing is reached
+        f, inverse_q = _polynomial(final)
+        response = Response(f, 1.0 / inverse_q if inverse_q else math.inf, -math.inf)
+        note.append(f"no resonance peak at VDDC {vc:.3f} V, VDDQ {vq:.3f} V")
+        reached_c = False
     if not reached_c:
         note.append(f"fc needs VDDC outside [{low}, {high}] V")
     if not reached_q:
         note.append(f"Q needs VDDQ outside [{low}, {high}] V")
-    return Tuned(vc, vq, final, response, reached_c and reached_q, "; ".join(note))
+    return Tuned(vc, vq, final, response, reached_c and reached_q, "; ".join(note), code_c, code_q)

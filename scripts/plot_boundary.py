@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from rubiq.design import load_biquad  # noqa: E402
 from rubiq.fit import load_fit  # noqa: E402
-from rubiq.model import nauta_boundary  # noqa: E402
+from rubiq.model import nauta_boundary, unit_of  # noqa: E402
 
 
 def main():
@@ -28,7 +28,7 @@ def main():
 
     # lone transconductor: boundary GEN count against CM count
     counts = [1 + 0.1 * k for k in range(51)]
-    tool = [nauta_boundary(fit, result["n_core"], n, result["vdd"], design.length_core, design.length_control).boundary
+    tool = [nauta_boundary(fit, result["n_core"], n, result["vdd"], unit_of(design, "gm3"), unit_of(design, "cm1")).boundary
             for n in counts]
     left.plot(counts, tool, "-", label="rubiq, equation (7) with fitted coefficients")
     points = sorted((int(n), p["boundary"]) for n, p in result["nauta"].items())

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -78,3 +79,100 @@ def test_simulation_output_refused(case, message):
 def test_failed_deck_is_an_error(tmp_path, kit):
     with pytest.raises(SimulationError, match="ngspice failed"):
         run_ngspice("* broken\nX1 a b nokit_cell\n.end\n", tmp_path, "broken", kit=kit)
+
+
+# TUNING ON THE KNOB GRID
+
+TUNING = ROOT / "benches" / "tuning.inc"
+STEP = 2e-3
+
+
+def grid_standin(folder, kit, vc0=1.0501, vq0=1.1006, slope=3.7, latch_above=9.0, node1=0.0):
+    """The tuning search on a behavioural biquad whose fc follows VDDC and whose 1/Q falls with VDDQ.
+
+    gm = gm0 (VDDC - 0.5) / (vc0 - 0.5) puts fc at 100 MHz for VDDC = vc0, and 1/Q = 0.1 - slope (VDDQ - vq0)
+    at that gm, which is the measured steepness (0.37 per mV at Q 10) for slope = 3.7 per volt. Above
+    latch_above volts of VDDQ node 1 holds 200 mV at DC, as a latched block does, and node1 adds a
+    conductance to node 1 alone, in units of gm0.
+    """
+    gm0 = 2 * math.pi * 100e6 * 1e-12
+    gm = f"({gm0:.6e} * (v(vddc) - 0.5) / {vc0 - 0.5:.6f})"
+    t = f"({gm0 / 2:.6e} * (0.1 - {slope} * (v(vddq) - {vq0})))"
+    lines = ["* stand-in for the tuning search",
+             ".param vknob_min = 0.8 vdd = 1.32 knob_step = 2e-3 fc_target = 100e6 q_target = 10",
+             ".subckt replica vcm vdd", "Vr vcm 0 0.6", ".ends",
+             ".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss",
+             "C1 out1p vss 1p", "C2 out2p vss 1p", "R1 out1n vss 1", "R2 out2n vss 1", "Rc vddc vss 10k", "Rq vddq vss 10k",
+             f"B1 out1p vss I = ({t} + {node1 * gm0:.6e}) * v(out1p) + {gm} * v(out2p) + 1e-4 * (v(inp) - v(inn))",
+             f"B2 out2p vss I = {t} * v(out2p) - {gm} * v(out1p)",
+             f"B3 vss out1n I = v(vddq) > {latch_above} ? 0.2 : 0", ".ends",
+             f".include {TUNING}",
+             ".control", 'echo "result $fc_now $q_now $vc $vq $code_c $code_q"', ".endc", ".end"]
+    log = run_ngspice("\n".join(lines) + "\n", folder, "grid", kit=kit, may_fail=("flo", "fhi"))
+    words = next(line.split()[1:] for line in log.splitlines() if line.startswith("result "))
+    fc, q, vddc, vddq = (float(w) for w in words[:4])
+    return fc, q, vddc, vddq, int(words[4]), int(words[5])
+
+
+def standin_q(vddc, vddq, vc0=1.0501, vq0=1.1006, slope=3.7):
+    return (vddc - 0.5) / (vc0 - 0.5) / (0.1 - slope * (vddq - vq0))
+
+
+def test_grid_search_ends_on_the_nearest_codes(tmp_path, kit):
+    fc, q, vddc, vddq, code_c, code_q = grid_standin(tmp_path, kit)
+    # fc root at code 125.05 and the Q root at code 150.3
+    assert code_c == 125 and vddc == pytest.approx(0.8 + 125 * STEP)
+    assert code_q == 150 and vddq == pytest.approx(0.8 + 150 * STEP)
+    assert abs(standin_q(vddc, vddq) - 10) < abs(standin_q(vddc, vddq + STEP) - 10)
+    assert q == pytest.approx(standin_q(vddc, vddq), rel=0.02)
+    assert fc == pytest.approx(100e6, rel=0.002)
+
+
+@pytest.mark.parametrize("vq0", [1.3196, 1.3206])
+def test_grid_search_takes_the_last_code_in_the_window(tmp_path, kit, vq0):
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=vq0)
+    assert code_q == 260 and vddq == pytest.approx(1.32)
+    assert 9.5 < q < 10.5
+
+
+def test_grid_search_takes_the_floor_below_the_window(tmp_path, kit):
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=0.7994)
+    assert code_q == 0 and vddq == pytest.approx(0.8)
+    assert 9.5 < q < 10.5
+
+
+def test_grid_too_coarse_for_the_q_band_fails(tmp_path, kit):
+    # 40 per volt moves 1/Q by 0.08 a code, so no code lies inside Q 8 to 12 and the q_tuned row must fail
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=1.1010, slope=40.0)
+    assert not 8 <= q <= 12
+    assert min(abs(standin_q(1.05, vddq + k * STEP, vq0=1.1010, slope=40.0) - 10) for k in (-1, 0, 1)) > 2
+
+
+def test_latched_block_counts_as_unstable(tmp_path, kit):
+    # Q 10 would need 1.25 V, but the block latches above 1.2 V: the search stops at the last code below
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=1.25, latch_above=1.2001)
+    assert code_q == 200 and vddq == pytest.approx(1.2)
+    assert 0 < q == pytest.approx(standin_q(1.05, 1.2, vq0=1.25), rel=0.05)
+
+
+def test_latched_everywhere_reads_negative(tmp_path, kit):
+    _, q, _, _, _, _ = grid_standin(tmp_path, kit, latch_above=0.0)
+    assert q < 0
+
+
+def test_real_right_half_plane_pole_reads_negative(tmp_path, kit):
+    # node 1 regenerative far beyond the loop gain: T1 T2 + gm^2 < 0 at every code, a latch and not a ring
+    _, q, _, _, _, code_q = grid_standin(tmp_path, kit, node1=-25.0)
+    assert code_q == 0 and q < 0
+
+
+def test_unstable_everywhere_ends_at_the_q_floor(tmp_path, kit):
+    # the damping changes sign at 0.727 V, below the window
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=0.7)
+    assert code_q == 0 and q < 0
+
+
+def test_damped_everywhere_ends_at_the_top_and_reads_positive(tmp_path, kit):
+    # Q stays near 1 up to the ceiling: the search ends on the last code with a positive Q
+    _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=1.6)
+    assert code_q == 260 and 0 < q < 2

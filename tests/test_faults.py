@@ -41,7 +41,7 @@ def test_planted_width_reaches_the_extracted_netlist(tmp_path):
             shutil.copy(source, copy / name)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
     design = load_biquad(copy / "design" / "gmc_biquad.toml")
-    assert design.fingers["gen1"] == 48
+    assert design.fingers["gen1"] == 70
 
     env = dict(os.environ, HOME=os.environ.get("HOME") or str(tmp_path))
     subprocess.run(["make", "schematic", "layout", "netlist", f"PYTHON={sys.executable}"], cwd=copy, env=env,
@@ -52,20 +52,33 @@ def test_planted_width_reaches_the_extracted_netlist(tmp_path):
     nmos, pmos = _gen1_devices(copy / "build" / "extracted" / "gmc_biquad.spice")
 
     # one device a finger in each half, each as wide as the unit finger
-    assert len(nmos) == len(pmos) == 2 * 48
-    assert sum(nmos) == pytest.approx(2 * 48 * design.wn * 1e-6)
-    assert sum(pmos) == pytest.approx(2 * 48 * design.wp * 1e-6)
+    assert len(nmos) == len(pmos) == 2 * 70
+    assert sum(nmos) == pytest.approx(2 * 70 * design.wn * 1e-6)
+    assert sum(pmos) == pytest.approx(2 * 70 * design.wp * 1e-6)
 
 
 def test_patch_states_what_the_tool_computes():
     text = PATCH.read_text()
     assert text.splitlines()[0].startswith("Deliberate test bug")
-    stated = float(re.search(r"1\.3 times (\d+\.\d+)", text).group(1))
+    stated = float(re.search(r"1\.2 times (\d+\.\d+)", text).group(1))
     planted = int(re.search(r"^\+gen1 = (\d+)$", text, re.M).group(1))
-    assert planted == int(-(-1.3 * stated // 1))
+    assert planted == int(-(-1.2 * stated // 1))
     fit = ROOT / "build" / "rubiq" / "fit" / "tt.json"
     assert fit.is_file(), "run make fit before the tests"
     result = subprocess.run([sys.executable, "-m", "rubiq", "gen1-limit", "tt"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     computed = float(re.search(r"boundary (\d+\.\d+) fingers", result.stdout).group(1))
     assert computed == pytest.approx(stated, abs=0.01)
+
+
+def test_check_names_a_regenerative_node(tmp_path):
+    # the planted pair leaves ss_cold damped as a whole but node 1 regenerative, which check must call unstable
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
+    result = subprocess.run([sys.executable, "-m", "rubiq", "check", str(tmp_path / "design" / "gmc_biquad.toml")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("unstable: a node is regenerative")]
+    assert len(lines) == 1
+    assert re.search(r"ss_cold \(T1 -\d", lines[0])
+    assert not re.search(r"no VDDQ in the knob window gives a damped biquad at [^\n]*ss_cold(?!_)", result.stdout)

@@ -51,7 +51,7 @@ def test_gm_against_dc_difference(fits, tmp_path, kit):
         ".control", "dc Vg 0.605 0.615 0.01", "wrdata n.dat i(Vd)", "dc Vgp -0.605 -0.615 -0.01", "wrdata p.dat i(Vdp)",
         ".endc", ".end"])
     run_ngspice(deck, tmp_path, "fd", kit=kit)
-    tables = fits["tt"].tables(0.13)
+    tables = fits["tt"].tables(0.5, 1.0, 0.13)
     for kind, name in (("nmos", "n.dat"), ("pmos", "p.dat")):
         _, currents = read_columns(tmp_path / name, 1)
         finite = abs(currents[1, 0] - currents[0, 0]) / 0.01 / 2
@@ -101,16 +101,16 @@ def test_common_mode_against_op_at_ff_hot(fits, tmp_path, kit):
 
 def test_nauta_boundary_by_hand(fits):
     # with one supply every inverter sits at the trip point, so equation (4) gives the count directly
-    tables = fits["tt"].tables(0.13)
+    tables = fits["tt"].tables(0.5, 1.0, 0.13)
     trip = tables.trip(1.2)
     small = tables.inverter(1.2, trip, trip)
     hand = (2 * small["go"] + 3 * (small["gm"] + small["go"])) / (small["gm"] - small["go"])
-    assert nauta_boundary(fits["tt"], 2, 3, 1.2, 0.13, 0.13).boundary == pytest.approx(hand, rel=1e-3)
+    assert nauta_boundary(fits["tt"], 2, 3, 1.2, UNITS[0], UNITS[0]).boundary == pytest.approx(hand, rel=1e-3)
 
 
 def test_node_condition_just_inside_and_outside(fits):
     # at one supply every inverter sits at the trip point: T1 = 7 go - (gen1 - 2) (gm - go) by hand
-    tables = fits["tt"].tables(0.13)
+    tables = fits["tt"].tables(0.5, 1.0, 0.13)
     trip = tables.trip(1.2)
     small = tables.inverter(1.2, trip, trip)
     edge = 2 + 7 * small["go"] / (small["gm"] - small["go"])
@@ -170,17 +170,36 @@ def test_fit_file_refused(case, message):
         load_fit(CASES / case)
 
 
-def test_fit_lacks_length(fits):
-    with pytest.raises(FitError, match="no unit of length 0.5"):
-        fits["tt"].tables(0.5)
+@pytest.mark.parametrize("unit", [(0.5, 1.0, 0.5), (0.4, 0.8, 0.13)])
+def test_fit_lacks_unit(fits, unit):
+    with pytest.raises(FitError, match="no unit of"):
+        fits["tt"].tables(*unit)
 
 
 def test_corners():
-    assert [c.name for c in locked_corners(LIMITS)] == ["tt", "ss_cold", "ff_hot"]
-    assert [c.name for c in fit_corners(LIMITS)] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    assert [c.name for c in locked_corners(LIMITS)] == ["tt", "ss_cold", "ff_hot", "ss_hot"]
+    assert [c.name for c in fit_corners(LIMITS)] == ["tt", "ss_cold", "ff_hot", "ss_hot", "sf", "fs", "ss_cold_bcs",
+                                                      "ff_hot_wcs", "ff_cold", "ff_hot_floor"]
     assert find_corner("ss_cold", LIMITS).cap_scale == pytest.approx(1.1)
+    assert find_corner("ss_hot", LIMITS).models == ("ss", 125.0, "wcs", "wcs")
+    assert find_corner("ff_hot_floor", LIMITS).models == find_corner("ff_hot", LIMITS).models
     with pytest.raises(CornerError, match="'hot_nokit' is not in"):
         find_corner("hot_nokit", LIMITS)
+
+
+def test_knob_codes():
+    corner = find_corner("tt", LIMITS)
+    assert corner.codes == 260
+    assert corner.volts(0) == pytest.approx(0.8) and corner.volts(260) == pytest.approx(1.32)
+    assert corner.code(1.0741) == 137 and corner.code(1.0739) == 137 and corner.code(1.0751) == 138
+    assert corner.code(0.5) == 0 and corner.code(1.5) == 260
+    assert find_corner("ff_hot_floor", LIMITS).fixed and not corner.fixed
+
+
+@pytest.mark.parametrize("case, message", [("corners_no_step", "no knob_step"), ("corners_twice", "named twice")])
+def test_corners_refused(case, message):
+    with pytest.raises(CornerError, match=message):
+        fit_corners(CASES / case / "gmc_biquad.limits.toml")
 
 
 def test_unknown_corner_command():

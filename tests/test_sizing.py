@@ -10,10 +10,10 @@ from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import FitError
 from rubiq.model import BiquadPoint
-from rubiq.sizing import (Prediction, SizingError, band_margin, least_area, lower_margin, predict, rules, upper_margin,
-                          window_margin)
+from rubiq.sizing import (Prediction, RuleResult, SizingError, band_margin, failure_text, least_area, lower_margin,
+                          predict, rules, upper_margin, window_balance, window_margin, worst_results)
 from rubiq.spice import read_columns, run_ngspice
-from rubiq.tuning import _polynomial, measure
+from rubiq.tuning import _polynomial, measure, nearest_code
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "gmc_biquad.limits.toml"
@@ -57,6 +57,9 @@ def _failed(prediction):
     ("sigma_vddc_mv", 12.51, 12.49, "vddc_spread"),
     ("vddc", 1.2701, 1.2699, "fc_window"),
     ("vddq", 0.8499, 0.8501, "q_window"),
+    ("q", 12.001, 11.999, "q_on_grid"),
+    ("q", 7.999, 8.001, "q_on_grid"),
+    ("q", -10.0, 10.0, "q_on_grid"),
     ("t1", -1e-9, 1e-9, "t1_positive"),
     ("t2", -1e-9, 1e-9, "t2_positive"),
 ])
@@ -71,11 +74,71 @@ def test_clean_prediction_meets_every_rule():
     assert {"fc_window", "q_window"} <= _failed(_prediction(reached=False))
 
 
+def test_fixed_corner_holds_only_stability():
+    corner = find_corner("ff_hot_floor", LIMITS)
+    fixed = _prediction(fixed=True, power_mw=5.0, gain_db=9.0, vddc=0.8, vddq=0.8, reached=False)
+    assert {r.rule for r in rules(fixed, corner)} == {"stable_at_floor", "t1_positive", "t2_positive", "a_cm_any_vddq"}
+    assert all(r.passed for r in rules(fixed, corner))
+    assert {r.rule for r in rules(replace(fixed, t2=-1e-9), corner) if not r.passed} == {"t2_positive"}
+    assert {r.rule for r in rules(replace(fixed, a_cm=1.0), corner) if not r.passed} == {"a_cm_any_vddq"}
+
+
+# GRID SEARCH ON A STAND-IN
+
+def standin_q(vddq, root=1.1006, slope=3.7):
+    """Q of a stand-in whose 1/Q falls by slope per volt of VDDQ through 0.1 at root (0.37 per mV at Q 10)."""
+    inverse = 0.1 - slope * (vddq - root)
+    return 1 / inverse if inverse else math.inf
+
+
+@pytest.mark.parametrize("root, code", [(1.1006, 150), (1.1014, 151), (1.3196, 260), (1.3206, 260), (0.7994, 0)])
+def test_nearest_code_of_a_standin(root, code):
+    corner = find_corner("tt", LIMITS)
+    picked = nearest_code(corner, min(max(root, 0.8), 1.32), lambda v: abs(standin_q(v, root) - 10))
+    assert picked == code
+    assert 9.5 < standin_q(corner.volts(picked), root) < 10.8
+
+
+def test_grid_too_coarse_for_the_q_band_fails():
+    # 40 per volt moves 1/Q by 0.08 a code: the nearest code misses Q 8 to 12 and the grid rule fails
+    corner = find_corner("tt", LIMITS)
+    picked = nearest_code(corner, 1.1010, lambda v: abs(standin_q(v, 1.1010, 40.0) - 10))
+    q = standin_q(corner.volts(picked), 1.1010, 40.0)
+    assert not 8 <= q <= 12
+    assert "q_on_grid" in _failed(_prediction(q=q))
+
+
 def test_least_area_in_both_orders():
     assert least_area([(120.0, "wide"), (90.0, "narrow")]) == (90.0, "narrow")
     assert least_area([(90.0, "narrow"), (120.0, "wide")]) == (90.0, "narrow")
     with pytest.raises(SizingError):
         least_area([])
+
+
+def _result(rule, corner, margin):
+    return RuleResult(rule, corner, 0.8 - margin, "<= 0.8 mW", margin, "mW")
+
+
+def test_worst_result_in_both_orders():
+    good, bad = _result("power", "tt", 0.2), _result("power", "ss_hot", -0.1)
+    assert worst_results([good, bad])["power"] is bad
+    assert worst_results([bad, good])["power"] is bad
+
+
+def test_failure_text_lists_every_rule_most_frequent_first():
+    text = failure_text({"power": 3, "gain": 5, "a_cm_tuned": 3}, {"power": _result("power", "ss_hot", -0.05)})
+    assert text.index("gain (5") < text.index("a_cm_tuned (3") < text.index("power (3")
+    assert "best 0.85 mW at ss_hot" in text
+    with pytest.raises(SizingError):
+        failure_text({})
+
+
+def test_window_balance_in_both_orders():
+    corners = [find_corner(name, LIMITS) for name in ("ss_hot", "ff_hot")]
+    # 0.05 V left above the slow corner and 0.15 V below the fast one, whichever comes first
+    assert window_balance(corners, {"ss_hot": 1.27, "ff_hot": 0.95}) == pytest.approx(-0.10)
+    assert window_balance(corners[::-1], {"ff_hot": 0.95, "ss_hot": 1.27}) == pytest.approx(-0.10)
+    assert window_balance(corners, {"ss_hot": 0.95, "ff_hot": 1.27}) == pytest.approx(-0.10)
 
 
 def test_missing_fit(tmp_path):
