@@ -41,7 +41,9 @@ def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None, may_fail=
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.ngspice / ".spiceinit", folder / ".spiceinit")
+    # ngspice built with OpenMP starts two threads a run unless told, which stalls runs that share two cores
+    init = (kit.ngspice / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
