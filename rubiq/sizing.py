@@ -227,13 +227,16 @@ def predict_fixed(fit, design, corner, wiring):
     volts = corner.vknob_min
     point = biquad_point(fit, design, volts, volts, cap_scale=corner.cap_scale, wiring=wiring)
     response = measure(point) if point.w0 > 0 else None
+    # figures of tuning, mismatch and noise do not apply there and are written as null
+    none = math.nan
     return Prediction(
         corner=corner.name, vddc=volts, vddq=volts, reached=False, note="both knobs fixed at the floor",
-        fc=response.fc if response else 0.0, q=response.q if response else 0.0,
-        gain_db=response.gain_db if response else 0.0, power_mw=1e3 * point.power(volts, volts), noise_uvrms=0.0,
+        fc=response.fc if response else none, q=response.q if response else none,
+        gain_db=response.gain_db if response else none, power_mw=1e3 * point.power(volts, volts), noise_uvrms=none,
         a_cm=point.a_cm, a_cm_worst=point.a_cm, a_cm_worst_vddq=volts, t1=point.t1, t2=point.t2, cm1=point.cm1,
-        cm2=point.cm2, dq_dvddq=0.0, vddq_span_mv=0.0, sigma_vddc_mv=0.0, sigma_vddq_mv=0.0, parasitic_ratio=0.0,
-        q_budget={}, stable_at_floor=point.damping > 0, vddc_code=0, vddq_code=0, vddq_span_codes=0.0, fixed=True)
+        cm2=point.cm2, dq_dvddq=none, vddq_span_mv=none, sigma_vddc_mv=none, sigma_vddq_mv=none,
+        parasitic_ratio=none, q_budget={}, stable_at_floor=point.damping > 0, vddc_code=0, vddq_code=0,
+        vddq_span_codes=none, fixed=True)
 
 
 def predict_corner(fit, design, corner, fc, q, wiring):
