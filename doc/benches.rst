@@ -106,8 +106,15 @@ Run time
 The whole ``signoff run``, with both planted faults, took 4 min 8 s of wall
 time and 24 min of CPU time on this machine (8 cores): 159 s for the
 specification rows and 88 s for the faults. The tuning search now takes about
-45 AC runs, where the bisection in volts took 65. On two cores the run is
-estimated at 12 min, and the whole CI run at about 16 min.
+45 AC runs, where the bisection in volts took 65. ``.ci/run`` on a clean
+clone, held to two cores with taskset and started with an empty HOME, took
+18 min of wall time and 28 min of CPU time, of which the specification rows
+took 589 s and the faults 370 s.
+
+Every ngspice run is held to one thread (``set num_threads=1`` in its
+.spiceinit, and in the [spice] init of the signoff configurations). The
+kit's ngspice is built with OpenMP and starts two threads otherwise, and on
+two shared cores the fit's DC sweep then took 8 min instead of 1 s.
 
 Planted faults
 --------------
