@@ -75,30 +75,30 @@ listed as may_fail.
 Results
 -------
 
-``signoff run signoff/gmc_biquad.toml`` on the sized design gave:
+``signoff run signoff/gmc_biquad.toml`` on the sized design (0.3/0.6 um finger
+at L = 0.25 um), extracted with wire resistance, gave:
 
 =========  =============  =============  ========  ======  =======  ========  ===========  ===========
 corner     VDDC (code)    VDDQ (code)    fc error  Q       power    gain      ringing      CM shift
 =========  =============  =============  ========  ======  =======  ========  ===========  ===========
-tt         1.084 (142)    1.072 (136)    0.040%    10.474  0.425    1.33 dB   3.0e-6 mV    0.0003 mV
-ss_cold    1.258 (229)    1.240 (220)    0.254%    9.464   0.471    0.45 dB   4.5e-7 mV    0.0003 mV
-ff_hot     0.864 (32)     0.862 (31)     0.201%    9.467   0.375    0.43 dB   9.9e-7 mV    0.0001 mV
-ss_hot     1.196 (198)    1.184 (192)    0.130%    9.652   0.698    0.60 dB   1.7e-6 mV    0.0004 mV
+tt         1.076 (138)    1.066 (133)    0.208%    10.236  0.370    1.17 dB   2.0e-6 mV    0.0004 mV
+ss_cold    1.234 (217)    1.218 (209)    0.247%    10.078  0.402    1.04 dB   1.6e-6 mV    1e-13 mV
+ff_hot     0.888 (44)     0.894 (47)     0.209%    9.744   0.355    0.74 dB   1.3e-6 mV    0.0003 mV
+ss_hot     1.230 (215)    1.224 (212)    0.051%    9.937   0.671    0.91 dB   1.4e-6 mV    0.0005 mV
 =========  =============  =============  ========  ======  =======  ========  ===========  ===========
 
-Supplies are in V and power in mW. The bench ends one code above the tool's
-prediction for both knobs at tt, ss_hot and ff_hot, and on the same codes at
-ss_cold (doc/sizing.rst). Q lies within half a code of 10, which at these
-sizes is 0.2 to 0.4 of Q.
+Supplies are in V and power in mW. The bench ends on the tool's codes at
+ff_hot, one VDDQ code above them at tt and ss_cold, and two VDDC and three
+VDDQ codes above them at ss_hot (doc/sizing.rst). Q lies within half a code
+of 10, which at these sizes is 0.1 to 0.3 of Q.
 
 Over the 30 mismatch samples at tt of the same run every sample tuned to Q
-between 9.42 and 10.51 and settled, with ringing under 4e-6 mV, a common-mode
-shift under 0.0005 mV and a held differential output of 2.7 to 15.4 mV. The
-tuned VDDC ranged from 1.076 to 1.088 V (codes 138 to 144, sigma 3.4 mV) and
-VDDQ from 1.054 to 1.080 V (codes 127 to 140, sigma 6.4 mV). The tool
-predicted sigmas of 2.3 and 3.7 mV, so it underestimates the spread by a third
-to a half. Four sigma of the measured spread is 14 and 26 mV, inside the
-50 mV margins.
+between 9.66 and 10.33 and settled, with ringing under 3.5e-6 mV, a
+common-mode shift under 0.0005 mV and a held differential output of 1.4 to
+17.0 mV. The tuned VDDC ranged from 1.070 to 1.084 V (sigma 2.7 mV) and VDDQ
+from 1.058 to 1.078 V (sigma 4.9 mV). The tool predicted sigmas of 2.1 and
+4.1 mV, so it still underestimates the spread, by a sixth to a quarter. Four
+sigma of the measured spread is 11 and 20 mV, inside the 50 mV margins.
 
 Run time
 --------
@@ -120,22 +120,20 @@ Planted faults
 --------------
 
 Both faults apply tests/faults/wide_gain_boost.patch to a copy of the
-project. It widens the node-1 GEN pair from 9 to 70 fingers, the next whole
-number above 1.2 times 58.17 fingers, the width at which the damping of the
+project. It widens the node-1 GEN pair from 7 to 44 fingers, the next whole
+number above 1.2 times 36.28 fingers, the width at which the damping of the
 biquad changes sign at tt with VDDQ at the 0.8 V floor and VDDC at its fc
 point (``rubiq gen1-limit tt``, which solves the GEN count and the fc point
 together because the wider pair loads node 1). No VDDQ in the window damps
 that block at tt.
 
-The plan planted 1.3 times the boundary. At the present sizes that pair (76
-fingers) makes node 1 a latch: in the fault run the transient held 820 to
-1010 mV at tt, ff_hot and ss_hot without ringing, and ss_cold tuned and
-settled, so no_oscillation could not catch it (design review R26). A
-schematic-level power-up transient at tt, with VDDC = 1.124 V, VDDQ at the
-floor and the node-1 GEN count swapped into the xschem netlist (a scratch deck
-around benches/powerup.inc, not kept), rang at 1140 to 1333 mV for 56 to 72
-fingers and latched at 76. The factor is therefore 1.2, which breaks the
-stability condition and oscillates, as the fault is meant to.
+The plan planted 1.3 times the boundary. At the sizes of the previous
+revision that pair made node 1 a latch: the transient held 820 to 1010 mV at
+tt, ff_hot and ss_hot without ringing, so no_oscillation could not catch it
+(design review R26). A schematic-level power-up transient at tt with the
+node-1 GEN count swapped into the xschem netlist rang for 56 to 72 fingers
+(0.96 to 1.24 times that boundary, 58.17) and latched at 76 (1.31 times). The factor is therefore 1.2, which
+breaks the stability condition and oscillates, as the fault is meant to.
 
 ======================================  ==========================================  =============================
 fault                                   build and check                             caught by
@@ -151,20 +149,19 @@ gave:
 =========  =======  =======  ========  ==========  ==========
 corner     VDDC     VDDQ     Q         ringing     held
 =========  =======  =======  ========  ==========  ==========
-tt         1.148    0.800    -7.30     1277 mV     619 mV
-ss_cold    1.294    0.888    +10.02    6.5e-7 mV   1.9e-7 mV
-ff_hot     1.320    0.800    -0.007    9.5e-8 mV   538 mV
-ss_hot     1.296    0.800    -19.46    957 mV      423 mV
+tt         1.158    0.800    -35.2     1166 mV     566 mV
+ss_cold    1.278    0.958    +10.58    1565 mV     754 mV
+ff_hot     1.316    0.800    -1.16     1020 mV     461 mV
+ss_hot     1.320    0.812    +10.22    1.4e-5 mV   1.4 mV
 =========  =======  =======  ========  ==========  ==========
 
-At ss_cold the faulted block tunes to Q = +10 and settles, although ``rubiq
-check`` gives T1 = -275 uS there: node 1 is regenerative on its own, and
-check names ss_cold as unstable for that reason (design review R24). At ff_hot
-the block latches, which the no_latch row catches. ``rubiq check`` on the
-faulted design failed 63 rules and printed "unstable" for every fitted corner.
+At ss_cold the faulted block tunes to Q = +10.6 and still oscillates at
+power-up, because node 1 is regenerative on its own (T1 < 0), which ``rubiq
+check`` names (design review R24). At ss_hot it tunes with VDDC at the 1.32 V
+ceiling and settles. no_oscillation fails at three of the four corners.
 
 tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
-build, extracts the block with ``signoff extract`` and finds 2 x 70 finger
+build, extracts the block with ``signoff extract`` and finds 2 x 44 finger
 devices of 0.3 um NMOS and 0.6 um PMOS in the node-1 GEN pair. It also checks
 that the width stated in the patch is what ``rubiq gen1-limit tt`` prints, and
 that ``rubiq check`` on the faulted design names ss_cold as regenerative.

@@ -13,7 +13,8 @@ not exist. R12 came from a second pass over the plan, R13 was found while
 the boundary bench was built, and R14 by a run of the planted fault at every
 corner. R17 and R23 to R25 came from a review of the landed block before
 tape-out and the crossing run at ss and 125 C, and R26 from the planted fault
-at the sizes that followed. The numbers R15, R16 and R18 to R22 belong to the
+at the sizes that followed. R27 to R30 came from a reading of the layout
+before tape-out, and R31 from the extraction of the layout that mended them. The numbers R15, R16 and R18 to R22 belong to the
 plan's review of the hold after tuning and of the complex bandpass, and their
 rows come with that work.
 
@@ -272,6 +273,63 @@ rows come with that work.
      - tests/test_benches.py, stand-ins with a latched node and with a real
        right-half-plane pole; wide_gain_boost_oscillates fault, caught at tt
        (1277 mV) and ss_hot (957 mV).
+   * - R27
+     - The block was extracted with capacitance only, so the benches never
+       saw the resistance of the rails and the drop it causes.
+     - major
+     - The block is extracted with wire resistance (parasitics = "rc"), and
+       every bench simulates that netlist.
+     - ``signoff run signoff/gmc_biquad.toml`` (pex with rc) and every row on
+       its netlist (doc/benches.rst).
+   * - R28
+     - The VDDC pin was a 4.04 x 0.4 um Metal1 segment of the gm1 rail and the
+       VDDQ pin the rail of gen1. The 0.4 um Metal1 rails carried about
+       0.29 mA each way at ss_hot, with no check against the kit's current
+       density limit.
+     - major
+     - Each row carries a 1 um Metal2 strap over both rails, tied by a Via1
+       every 0.48 um. The VDDC and VDDQ pins are the straps of rows A and B,
+       and the ground straps run out to a Metal2 strap over the ring. Their
+       widths are held against "SG13G2 Process Specification", section 2.15,
+       at the worst tuned currents and at the knob ceiling.
+     - doc/gmc_biquad.rst, the strap table; tests/test_biquad.py, the supply
+       pins on Metal2.
+   * - R29
+     - The a and b halves of each pair sat side by side, so a gradient along
+       the row offset one half against the other.
+     - major
+     - Each row holds drain-sharing finger pairs of both halves in an order
+       whose right part mirrors the left, so both halves share one centroid.
+       An odd pair count leaves at most 0.42 um between the centroids (6
+       fingers at L = 0.25 um), and a single finger each 1.23 um, against
+       3.8 to 5.7 um side by side (doc/primitives.rst).
+     - tests/test_layout.py, the centroids of both halves for 1 to 13
+       fingers, by hand for one finger, and against the drawn gates; LVS in
+       ``signoff run``.
+   * - R30
+     - The bus order out1p, out1n, out2p, out2n put out1n beside out2p:
+       5.85 fF against 2.10 fF for out1p-out2n. out1p-vss was 11.9 fF against
+       13.1 fF for out1n-vss.
+     - minor
+     - The buses run out1p, out2p, out2n, out1n, the two buses of a node
+       share one span, and each node's pair changes places half way along it.
+       Each pair's tracks are split at the row centre with the order mirrored
+       and the halves swapped, and the input pieces meet below the ring at
+       swapped levels. Every coupling of 0.1 fF or more lies within 10% of its
+       twin.
+     - coupling_balance row (bench ``rubiq coupling`` on the extracted
+       block); tests/test_biquad.py, the balance by hand and at 10%.
+   * - R31
+     - The split tracks, straps and twisted buses put about 35 to 42 fF of
+       p-n coupling on each node where the first layout had 16 fF. With the
+       sizing rule Cf >= 5 times the node parasitics, the sizes then needed
+       about twice the gm, and the power at ss_hot broke the 0.8 mW rule.
+     - major
+     - The floor is re-derived from the measured error of the parasitic
+       estimate (doc/sizing.rst): a 30% error in the estimate may move fc by
+       at most half of the model_fc row, which needs Cf >= 2.5 times the
+       parasitics. The model_fc and model_q rows still hold the prediction.
+     - cf_over_parasitic rule of ``rubiq check``; model_fc and model_q rows.
 
 Steep Q knob
 ------------

@@ -30,40 +30,146 @@ Floorplan
 
 * Row A holds the VDDC pairs in the order cm1, gm4, gm1, gm3, cm2, with gm1
   on the vertical axis, so node 1 is left of the axis and node 2 right of it.
-  The pairs abut, and their NWells, pSD and rails merge into one VDDC well.
+  The pairs abut, and their NWells, pSD, rails and supply straps merge into one
+  VDDC well and one strap each for VDDC and VSS.
 * Row B above it holds gen1 and gen2, abutting at the axis in one VDDQ well.
-* Each row has a channel above it with four Metal4 node buses (out1p, out1n,
-  out2p, out2n). Every pair pin reaches the bus of its net through a Metal3
-  stub and Via3, so no stub of one row crosses the other row.
+* In each pair the halves a and b are interdigitated about the pair's centre
+  (doc/primitives.rst), and each pin is two pieces, one each side of that
+  centre.
+* Each row has a channel above it with four Metal4 node buses in the order
+  out1p, out2p, out2n, out1n. The two buses of a node share one span, and they
+  change places once near its middle: the outer pair climbs on Metal4 and
+  crosses on Metal3, and the inner pair hops over that climb on Metal3 and
+  Metal5. So each bus of a node runs the same length beside each neighbour
+  and each rail as its twin.
+* Every piece of a pair pin reaches the bus of its net through a Metal3 stub
+  and Via3. The stubs of one piece stand side by side in the order of its
+  tracks, mirrored on the other side of the pair's centre.
 * The two capacitors sit above row B as mirror images about the axis. Each
   terminal drops on Metal5 through both channels, which also joins the two
   buses of its node.
-* A ptap ring on Metal1 surrounds the block, and the ground rails of both rows
-  run out to it. inp and inn leave on Metal3 below the ring.
+* The input pieces run down to Metal2 bars below the ring. inp runs at one
+  level left of the axis and at the other right of it, changing level on
+  Metal2 at the axis, and inn does the same the other way round and crosses
+  over on Metal4. So each input sees the ring and the other input alike.
+* A ptap ring on Metal1 with a 1 um Metal2 strap surrounds the block. The VSS
+  rail and strap of both rows run out to it on each side.
+* The VDDC pin is the Metal2 strap that runs the length of row A, and the VDDQ
+  pin the one of row B. The VSS pin is the lower side of the ring.
+
+Supply straps
+-------------
+
+Each supply rail is 0.4 um of Metal1 with a 1 um Metal2 strap over it, joined
+by a row of Via1 at 0.48 um pitch. The kit's limits are those of "SG13G2
+Process Specification", section 2.15 "Maximum Current Densities" (DC, 11
+years at 105 C): Metal1 1 mA per um of width, Metal2 2 mA per um of width
+(wider than 0.3 um), Via1 0.4 mA each. One rail with its strap therefore
+carries 2.4 mA.
+
+Currents are those of the tool's model at the tuned supplies of ``make
+predict`` on the sized design, and at the knob ceiling (both knobs 1.32 V) at
+the fast corners, where a tuner that runs away would put the most current:
+
+=========  =========================  ===========================  ==========  ======================
+rail       tuned, worst corner        knob ceiling, worst corner   rating      ceiling against rating
+=========  =========================  ===========================  ==========  ======================
+VDDC       0.386 mA (ss_hot)          1.071 mA (ff_hot)            2.4 mA      0.45
+VDDQ       0.162 mA (ff_hot_wcs)      0.449 mA (ff_hot)            2.4 mA      0.19
+VSS ring   0.539 mA (ss_hot)          1.520 mA (ff_hot)            2.4 mA      0.63
+=========  =========================  ===========================  ==========  ======================
+
+The VSS rail of row A carries the VDDC current and that of row B the VDDQ
+current, out to the ring at both ends. The ring line takes the sum through one
+side, although each row feeds both. The rating is stated at 105 C while the hottest
+corner is 125 C. The kit's derating to 125 C was not read, and the tuned
+currents stand more than six times under the 105 C rating. Before, the VDDC
+pin was a 4.04 x 0.4 um Metal1 piece of gm1's rail and each rail was
+0.4 um of Metal1 alone, 0.4 mA rated, against 0.396 mA at ss_hot then.
 
 Results
 -------
 
-Every figure in this section is from the fixed starting point that the block
-was first drawn at: a unit finger of 0.5 um NMOS and 1 um PMOS at
-L = 0.13 um, gm3 = gm4 = 2 fingers, gm1 = 1 finger, every control pair
-2 fingers and Cf = 0.3 pF (tests/cases/biquad_start.toml). The sized block is
-reported in doc/sizing.rst.
+Figures of the sized block are from ``signoff run signoff/gmc_biquad.toml``
+at this revision, which extracts the block with wire resistance
+(parasitics = "rc"). Every bench of the block simulates that RC netlist.
+
+=======================================  ==============================  ========================================
+figure                                   value                           command
+=======================================  ==============================  ========================================
+area                                     2823.4 um2 (65.28 x 43.25 um)   ``signoff run signoff/gmc_biquad.toml``
+DRC, LVS, extraction with RC             pass                            ``signoff run signoff/gmc_biquad.toml``
+extracted devices and wiring             2014 resistors, 101 capacitors  the extracted netlist
+wiring capacitance out1p, out1n          74.7 fF, 73.4 fF                ``rubiq wiring`` on the extracted netlist
+wiring capacitance out2p, out2n          74.7 fF, 75.4 fF                ``rubiq wiring`` on the extracted netlist
+coupling balance, worst pair             6.38 % (inn-vddc, inp-vddc)     ``rubiq coupling`` (bench coupling)
+=======================================  ==============================  ========================================
+
+The wiring capacitance of a net is the sum of every extracted capacitor on it,
+coupling to other signal nets included. It is three times that of the first
+layout, because each node now has two buses in each channel, split tracks in
+each pair and a 1 um strap beside every rail. The tool's wiring template
+(doc/sizing.rst) gives 72.5 fF a node at this width, 2 to 4% under the
+extracted figures.
+
+Coupling
+--------
+
+Each coupling of the extracted block beside its twin, the coupling with the
+p and n halves swapped (out1p for out1n, inp for inn, a supply for itself).
+The coupling_balance row holds every pair of 0.1 fF or more within 10% of the
+larger.
+
+Before, from the extraction (C only) of the layout of the previous revision at
+its sizes (0.3/0.6 um finger, L = 0.18 um, 2824 um2):
+
+===========  ========  ===========  ========  =====
+coupling     fF        twin         fF        apart
+===========  ========  ===========  ========  =====
+out1n-out2p  5.847     out1p-out2n  2.104     64%
+out1n-out2n  2.51      out1p-out2p  2.26      10%
+out1n-vss    13.15     out1p-vss    11.92     9.4%
+out2n-vss    13.62     out2p-vss    11.52     15%
+===========  ========  ===========  ========  =====
+
+After, ``rubiq coupling`` on the extraction with RC of this revision:
+
+===========  ========  ===========  ========  =====
+coupling     fF        twin         fF        apart
+===========  ========  ===========  ========  =====
+inn-out1n    1.157     inp-out1p    1.134     2.0%
+inn-out1p    0.328     inp-out1n    0.315     4.1%
+inn-vddc     0.118     inp-vddc     0.110     6.4%
+inn-vss      1.222     inp-vss      1.167     4.5%
+out1n-out2n  8.793     out1p-out2p  9.237     4.8%
+out1n-out2p  8.941     out1p-out2n  9.504     5.9%
+out1n-vddc   3.952     out1p-vddc   3.987     0.9%
+out1n-vddq   1.720     out1p-vddq   1.701     1.1%
+out1n-vss    15.830    out1p-vss    16.157    2.0%
+out2n-vddc   3.464     out2p-vddc   3.440     0.7%
+out2n-vddq   1.398     out2p-vddq   1.438     2.8%
+out2n-vss    14.731    out2p-vss    14.214    3.5%
+===========  ========  ===========  ========  =====
+
+inn-out2n and inn-out2p, with their twins, lie under 0.1 fF and are not
+judged. The p-n coupling of each node (out1p-out1n 32.7 fF, out2p-out2n
+37.4 fF) has no twin.
+
+Starting point
+--------------
+
+The block was first drawn at a fixed starting point: a unit finger of 0.5 um
+NMOS and 1 um PMOS at L = 0.13 um, gm3 = gm4 = 2 fingers, gm1 = 1 finger,
+every control pair 2 fingers and Cf = 0.3 pF (tests/cases/biquad_start.toml),
+with the generator of that revision and C-only extraction.
 
 ============================================  ==========================  ================================================
 figure                                        value                       command
 ============================================  ==========================  ================================================
 area                                          2119.1 um2                  ``signoff run signoff/gmc_biquad.toml``
-DRC, LVS, extraction                          pass                        ``signoff run signoff/gmc_biquad.toml``
-wiring capacitance out1p, out1n               20.9 fF, 24.4 fF            ``rubiq wiring`` on the extracted netlist
-wiring capacitance out2p, out2n               21.6 fF, 22.4 fF            ``rubiq wiring`` on the extracted netlist
 fc, Q, peak gain, power (extracted, tt)       102.1 MHz, 2.72, 2.65 dB,   ``signoff sim signoff/gmc_biquad.toml ac
                                               0.333 mW                    --corner tt``
 ============================================  ==========================  ================================================
-
-The wiring capacitance of a net is the sum of every extracted capacitor on it,
-coupling to other signal nets included. The 3.4 fF difference between out1p
-and out1n is about 0.5% of the node capacitance (2 Cf plus devices).
 
 The AC run holds VDDC = VDDQ = 1.2 V, with the input common mode taken from a
 self-biased replica of the core inverter. With the control pairs equal, T at

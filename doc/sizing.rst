@@ -14,9 +14,15 @@ model and not added to it.
 Node capacitance is 2 Cf scaled by the corner's cap setting (cap_carea 0.9,
 1.0 and 1.1 times 1.5 fF/um2, the 40 aF/um edge term unscaled), the fitted
 device capacitances at each inverter's bias, and a wiring estimate. The
-estimate scales the wiring of the first extracted layout (``signoff run`` on
-the fixed starting point, 52.8 um wide) with the block width: 10.5 fF of p-n
-coupling and 12.1 fF to the rest for each node.
+estimate scales a template with the block width: the extracted wiring of the
+layout with supply straps, split tracks and twisted buses (``signoff run`` of
+the 0.3/0.6 um, L = 0.18 um design, 68.62 um wide), split into the p-n
+coupling of each node (34.81 and 41.82 fF), each net to the supplies, ground
+and inputs (24.26 and 21.23 fF), and the couplings between the nodes of the
+same sign (8.02 fF) and of the opposite sign (9.14 fF). On the design of this
+revision (65.28 um wide) the template gives 72.5 fF a node, against 73.4 to
+75.4 fF extracted. Term by term it lies 15% under the same-sign coupling and
+6% over the node-2 p-n coupling.
 
 Tuning
 ------
@@ -54,7 +60,7 @@ a_cm_tuned         A_cm = gm3 gm4 / (G_cm1 G_cm2) at most 0.5 at the tuned point
 a_cm_any_vddq      A_cm < 1 for VDDQ from 0 V to the ceiling in 0.1 V steps
 power              at most 0.8 mW at the tuned supplies
 gain               peak gain 0 to +2 dB at the tuned codes
-cf_over_parasitic  Cf at least five times the device and wiring capacitance of a node
+cf_over_parasitic  Cf at least 2.5 times the device and wiring capacitance of a node
 stable_at_floor    damping positive with VDDQ at the floor and VDDC at its fc point
 =================  ===============================================================
 
@@ -149,10 +155,26 @@ gm1 of two fingers (the whole search)          none of the 108 two-finger candid
                                                above the chosen area
 =============================================  ===========================================
 
-The 0.3/0.6 um finger with the 0.18 um candidates meets the tool's 0.8 mW
-with 0.11 mW to spare, so two levers were not needed and were not tried: a
-gm1 finger narrower or longer than the unit, and a Cf floor re-derived from
-the measured model error. The planning factor of five stays.
+The 0.3/0.6 um finger with the 0.18 um candidates met the tool's 0.8 mW
+with 0.11 mW to spare at the wiring of the layout of that time. A gm1 finger
+narrower or longer than the unit was not tried.
+
+The Cf floor
+------------
+
+The layout with supply straps, split tracks and twisted buses (design review
+R27 to R30) carries about twice the wiring of the one before, and with the
+planning floor of Cf >= 5 times the node parasitics the sizes then needed
+about twice the gm and broke the power rule at ss_hot (R31). The floor is
+therefore derived from the error of the parasitic estimate.
+
+The half-circuit node holds 2 Cf and the parasitic P, and the rule reads
+Cf >= r P. An error e in P moves the node capacitance, and fc with it, by
+e P / (2 Cf + P) <= e / (2 r + 1). The template, used on a layout other than
+the one it came from, was seen 15% off (the first template on the first
+layout with straps). Taking twice that, e = 30%, and allowing it half of the
+model_fc row (10%), gives 0.3 / (2 r + 1) <= 0.05, so r >= 2.5. The model_fc
+and model_q rows still judge the prediction on the extracted block.
 
 Result
 ------
@@ -168,18 +190,19 @@ It chose:
 parameter              value
 =====================  =====================
 unit finger            0.3 um NMOS, 0.6 um PMOS
-core length            0.18 um
-control length         0.18 um
+core length            0.25 um
+control length         0.25 um
 gm1                    1 finger
 gm3, gm4               9 fingers each
-cm1, cm2               8 fingers each
-gen1, gen2             9 fingers each
-Cf                     0.5432 pF
-laid-out area          2824 um2
+cm1, cm2               6 fingers each
+gen1, gen2             7 and 6 fingers
+Cf                     0.478 pF
+laid-out area          2823 um2
 =====================  =====================
 
 The unit finger sits on the lower edge of its range, which is the least
-contacted width of the kit (0.3 um), and gm1 on its lower edge of one finger.
+contacted width of the kit (0.3 um), gm1 on its lower edge of one finger, and
+both lengths on their upper edge of 0.25 um.
 No other variable sits on an edge.
 
 ``make predict`` on that design:
@@ -187,44 +210,40 @@ No other variable sits on an edge.
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
 corner         VDDC (code)    VDDQ (code)    fc         Q       gain     power  noise     dQ/dVDDQ    Q 8 to 12
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
-tt             1.082 (141)    1.070 (135)    99.821     10.530  1.39     0.419  484.0     0.681       3.5
-ss_cold        1.258 (229)    1.240 (220)    100.265    9.530   0.53     0.471  432.7     0.610       3.2
-ff_hot         0.862 (31)     0.860 (30)     99.835     9.528   0.51     0.370  622.8     0.509       3.8
-ss_hot         1.194 (197)    1.182 (191)    100.234    9.685   0.66     0.691  575.4     0.422       4.7
-sf             1.088 (144)    1.074 (137)    100.208    9.618   0.61     0.420  505.6     0.572       3.4
-fs             1.076 (138)    1.064 (132)    100.153    10.244  1.15     0.417  490.8     0.630       3.5
-ss_cold_bcs    1.212 (206)    1.196 (198)    99.660     9.614   0.61     0.333  465.1     0.713       2.7
-ff_hot_wcs     0.924 (62)     0.924 (62)     99.910     10.167  1.07     0.530  559.4     0.494       4.3
-ff_cold        0.970 (85)     0.958 (79)     100.022    9.763   0.74     0.273  456.2     0.738       2.7
+tt             1.076 (138)    1.064 (132)    100.169    9.883   0.94     0.370  463.8     0.352       5.9
+ss_cold        1.234 (217)    1.216 (208)    100.212    9.731   0.81     0.402  397.1     0.375       5.3
+ff_hot         0.888 (44)     0.894 (47)     100.123    9.990   1.02     0.356  567.6     0.316       6.6
+ss_hot         1.226 (213)    1.218 (209)    99.835     9.815   0.87     0.660  534.1     0.242       8.3
+sf             1.082 (141)    1.070 (135)    99.850     10.145  1.16     0.370  458.1     0.381       5.8
+fs             1.066 (133)    1.054 (127)    99.910     9.609   0.70     0.364  470.0     0.322       6.0
+ss_cold_bcs    1.186 (193)    1.170 (185)    99.928     9.957   1.01     0.289  422.7     0.453       4.6
+ff_hot_wcs     0.958 (79)     0.966 (83)     99.847     9.733   0.79     0.507  535.9     0.257       7.7
+ff_cold        0.944 (72)     0.932 (66)     99.803     9.555   0.65     0.227  426.5     0.428       4.4
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
 
 Supplies are in V, fc in MHz, gain in dB, power in mW, noise in uV at the
 input, dQ/dVDDQ per mV, and the last column is the VDDQ span that holds Q
 between 8 and 12, in knob steps. At ff_hot_floor (both knobs at 0.8 V) the
-tool gives T1 = 27.3 uS, T2 = 24.0 uS and A_cm = 0.24, so the block is damped
+tool gives T1 = 5.3 uS, T2 = 56.0 uS and 0.214 mW, so the block is damped
 there. ``rubiq check`` found every rule met. The tightest are the Cf ratio
-at ff_cold (5.09 against 5) and ff_hot (5.12), and the windows at ss_cold and
-ff_hot, which hold 12 mV of VDDC and 10 to 30 mV of VDDQ beyond their 50 mV
-margins. The common-mode loop gain is 0.24 to 0.27 at the tuned points and
-at most 0.50, with VDDQ = 0 V.
+at ff_hot and ff_cold (2.53 against 2.5), A_cm at the tuned point at ff_cold
+(0.482 against 0.5) and T1 at the tuned points (1.7 to 4.1 uS).
 
-The Q knob is steep at these sizes. One 2 mV code moves Q by 0.42 to 0.74, and
-Q stays between 8 and 12 over only 2.7 to 4.7 codes, fewer than the five that
-the plan expects. The 0.3 um finger at L = 0.18 um needs a larger share of
-GEN conductance for the same A_cm, and its gm follows the supply more
-steeply. Tuning on the grid leaves Q within about half a code of 10 (9.45 to
-10.53 at the four locked corners). The budget that the hold after tuning
-needs is not a sizing rule yet.
+The Q knob is still steep. One 2 mV code moves Q by 0.48 to 0.91, and Q
+stays between 8 and 12 over 4.4 to 8.3 codes, fewer than the five that the
+plan expects at ss_cold_bcs and ff_cold. Tuning on the grid leaves Q within
+about half a code of 10 (9.74 to 10.24 at the four locked corners in the
+tune bench).
 
 Q error budget, in percent of Q, from ``make predict``:
 
 =========  ======  ======  ===========  ============  ==================
 corner     fit_gm  fit_go  capacitance  excess_phase  excess_phase_term
 =========  ======  ======  ===========  ============  ==================
-tt         0.84    0.10    0.24         0.04          3.6
-ss_cold    1.20    0.14    0.20         0.03          3.0
-ff_hot     0.54    0.04    0.24         0.04          3.5
-ss_hot     0.58    0.06    0.20         0.03          3.1
+tt         0.50    0.05    0.41         0.06          6.2
+ss_cold    0.62    0.07    0.35         0.06          5.7
+ff_hot     0.40    0.00    0.48         0.07          6.8
+ss_hot     0.28    0.02    0.36         0.06          5.7
 =========  ======  ======  ===========  ============  ==================
 
 fit_gm and fit_go are the worst gaps between table lookup and a direct
@@ -245,12 +264,15 @@ signoff/gmc_biquad.toml`` gave:
 =========  ==========  ======  ============  ===========
 corner     fc          Q       fc_error_pct  q_error_pct
 =========  ==========  ======  ============  ===========
-tt         99.250      10.456  0.572         0.706
-ss_cold    99.750      9.445   0.513         0.890
-ff_hot     99.175      9.459   0.661         0.718
-ss_hot     99.625      9.622   0.608         0.645
+tt         99.775      9.498   0.394         3.898
+ss_cold    99.750      9.283   0.461         4.604
+ff_hot     99.800      9.711   0.322         2.789
+ss_hot     99.250      9.434   0.586         3.889
 =========  ==========  ======  ============  ===========
 
-The fc error grew from 0.05% at the previous sizes to about 0.6%, because the
-wiring estimate scales the first layout by block width, while the narrower
-finger changed the row heights.
+At the previous revision (L = 0.18 um, extracted with capacitance only) the Q
+error was 0.6 to 0.9%, inside the budget above. With wire resistance it is
+2.8 to 4.6%, and the measured Q is always the lower: the resistance of the
+stubs, buses and rails, which the model does not hold, adds loss at each
+node. The budget therefore understates the Q error by a
+factor of three to five, and the model_q row (10%) is what holds it.

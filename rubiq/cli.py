@@ -151,6 +151,24 @@ def _gen1_limit(args):
               f"{vddc:.4f} V at fc; {args.factor} times is {math.ceil(args.factor * count)} fingers")
 
 
+def _coupling(args):
+    import os
+
+    from .netlist import coupling_balance, couplings, worst_balance
+
+    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise NetlistError("no netlist (give one, or run under signoff)")
+    rows = coupling_balance(couplings(path, args.cell))
+    print(f"{'coupling':18} {'fF':>8}   {'twin':18} {'fF':>8} {'apart':>7}")
+    for pair, other, c, d, apart, judged in rows:
+        print(f"{'-'.join(pair):18} {c * 1e15:8.3f}   {'-'.join(other):18} {d * 1e15:8.3f} {apart:6.1f}%"
+              + ("" if judged else "  (both under the floor, not judged)"))
+    pair, other, _, _, apart, _ = worst_balance(rows)
+    print(f"worst pair: {'-'.join(pair)} against {'-'.join(other)}")
+    print(f"imbalance_pct = {apart:.2f}")
+
+
 def _wiring(args):
     for net, farad in sorted(wiring_capacitance(args.netlist, args.cell).items()):
         print(f"{net} = {farad * 1e15:.3f} fF")
@@ -240,6 +258,11 @@ def main(argv=None):
 
     commands.add_parser("bench", help="the project's own benches, run by signoff", add_help=False)
     commands.add_parser("boundary", help="stability-boundary bench (signoff runs it at each corner)", add_help=False)
+
+    command = commands.add_parser("coupling", help="extracted coupling of each pair of nets beside its mirrored twin")
+    command.add_argument("netlist", nargs="?", help="extracted netlist (default: SIGNOFF_NETLIST)")
+    command.add_argument("--cell", default="gmc_biquad")
+    command.set_defaults(run=_coupling)
 
     command = commands.add_parser("wiring", help="extracted wiring capacitance on each net")
     command.add_argument("netlist")

@@ -57,7 +57,8 @@ def read_subckts(path):
         raise NetlistError(f"cannot read {path}: {error}") from None
     lines = []
     for line in raw:
-        stripped = line.strip()
+        # ngspice takes " $" as the start of a comment, as Magic writes for floating nets
+        stripped = line.split(" $", 1)[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
@@ -112,8 +113,14 @@ def spice_number(text):
         raise NetlistError(f"'{text}' is not a SPICE number") from None
 
 
+def base_net(node):
+    """The net of a node; extraction with wire resistance names a net's other pieces NET__*."""
+    return node.split("__", 1)[0]
+
+
 def capacitors(path, cell):
-    """The C elements of a cell as (net, net, farad)."""
+    """The C elements of a cell as (net, net, farad), each node taken to its net. A capacitor between
+    two pieces of one net couples nothing and is left out."""
     subckts = read_subckts(path)
     if cell not in subckts:
         raise NetlistError(f"{path}: no subcircuit {cell}")
@@ -123,8 +130,56 @@ def capacitors(path, cell):
             continue
         if len(nodes) != 2:
             raise NetlistError(f"{path}: capacitor {name} does not have two nodes")
-        found.append((nodes[0], nodes[1], spice_number(value)))
+        a, b = base_net(nodes[0]), base_net(nodes[1])
+        if a != b:
+            found.append((a, b, spice_number(value)))
     return found
+
+
+# COUPLING BALANCE
+
+TWINS = {"inp": "inn", "out1p": "out1n", "out2p": "out2n"}
+TWINS.update({b: a for a, b in list(TWINS.items())})
+COUPLING_FLOOR = 0.1e-15  # F; below this both twins are listed but not judged
+
+
+def couplings(path, cell):
+    """Total extracted capacitance between each two nets of a cell, keyed by the sorted pair of nets."""
+    table = {}
+    for a, b, farad in capacitors(path, cell):
+        key = tuple(sorted((a, b)))
+        table[key] = table.get(key, 0.0) + farad
+    if not table:
+        raise NetlistError(f"{path}: {cell} holds no capacitor")
+    return table
+
+
+def twin(pair):
+    """The coupling that mirrors a pair of nets, with the p and n halves of every node swapped."""
+    return tuple(sorted(TWINS.get(net, net) for net in pair))
+
+
+def coupling_balance(table, floor=COUPLING_FLOOR):
+    """Each coupling beside its twin: rows of (pair, twin pair, farad, twin farad, percent apart, judged),
+    with percent apart taken against the larger of the two. A coupling that is its own twin is left out."""
+    rows, seen = [], set()
+    for pair in sorted(set(table) | {twin(p) for p in table}):
+        other = twin(pair)
+        if other == pair or pair in seen:
+            continue
+        seen.update((pair, other))
+        c, d = table.get(pair, 0.0), table.get(other, 0.0)
+        larger = max(c, d)
+        rows.append((pair, other, c, d, 100 * abs(c - d) / larger if larger > 0 else 0.0, larger >= floor))
+    return rows
+
+
+def worst_balance(rows):
+    """The judged row whose twins lie furthest apart."""
+    judged = [row for row in rows if row[5]]
+    if not judged:
+        raise NetlistError("no coupling is large enough to judge")
+    return max(judged, key=lambda row: row[4])
 
 
 def wiring_capacitance(path, cell):

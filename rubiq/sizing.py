@@ -15,14 +15,17 @@ POWER_MAX = 0.8e-3  # W, 20% under the specification
 GAIN_DB = (0.0, 2.0)
 A_CM_TUNED = 0.5
 A_CM_ANY = 1.0
-CF_OVER_PARASITIC = 5.0
+CF_OVER_PARASITIC = 2.5  # derived in doc/sizing.rst from the parasitic estimate's error
 Q_BAND = (8.0, 12.0)
 SWEEP_STEP = 0.1
 BOLTZMANN = 1.380649e-23
 
-# extracted wiring of the first layout, per um of block width: p-n coupling of one node and the rest
-WIRING_PN = 10.5e-15 / 52.8
-WIRING_REST = 12.1e-15 / 52.8
+# extracted wiring per um of block width, from signoff extract of the block with supply straps, split
+# tracks and twisted buses (68.62 um wide): p-n coupling of each node, each net to the supplies, ground
+# and inputs, and between the nodes with the same and with the opposite sign
+WIRING = {"pn1": 34.81e-15, "pn2": 41.82e-15, "rest1": 24.26e-15, "rest2": 21.23e-15,
+          "same": 8.02e-15, "opposite": 9.14e-15}
+WIRING_WIDTH = 68.62
 
 
 class SizingError(ValueError):
@@ -80,9 +83,12 @@ def block_size(design, kit=None):
 
 
 def wiring_estimate(width_um):
-    pn, rest = WIRING_PN * width_um, WIRING_REST * width_um
-    return [("out1p", "out1n", pn), ("out2p", "out2n", pn),
-            ("out1p", "vss", rest), ("out1n", "vss", rest), ("out2p", "vss", rest), ("out2n", "vss", rest)]
+    w = {kind: farad * width_um / WIRING_WIDTH for kind, farad in WIRING.items()}
+    return [("out1p", "out1n", w["pn1"]), ("out2p", "out2n", w["pn2"]),
+            ("out1p", "vss", w["rest1"]), ("out1n", "vss", w["rest1"]),
+            ("out2p", "vss", w["rest2"]), ("out2n", "vss", w["rest2"]),
+            ("out1p", "out2p", w["same"]), ("out1n", "out2n", w["same"]),
+            ("out1p", "out2n", w["opposite"]), ("out1n", "out2p", w["opposite"])]
 
 
 # PREDICTION AT ONE CORNER

@@ -5,7 +5,8 @@ import pytest
 from rubiq.biquad import PORTS
 from rubiq.design import DesignError, load_biquad
 from rubiq.layout import draw_biquad
-from rubiq.netlist import NetlistError, netlist, read_subckts, spice_number, wiring_capacitance
+from rubiq.netlist import (NetlistError, coupling_balance, couplings, netlist, read_subckts, spice_number, twin,
+                           wiring_capacitance, worst_balance)
 from rubiq.schematic import write_biquad_schematics
 
 CASES = Path(__file__).parent / "cases"
@@ -84,11 +85,11 @@ def test_port_order_matches_symbol(block_netlist):
 def test_block_ports_labelled_on_metal(tmp_path, read_gds):
     gds = read_gds(draw_biquad(load_biquad(DESIGN)).write(tmp_path / "gmc_biquad.gds"))
     found = {}
-    for metal in ("Metal1", "Metal3", "Metal4"):
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         for name in gds.labels(metal + ".text"):
             found[name] = metal
-    assert found == {"inp": "Metal3", "inn": "Metal3", "out1p": "Metal4", "out1n": "Metal4", "out2p": "Metal4",
-                     "out2n": "Metal4", "vddc": "Metal1", "vddq": "Metal1", "vss": "Metal1"}
+    assert found == {"inp": "Metal2", "inn": "Metal2", "out1p": "Metal4", "out1n": "Metal4", "out2p": "Metal4",
+                     "out2n": "Metal4", "vddc": "Metal2", "vddq": "Metal2", "vss": "Metal1"}
     box = gds.cell.bbox()
     assert box.left == -box.right  # outline symmetric about the vertical axis
 
@@ -140,3 +141,61 @@ def test_wiring_capacitance_by_hand():
 def test_wiring_capacitance_refuses(case, cell, message):
     with pytest.raises(NetlistError, match=message):
         wiring_capacitance(CASES / case, cell)
+
+
+# COUPLING BALANCE
+
+def test_couplings_by_hand():
+    table = couplings(CASES / "coupling_twins.spice", "block")
+    # the pieces of a net are one net, and a capacitor between two pieces of one net is left out
+    assert table[("out1p", "vss")] == pytest.approx(10e-15)
+    assert table[("out1n", "vss")] == pytest.approx(11.05e-15)
+    assert table[("out1n", "out1p")] == pytest.approx(20e-15)
+    assert table[("out2p", "vss")] == pytest.approx(5e-15)
+    assert ("out1p", "out1p") not in table
+
+
+def test_twin_swaps_the_halves():
+    assert twin(("out1p", "out2n")) == ("out1n", "out2p")
+    assert twin(("inp", "vss")) == ("inn", "vss")
+    assert twin(("out1n", "out1p")) == ("out1n", "out1p")
+
+
+def test_balance_just_past_and_inside_the_limit():
+    rows = {row[0]: row for row in coupling_balance(couplings(CASES / "coupling_twins.spice", "block"))}
+    # 11.05 against 10 fF is 9.5% apart, and 1.112 against 1.0 fF just over 10%
+    assert rows[("out1n", "vss")][4] == pytest.approx(100 * 1.05 / 11.05)
+    assert rows[("out1n", "out2p")][4] == pytest.approx(100 * 0.112 / 1.112) and rows[("out1n", "out2p")][4] > 10
+    # both twins under the floor are listed and not judged; a self-twin is not listed
+    assert rows[("inn", "out2n")][5] is False
+    assert ("out1n", "out1p") not in rows
+    assert worst_balance(list(rows.values()))[0] == ("out1n", "out2p")
+
+
+def test_worst_balance_in_both_orders():
+    a = (("out1n", "vss"), ("out1p", "vss"), 1e-15, 1.2e-15, 16.7, True)
+    b = (("out1n", "out2n"), ("out1p", "out2p"), 1e-15, 1.1e-15, 9.1, True)
+    small = (("inn", "vss"), ("inp", "vss"), 1e-17, 5e-17, 80.0, False)
+    assert worst_balance([a, b, small]) is a
+    assert worst_balance([small, b, a]) is a
+    with pytest.raises(NetlistError, match="no coupling is large enough"):
+        worst_balance([small])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("coupling_garbled.spice", "cannot read the instance|not a SPICE number|two nodes"),
+    ("coupling_absent.spice", "cannot read"),
+])
+def test_couplings_refused(case, message):
+    with pytest.raises(NetlistError, match=message):
+        couplings(CASES / case, "block")
+
+
+def test_coupling_command_prints_the_worst(tmp_path):
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-m", "rubiq", "coupling", str(CASES / "coupling_twins.spice"),
+                             "--cell", "block"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "imbalance_pct = 10.07" in result.stdout

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rubiq.design import load_biquad
-from rubiq.netlist import read_subckts, spice_number
+from rubiq.netlist import base_net, read_subckts, spice_number
 
 ROOT = Path(__file__).parent.parent
 PATCH = ROOT / "tests" / "faults" / "wide_gain_boost.patch"
@@ -23,7 +23,7 @@ def _gen1_devices(netlist):
     for _, nodes, model, parameters in devices:
         if model not in found:
             continue
-        drain, gate, source = nodes[0], nodes[1], nodes[2]
+        drain, gate, source = (base_net(node) for node in nodes[:3])
         channel = {drain, source}
         if rails[model] in channel and {gate} | (channel - {rails[model]}) == {"out1p", "out1n"}:
             found[model].append(spice_number(parameters["w"]))
@@ -41,7 +41,7 @@ def test_planted_width_reaches_the_extracted_netlist(tmp_path):
             shutil.copy(source, copy / name)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
     design = load_biquad(copy / "design" / "gmc_biquad.toml")
-    assert design.fingers["gen1"] == 70
+    assert design.fingers["gen1"] == 44
 
     env = dict(os.environ, HOME=os.environ.get("HOME") or str(tmp_path))
     subprocess.run(["make", "schematic", "layout", "netlist", f"PYTHON={sys.executable}"], cwd=copy, env=env,
@@ -52,9 +52,9 @@ def test_planted_width_reaches_the_extracted_netlist(tmp_path):
     nmos, pmos = _gen1_devices(copy / "build" / "extracted" / "gmc_biquad.spice")
 
     # one device a finger in each half, each as wide as the unit finger
-    assert len(nmos) == len(pmos) == 2 * 70
-    assert sum(nmos) == pytest.approx(2 * 70 * design.wn * 1e-6)
-    assert sum(pmos) == pytest.approx(2 * 70 * design.wp * 1e-6)
+    assert len(nmos) == len(pmos) == 2 * 44
+    assert sum(nmos) == pytest.approx(2 * 44 * design.wn * 1e-6)
+    assert sum(pmos) == pytest.approx(2 * 44 * design.wp * 1e-6)
 
 
 def test_patch_states_what_the_tool_computes():

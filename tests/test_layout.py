@@ -7,7 +7,7 @@ import pytest
 
 from rubiq.design import DesignError, load_primitives
 from rubiq.kit import KitError, open_kit
-from rubiq.layout import draw_inv_pair, draw_mim_pair
+from rubiq.layout import centroid_offset, draw_inv_pair, draw_mim_pair, row_plan
 from rubiq.primitives import InvPair, MimPair, SizeError
 
 CASES = Path(__file__).parent / "cases"
@@ -22,19 +22,20 @@ def gates(gds, in_well):
 
 # INVERTER PAIR
 
-# cell widths by hand: row of 0.3 um of end diffusion plus one pitch (L + 0.38 um) a gate,
-# two dummies, a 0.3 um break between halves for odd counts, 0.31 um of NWell each side
+# cell widths by hand: 0.34 um at each island end, 0.52 um for a source that holds a gate pad, 0.38 um
+# for any other source or drain, L a gate, a dummy at each row end, a 0.3 um break between the islands
+# of an odd count, and 0.31 um of NWell each side
 @pytest.mark.parametrize("pair, width_nm", [
-    (InvPair(1), 2 * (300 + 2 * 510) + 300 + 620),
-    (InvPair(2), 300 + 6 * 510 + 620),
-    (InvPair(3, 0.75, 1.5, 0.2), 2 * (300 + 4 * 580) + 300 + 620),
-    (InvPair(4, 0.3, 0.6, 0.13), 300 + 10 * 510 + 620),
+    (InvPair(1), 2 * (340 + 520 + 340 + 2 * 130) + 300 + 620),
+    (InvPair(2), 2 * 340 + 2 * 520 + 3 * 380 + 6 * 130 + 620),
+    (InvPair(3, 0.75, 1.5, 0.2), 2 * (2 * 340 + 2 * 520 + 380 + 4 * 200) + 300 + 620),
+    (InvPair(4, 0.3, 0.6, 0.13), 2 * 340 + 4 * 520 + 5 * 380 + 10 * 130 + 620),
 ])
 def test_inv_pair_devices_and_size(tmp_path, read_gds, pair, width_nm):
     gds = read_gds(draw_inv_pair(pair).write(tmp_path / "inv_pair.gds"))
     box = gds.cell.bbox()
     assert box.width() == width_nm
-    assert box.height() == 1000 + round(pair.wn * 1000) + 1080 + round(pair.wp * 1000) + 650 + 300 + 240
+    assert box.height() == 1000 + round(pair.wn * 1000) + 1950 + round(pair.wp * 1000) + 650 + 300 + 240
 
     for in_well, width in ((False, pair.wn), (True, pair.wp)):
         found = sorted((g.bbox() for g in gates(gds, in_well).each()), key=lambda b: b.left)
@@ -44,8 +45,36 @@ def test_inv_pair_devices_and_size(tmp_path, read_gds, pair, width_nm):
             assert gate.height() == round(width * 1000)
 
 
+@pytest.mark.parametrize("fingers", range(1, 14))
+def test_halves_share_a_centroid(fingers):
+    islands = row_plan(fingers, 180)
+    counts = {"a": 0, "b": 0}
+    for gates, _, groups in islands:
+        for half in "ab":
+            counts[half] += gates.count(half)
+        # every gate of a half belongs to exactly one group of that half
+        members = sorted(i for _, group, _ in groups for i in group)
+        assert members == [i for i, g in enumerate(gates) if g != "dummy"]
+    assert counts == {"a": fingers, "b": fingers}
+    offset = abs(centroid_offset(islands, 180))
+    pairs = fingers // 2
+    if pairs % 2 == 0 and fingers % 2 == 0:
+        assert offset == 0
+    # the drawn gates agree with the plan
+    drawn = draw_inv_pair(InvPair(fingers, 0.3, 0.6, 0.18)).gates
+    assert abs(sum(drawn["a"]) / fingers - sum(drawn["b"]) / fingers) == pytest.approx(offset, abs=1)
+
+
+def test_centroid_offset_by_hand():
+    # one finger each: two islands of 0.34 + 0.52 + 0.34 um and L 0.18 um a gate, 0.3 um apart; the
+    # gates sit 0.52 um from the outer ends of their islands' pads, so 0.3 + 2 (0.34 + 0.09) um apart
+    islands = row_plan(1, 180)
+    assert abs(centroid_offset(islands, 180)) == pytest.approx(300 + 2 * (340 + 90))
+
+
 def test_inv_pair_ports_on_metal(tmp_path, read_gds):
-    gds = read_gds(draw_inv_pair(InvPair(3)).write(tmp_path / "inv_pair.gds"))
+    drawing = draw_inv_pair(InvPair(3))
+    gds = read_gds(drawing.write(tmp_path / "inv_pair.gds"))
     metal2 = gds.labels("Metal2.text")
     metal1 = gds.labels("Metal1.text")
     assert set(metal2) == {"ina", "inb", "outa", "outb"}
@@ -58,11 +87,13 @@ def test_inv_pair_ports_on_metal(tmp_path, read_gds):
             assert not (spot & metal).is_empty(), name
             assert not (spot & pins).is_empty(), name
 
-    # halves mirror each other about the vertical axis
-    assert metal2["ina"].x == -metal2["inb"].x
-    assert metal2["outa"].x == -metal2["outb"].x
-
-
+    # each port in two pieces, and each piece mirrors its twin's about the axis with the halves swapped
+    pieces = {(port, part): box for port, part, box in drawing.pieces}
+    assert len(pieces) == 8
+    swap = {"ina": "inb", "inb": "ina", "outa": "outb", "outb": "outa"}
+    for (port, part), (x0, y0, x1, y1) in pieces.items():
+        other = pieces[swap[port], "right" if part == "left" else "left"]
+        assert other == (-x1, y0, -x0, y1)
 # SPLIT MIM CAPACITOR
 
 def test_mim_pair_halves_and_size(tmp_path, read_gds):

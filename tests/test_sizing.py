@@ -52,7 +52,7 @@ def _failed(prediction):
     ("a_cm_worst", 1.0, 0.9999, "a_cm_any_vddq"),
     ("gain_db", 2.001, 1.999, "gain"),
     ("gain_db", -0.001, 0.001, "gain"),
-    ("parasitic_ratio", 4.999, 5.001, "cf_over_parasitic"),
+    ("parasitic_ratio", 2.499, 2.501, "cf_over_parasitic"),
     ("sigma_vddq_mv", 12.51, 12.49, "vddq_spread"),
     ("sigma_vddc_mv", 12.51, 12.49, "vddc_spread"),
     ("vddc", 1.2701, 1.2699, "fc_window"),

@@ -1,0 +1,3 @@
+.subckt block out1p out1n vss
+C0 out1p vss
+.ends
