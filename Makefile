@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all fit predict check size schematic layout netlist boundary-plot views test clean
+.PHONY: all fit predict check hold size schematic layout netlist boundary-plot views test clean
 
 all: fit schematic layout netlist predict
 
@@ -17,6 +17,10 @@ predict: fit
 
 check: predict
 	$(RUBIQ) check design/gmc_biquad.toml
+
+# the knob temperature law and the predicted band over the hold range and over -40 C to 125 C
+hold: fit
+	$(RUBIQ) hold
 
 # sizing, outside CI: fit every candidate finger and length, then search and rewrite design/gmc_biquad.toml
 JOBS ?= 2

@@ -131,7 +131,11 @@ while $pass < 5
     op
     let held = max(abs(v(out1p) - v(out1n)), abs(v(out2p) - v(out2n))) * 1e3
     set held_now = $&held
-    ac dec 400 100k 5g
+    * the sign at 100 kHz alone, then the band around the target: the RC netlist costs about 4 ms a point
+    ac lin 1 100k 100k
+    let dc_real = real(v(out1p) - v(out1n))
+    set dc_now = $&dc_real
+    ac dec 400 30meg 300meg
     let h = v(out1p) - v(out1n)
     let hdb = db(h)
     meas ac gpk max hdb
@@ -154,7 +158,7 @@ while $pass < 5
     * Q takes the sign of the unwrapped phase slope at the centre (section 3.2): rising phase is unstable
     let ph = cph(h)
     * a peak at an end of the sweep (real poles, no resonance) keeps both phase points inside it
-    let f1 = min(max(fcm * 0.995, 1.01e5), 4.9e9)
+    let f1 = min(max(fcm * 0.995, 3.01e7), 2.95e8)
     let f2 = f1 * 1.01
     meas ac p1 find ph at=$&f1
     meas ac p2 find ph at=$&f2
@@ -173,11 +177,10 @@ while $pass < 5
     * a latched block is no filter: its Q counts as negative, so the search lowers VDDQ and q_tuned fails.
     * So does a response that no longer inverts at the bottom of the sweep, which has a real right-half-plane
     * pole (the characteristic polynomial's constant term is negative) and latches at power-up.
-    let dc_real = real(h[0])
     if $held_now gt 100
       let qm = -abs(qm)
     end
-    if dc_real gt 0
+    if $dc_now gt 0
       let qm = -abs(qm)
     end
     set fc_now = $&fcm

@@ -14,9 +14,11 @@ the boundary bench was built, and R14 by a run of the planted fault at every
 corner. R17 and R23 to R25 came from a review of the landed block before
 tape-out and the crossing run at ss and 125 C, and R26 from the planted fault
 at the sizes that followed. R27 to R30 came from a reading of the layout
-before tape-out, and R31 from the extraction of the layout that mended them. The numbers R15, R16 and R18 to R22 belong to the
-plan's review of the hold after tuning and of the complex bandpass, and their
-rows come with that work.
+before tape-out, and R31 from the extraction of the layout that mended them.
+R15 and R16 come from the plan's review of the hold after tuning and R32 from
+the runs of the landed block held at one temperature after tuning at another.
+The numbers R18 to R22 belong to the plan's review of the complex bandpass,
+and their rows come with that work.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +207,33 @@ rows come with that work.
        13.4 mV over the 30 samples at tt.
      - no_latch and no_latch_mc rows (startup bench); tests/test_benches.py
        on stand-in outputs either side of 100 mV.
+   * - R15
+     - One fixed temperature law (kc, kq) cannot hold Q at every corner:
+       with the supplies held, 1/Q drifts one way at ff_hot and the other at
+       ss_cold, so the slope one corner needs breaks another.
+     - major
+     - kc and kq are straight lines in the VDDC code tuned at T0, the same
+       for every die, chosen by ``rubiq hold`` by least squares on 1/Q (and
+       on fc at a small weight) at both ends of each locked corner's hold
+       range, and written into design/gmc_biquad.toml. A hold budget (half a
+       VDDQ code of tuning, half a code of each knob for the law's rounding,
+       and the drift the law leaves over hold_c) is a sizing rule at 0.8 of
+       1/10 - 1/12. ss_cold and ss_hot tune within four VDDC codes of each
+       other and need different slopes, which no function of the code can
+       give both (doc/benches.rst).
+     - hold rows of ``signoff run`` at every corner; hold_budget and q_hold
+       rules of ``rubiq check`` and ``rubiq size``; tests/test_hold.py, the
+       budget and the band either side of their limits, and the model's
+       dQ/dT against ngspice.
+   * - R16
+     - With the law applied in 2 mV codes, Q(T) is a sawtooth with one tooth
+       for each code step. Evenly spaced temperatures miss its peaks.
+     - minor
+     - The hold bench measures at both ends of the hold range and on both
+       sides of every code step of either knob, and kicks the block at both
+       ends and at the worst-Q point.
+     - tests/test_hold.py, a stand-in sawtooth whose peak lies between two
+       of five evenly spaced points; hold bench.
    * - R17
      - At ss, 125 C and wcs caps the tuned block drew 1.094 mW against the
        1 mW limit, because slow devices need VDDC near 1.22 V and draw more
@@ -330,6 +359,18 @@ rows come with that work.
        at most half of the model_fc row, which needs Cf >= 2.5 times the
        parasitics. The model_fc and model_q rows still hold the prediction.
      - cf_over_parasitic rule of ``rubiq check``; model_fc and model_q rows.
+   * - R32
+     - Tuned once and then held, the landed block lost its Q as the die
+       moved: tuned at ff and 125 C it read Q -256 at 27 C and oscillated,
+       tuned at tt and 27 C it read 12.0 at 0 C.
+     - critical
+     - The knobs follow the temperature law (R15), and the tuning controller
+       retunes once the die has moved by hold_c = 25 C since the last
+       tuning. The project's stretch rows judge Q and the kicked transient
+       over the whole -40 C to 125 C range with the law, tuned at each
+       corner, which holds the case of ff tuned at 125 C and taken to 27 C.
+     - no_oscillation_hold, q_hold_low and q_hold_high rows; stretch rows
+       q_wide_low, q_wide_high and no_oscillation_wide.
 
 Steep Q knob
 ------------

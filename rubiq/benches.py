@@ -59,22 +59,169 @@ def model_bench(corner_name, folder, prediction_path, design_path, netlist, head
             "q_error_pct": 100 * abs(q - prediction["q"]) / abs(prediction["q"])}
 
 
+# HOLD AFTER TUNING
+
+KICK = "pwl(0 0 300n 0 301n 10m 306n 10m 307n 0)"  # 20 mV differential for 5 ns, as the power-up bench kicks
+HELD_MV = 100  # a node held this far from balance at DC has latched
+HOLD_SWEEP = (50e6, 200e6, 1000)  # Hz, points a decade: 0.23% steps, within fc_hold's 5% of fc either way
+
+
+def _dut(netlist, design):
+    drive = [f"Vinp inp vcm dc 0 ac 0.5 {KICK}", f"Vinn inn vcm dc 0 ac 0.5 180 {KICK.replace('10m', '-10m')}"]
+    return [f".include {netlist}", "Vc vddc 0 1.0", "Vq vddq 0 1.0", *replica(design), *drive,
+            "Xdut inp inn out1p out1n out2p out2n vddc vddq 0 gmc_biquad"]
+
+
+def hold_tune_deck(header, netlist, root):
+    """Tuning at the corner temperature, as the tune bench tunes; the temperature is read back with temper."""
+    return "\n".join([
+        "* rubiq hold bench: tuning on the knob grid at the corner temperature", header, f".include {netlist}",
+        f".include {root}/build/netlist/testbench.spice", f".include {root}/benches/tuning.inc",
+        "Bt ptemp 0 V=temper", ".control", "op", "let t0 = v(ptemp)", 'echo "t0 = $&t0"',
+        'echo "vddc_code = $code_c"', 'echo "vddq_code = $code_q"', ".endc", ".end"]) + "\n"
+
+
+def hold_ac_deck(header, netlist, design, points, corner):
+    """AC response and DC balance at each (T, VDDC code, VDDQ code), the models re-run at each temperature."""
+    lines = ["* rubiq hold bench: AC at each hold point", header, *_dut(netlist, design), ".control"]
+    for k, (t, code_c, code_q) in enumerate(points):
+        lines += [f"option temp={t:.4f}", f"alter vc dc = {corner.volts(code_c):.6f}",
+                  f"alter vq dc = {corner.volts(code_q):.6f}", "op",
+                  "let held = max(abs(v(out1p) - v(out1n)), abs(v(out2p) - v(out2n))) * 1e3",
+                  f'echo "held {k} $&held"', f"ac dec {HOLD_SWEEP[2]} {HOLD_SWEEP[0]:g} {HOLD_SWEEP[1]:g}",
+                  f"wrdata point{k}.dat real(v(out1p)-v(out1n)) imag(v(out1p)-v(out1n))", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def hold_kick_deck(header, netlist, design, points, corner):
+    """Kicked transient from the held operating point: differential peak-to-peak over 800 ns to 1 us."""
+    lines = ["* rubiq hold bench: kicked transients at held points", header, *_dut(netlist, design),
+             ".control"]
+    for k, (t, code_c, code_q) in enumerate(points):
+        lines += [f"option temp={t:.4f}", f"alter vc dc = {corner.volts(code_c):.6f}",
+                  f"alter vq dc = {corner.volts(code_q):.6f}", "tran 0.2n 1u",
+                  "let d1 = v(out1p) - v(out1n)", "let d2 = v(out2p) - v(out2n)",
+                  "meas tran ring1 pp d1 from=800n to=1u", "meas tran ring2 pp d2 from=800n to=1u",
+                  "let worst = max(ring1, ring2) * 1e3", f'echo "ring {k} $&worst"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _tagged(log, tag, count):
+    """Values of the lines '<tag> <k> <value>' of a log, one for each k below count."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == tag:
+            try:
+                found[int(words[1])] = float(words[2])
+            except ValueError:
+                raise SimulationError(f"unreadable line {line!r}") from None
+    missing = [k for k in range(count) if k not in found]
+    if missing:
+        raise SimulationError(f"no {tag} value for points {missing}")
+    return [found[k] for k in range(count)]
+
+
+def _echoed(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise SimulationError(f"the log prints no {name}")
+
+
+def worst_point(rows, q_target):
+    """Index of the point whose 1/Q lies farthest from the target's; a negative Q lies farther than any
+    positive one."""
+    return max(range(len(rows)), key=lambda k: abs(1 / rows[k]["q"] - 1 / q_target))
+
+
+def hold_bench(corner_name, folder, design_path, netlist, header_path, root=".", wide=False):
+    from .hold import TEMP_RANGE, hold_points, hold_range, read_law
+
+    corner = find_corner(corner_name)
+    design, law = load_biquad(design_path), read_law(design_path)
+    header = Path(header_path).read_text()
+    root = Path(root).resolve()
+    # wide: the whole temperature range from the tuning temperature, without the controller's retuning
+    hold_c = TEMP_RANGE[1] - TEMP_RANGE[0] if wide else float(corner.params["hold_c"])
+    log = run_ngspice(hold_tune_deck(header, netlist, root), folder, "tune", may_fail=("flo", "fhi"))
+    t0, code_c, code_q = (_echoed(log, name) for name in ("t0", "vddc_code", "vddq_code"))
+    if abs(t0 - corner.temp) > 1e-6:
+        raise SimulationError(f"{folder}: the deck ran at {t0} C, not at the corner's {corner.temp} C")
+    code_c, code_q = int(code_c), int(code_q)
+    points = hold_points(law, corner, code_c, code_q, t0, hold_c)
+
+    log = run_ngspice(hold_ac_deck(header, netlist, design, points, corner), folder, "ac")
+    held = _tagged(log, "held", len(points))
+    rows = []
+    for k, ((t, c, q_code), held_mv) in enumerate(zip(points, held)):
+        frequency, data = read_columns(Path(folder) / f"point{k}.dat", 2)
+        q, fc = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+        if q is None:
+            raise SimulationError(f"{folder}: no resonance peak at {t:g} C between {HOLD_SWEEP[0]:g} and "
+                                  f"{HOLD_SWEEP[1]:g} Hz")
+        # a latched block is no filter: its Q counts as negative, as the tune bench counts it
+        rows.append({"temp": t, "vddc": corner.volts(c), "vddq": corner.volts(q_code), "fc": fc,
+                     "q": -abs(q) if held_mv > HELD_MV else q, "held_mv": held_mv})
+
+    low, high = hold_range(t0, hold_c)
+    worst = worst_point(rows, float(corner.params["q_target"]))
+    kicked = [points[0], points[worst], points[-1]]
+    log = run_ngspice(hold_kick_deck(header, netlist, design, kicked, corner), folder, "kick")
+    rings = _tagged(log, "ring", len(kicked))
+    fc_target = float(corner.params["fc_target"])
+    return {"t0": t0, "low": low, "high": high, "code_c": code_c, "code_q": code_q, "law": law.slopes(code_c),
+            "rows": rows, "kicked": [p[0] for p in kicked], "rings": rings,
+            "q_min": min(r["q"] for r in rows), "q_max": max(r["q"] for r in rows),
+            "fc_error_pct": max(100 * abs(r["fc"] - fc_target) / fc_target for r in rows),
+            "ringing_mv": max(rings)}
+
+
+def _print_hold(result):
+    kc, kq = result["law"]
+    print(f"t0 = {result['t0']:g}")
+    print(f"t_low = {result['low']:g}")
+    print(f"t_high = {result['high']:g}")
+    print(f"vddc_code = {result['code_c']}")
+    print(f"vddq_code = {result['code_q']}")
+    print(f"kc_mv_per_c = {1e3 * kc:.4f}")
+    print(f"kq_mv_per_c = {1e3 * kq:.4f}")
+    for k, row in enumerate(result["rows"]):
+        print(f"point{k}_temp = {row['temp']:.3f}")
+        print(f"point{k}_vddc = {row['vddc']:.3f}")
+        print(f"point{k}_vddq = {row['vddq']:.3f}")
+        print(f"point{k}_fc_mhz = {row['fc'] / 1e6:.4f}")
+        print(f"point{k}_q = {row['q']:.4f}")
+    for name, t, ring in zip(("low", "worst", "high"), result["kicked"], result["rings"]):
+        print(f"kick_{name}_temp = {t:.3f}")
+        print(f"kick_{name}_mv = {ring:.4g}")
+    print(f"q_min = {result['q_min']:.4f}")
+    print(f"q_max = {result['q_max']:.4f}")
+    print(f"fc_error_pct = {result['fc_error_pct']:.4f}")
+    print(f"ringing_mv = {result['ringing_mv']:.4g}")
+
+
 def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="rubiq bench", description="The project's own benches, run by signoff.")
-    parser.add_argument("bench", choices=["model"])
+    parser.add_argument("bench", choices=["model", "hold"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--prediction", default="build/rubiq/prediction.json")
     parser.add_argument("--design", default="design/gmc_biquad.toml")
+    parser.add_argument("--wide", action="store_true", help="hold: over -40 C to 125 C instead of hold_c")
     args = parser.parse_args(argv)
     missing = [name for name in ("corner", "out", "netlist", "header") if not getattr(args, name)]
     if missing:
         print(f"rubiq bench: no {', '.join(missing)} (run under signoff, or give them)", file=sys.stderr)
         return 2
+    if args.bench == "hold":
+        _print_hold(hold_bench(args.corner, args.out, args.design, args.netlist, args.header, wide=args.wide))
+        return 0
     result = model_bench(args.corner, args.out, args.prediction, args.design, args.netlist, args.header)
     print(f"vddc = {result['vddc']:.4f}")
     print(f"vddq = {result['vddq']:.4f}")

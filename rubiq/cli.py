@@ -6,6 +6,7 @@ from .corners import CornerError, find_corner, fit_corners
 from .design import DesignError, load_biquad, load_primitives
 from .fit import FitError
 from .model import ModelError
+from .hold import HoldError
 from .spice import SimulationError
 from .kit import KitError, open_kit
 from .netlist import NetlistError, netlist, wiring_capacitance
@@ -53,7 +54,13 @@ def _fit(args):
     # the PMOS finger keeps the design's ratio to the NMOS finger
     units = sorted({(p.wn, p.wp, p.length) for p in (InvPair(1, wn, round(ratio * wn, 3), length)
                                                     for wn in widths for length in lengths)})
-    corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners()
+    from .hold import hold_fit_corners
+
+    # the hold fits take each locked process and cap setting at temperatures between the corners
+    if args.hold_only:
+        corners = hold_fit_corners()
+    else:
+        corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners() + hold_fit_corners()
     start = time.monotonic()
     for path, seconds in fit_all(corners, units, args.out, args.work, args.samples, args.jobs):
         print(f"{path} ({seconds:.1f} s)")
@@ -80,7 +87,12 @@ def _size(args):
     prescreen(args.fit, corners, args.fc, args.q, options)
     area, design = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
     # the committed design is written only once a candidate met every rule
+    from .hold import design_hold, write_law
+    from .sizing import block_size, wiring_estimate
+
+    law, _ = design_hold(args.fit, design, args.fc, args.q, wiring_estimate(block_size(design)[0]))
     _write_design(args.out, design, args.fc, args.q, area)
+    write_law(args.out, law)
     print(f"{args.out}: area {area:.0f} um2, unit {design.wn}/{design.wp} um, L {design.length_core}/"
           f"{design.length_control} um, fingers {design.fingers}, Cf {design.cf * 1e12:.3f} pF")
     for edge in range_edges(design, options, args.q):
@@ -111,11 +123,12 @@ def _predict(args):
 
 
 def _check(args):
-    from .sizing import block_size, predict, rules
+    from .sizing import block_size, predict, rules, wiring_estimate
 
     design = load_biquad(args.design)
     corners = fit_corners()
     predictions = predict(design, corners, args.fit, args.fc, args.q, width_um=block_size(design)[0])
+    block_wiring = wiring_estimate(block_size(design)[0])
     failed = 0
     for corner in corners:
         prediction = predictions[corner.name]
@@ -124,6 +137,20 @@ def _check(args):
             failed += not result.passed
             print(f"{verdict} {corner.name:8} {result.rule:18} {result.value:10.4g} {result.unit:3} "
                   f"margin {result.margin:+.4g}  ({result.limit})")
+    from .hold import HoldError, design_hold, hold_rules, read_law
+
+    # a design that cannot tune at a corner has no hold to judge: that fails, and the verdicts below still print
+    try:
+        law, held = design_hold(args.fit, design, args.fc, args.q, block_wiring, law=read_law(args.design))
+    except HoldError as error:
+        held = []
+        failed += 1
+        print(f"FAIL hold: {error}")
+    for result in hold_rules(held):
+        verdict = "pass" if result.passed else "FAIL"
+        failed += not result.passed
+        print(f"{verdict} {result.corner:8} {result.rule:18} {result.value:10.4g} {result.unit:3} "
+              f"margin {result.margin:+.4g}  ({result.limit})")
     unstable = [c.name for c in corners if not predictions[c.name].stable_at_floor]
     if unstable:
         print(f"unstable: no VDDQ in the knob window gives a damped biquad at {', '.join(unstable)}")
@@ -134,6 +161,37 @@ def _check(args):
         print(f"unstable: a node is regenerative at the tuned point at {', '.join(regenerative)}")
     print(f"{failed} rule{'s' if failed != 1 else ''} failed")
     return 1 if failed else 0
+
+
+def _print_hold(law, held):
+    print("corner    T0 C   range C        codes C/Q   kc kq mV/C        Q min   Q max   fc err %  "
+          "budget (tune+round+drift)   -40 to 125 C: Q min  Q max")
+    for h in held:
+        kc, kq = law.slopes(h.tuned.code_c)
+        low, high = h.points[0].temp, h.points[-1].temp
+        b, w = h.budget, h.whole
+        print(f"{h.corner.name:8} {h.corner.temp:6.1f} {low:6.1f} to {high:5.1f}  {h.tuned.code_c:4d} {h.tuned.code_q:4d}  "
+              f"{1e3 * kc:+.4f} {1e3 * kq:+.4f}  {h.figures['q_min']:7.3f} {h.figures['q_max']:7.3f} "
+              f"{h.figures['fc_error_pct']:8.3f}  {b['total']:.4f} of {b['limit']:.4f} "
+              f"({b['tuning']:.4f}+{b['rounding']:.4f}+{b['drift']:.4f})  {w['q_min']:7.3f} {w['q_max']:7.3f}")
+    print(f"law: kc = {1e3 * law.kc[0]:+.4f} {1e3 * law.kc[1]:+.5f} (code - {law.code_ref}) mV/C, "
+          f"kq = {1e3 * law.kq[0]:+.4f} {1e3 * law.kq[1]:+.5f} (code - {law.code_ref}) mV/C")
+
+
+def _hold(args):
+    from .hold import design_hold, dq_dt, hold_fits, read_law, write_law
+    from .sizing import block_size, wiring_estimate
+
+    design = load_biquad(args.design)
+    wiring = wiring_estimate(block_size(design)[0])
+    law, held = design_hold(args.fit, design, args.fc, args.q, wiring, law=None if args.write else read_law(args.design))
+    _print_hold(law, held)
+    for h in held:
+        slope = dq_dt(hold_fits(args.fit, h.corner), design, h.corner, h.tuned.vddc, h.tuned.vddq, wiring, h.corner.temp)
+        print(f"{h.corner.name}: dQ/dT {slope:+.5f} per C with both knobs held at the tuned codes")
+    if args.write:
+        write_law(args.design, law)
+        print(f"{args.design}: law written")
 
 
 def _gen1_limit(args):
@@ -182,7 +240,7 @@ def main(argv=None):
 
         try:
             return (boundary_main if argv[0] == "boundary" else bench_main)(argv[1:])
-        except (DesignError, CornerError, FitError, ModelError, NetlistError) as error:
+        except (DesignError, CornerError, FitError, ModelError, NetlistError, HoldError) as error:
             print(f"rubiq {argv[0]}: {error}", file=sys.stderr)
             return 2
         except SimulationError as error:
@@ -217,6 +275,7 @@ def main(argv=None):
     command.add_argument("--work", default="build/rubiq/fit/work")
     command.add_argument("--lengths", type=float, nargs="*", help="more unit lengths to fit, in um")
     command.add_argument("--widths", type=float, nargs="*", help="more NMOS finger widths to fit, in um")
+    command.add_argument("--hold-only", action="store_true", help="only the fits between the corners that the hold needs")
     command.add_argument("--samples", type=int, default=30)
     command.add_argument("--jobs", type=int, default=2)
     command.set_defaults(run=_fit)
@@ -264,6 +323,14 @@ def main(argv=None):
     command.add_argument("--cell", default="gmc_biquad")
     command.set_defaults(run=_coupling)
 
+    command = commands.add_parser("hold", help="the knob temperature law and the predicted Q and fc over the hold range")
+    command.add_argument("--design", default="design/gmc_biquad.toml")
+    command.add_argument("--fit", default="build/rubiq/fit")
+    command.add_argument("--fc", type=float, default=100e6)
+    command.add_argument("--q", type=float, default=10.0)
+    command.add_argument("--write", action="store_true", help="choose the law and write it into the design file")
+    command.set_defaults(run=_hold)
+
     command = commands.add_parser("wiring", help="extracted wiring capacitance on each net")
     command.add_argument("netlist")
     command.add_argument("--cell", default="gmc_biquad")
@@ -272,7 +339,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (DesignError, KitError, SizeError, NetlistError, CornerError, FitError, ModelError, SizingError) as error:
+    except (DesignError, KitError, SizeError, NetlistError, CornerError, FitError, ModelError, SizingError,
+            HoldError) as error:
         print(f"rubiq {args.command}: {error}", file=sys.stderr)
         return 2
     except SimulationError as error:

@@ -51,6 +51,7 @@ def load_primitives(path):
 
 
 BIQUAD_KEYS = {"wn", "wp", "length_core", "length_control", "cf", "fingers"}
+OPTIONAL_KEYS = {"hold"}  # the knob temperature law, read by rubiq.hold
 
 
 def load_biquad(path):
@@ -58,7 +59,7 @@ def load_biquad(path):
     if not isinstance(table, dict):
         raise DesignError(f"{path}: no [gmc_biquad] table")
     missing = sorted(BIQUAD_KEYS - set(table))
-    unknown = sorted(set(table) - BIQUAD_KEYS)
+    unknown = sorted(set(table) - BIQUAD_KEYS - OPTIONAL_KEYS)
     if missing or unknown:
         raise DesignError(f"{path}: [gmc_biquad] " + "; ".join(
             part for part in (missing and f"missing {missing}", unknown and f"unknown {unknown}") if part))

@@ -444,6 +444,16 @@ def _evaluate(task):
             return None, design, ["fc_window"], {}, f"{label}: {error}"
         results += rules(prediction, corner)
     failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
+    if not failed:
+        # the hold after tuning is judged once the candidate meets every rule at its own temperature
+        from .hold import HoldError, design_hold, hold_rules
+
+        try:
+            _, held = design_hold(fit_dir, design, fc, q, wiring)
+        except HoldError as error:
+            return None, design, ["hold_budget"], worst_results(results), f"{label}: {error}"
+        results += hold_rules(held)
+        failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
     area = width * height
     text = (f"{label} gen {design.fingers['gen1']}/{design.fingers['gen2']} Cf {design.cf * 1e12:.3f} pF "
             f"area {area:.0f} um2: " + (", ".join(sorted(set(failed))) if failed else "meets every rule"))
