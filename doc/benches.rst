@@ -21,9 +21,10 @@ tuning                     knob codes from vknob_min in steps of knob_step (2 mV
                            codes 0 to 260); four passes: the VDDC code on fc with
                            VDDQ on the same code, the VDDQ code on Q, the VDDC code
                            on fc, the VDDQ code on Q
-measurement                an operating point, then AC from 100 kHz to 5 GHz at 400
-                           points a decade; fc is the geometric mean of the -3 dB
-                           points and the magnitude of Q is fc over their distance
+measurement                an operating point, the response at 100 kHz, then AC from
+                           30 to 300 MHz at 400 points a decade; fc is the geometric
+                           mean of the -3 dB points and the magnitude of Q is fc
+                           over their distance
 sign of Q                  the continuous phase (cph) at 0.5% either side of fc; a
                            rising phase is a right-half-plane pole pair and makes Q
                            negative ("Analysis and Design of Inverter-Type Gm-C
@@ -99,6 +100,95 @@ common-mode shift under 0.0005 mV and a held differential output of 1.4 to
 from 1.058 to 1.078 V (sigma 4.9 mV). The tool predicted sigmas of 2.1 and
 4.1 mV, so it still underestimates the spread, by a sixth to a quarter. Four
 sigma of the measured spread is 11 and 20 mV, inside the 50 mV margins.
+
+Hold after tuning
+-----------------
+
+The block is tuned once at a die temperature T0, and the tuning controller
+then moves both knobs with the die temperature by the law of
+design/gmc_biquad.toml, rounded to the nearest code:
+
+    VDDC(T) = VDDC(T0) + kc (T - T0),   VDDQ(T) = VDDQ(T0) + kq (T - T0)
+
+kc and kq are straight lines in the VDDC code tuned at T0, the same for every
+die (design review R15). **The tuning controller must retune once the die
+temperature has moved by hold_c = 25 C since the last tuning.** The law holds
+Q only over that range; over the whole temperature range it does not (below).
+
+``rubiq hold --write`` chose the law from the model with the fits between the
+corners (doc/sizing.rst):
+
+    kc = -0.1752 + 0.00162 (code - 153) mV/C,  kq = -0.0994 + 0.00079 (code - 153) mV/C
+
+The bench ``hold`` (``rubiq bench hold``, run by signoff at the four locked
+corners without mismatch samples) does this at each corner:
+
+* It tunes the extracted block at the corner temperature with
+  benches/tuning.inc, as the tune bench does, and reads that temperature back
+  from the deck with ``temper``.
+* It lists the temperatures where the law moves either knob by one code
+  inside T0 +- hold_c (clamped to -40 C to 125 C), and measures the AC response
+  at both ends and on both sides of every code step (design review R16): one
+  deck, the models re-run at each temperature with ``option temp``, 50 to
+  200 MHz at 1000 points a decade. Q is signed by the phase slope at the peak,
+  as in the model bench, and a node held more than 100 mV off balance makes Q
+  negative, as in the tune bench.
+* It runs the kicked transient of the power-up bench (20 mV for 5 ns at
+  300 ns, 1 us) from the held operating point at both ends and at the point
+  whose 1/Q lies farthest from 1/10, and takes the differential peak-to-peak
+  from 0.8 to 1 us.
+* It prints hold.q_min, hold.q_max, hold.fc_error_pct and hold.ringing_mv, and
+  each point's temperature, knob voltages, fc and Q.
+
+The search of the points is tested on a stand-in sawtooth whose peak lies
+between two of five evenly spaced temperatures (tests/test_hold.py).
+
+``.ci/run`` on a clean clone of this revision (the hold bench of its
+``signoff run``):
+
+=========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
+corner     T0, range C   codes C/Q    kc, kq mV/C   points  Q bench         Q tool          fc error   ringing
+=========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
+tt         27, 2 to 52   138 / 133    -0.20, -0.11  14      9.57 to 10.85   9.35 to 10.55   0.92%      5.3e-6 mV
+ss_cold    -40, to -15   217 / 209    -0.07, -0.05  6       9.92 to 10.81   9.74 to 10.53   0.47%      5.2e-6 mV
+ff_hot     125, 100 to   44 / 47      -0.35, -0.19  14      9.28 to 10.38   9.60 to 10.76   0.47%      1.5e-6 mV
+ss_hot     125, 100 to   215 / 212    -0.07, -0.05  6       9.84 to 10.84   9.79 to 10.75   0.69%      4.3e-6 mV
+=========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
+
+Q tool is the band that ``rubiq hold`` predicts at the same law, from the
+codes the tool tunes to (tt one VDDQ code lower, ss_cold one VDDQ code
+lower, ss_hot two VDDC and three VDDQ codes lower than the bench). Every
+hold row is met, with Q at least 1.1 inside 8 to 12.
+
+At one point the tool's dQ/dT with both knobs held was compared with ngspice
+(tests/test_hold.py: tt, the tool's tuned codes, schematic netlist without
+wiring, 25 C and 29 C): -0.0158 per C from the model against -0.0166 per C
+from ngspice.
+
+Over the whole range
+^^^^^^^^^^^^^^^^^^^^
+
+The bench ``hold_wide`` (``rubiq bench hold --wide``) takes the block tuned
+at each corner over the whole -40 C to 125 C range on the law, as if the
+controller never retuned, and feeds the project's stretch rows q_wide_low,
+q_wide_high and no_oscillation_wide. The ff case that oscillated before the
+law (tuned at 125 C, Q -256 at 27 C with the supplies held, design review
+R32) is now damped over the whole range. From the same CI run:
+
+=========  ======  ================  ===============  =========  ==========  ==========================
+corner     points  Q bench           Q tool           fc error   ringing     lowest Q, highest Q (tool)
+=========  ======  ================  ===============  =========  ==========  ==========================
+tt         54      8.79 to 11.01     8.56 to 10.72    1.38%      1.3e-6 mV   -30 C, 52.5 C
+ss_cold    22      8.44 to 10.81     8.48 to 10.53    1.61%      1.5e-6 mV   112.5 C, -25 C
+ff_hot     90      6.37 to 10.39     6.65 to 10.70    0.92%      9.1e-7 mV   -40 C, 95 C
+ss_hot     22      9.84 to 14.43     9.85 to 13.65    2.79%      1.3e-4 mV   110 C, -15 C
+=========  ======  ================  ===============  =========  ==========  ==========================
+
+Q tool is what ``rubiq hold`` prints for the datasheet. Every kick settles,
+but Q leaves 8 to 12 at ff_hot when cold and at ss_hot when cold, so the
+stretch rows q_wide_low and q_wide_high miss and the controller must retune
+within hold_c. The ringing figures are listed in the bench's as_printed, as
+the startup bench's are.
 
 Run time
 --------
@@ -179,18 +269,20 @@ now a locked corner.
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
 crossing      process    temp    cap   VDDC (code)    VDDQ (code)    fc err   Q       power    start-up
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
-ss_cold_bcs   ss         -40 C   bcs   1.214 (207)    1.198 (199)    0.121%   9.607   0.339    settles
-ff_hot_wcs    ff         125 C   wcs   0.926 (63)     0.926 (63)     0.078%   10.059  0.536    settles
-ff_cold       ff         -40 C   bcs   0.972 (86)     0.960 (80)     0.398%   9.712   0.278    settles
-ff_hot_floor  ff         125 C   bcs   0.800 (0)      0.800 (0)      19.6%    10.93   0.252    settles
+ss_cold_bcs   ss         -40 C   bcs   1.186 (193)    1.170 (185)    0.304%   9.571   0.288    settles
+ff_hot_wcs    ff         125 C   wcs   0.962 (81)     0.972 (86)     0.151%   9.948   0.516    settles
+ff_cold       ff         -40 C   bcs   0.944 (72)     0.934 (67)     0.366%   10.122  0.228    settles
+ff_hot_floor  ff         125 C   bcs   0.800 (0)      0.800 (0)      21.8%    8.538   0.214    settles
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
 
-Supplies are in V and power in mW. "settles" means ringing under 2.1e-4 mV,
-a common-mode shift under 0.0005 mV and a held differential output under
-1e-6 mV after both supply orders.
+Supplies are in V and power in mW, from the runs of the sized design of this
+revision on its extraction with wire resistance (signoff/crossings.toml now
+asks for it as the main configuration does). "settles" means ringing under
+6.7e-6 mV, a common-mode shift under 0.0005 mV and a held differential output
+under 0.04 mV after both supply orders.
 
 * ff_hot_floor pins both knobs at the 0.8 V floor. The block cannot tune
-  there (fc 19.6% low), which the knob window of the specification does not
+  there (fc 21.8% low), which the knob window of the specification does not
   ask of it, and it starts up cleanly, so the floor holds no latch or
   oscillation.
 * Every row held at every other crossing, and at the four locked corners

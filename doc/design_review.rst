@@ -17,6 +17,7 @@ at the sizes that followed. R27 to R30 came from a reading of the layout
 before tape-out, and R31 from the extraction of the layout that mended them.
 R15 and R16 come from the plan's review of the hold after tuning and R32 from
 the runs of the landed block held at one temperature after tuning at another.
+R33 and R34 came from probing the tool with inputs it cannot answer.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -371,6 +372,28 @@ and their rows come with that work.
        corner, which holds the case of ff tuned at 125 C and taken to 27 C.
      - no_oscillation_hold, q_hold_low and q_hold_high rows; stretch rows
        q_wide_low, q_wide_high and no_oscillation_wide.
+   * - R33
+     - A fit made at another corner or for other unit widths was taken as
+       the design's: ``rubiq check`` said "0 rules failed" with tt.json
+       copied as ss_cold.json.
+     - major
+     - Every command that reads a fit compares its process, temperature, cap
+       and resistor settings with the corner, and a design unit missing from
+       the fit is refused, naming both.
+     - tests/test_refusals.py, a fit copied under another corner and a design
+       of 0.7/1.4 um fingers.
+   * - R34
+     - ``rubiq predict`` with a target no knob setting reaches (fc 10 GHz or
+       1 kHz, Q 1000) exited 0 and rewrote the prediction with a point at the
+       window edge, and the model bench then passed its rows on it.
+     - major
+     - predict exits 1, names the knob that ran out at each corner and keeps
+       the previous prediction; a target that is no positive number is
+       refused by name; the model bench refuses a prediction that did not
+       reach its target. The target is data of the design file, and an
+       --fc or --q that differs from it is refused.
+     - tests/test_refusals.py, the cases of tests/cases/targets_unreachable.txt,
+       targets_garbled.txt and prediction_unreached.json.
 
 Steep Q knob
 ------------

@@ -16,7 +16,12 @@ widths and lengths at every corner of the locked specification, at the
 skewed cornerMOSlv corners sf and fs at 27 C and typical capacitance, and at
 the crossing corners of signoff/crossings.toml. Corners with the same
 process, temperature and cap setting share one fit (ff_hot_floor takes that of
-ff_hot). Each fit is one worker with its own run folder under
+ff_hot). For the hold after tuning it also fits each locked process corner at
+its cap setting (tt typical, ss wcs, ff bcs) at seven temperatures evenly
+across -40 C to 125 C (27.5 C apart), named hold_PROCESS_CAP_TEMP; ``rubiq
+hold`` reads the model between two of them by linear interpolation in
+temperature of every table (of the logarithms where the table holds them).
+``--hold-only`` fits only these. Each fit is one worker with its own run folder under
 build/rubiq/fit/work, two workers by default, and the result is
 build/rubiq/fit/CORNER.json. ``--widths`` and ``--lengths`` add units for the
 search, where each NMOS width keeps the design's PMOS ratio. The tables of a
@@ -59,12 +64,14 @@ voltages, so the two device tables cover every combination of VDD, input and
 output voltage from 0.75 to 1.35 V of supply and 0.35 to 0.75 V of input and
 output, and more.
 
-The fit of the ten corners (nine distinct fits) at the one unit of the sized
-design took 58.9 s on two workers on this machine (``make fit``). The fit of
-the sizing search, three widths and three lengths at the same corners, took
-239 s on seven workers. Not fitted yet: the resistance corners (no resistor is
-used), flicker noise, temperatures between the corners, and units other than
-those asked for.
+The fit of the 31 corners (27 distinct fits) at the one unit of the sized
+design took 101.8 s on three workers on this machine (``rubiq fit --jobs 3``).
+The fit of the sizing search, three widths and three lengths at the ten
+corners, took 395 s on four workers, and its 21 hold fits (``--hold-only``)
+took 17 min on three, on a machine shared with other runs. Not fitted yet: the
+resistance corners (the block has no resistor, but the extracted wiring
+resistance is not in the model), flicker noise, the skewed and crossing
+corners between temperatures, and units other than those asked for.
 
 Stability of one transconductor
 -------------------------------

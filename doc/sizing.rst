@@ -38,6 +38,22 @@ Each step takes the nearer of the two codes around the continuous root, or
 the window edge where the root lies outside. A knob that runs out is reported
 as not reached. ``rubiq predict`` prints the codes beside the volts.
 
+Target and refusals
+-------------------
+
+The target (fc and Q) is data of the design file, in [gmc_biquad.target],
+which ``rubiq size`` writes. ``rubiq predict``, ``check``, ``gen1-limit`` and
+``hold`` read it from there, and refuse an --fc or --q that differs from it
+or that is no positive number, naming the option. ``rubiq predict`` exits 1
+and keeps the previous prediction where a corner does not reach the target on
+the knob grid (fc within the 5% of the fc_reach row, Q within 8/10 to 12/10 of
+the target): it names the corner and the knob that ran out. The model bench
+refuses a prediction that did not reach its target. Every command that reads
+a fit compares the fit's process, temperature, cap and resistor settings with
+the corner, and a design unit that the fit does not hold is refused. Outputs
+that cannot be written are refused before any search or simulation starts.
+tests/test_refusals.py holds each of these cases (design review R33, R34).
+
 Rules
 -----
 
@@ -62,7 +78,18 @@ power              at most 0.8 mW at the tuned supplies
 gain               peak gain 0 to +2 dB at the tuned codes
 cf_over_parasitic  Cf at least 2.5 times the device and wiring capacitance of a node
 stable_at_floor    damping positive with VDDQ at the floor and VDDC at its fc point
+hold_budget        at each locked corner: half a VDDQ code of tuning, half a code of
+                   each knob for the law's rounding and the drift that the law
+                   leaves over hold_c, together at most 0.8 of 1/10 - 1/12 in 1/Q
+q_hold             at each locked corner: Q between 8 and 12 at both ends of the
+                   hold range and on both sides of every code step of the law
 =================  ===============================================================
+
+The hold rules need the law and every locked corner at once, so ``rubiq
+size`` judges them only for a candidate that meets every other rule, and
+``rubiq check`` reads the law from the design file. The share 0.8 keeps the
+budget 20% inside the Q band, as the power rule keeps 20% under the
+specification.
 
 The crossing ff_hot_floor holds both knobs at the 0.8 V floor, a window of one
 point where nothing can be tuned. There the tool holds only t1_positive,
@@ -158,6 +185,43 @@ gm1 of two fingers (the whole search)          none of the 108 two-finger candid
 The 0.3/0.6 um finger with the 0.18 um candidates met the tool's 0.8 mW
 with 0.11 mW to spare at the wiring of the layout of that time. A gm1 finger
 narrower or longer than the unit was not tried.
+
+The temperature law
+-------------------
+
+``rubiq hold --write`` chooses the knob temperature law of the hold after
+tuning (doc/benches.rst) and writes it into design/gmc_biquad.toml; ``rubiq
+size`` writes it for the design it chooses. At each locked corner the tool
+tunes at the corner temperature on the grid, then moves both knobs by
+(kc, kq) without codes to both ends of T0 +- hold_c and takes the change of
+1/Q and of log fc there, the model read from the fits between the corners.
+kc and kq are straight lines in the tuned VDDC code, and their four
+coefficients come from Gauss-Newton least squares over the four corners,
+with 5% of fc weighed as the whole 1/10 - 1/12 of 1/Q, so that Q is held
+first.
+
+ss_cold and ss_hot tune four VDDC codes apart (217 and 213) and pull the
+lines different ways: with both knobs held, dQ/dT is +0.0007 per C at ss_cold
+and -0.034 per C at ss_hot, against -0.020 at tt and -0.073 at ff_hot (``rubiq
+hold``). No function of the code serves both, and the fit splits the
+difference. ``rubiq hold`` on the design of this revision:
+
+=========  ============  ===============  =======================  =================================
+corner     codes C/Q     kc, kq mV/C      Q over the hold range    budget: tune + round + drift
+=========  ============  ===============  =======================  =================================
+tt         138 / 132     -0.200, -0.111   9.35 to 10.55            0.0036 + 0.0071 + 0.0038 = 0.0145
+ss_cold    217 / 208     -0.071, -0.049   9.74 to 10.53            0.0039 + 0.0077 + 0.0017 = 0.0133
+ff_hot     44 / 47       -0.352, -0.185   9.60 to 10.76            0.0031 + 0.0064 + 0.0027 = 0.0122
+ss_hot     213 / 209     -0.078, -0.052   9.79 to 10.75            0.0025 + 0.0050 + 0.0067 = 0.0142
+=========  ============  ===============  =======================  =================================
+
+The limit is 0.0133. The hold budget misses at tt and ss_hot, although the
+predicted and the measured bands lie at least 1.1 inside 8 to 12: the budget
+adds the worst rounding of both knobs to the worst drift, while the model
+band is one die on the grid. Tuning and rounding alone take 0.0075 to 0.0116,
+so most of the budget goes to the steep Q knob, and a flatter knob is what
+would meet it. The search of this revision (below) held every candidate that
+met every other rule against the hold rules, and none met the budget.
 
 The Cf floor
 ------------

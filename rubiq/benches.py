@@ -46,6 +46,9 @@ def model_bench(corner_name, folder, prediction_path, design_path, netlist, head
         raise SimulationError(f"{prediction_path}: no prediction (run rubiq predict)") from None
     except (KeyError, json.JSONDecodeError) as error:
         raise SimulationError(f"{prediction_path}: no prediction for {corner.name} ({error})") from None
+    if not prediction.get("reached", False) or prediction.get("fixed"):
+        raise SimulationError(f"{prediction_path}: the prediction at {corner.name} did not reach its target "
+                              f"({prediction.get('note') or 'a knob at the window floor'})")
     header = Path(header_path).read_text()
     run_ngspice(ac_deck(header, netlist, design, prediction["vddc"], prediction["vddq"]), folder, "model")
     frequency, data = read_columns(Path(folder) / "response.dat", 2)
@@ -219,6 +222,13 @@ def main(argv=None):
     if missing:
         print(f"rubiq bench: no {', '.join(missing)} (run under signoff, or give them)", file=sys.stderr)
         return 2
+    # ngspice runs in the output folder, so relative paths are taken from here first
+    for name in ("netlist", "header"):
+        path = Path(getattr(args, name)).resolve()
+        if not path.is_file() or path.stat().st_size == 0:
+            print(f"rubiq bench: --{name} {getattr(args, name)} is missing or empty", file=sys.stderr)
+            return 2
+        setattr(args, name, str(path))
     if args.bench == "hold":
         _print_hold(hold_bench(args.corner, args.out, args.design, args.netlist, args.header, wide=args.wide))
         return 0

@@ -139,7 +139,7 @@ def biquad_sweep(header, design, folder, vddc, vddq, centre, tag, wiring=()):
 def run(corner_name, folder, design_path="design/gmc_biquad.toml", fit_dir="build/rubiq/fit", netlist=None):
     corner = find_corner(corner_name)
     design = load_biquad(design_path)
-    fit = load_fit(Path(fit_dir) / f"{corner.name}.json")
+    fit = load_fit(Path(fit_dir) / f"{corner.name}.json", corner)
     # the extracted block gives each swept biquad its wiring capacitance; its devices are not resized
     wiring = capacitors(netlist, "gmc_biquad") if netlist else []
     header = _header(corner)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .corners import CornerError, find_corner, fit_corners
-from .design import DesignError, load_biquad, load_primitives
+from .design import DesignError, load_biquad, load_primitives, read_target
 from .fit import FitError
 from .model import ModelError
 from .hold import HoldError
@@ -47,6 +47,15 @@ def _fit(args):
 
     from .fit import fit_all
 
+    # the spread takes a sample standard deviation, which needs two samples
+    if args.samples < 2:
+        raise DesignError(f"--samples {args.samples} is fewer than the 2 a spread needs")
+    if args.jobs < 1:
+        raise DesignError(f"--jobs {args.jobs} is not a count of workers")
+    for option, values in (("--lengths", args.lengths), ("--widths", args.widths)):
+        bad = [v for v in values or () if not v > 0]
+        if bad:
+            raise DesignError(f"{option} {bad[0]:g} is not a positive size")
     design = load_biquad(args.design)
     lengths = {design.length_core, design.length_control} | set(args.lengths or ())
     ratio = design.wp / design.wn
@@ -76,12 +85,28 @@ def _write_design(path, design, fc, q, area):
         "", "[gmc_biquad]", f"wn = {design.wn}", f"wp = {design.wp}", f"length_core = {design.length_core}",
         f"length_control = {design.length_control}", f"cf = {design.cf:.4g}", "", "[gmc_biquad.fingers]",
     ] + [f"{role} = {f[role]}" for role in ("gm1", "gm3", "gm4", "cm1", "cm2", "gen1", "gen2")]
+    lines += ["", "[gmc_biquad.target]", "# the centre frequency in Hz and the Q that every command reads", f"fc = {fc:g}",
+              f"q = {q:g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def _size(args):
     from .sizing import Options, prescreen, range_edges, search
 
+    import math
+
+    for option, value in (("--fc", args.fc), ("--q", args.q)):
+        if not (math.isfinite(value) and value > 0):
+            raise DesignError(f"{option} {value:g} is not a positive number")
+    for option, values in (("--widths", args.widths), ("--core-lengths", args.core_lengths),
+                           ("--control-lengths", args.control_lengths), ("--gm1", args.gm1)):
+        bad = [v for v in values if not v > 0]
+        if bad:
+            raise DesignError(f"{option} {bad[0]:g} is not a positive size or count")
+    if args.jobs < 1:
+        raise DesignError(f"--jobs {args.jobs} is not a count of workers")
+    # the search takes an hour: an output it could not write is refused first
+    _writable(args.out)
     corners = fit_corners()
     options = Options(tuple(args.widths), tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
     prescreen(args.fit, corners, args.fc, args.q, options)
@@ -99,15 +124,51 @@ def _size(args):
         print(f"edge: {edge}")
 
 
+def _target(args, design_path):
+    """The design's own target; an --fc or --q that is no positive number or differs from it is refused."""
+    import math
+
+    for option, value in (("--fc", args.fc), ("--q", args.q)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise DesignError(f"{option} {value:g} is not a positive number")
+    fc, q = read_target(design_path)
+    for option, value, own in (("--fc", args.fc, fc), ("--q", args.q, q)):
+        if value is not None and abs(value - own) > 1e-9 * own:
+            raise DesignError(f"{option} {value:g} differs from the target {own:g} of {design_path}")
+    args.fc, args.q = fc, q
+    return fc, q
+
+
+def _writable(path):
+    """Refuse an output that cannot be written before any work starts."""
+    folder = Path(path).parent
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise DesignError(f"{path}: the output folder cannot be made ({error.strerror})") from None
+    import os
+
+    if not os.access(folder, os.W_OK) or (Path(path).exists() and not os.access(path, os.W_OK)):
+        raise DesignError(f"{path}: cannot be written")
+
+
 def _predict(args):
     import json
 
-    from .sizing import block_size, predict, prediction_json
+    from .sizing import block_size, predict, prediction_json, unreached
 
+    fc, q = _target(args, args.design)
+    _writable(args.out)
     design = load_biquad(args.design)
     width, height = block_size(design)
-    predictions = predict(design, fit_corners(), args.fit, args.fc, args.q, width_um=width)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    predictions = predict(design, fit_corners(), args.fit, fc, q, width_um=width)
+    missed = [f"{name}: {why}" for name, p in predictions.items() for why in (unreached(p, fc, q),) if why]
+    if missed:
+        # the previous prediction stays as it was
+        print(f"rubiq predict: target fc {fc / 1e6:g} MHz, Q {q:g} not reached; {args.out} kept", file=sys.stderr)
+        for line in missed:
+            print(f"  {line}", file=sys.stderr)
+        return 1
     Path(args.out).write_text(json.dumps(prediction_json(design, predictions, args.fc, args.q, width * height), indent=1))
     print(f"{'corner':12} {'VDDC':>6} {'code':>4} {'VDDQ':>6} {'code':>4} {'fc MHz':>8} {'Q':>7} {'mW':>6} "
           f"{'gain dB':>7} {'noise uV':>8} {'dQ/dVDDQ':>8} {'Q 8-12':>6}")
@@ -123,12 +184,12 @@ def _predict(args):
 
 
 def _check(args):
-    from .sizing import block_size, predict, rules, wiring_estimate
+    from .sizing import block_size, predict, rules
 
+    _target(args, args.design)
     design = load_biquad(args.design)
     corners = fit_corners()
     predictions = predict(design, corners, args.fit, args.fc, args.q, width_um=block_size(design)[0])
-    block_wiring = wiring_estimate(block_size(design)[0])
     failed = 0
     for corner in corners:
         prediction = predictions[corner.name]
@@ -137,20 +198,6 @@ def _check(args):
             failed += not result.passed
             print(f"{verdict} {corner.name:8} {result.rule:18} {result.value:10.4g} {result.unit:3} "
                   f"margin {result.margin:+.4g}  ({result.limit})")
-    from .hold import HoldError, design_hold, hold_rules, read_law
-
-    # a design that cannot tune at a corner has no hold to judge: that fails, and the verdicts below still print
-    try:
-        law, held = design_hold(args.fit, design, args.fc, args.q, block_wiring, law=read_law(args.design))
-    except HoldError as error:
-        held = []
-        failed += 1
-        print(f"FAIL hold: {error}")
-    for result in hold_rules(held):
-        verdict = "pass" if result.passed else "FAIL"
-        failed += not result.passed
-        print(f"{verdict} {result.corner:8} {result.rule:18} {result.value:10.4g} {result.unit:3} "
-              f"margin {result.margin:+.4g}  ({result.limit})")
     unstable = [c.name for c in corners if not predictions[c.name].stable_at_floor]
     if unstable:
         print(f"unstable: no VDDQ in the knob window gives a damped biquad at {', '.join(unstable)}")
@@ -174,14 +221,15 @@ def _print_hold(law, held):
               f"{1e3 * kc:+.4f} {1e3 * kq:+.4f}  {h.figures['q_min']:7.3f} {h.figures['q_max']:7.3f} "
               f"{h.figures['fc_error_pct']:8.3f}  {b['total']:.4f} of {b['limit']:.4f} "
               f"({b['tuning']:.4f}+{b['rounding']:.4f}+{b['drift']:.4f})  {w['q_min']:7.3f} {w['q_max']:7.3f}")
-    print(f"law: kc = {1e3 * law.kc[0]:+.4f} {1e3 * law.kc[1]:+.5f} (code - {law.code_ref}) mV/C, "
-          f"kq = {1e3 * law.kq[0]:+.4f} {1e3 * law.kq[1]:+.5f} (code - {law.code_ref}) mV/C")
+    print("law: VDDC code " + ", ".join(str(n) for n in law.nodes) + "; kc " +
+          ", ".join(f"{1e3 * k:+.4f}" for k in law.kc) + " mV/C; kq " + ", ".join(f"{1e3 * k:+.4f}" for k in law.kq) + " mV/C")
 
 
 def _hold(args):
-    from .hold import design_hold, dq_dt, hold_fits, read_law, write_law
+    from .hold import design_hold, dq_dt, hold_fits, hold_rules, read_law, write_law
     from .sizing import block_size, wiring_estimate
 
+    _target(args, args.design)
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
     law, held = design_hold(args.fit, design, args.fc, args.q, wiring, law=None if args.write else read_law(args.design))
@@ -192,6 +240,13 @@ def _hold(args):
     if args.write:
         write_law(args.design, law)
         print(f"{args.design}: law written")
+    failed = 0
+    for result in hold_rules(held):
+        failed += not result.passed
+        print(f"{'pass' if result.passed else 'FAIL'} {result.corner:8} {result.rule:12} {result.value:10.4g} "
+              f"margin {result.margin:+.4g}  ({result.limit})")
+    print(f"{failed} hold rule{'s' if failed != 1 else ''} failed")
+    return 1 if failed else 0
 
 
 def _gen1_limit(args):
@@ -200,10 +255,13 @@ def _gen1_limit(args):
     from .fit import load_fit
     from .sizing import block_size, floor_boundary, tunable, wiring_estimate
 
+    _target(args, args.design)
+    if not (math.isfinite(args.factor) and args.factor > 0):
+        raise DesignError(f"--factor {args.factor:g} is not a positive number")
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
     for corner in [find_corner(name) for name in args.corners] if args.corners else tunable(fit_corners()):
-        fit = load_fit(Path(args.fit) / f"{corner.name}.json")
+        fit = load_fit(Path(args.fit) / f"{corner.name}.json", corner)
         count, vddc = floor_boundary(fit, design, corner, args.fc, args.q, wiring)
         print(f"{corner.name}: node-1 GEN boundary {count:.2f} fingers with VDDQ {corner.vknob_min} V and VDDC "
               f"{vddc:.4f} V at fc; {args.factor} times is {math.ceil(args.factor * count)} fingers")
@@ -300,8 +358,8 @@ def main(argv=None):
         else:
             command.add_argument("--design", default="design/gmc_biquad.toml")
             command.add_argument("--out", default="build/rubiq/prediction.json")
-        command.add_argument("--fc", type=float, default=100e6)
-        command.add_argument("--q", type=float, default=10.0)
+        command.add_argument("--fc", type=float, help="the design's target, which it must equal")
+        command.add_argument("--q", type=float, help="the design's target, which it must equal")
         command.add_argument("--fit", default="build/rubiq/fit")
         command.set_defaults(run=run)
 
@@ -309,8 +367,8 @@ def main(argv=None):
     command.add_argument("corners", nargs="*")
     command.add_argument("--design", default="design/gmc_biquad.toml")
     command.add_argument("--fit", default="build/rubiq/fit")
-    command.add_argument("--fc", type=float, default=100e6)
-    command.add_argument("--q", type=float, default=10.0)
+    command.add_argument("--fc", type=float, help="the design's target, which it must equal")
+    command.add_argument("--q", type=float, help="the design's target, which it must equal")
     # at 1.3 times the sized block latches at power-up instead of oscillating, so the planted pair takes 1.2
     command.add_argument("--factor", type=float, default=1.2)
     command.set_defaults(run=_gen1_limit)
@@ -326,8 +384,8 @@ def main(argv=None):
     command = commands.add_parser("hold", help="the knob temperature law and the predicted Q and fc over the hold range")
     command.add_argument("--design", default="design/gmc_biquad.toml")
     command.add_argument("--fit", default="build/rubiq/fit")
-    command.add_argument("--fc", type=float, default=100e6)
-    command.add_argument("--q", type=float, default=10.0)
+    command.add_argument("--fc", type=float, help="the design's target, which it must equal")
+    command.add_argument("--q", type=float, help="the design's target, which it must equal")
     command.add_argument("--write", action="store_true", help="choose the law and write it into the design file")
     command.set_defaults(run=_hold)
 

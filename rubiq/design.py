@@ -51,7 +51,7 @@ def load_primitives(path):
 
 
 BIQUAD_KEYS = {"wn", "wp", "length_core", "length_control", "cf", "fingers"}
-OPTIONAL_KEYS = {"hold"}  # the knob temperature law, read by rubiq.hold
+OPTIONAL_KEYS = {"hold", "target"}  # the knob temperature law (rubiq.hold) and the target (read_target)
 
 
 def load_biquad(path):
@@ -76,3 +76,19 @@ def load_biquad(path):
         return Biquad(dict(fingers), table["wn"], table["wp"], table["length_core"], table["length_control"], table["cf"])
     except SizeError as error:
         raise DesignError(f"{path}: [gmc_biquad] {error}") from None
+
+
+def read_target(path):
+    """The centre frequency and Q that the design was sized for, from its [gmc_biquad.target] table."""
+    import math
+
+    table = read_toml(path).get("gmc_biquad", {}).get("target")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: no [gmc_biquad.target] table with fc and q")
+    try:
+        fc, q = float(table["fc"]), float(table["q"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: [gmc_biquad.target] cannot be read ({error})") from None
+    if not (math.isfinite(fc) and fc > 0 and math.isfinite(q) and q > 0):
+        raise DesignError(f"{path}: [gmc_biquad.target] fc {fc:g} and q {q:g} must be positive numbers")
+    return fc, q

@@ -416,7 +416,9 @@ class DeviceTables:
 REQUIRED = ("kind", "kit", "corner", "units", "grid", "devices", "trip", "mismatch")
 
 
-def load_fit(path):
+def load_fit(path, corner=None):
+    """A fit file; with a corner, refused unless it was made at that corner's process, temperature and cap
+    and resistor settings."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -438,7 +440,21 @@ def load_fit(path):
                 table = devices.get(kind, {}).get(name)
                 if not isinstance(table, list) or len(table) != rows or any(len(row) != rows for row in table):
                     raise FitError(f"{path}: table {key}/{kind}/{name} is missing or the wrong shape")
+    if corner is not None:
+        made = data["corner"]
+        wanted = {"process": corner.process, "temp": corner.temp, "cap": corner.cap, "res": corner.res}
+        wrong = [f"{key} {made.get(key)!r} (corner {corner.name} has {value!r})" for key, value in wanted.items()
+                 if (made.get(key) != value if key != "temp" else not _same_temp(made.get(key), value))]
+        if wrong:
+            raise FitError(f"{path}: made for another corner: " + ", ".join(wrong))
     return Fit(data, path)
+
+
+def _same_temp(a, b):
+    try:
+        return abs(float(a) - float(b)) < 1e-6
+    except (TypeError, ValueError):
+        return False
 
 
 class Fit:

@@ -27,15 +27,29 @@ class HoldError(ValueError):
 
 @dataclass(frozen=True)
 class Law:
-    """VDDC(T) = VDDC(T0) + kc (T - T0) and VDDQ(T) likewise, in codes; kc and kq in V/C are straight
-    lines in the VDDC code tuned at T0, through their values at code_ref."""
-    code_ref: int
-    kc: tuple  # (V/C at code_ref, V/C per code)
+    """VDDC(T) = VDDC(T0) + kc (T - T0) and VDDQ(T) likewise, in codes. kc and kq in V/C are piecewise
+    linear in the VDDC code tuned at T0, through their values at the node codes, and flat beyond the
+    first and the last node."""
+    nodes: tuple  # VDDC codes, rising
+    kc: tuple  # V/C at each node
     kq: tuple
 
+    def weights(self, code_c):
+        """Share of each node's value in the slopes at a code."""
+        found = [0.0] * len(self.nodes)
+        if code_c <= self.nodes[0]:
+            found[0] = 1.0
+        elif code_c >= self.nodes[-1]:
+            found[-1] = 1.0
+        else:
+            k = max(i for i in range(len(self.nodes) - 1) if self.nodes[i] <= code_c)
+            share = (code_c - self.nodes[k]) / (self.nodes[k + 1] - self.nodes[k])
+            found[k], found[k + 1] = 1 - share, share
+        return found
+
     def slopes(self, code_c):
-        d = code_c - self.code_ref
-        return self.kc[0] + self.kc[1] * d, self.kq[0] + self.kq[1] * d
+        w = self.weights(code_c)
+        return float(np.dot(w, self.kc)), float(np.dot(w, self.kq))
 
 
 def _round(x):
@@ -91,20 +105,25 @@ def read_law(path):
     if not isinstance(table, dict):
         raise DesignError(f"{path}: no [gmc_biquad.hold] table (run rubiq hold --write)")
     try:
-        law = Law(int(table["code_ref"]), tuple(float(x) for x in table["kc"]), tuple(float(x) for x in table["kq"]))
+        law = Law(tuple(int(x) for x in table["nodes"]), tuple(float(x) for x in table["kc"]),
+                  tuple(float(x) for x in table["kq"]))
     except (KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{path}: [gmc_biquad.hold] cannot be read ({error})") from None
-    if len(law.kc) != 2 or len(law.kq) != 2 or not all(map(math.isfinite, law.kc + law.kq)):
-        raise DesignError(f"{path}: [gmc_biquad.hold] kc and kq must each be two finite numbers")
+    if not law.nodes or not len(law.nodes) == len(law.kc) == len(law.kq):
+        raise DesignError(f"{path}: [gmc_biquad.hold] needs one kc and one kq for each node")
+    if any(b <= a for a, b in zip(law.nodes, law.nodes[1:])) or not all(map(math.isfinite, law.kc + law.kq)):
+        raise DesignError(f"{path}: [gmc_biquad.hold] nodes must rise and kc, kq be finite numbers")
     return law
 
 
 def law_lines(law):
+    def row(values):
+        return "[" + ", ".join(f"{v:.4e}" for v in values) + "]"
+
     return ["[gmc_biquad.hold]",
-            "# knob temperature law, chosen by rubiq hold: kc and kq in V/C at code_ref of the VDDC code tuned",
-            "# at T0, and their change per code",
-            f"code_ref = {law.code_ref}", f"kc = [{law.kc[0]:.4e}, {law.kc[1]:.4e}]",
-            f"kq = [{law.kq[0]:.4e}, {law.kq[1]:.4e}]"]
+            "# knob temperature law, chosen by rubiq hold: kc and kq in V/C at each node, a VDDC code tuned at",
+            "# T0, straight between the nodes and flat beyond them",
+            "nodes = [" + ", ".join(str(n) for n in law.nodes) + "]", f"kc = {row(law.kc)}", f"kq = {row(law.kq)}"]
 
 
 def write_law(path, law):
@@ -179,13 +198,9 @@ class HoldFits:
         self.fits = []
         for c in hold_fit_corners(limits):
             if (c.process, c.cap, c.res) == (corner.process, corner.cap, corner.res):
-                self.fits.append((c.temp, load_fit(Path(fit_dir) / f"{c.name}.json")))
+                self.fits.append((c.temp, load_fit(Path(fit_dir) / f"{c.name}.json", c)))
         if len(self.fits) < 2:
             raise FitError(f"{fit_dir}: no hold fits of {corner.process}/{corner.cap} (run rubiq fit)")
-        for t, fit in self.fits:
-            if abs(fit.data["corner"]["temp"] - t) > 1e-6 or fit.data["corner"]["process"] != corner.process:
-                raise FitError(f"{fit.path}: fitted at {fit.data['corner']['process']}, "
-                               f"{fit.data['corner']['temp']} C, not {corner.process}, {t} C")
 
     def at(self, t):
         temps = [temp for temp, _ in self.fits]
@@ -240,6 +255,7 @@ def band_figures(points, fc):
 
 FC_WEIGHT = (1 / 10 - 1 / Q_BAND[1]) / 0.05  # 5% of fc, the fc_hold row, weighs as the whole Q budget
 SLOPE_STEP = 1e-4  # V/C, for the law's sensitivities
+NODE_SPAN = 10  # codes: corners tuned closer than this share one node of the law
 
 
 def drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc):
@@ -262,28 +278,35 @@ def drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc):
 
 
 def choose_law(cases, design, wiring, hold_c, fc, passes=3):
-    """kc and kq as straight lines in the tuned VDDC code, chosen by Gauss-Newton least squares to hold
-    1/Q (and, at a small weight, fc) at both ends of each corner's hold range.
+    """kc and kq at node codes, chosen by Gauss-Newton least squares to hold 1/Q (and, at a small weight,
+    fc) at both ends of each corner's hold range.
 
+    The nodes are the tuned VDDC codes of the corners, with codes closer than NODE_SPAN merged into their
+    mean: one die cannot tell such corners apart, so one node serves them all.
     cases: (corner, HoldFits, Tuned) of each corner, tuned at its own temperature."""
-    codes = [tuned.code_c for _, _, tuned in cases]
-    if len(set(codes)) < 2:
-        raise HoldError("the law needs corners at two VDDC codes at least")
-    ref = int(round(float(np.mean(codes))))
-    law = Law(ref, (0.0, 0.0), (0.0, 0.0))
+    groups = []
+    for code in sorted(tuned.code_c for _, _, tuned in cases):
+        if groups and code - groups[-1][-1] < NODE_SPAN:
+            groups[-1].append(code)
+        else:
+            groups.append([code])
+    nodes = tuple(int(round(float(np.mean(g)))) for g in groups)
+    n = len(nodes)
+    law = Law(nodes, (0.0,) * n, (0.0,) * n)
     for _ in range(passes):
         rows, values = [], []
         for corner, fits, tuned in cases:
             kc, kq = law.slopes(tuned.code_c)
-            d = tuned.code_c - ref
+            w = law.weights(tuned.code_c)
             e = drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc)
             jc = (drift_errors(fits, design, corner, tuned, kc + SLOPE_STEP, kq, wiring, hold_c, fc) - e) / SLOPE_STEP
             jq = (drift_errors(fits, design, corner, tuned, kc, kq + SLOPE_STEP, wiring, hold_c, fc) - e) / SLOPE_STEP
             for k in range(len(e)):
-                rows.append([jc[k], jc[k] * d, jq[k], jq[k] * d])
+                rows.append([jc[k] * x for x in w] + [jq[k] * x for x in w])
                 values.append(-e[k])
         step = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0]
-        law = Law(ref, (law.kc[0] + step[0], law.kc[1] + step[1]), (law.kq[0] + step[2], law.kq[1] + step[3]))
+        law = Law(nodes, tuple(float(a + b) for a, b in zip(law.kc, step[:n])),
+                  tuple(float(a + b) for a, b in zip(law.kq, step[n:])))
     return law
 
 

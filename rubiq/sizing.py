@@ -291,6 +291,24 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         vddq_span_codes=abs(v12 - v8) / corner.knob_step)
 
 
+FC_REACH = 0.05  # the specification's fc_reach row, as a share of the target
+
+
+def unreached(prediction: Prediction, fc, q):
+    """Why a prediction did not reach its target on the knob grid, or an empty string."""
+    if prediction.fixed:
+        return ""
+    if not prediction.reached:
+        return prediction.note or "a knob ran out of its window"
+    if abs(prediction.fc - fc) > FC_REACH * fc:
+        return f"VDDC cannot set fc {fc / 1e6:g} MHz within 5% (fc {prediction.fc / 1e6:.4g} MHz at code {prediction.vddc_code})"
+    low, high = (Q_BAND[0] / 10 * q, Q_BAND[1] / 10 * q)
+    if not low <= prediction.q <= high:
+        return (f"VDDQ cannot set Q {q:g} within {low:g} to {high:g} on the knob grid "
+                f"(Q {prediction.q:.4g} at code {prediction.vddq_code})")
+    return ""
+
+
 def rules(prediction: Prediction, corner):
     """Every sizing rule at one corner, as margins that are negative where the rule fails."""
     p, low, high = prediction, corner.vknob_min, corner.vdd
@@ -330,7 +348,7 @@ def predict(design, corners, fit_dir, fc, q, kit=None, width_um=None):
     wiring = wiring_estimate(width)
     found = {}
     for corner in corners:
-        fit = load_fit(Path(fit_dir) / f"{corner.name}.json")
+        fit = load_fit(Path(fit_dir) / f"{corner.name}.json", corner)
         found[corner.name] = predict_corner(fit, design, corner, fc, q, wiring)
     return found
 
@@ -416,7 +434,7 @@ _FITS = {}
 def _fits(fit_dir, corners):
     key = (str(fit_dir), tuple(c.name for c in corners))
     if key not in _FITS:
-        _FITS[key] = {c.name: load_fit(Path(fit_dir) / f"{c.name}.json") for c in corners}
+        _FITS[key] = {c.name: load_fit(Path(fit_dir) / f"{c.name}.json", c) for c in corners}
     return _FITS[key]
 
 
@@ -643,7 +661,11 @@ def floor_boundary(fit, design, corner, fc, q, wiring, passes=6):
     vddc = None
     for _ in range(passes):
         trial = with_fingers(design, gen1=max(1, round(count)))
-        vddc = tune(fit, trial, corner, fc, q, wiring=wiring, vddq=corner.vknob_min, measured=False, grid=False).vddc
+        tuned = tune(fit, trial, corner, fc, q, wiring=wiring, vddq=corner.vknob_min, measured=False, grid=False)
+        if not tuned.reached:
+            raise SizingError(f"{corner.name}: with VDDQ at the floor, VDDC cannot set fc {fc / 1e6:g} MHz "
+                              f"inside [{corner.vknob_min}, {corner.vdd}] V")
+        vddc = tuned.vddc
         updated = biquad_boundary(fit, design, vddc, corner.vknob_min, cap_scale=corner.cap_scale, wiring=wiring)
         if abs(updated - count) < 0.01:
             count = updated

@@ -15,7 +15,7 @@ DESIGN = "design/gmc_biquad.toml"
 
 
 def flat(kc=0.0, kq=0.0):
-    return Law(100, (kc, 0.0), (kq, 0.0))
+    return Law((100,), (kc,), (kq,))
 
 
 # LAW IN CODES
@@ -32,11 +32,12 @@ def test_law_codes_stay_inside_the_window():
     assert law_codes(law, TT, TT.codes - 1, 1, 27.0, 52.0) == (TT.codes, 0)
 
 
-def test_slopes_follow_the_tuned_code():
-    law = Law(150, (-2e-4, 1e-6), (-1e-4, -5e-7))
-    assert law.slopes(150) == (-2e-4, -1e-4)
-    kc, kq = law.slopes(50)
-    assert kc == pytest.approx(-3e-4) and kq == pytest.approx(-0.5e-4)
+@pytest.mark.parametrize("code, expected", [(40, (-3e-4, -1e-4)), (50, (-3e-4, -1e-4)), (100, (-2e-4, -1.5e-4)),
+                                         (150, (-1e-4, -2e-4)), (175, (-0.5e-4, -1e-4)), (250, (0.0, 0.0))])
+def test_slopes_are_straight_between_the_nodes_and_flat_beyond(code, expected):
+    law = Law((50, 150, 200), (-3e-4, -1e-4, 0.0), (-1e-4, -2e-4, 0.0))
+    kc, kq = law.slopes(code)
+    assert kc == pytest.approx(expected[0], abs=1e-12) and kq == pytest.approx(expected[1], abs=1e-12)
 
 
 @pytest.mark.parametrize("t0, expected", [(27.0, (2.0, 52.0)), (-40.0, (-40.0, -15.0)), (125.0, (100.0, 125.0)),
@@ -138,7 +139,7 @@ def test_q_band_either_side_of_its_edges(q_min, q_max, passed):
 def test_law_written_and_read_back(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text(Path(DESIGN).read_text())
-    law = Law(120, (-1.5e-4, 1.25e-6), (-0.5e-4, 7.5e-7))
+    law = Law((44, 138, 215), (-3e-4, -2.25e-4, -5.5e-5), (-1e-4, -1.75e-4, -7.5e-6))
     write_law(path, law)
     write_law(path, law)
     assert read_law(path) == law
@@ -146,10 +147,12 @@ def test_law_written_and_read_back(tmp_path):
     assert load_biquad(path).fingers == load_biquad(DESIGN).fingers
 
 
-@pytest.mark.parametrize("table", ["", "[gmc_biquad.hold]\ncode_ref = 100\nkc = [1e-4]\nkq = [0, 0]\n",
-                                   "[gmc_biquad.hold]\ncode_ref = 100\nkc = ['a', 0]\nkq = [0, 0]\n",
-                                   "[gmc_biquad.hold]\ncode_ref = 100\nkq = [0, 0]\n",
-                                   "[gmc_biquad.hold]\ncode_ref = 100\nkc = [nan, 0]\nkq = [0, 0]\n"])
+@pytest.mark.parametrize("table", ["", "[gmc_biquad.hold]\nnodes = [100, 200]\nkc = [1e-4]\nkq = [0, 0]\n",
+                                   "[gmc_biquad.hold]\nnodes = [100]\nkc = ['a']\nkq = [0]\n",
+                                   "[gmc_biquad.hold]\nnodes = [100]\nkq = [0]\n",
+                                   "[gmc_biquad.hold]\nnodes = [100]\nkc = [nan]\nkq = [0]\n",
+                                   "[gmc_biquad.hold]\nnodes = [200, 100]\nkc = [0, 0]\nkq = [0, 0]\n",
+                                   "[gmc_biquad.hold]\nnodes = []\nkc = []\nkq = []\n"])
 def test_missing_or_garbled_law_fails(tmp_path, table):
     text = Path(DESIGN).read_text()
     text = text[:text.index("[gmc_biquad.hold]")] if "[gmc_biquad.hold]" in text else text

@@ -16,7 +16,7 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
     make          # model fit, schematics, layouts, netlists and predictions into build/
     make test     # pytest, then signoff run signoff/gmc_biquad.toml
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `rubiq boundary`, `rubiq bench model` and `rubiq coupling` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq boundary`, `rubiq bench model`, `rubiq bench hold` and `rubiq coupling` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
 
 ## Tools
 
@@ -33,4 +33,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN: what fails stands in signoff/pending. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row with a bench is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid. The four rows of the hold after tuning stand in signoff/pending, with the noise and two-tone benches and the complex bandpass. The stretch rows for noise and IIP3 are not measured. The planted faults are caught on every run (doc/benches.rst). `rubiq fit`, `rubiq size` and `rubiq check` cover the locked corners, the skewed process corners sf and fs (design review R12) and the crossings. Q stays between 8 and 12 over 4.4 to 8.3 VDDQ codes, fewer than five at two crossings (doc/sizing.rst).
+The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN: what fails stands in signoff/pending. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid, and so are the rows of the hold after tuning: with the knobs on the tool's temperature law, Q stays between 9.29 and 10.87 over 25 C either side of the tuning temperature. The tuning controller must retune once the die has moved by 25 C (doc/benches.rst). signoff/pending holds the noise and two-tone benches and the complex bandpass. The stretch rows for noise and IIP3 are not measured, and over the whole -40 C to 125 C range without retuning Q falls to 6.4 at ff (stretch row q_wide_low). The planted faults are caught on every run. The tool's own hold budget (doc/sizing.rst) misses at tt and ss_hot: the Q knob is steep, and no candidate of the search met it.
