@@ -110,15 +110,23 @@ design/gmc_biquad.toml, rounded to the nearest code:
 
     VDDC(T) = VDDC(T0) + kc (T - T0),   VDDQ(T) = VDDQ(T0) + kq (T - T0)
 
-kc and kq are straight lines in the VDDC code tuned at T0, the same for every
-die (design review R15). **The tuning controller must retune once the die
+kc and kq are piecewise linear in the VDDC code tuned at T0, the same for
+every die (design review R15). **The tuning controller must retune once the die
 temperature has moved by hold_c = 25 C since the last tuning.** The law holds
 Q only over that range; over the whole temperature range it does not (below).
 
 ``rubiq hold --write`` chose the law from the model with the fits between the
 corners (doc/sizing.rst):
 
-    kc = -0.1752 + 0.00162 (code - 153) mV/C,  kq = -0.0994 + 0.00079 (code - 153) mV/C
+=============  ========  ========  ========
+VDDC code      44        138       215
+=============  ========  ========  ========
+kc, mV/C       -0.306    -0.227    -0.053
+kq, mV/C       -0.106    -0.169    -0.008
+=============  ========  ========  ========
+
+straight between the nodes and flat beyond them. The nodes are the codes that
+the tool tunes to at ff_hot, tt and, for both slow corners, their mean.
 
 The bench ``hold`` (``rubiq bench hold``, run by signoff at the four locked
 corners without mismatch samples) does this at each corner:
@@ -130,7 +138,7 @@ corners without mismatch samples) does this at each corner:
   inside T0 +- hold_c (clamped to -40 C to 125 C), and measures the AC response
   at both ends and on both sides of every code step (design review R16): one
   deck, the models re-run at each temperature with ``option temp``, 50 to
-  200 MHz at 1000 points a decade. Q is signed by the phase slope at the peak,
+  200 MHz at 500 points a decade. Q is signed by the phase slope at the peak,
   as in the model bench, and a node held more than 100 mV off balance makes Q
   negative, as in the tune bench.
 * It runs the kicked transient of the power-up bench (20 mV for 5 ns at
@@ -143,22 +151,23 @@ corners without mismatch samples) does this at each corner:
 The search of the points is tested on a stand-in sawtooth whose peak lies
 between two of five evenly spaced temperatures (tests/test_hold.py).
 
-``.ci/run`` on a clean clone of this revision (the hold bench of its
-``signoff run``):
+``.ci/run`` on a clean clone of the previous revision (commit 3fe782b, the
+same law, AC at 1000 points a decade; at 500 points a decade a run at tt of
+this revision read Q 9.56 to 10.84):
 
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 corner     T0, range C   codes C/Q    kc, kq mV/C   points  Q bench         Q tool          fc error   ringing
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
-tt         27, 2 to 52   138 / 133    -0.20, -0.11  14      9.57 to 10.85   9.35 to 10.55   0.92%      5.3e-6 mV
-ss_cold    -40, to -15   217 / 209    -0.07, -0.05  6       9.92 to 10.81   9.74 to 10.53   0.47%      5.2e-6 mV
-ff_hot     125, 100 to   44 / 47      -0.35, -0.19  14      9.28 to 10.38   9.60 to 10.76   0.47%      1.5e-6 mV
-ss_hot     125, 100 to   215 / 212    -0.07, -0.05  6       9.84 to 10.84   9.79 to 10.75   0.69%      4.3e-6 mV
+tt         27, 2 to 52   138 / 133    -0.23, -0.17  22      9.58 to 10.89   9.34 to 10.56   0.47%      5.6e-6 mV
+ss_cold    -40, to -15   217 / 209    -0.05, -0.01  4       9.99 to 10.80   9.78 to 10.52   0.47%      4.8e-6 mV
+ff_hot     125, 100 to   44 / 47      -0.31, -0.11  12      9.26 to 10.42   9.59 to 10.76   0.47%      9.4e-7 mV
+ss_hot     125, 100 to   215 / 212    -0.05, -0.01  4       9.90 to 10.63   9.86 to 10.48   0.69%      3.5e-6 mV
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 
 Q tool is the band that ``rubiq hold`` predicts at the same law, from the
-codes the tool tunes to (tt one VDDQ code lower, ss_cold one VDDQ code
-lower, ss_hot two VDDC and three VDDQ codes lower than the bench). Every
-hold row is met, with Q at least 1.1 inside 8 to 12.
+codes the tool tunes to (tt and ss_cold one VDDQ code lower, ss_hot two VDDC
+and three VDDQ codes lower than the bench). Every hold row is met, with Q at
+least 1.1 inside 8 to 12.
 
 At one point the tool's dQ/dT with both knobs held was compared with ngspice
 (tests/test_hold.py: tt, the tool's tuned codes, schematic netlist without
@@ -168,38 +177,46 @@ from ngspice.
 Over the whole range
 ^^^^^^^^^^^^^^^^^^^^
 
-The bench ``hold_wide`` (``rubiq bench hold --wide``) takes the block tuned
-at each corner over the whole -40 C to 125 C range on the law, as if the
-controller never retuned, and feeds the project's stretch rows q_wide_low,
-q_wide_high and no_oscillation_wide. The ff case that oscillated before the
+The same bench, from the same tuning, takes the block over the whole -40 C
+to 125 C range on the law, as if the controller never retuned, with the same
+points and kicks, and prints those figures with the prefix wide_ for the
+project's stretch rows q_wide_low, q_wide_high and no_oscillation_wide. The ff case that oscillated before the
 law (tuned at 125 C, Q -256 at 27 C with the supplies held, design review
-R32) is now damped over the whole range. From the same CI run:
+R32) is now damped over the whole range. From the CI run of the previous
+revision, where a bench of its own (hold_wide) measured the whole range at
+1000 points a decade:
 
 =========  ======  ================  ===============  =========  ==========  ==========================
 corner     points  Q bench           Q tool           fc error   ringing     lowest Q, highest Q (tool)
 =========  ======  ================  ===============  =========  ==========  ==========================
-tt         54      8.79 to 11.01     8.56 to 10.72    1.38%      1.3e-6 mV   -30 C, 52.5 C
-ss_cold    22      8.44 to 10.81     8.48 to 10.53    1.61%      1.5e-6 mV   112.5 C, -25 C
-ff_hot     90      6.37 to 10.39     6.65 to 10.70    0.92%      9.1e-7 mV   -40 C, 95 C
-ss_hot     22      9.84 to 14.43     9.85 to 13.65    2.79%      1.3e-4 mV   110 C, -15 C
+tt         68      8.62 to 10.89     8.59 to 10.53    1.15%      8.0e-7 mV   117.5 C, 32.5 C
+ss_cold    12      8.99 to 11.13     8.97 to 10.89    0.70%      1.6e-6 mV   125 C, 17.5 C
+ff_hot     70      5.34 to 10.42     5.83 to 10.41    2.73%      9.4e-7 mV   -40 C, 110 C
+ss_hot     12      9.90 to 12.70     9.86 to 12.06    1.62%      3.4e-5 mV   125 C, 40 C
 =========  ======  ================  ===============  =========  ==========  ==========================
 
 Q tool is what ``rubiq hold`` prints for the datasheet. Every kick settles,
-but Q leaves 8 to 12 at ff_hot when cold and at ss_hot when cold, so the
-stretch rows q_wide_low and q_wide_high miss and the controller must retune
-within hold_c. The ringing figures are listed in the bench's as_printed, as
+but Q leaves 8 to 12 at ff_hot when cold and at ss_hot, so the stretch rows
+q_wide_low and q_wide_high miss and the controller must retune within
+hold_c. The ringing figures are listed in the bench's as_printed, as
 the startup bench's are.
 
 Run time
 --------
 
-The whole ``signoff run``, with both planted faults, took 4 min 8 s of wall
-time and 24 min of CPU time on this machine (8 cores): 159 s for the
-specification rows and 88 s for the faults. The tuning search now takes about
-45 AC runs, where the bisection in volts took 65. ``.ci/run`` on a clean
-clone, held to two cores with taskset and started with an empty HOME, took
-18 min of wall time and 28 min of CPU time, of which the specification rows
-took 589 s and the faults 370 s.
+``.ci/run`` on a clean clone of commit 3fe782b, held to two cores with taskset
+and started with an empty HOME, took 49 min 38 s of wall time and 82 min of
+CPU time and ended SIGNOFF PASS: the fit of 31 corners 179 s, pytest 71 s,
+the specification rows 1852 s and the faults 863 s. Each extracted block now
+carries wire resistance, and one AC point of it costs about 4 ms, so the
+tuning search runs its AC from 30 to 300 MHz (with one point at 100 kHz for
+the sign) instead of 100 kHz to 5 GHz: one tuning run fell from 88 s to 26 s
+on the same codes. In that run a startup run took about 65 s of CPU (34 of
+them), a hold run 100 s and a whole-range run 130 to 170 s a corner. Since
+then the whole range shares the tuning, points and kicks of the hold bench,
+and its AC runs at 500 points a decade: a run at tt takes 200 s of CPU for
+both. That revision's ``.ci/run`` is the one the closing note of this work
+gives.
 
 Every ngspice run is held to one thread (``set num_threads=1`` in its
 .spiceinit, and in the [spice] init of the signoff configurations). The

@@ -213,17 +213,18 @@ and their rows come with that work.
        with the supplies held, 1/Q drifts one way at ff_hot and the other at
        ss_cold, so the slope one corner needs breaks another.
      - major
-     - kc and kq are straight lines in the VDDC code tuned at T0, the same
+     - kc and kq are piecewise linear in the VDDC code tuned at T0, the same
        for every die, chosen by ``rubiq hold`` by least squares on 1/Q (and
        on fc at a small weight) at both ends of each locked corner's hold
        range, and written into design/gmc_biquad.toml. A hold budget (half a
        VDDQ code of tuning, half a code of each knob for the law's rounding,
        and the drift the law leaves over hold_c) is a sizing rule at 0.8 of
        1/10 - 1/12. ss_cold and ss_hot tune within four VDDC codes of each
-       other and need different slopes, which no function of the code can
-       give both (doc/benches.rst).
+       other and need different slopes, which no function of the code gives
+       both without moving fc by 6% or more: the budget misses at ss_cold
+       (0.0154 against 0.0133, doc/sizing.rst).
      - hold rows of ``signoff run`` at every corner; hold_budget and q_hold
-       rules of ``rubiq check`` and ``rubiq size``; tests/test_hold.py, the
+       rules of ``rubiq hold`` and ``rubiq size``; tests/test_hold.py, the
        budget and the band either side of their limits, and the model's
        dQ/dT against ngspice.
    * - R16

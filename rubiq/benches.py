@@ -66,7 +66,7 @@ def model_bench(corner_name, folder, prediction_path, design_path, netlist, head
 
 KICK = "pwl(0 0 300n 0 301n 10m 306n 10m 307n 0)"  # 20 mV differential for 5 ns, as the power-up bench kicks
 HELD_MV = 100  # a node held this far from balance at DC has latched
-HOLD_SWEEP = (50e6, 200e6, 1000)  # Hz, points a decade: 0.23% steps, within fc_hold's 5% of fc either way
+HOLD_SWEEP = (50e6, 200e6, 500)  # Hz, points a decade: 0.46% steps, within fc_hold's 5% of fc either way
 
 
 def _dut(netlist, design):
@@ -139,25 +139,28 @@ def worst_point(rows, q_target):
     return max(range(len(rows)), key=lambda k: abs(1 / rows[k]["q"] - 1 / q_target))
 
 
-def hold_bench(corner_name, folder, design_path, netlist, header_path, root=".", wide=False):
+def hold_bench(corner_name, folder, design_path, netlist, header_path, root="."):
+    """Tuned once at the corner temperature, then over T0 +- hold_c (the hold rows) and over the whole
+    temperature range (the stretch rows, as if the controller never retuned), with one tuning run, one AC
+    deck and one transient deck."""
     from .hold import TEMP_RANGE, hold_points, hold_range, read_law
 
     corner = find_corner(corner_name)
     design, law = load_biquad(design_path), read_law(design_path)
     header = Path(header_path).read_text()
     root = Path(root).resolve()
-    # wide: the whole temperature range from the tuning temperature, without the controller's retuning
-    hold_c = TEMP_RANGE[1] - TEMP_RANGE[0] if wide else float(corner.params["hold_c"])
     log = run_ngspice(hold_tune_deck(header, netlist, root), folder, "tune", may_fail=("flo", "fhi"))
     t0, code_c, code_q = (_echoed(log, name) for name in ("t0", "vddc_code", "vddq_code"))
     if abs(t0 - corner.temp) > 1e-6:
         raise SimulationError(f"{folder}: the deck ran at {t0} C, not at the corner's {corner.temp} C")
     code_c, code_q = int(code_c), int(code_q)
-    points = hold_points(law, corner, code_c, code_q, t0, hold_c)
+    spans = {"hold": float(corner.params["hold_c"]), "wide": TEMP_RANGE[1] - TEMP_RANGE[0]}
+    lists = {name: hold_points(law, corner, code_c, code_q, t0, span) for name, span in spans.items()}
+    points = sorted(set(lists["hold"]) | set(lists["wide"]))
 
     log = run_ngspice(hold_ac_deck(header, netlist, design, points, corner), folder, "ac")
     held = _tagged(log, "held", len(points))
-    rows = []
+    measured = {}
     for k, ((t, c, q_code), held_mv) in enumerate(zip(points, held)):
         frequency, data = read_columns(Path(folder) / f"point{k}.dat", 2)
         q, fc = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
@@ -165,44 +168,54 @@ def hold_bench(corner_name, folder, design_path, netlist, header_path, root=".",
             raise SimulationError(f"{folder}: no resonance peak at {t:g} C between {HOLD_SWEEP[0]:g} and "
                                   f"{HOLD_SWEEP[1]:g} Hz")
         # a latched block is no filter: its Q counts as negative, as the tune bench counts it
-        rows.append({"temp": t, "vddc": corner.volts(c), "vddq": corner.volts(q_code), "fc": fc,
-                     "q": -abs(q) if held_mv > HELD_MV else q, "held_mv": held_mv})
+        measured[t, c, q_code] = {"temp": t, "vddc": corner.volts(c), "vddq": corner.volts(q_code), "fc": fc,
+                                  "q": -abs(q) if held_mv > HELD_MV else q, "held_mv": held_mv}
 
-    low, high = hold_range(t0, hold_c)
-    worst = worst_point(rows, float(corner.params["q_target"]))
-    kicked = [points[0], points[worst], points[-1]]
-    log = run_ngspice(hold_kick_deck(header, netlist, design, kicked, corner), folder, "kick")
-    rings = _tagged(log, "ring", len(kicked))
-    fc_target = float(corner.params["fc_target"])
-    return {"t0": t0, "low": low, "high": high, "code_c": code_c, "code_q": code_q, "law": law.slopes(code_c),
-            "rows": rows, "kicked": [p[0] for p in kicked], "rings": rings,
-            "q_min": min(r["q"] for r in rows), "q_max": max(r["q"] for r in rows),
-            "fc_error_pct": max(100 * abs(r["fc"] - fc_target) / fc_target for r in rows),
-            "ringing_mv": max(rings)}
+    q_target, fc_target = float(corner.params["q_target"]), float(corner.params["fc_target"])
+    kicked = {}
+    for name, chosen in lists.items():
+        rows = [measured[point] for point in chosen]
+        kicked[name] = [chosen[0], chosen[worst_point(rows, q_target)], chosen[-1]]
+    kicks = sorted(set(kicked["hold"]) | set(kicked["wide"]))
+    log = run_ngspice(hold_kick_deck(header, netlist, design, kicks, corner), folder, "kick")
+    rings = dict(zip(kicks, _tagged(log, "ring", len(kicks))))
+
+    result = {"t0": t0, "code_c": code_c, "code_q": code_q, "law": law.slopes(code_c)}
+    for name, chosen in lists.items():
+        rows = [measured[point] for point in chosen]
+        result[name] = {"low": hold_range(t0, spans[name])[0], "high": hold_range(t0, spans[name])[1], "rows": rows,
+                        "kicked": [p[0] for p in kicked[name]], "rings": [rings[p] for p in kicked[name]],
+                        "q_min": min(r["q"] for r in rows), "q_max": max(r["q"] for r in rows),
+                        "fc_error_pct": max(100 * abs(r["fc"] - fc_target) / fc_target for r in rows),
+                        "ringing_mv": max(rings[p] for p in kicked[name])}
+    return result
 
 
 def _print_hold(result):
     kc, kq = result["law"]
     print(f"t0 = {result['t0']:g}")
-    print(f"t_low = {result['low']:g}")
-    print(f"t_high = {result['high']:g}")
     print(f"vddc_code = {result['code_c']}")
     print(f"vddq_code = {result['code_q']}")
     print(f"kc_mv_per_c = {1e3 * kc:.4f}")
     print(f"kq_mv_per_c = {1e3 * kq:.4f}")
-    for k, row in enumerate(result["rows"]):
-        print(f"point{k}_temp = {row['temp']:.3f}")
-        print(f"point{k}_vddc = {row['vddc']:.3f}")
-        print(f"point{k}_vddq = {row['vddq']:.3f}")
-        print(f"point{k}_fc_mhz = {row['fc'] / 1e6:.4f}")
-        print(f"point{k}_q = {row['q']:.4f}")
-    for name, t, ring in zip(("low", "worst", "high"), result["kicked"], result["rings"]):
-        print(f"kick_{name}_temp = {t:.3f}")
-        print(f"kick_{name}_mv = {ring:.4g}")
-    print(f"q_min = {result['q_min']:.4f}")
-    print(f"q_max = {result['q_max']:.4f}")
-    print(f"fc_error_pct = {result['fc_error_pct']:.4f}")
-    print(f"ringing_mv = {result['ringing_mv']:.4g}")
+    # the hold range without a prefix, the whole range with wide_
+    for name, prefix in (("hold", ""), ("wide", "wide_")):
+        part = result[name]
+        print(f"{prefix}t_low = {part['low']:g}")
+        print(f"{prefix}t_high = {part['high']:g}")
+        for k, row in enumerate(part["rows"]):
+            print(f"{prefix}point{k}_temp = {row['temp']:.3f}")
+            print(f"{prefix}point{k}_vddc = {row['vddc']:.3f}")
+            print(f"{prefix}point{k}_vddq = {row['vddq']:.3f}")
+            print(f"{prefix}point{k}_fc_mhz = {row['fc'] / 1e6:.4f}")
+            print(f"{prefix}point{k}_q = {row['q']:.4f}")
+        for kick, t, ring in zip(("low", "worst", "high"), part["kicked"], part["rings"]):
+            print(f"{prefix}kick_{kick}_temp = {t:.3f}")
+            print(f"{prefix}kick_{kick}_mv = {ring:.4g}")
+        print(f"{prefix}q_min = {part['q_min']:.4f}")
+        print(f"{prefix}q_max = {part['q_max']:.4f}")
+        print(f"{prefix}fc_error_pct = {part['fc_error_pct']:.4f}")
+        print(f"{prefix}ringing_mv = {part['ringing_mv']:.4g}")
 
 
 def main(argv=None):
@@ -216,7 +229,6 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--prediction", default="build/rubiq/prediction.json")
     parser.add_argument("--design", default="design/gmc_biquad.toml")
-    parser.add_argument("--wide", action="store_true", help="hold: over -40 C to 125 C instead of hold_c")
     args = parser.parse_args(argv)
     missing = [name for name in ("corner", "out", "netlist", "header") if not getattr(args, name)]
     if missing:
@@ -230,7 +242,7 @@ def main(argv=None):
             return 2
         setattr(args, name, str(path))
     if args.bench == "hold":
-        _print_hold(hold_bench(args.corner, args.out, args.design, args.netlist, args.header, wide=args.wide))
+        _print_hold(hold_bench(args.corner, args.out, args.design, args.netlist, args.header))
         return 0
     result = model_bench(args.corner, args.out, args.prediction, args.design, args.netlist, args.header)
     print(f"vddc = {result['vddc']:.4f}")
