@@ -93,11 +93,8 @@ def _write_design(path, design, fc, q, area):
 def _size(args):
     from .sizing import Options, prescreen, range_edges, search
 
-    import math
-
     for option, value in (("--fc", args.fc), ("--q", args.q)):
-        if not (math.isfinite(value) and value > 0):
-            raise DesignError(f"{option} {value:g} is not a positive number")
+        _positive(option, value)
     for option, values in (("--widths", args.widths), ("--core-lengths", args.core_lengths),
                            ("--control-lengths", args.control_lengths), ("--gm1", args.gm1)):
         bad = [v for v in values if not v > 0]
@@ -124,13 +121,18 @@ def _size(args):
         print(f"edge: {edge}")
 
 
-def _target(args, design_path):
-    """The design's own target; an --fc or --q that is no positive number or differs from it is refused."""
+def _positive(option, value):
     import math
 
+    if not (math.isfinite(value) and value > 0):
+        raise DesignError(f"{option} {value:g} is not a positive number")
+
+
+def _target(args, design_path):
+    """The design's own target; an --fc or --q that is no positive number or differs from it is refused."""
     for option, value in (("--fc", args.fc), ("--q", args.q)):
-        if value is not None and not (math.isfinite(value) and value > 0):
-            raise DesignError(f"{option} {value:g} is not a positive number")
+        if value is not None:
+            _positive(option, value)
     fc, q = read_target(design_path)
     for option, value, own in (("--fc", args.fc, fc), ("--q", args.q, q)):
         if value is not None and abs(value - own) > 1e-9 * own:
@@ -256,8 +258,7 @@ def _gen1_limit(args):
     from .sizing import block_size, floor_boundary, tunable, wiring_estimate
 
     _target(args, args.design)
-    if not (math.isfinite(args.factor) and args.factor > 0):
-        raise DesignError(f"--factor {args.factor:g} is not a positive number")
+    _positive("--factor", args.factor)
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
     for corner in [find_corner(name) for name in args.corners] if args.corners else tunable(fit_corners()):

@@ -9,12 +9,12 @@ from .corners import LIMITS, Corner, locked_corners
 from .design import DesignError, read_toml
 from .fit import DeviceTables, FitError, load_fit
 from .model import biquad_point
+from .sizing import Q_BAND
 from .tuning import _polynomial, tune
 
 # temperatures of the hold fits, evenly across the range that a hold can reach
 TEMP_RANGE = (-40.0, 125.0)
 HOLD_TEMPS = tuple(float(t) for t in np.linspace(*TEMP_RANGE, 7))
-Q_BAND = (8.0, 12.0)
 BUDGET_SHARE = 0.8  # of 1/10 - 1/12, as the tool's power rule keeps 20% under the specification
 EDGE = 1e-3  # C either side of a code step, only to tell the codes apart
 
@@ -196,6 +196,7 @@ class HoldFits:
 
     def __init__(self, fit_dir, corner: Corner, limits=LIMITS):
         self.fits = []
+        self._blended = {}
         for c in hold_fit_corners(limits):
             if (c.process, c.cap, c.res) == (corner.process, corner.cap, corner.res):
                 self.fits.append((c.temp, load_fit(Path(fit_dir) / f"{c.name}.json", c)))
@@ -203,6 +204,11 @@ class HoldFits:
             raise FitError(f"{fit_dir}: no hold fits of {corner.process}/{corner.cap} (run rubiq fit)")
 
     def at(self, t):
+        if t not in self._blended:
+            self._blended[t] = self._blend(t)
+        return self._blended[t]
+
+    def _blend(self, t):
         temps = [temp for temp, _ in self.fits]
         if not temps[0] - 1e-9 <= t <= temps[-1] + 1e-9:
             raise HoldError(f"{t} C lies outside the hold fits ({temps[0]} to {temps[-1]} C)")
@@ -224,9 +230,13 @@ class HoldPoint:
     q: float
 
 
+def _solve(fits, design, corner, t, vddc, vddq, wiring):
+    """fc and 1/Q of the model at a temperature and knob voltages."""
+    return _polynomial(biquad_point(fits.at(t), design, vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring))
+
+
 def _point(fits, design, corner, t, vddc, vddq, wiring):
-    point = biquad_point(fits.at(t), design, vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring)
-    fc, inverse_q = _polynomial(point)
+    fc, inverse_q = _solve(fits, design, corner, t, vddc, vddq, wiring)
     return fc, (1 / inverse_q if inverse_q not in (0, math.inf) else (math.inf if inverse_q == 0 else 0.0))
 
 
@@ -262,15 +272,12 @@ def drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc):
     """Change of 1/Q and weighted log fc from the tuned point to each end of the hold range, with the
     knobs moved by (kc, kq) in V/C without codes."""
     t0 = corner.temp
-    base_fc, base_q = _polynomial(biquad_point(fits.at(t0), design, tuned.vddc, tuned.vddq,
-                                               cap_scale=corner.cap_scale, wiring=wiring))
+    base_fc, base_q = _solve(fits, design, corner, t0, tuned.vddc, tuned.vddq, wiring)
     errors = []
     for t in hold_range(t0, hold_c):
         if t == t0:
             continue
-        point = biquad_point(fits.at(t), design, tuned.vddc + kc * (t - t0), tuned.vddq + kq * (t - t0),
-                             cap_scale=corner.cap_scale, wiring=wiring)
-        f, inverse_q = _polynomial(point)
+        f, inverse_q = _solve(fits, design, corner, t, tuned.vddc + kc * (t - t0), tuned.vddq + kq * (t - t0), wiring)
         if not math.isfinite(inverse_q) or f <= 0:
             raise HoldError(f"{corner.name}: no resonance at {t:g} C on the trial law")
         errors += [inverse_q - base_q, FC_WEIGHT * math.log(f / base_fc)]
@@ -316,8 +323,7 @@ def hold_budget(fits, design, corner, law, tuned, wiring, hold_c):
     t0, step = corner.temp, corner.knob_step
 
     def inverse_q(t, vc, vq):
-        point = biquad_point(fits.at(t), design, vc, vq, cap_scale=corner.cap_scale, wiring=wiring)
-        return _polynomial(point)[1]
+        return _solve(fits, design, corner, t, vc, vq, wiring)[1]
 
     base = inverse_q(t0, tuned.vddc, tuned.vddq)
     per_q = abs(inverse_q(t0, tuned.vddc, tuned.vddq + step) - inverse_q(t0, tuned.vddc, tuned.vddq - step)) / 2
