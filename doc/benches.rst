@@ -41,6 +41,21 @@ search ends on the nearest code, takes the last code of the window and the
 floor where the root lies just beyond them, and ends outside Q 8 to 12 where
 one code moves 1/Q by more than the whole band.
 
+The printed figures are checked on a stand-in whose answers are known in
+closed form. Node 2 of that block is lossless and node 1 holds all the
+damping, so node 1 is an exact second-order bandpass (fc = gm / 2 pi C,
+Q = gm / 2 T). The committed benches/tune.sp runs with the stand-in as its
+testbench, set so that the VDDC window cannot reach 100 MHz. At 90 MHz on the
+top code it printed fc_error_pct 9.9996 and at 106 MHz on code 0 it printed
+6.0, which shows the error is taken against the target and not the measured
+fc (11.1 and 5.66). tuning.inc read Q 2.9994 against 2.9995 by hand with the
+Q knob at the ceiling, and -3.9992 against -3.9993 at the floor. The model
+bench takes both errors against the prediction and keeps the sign of Q: a
+block at Q -10 against a prediction of 10 reads q_error_pct 200. The
+power-up measurement reports the worse supply order, with either order the
+worse one, on a stand-in whose ringing, drift and held output are 1.6 times
+larger after one order than after the other.
+
 A node latched at DC and a real right-half-plane pole both read as a heavily
 damped filter in the AC magnitude, with a small positive Q from the phase
 slope (design review R26). The bench therefore also counts Q as negative where
@@ -97,9 +112,9 @@ Over the 30 mismatch samples at tt of the same run every sample tuned to Q
 between 9.66 and 10.33 and settled, with ringing under 3.5e-6 mV, a
 common-mode shift under 0.0005 mV and a held differential output of 1.4 to
 17.0 mV. The tuned VDDC ranged from 1.070 to 1.084 V (sigma 2.7 mV) and VDDQ
-from 1.058 to 1.078 V (sigma 4.9 mV). The tool predicted sigmas of 2.1 and
-4.1 mV, so it still underestimates the spread, by a sixth to a quarter. Four
-sigma of the measured spread is 11 and 20 mV, inside the 50 mV margins.
+from 1.058 to 1.078 V (sigma 4.9 mV). The tool now predicts sigmas of 2.8 and
+6.3 mV, and 60 samples of the same bench gave 2.7 and 5.9 mV (doc/sizing.rst).
+Four sigma of the measured spread is 11 and 20 mV, inside the 50 mV margins.
 
 Hold after tuning
 -----------------

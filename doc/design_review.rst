@@ -17,7 +17,9 @@ at the sizes that followed. R27 to R30 came from a reading of the layout
 before tape-out, and R31 from the extraction of the layout that mended them.
 R15 and R16 come from the plan's review of the hold after tuning and R32 from
 the runs of the landed block held at one temperature after tuning at another.
-R33 and R34 came from probing the tool with inputs it cannot answer.
+R33, R34 and R37 came from probing the tool with inputs it cannot answer,
+and R35, R36 and R38 from checking each reported figure against a second
+calculation.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -395,6 +397,44 @@ and their rows come with that work.
        --fc or --q that differs from it is refused.
      - tests/test_refusals.py, the cases of tests/cases/targets_unreachable.txt,
        targets_garbled.txt and prediction_unreached.json.
+   * - R35
+     - The test of the half-circuit matrices against ngspice asked for two AC
+       points (``ac lin 2``), ngspice wrote one, and the capacitance checks,
+       which ran only at the second point, never ran. The gate-drain terms
+       off the diagonal were not compared at all.
+     - major
+     - The sweep has three points and the test asserts their frequencies.
+       All four capacitance terms are compared at 50 and 100 MHz (tool and
+       ngspice within 1.3%).
+     - tests/test_model.py, test_half_circuit_matrices_against_simulation.
+   * - R36
+     - The boundary sweep wrote its data as biquad.dat under any tag, so a
+       sweep under another name could not read its own output.
+     - minor
+     - The data file takes the sweep's name.
+     - tests/test_faults.py, test_patch_states_the_boundary_of_an_ngspice_sweep.
+   * - R37
+     - ``rubiq size`` with a target of Q 1000 drew millions of candidates and
+       took 19 GB before it judged one, and would have named fc_window as the
+       rule that failed.
+     - major
+     - A target Q outside the 8 to 12 of the rules is refused first, naming
+       q_on_grid, and so is a gm1 count whose gain rule needs more than 64
+       gm3 fingers.
+     - tests/test_refusals.py, tests/cases/options_refused.txt.
+   * - R38
+     - The predicted spread of the tuned supplies was 0.71 (VDDC) and 0.57
+       (VDDQ) of a Monte Carlo run of the block at tt. The finger gm sigma was
+       taken at 1.2 V, where it is a quarter under its value at the tuned
+       supplies, and the VDDC step that restores fc, which also moves Q, was
+       left out of the VDDQ spread.
+     - minor
+     - The fit holds the finger sigma at every supply of the trip table, the
+       tool reads it at each pair's own supply, and the moves of fc and Q go
+       to both knobs through the inverse of their slope matrix. The tool is
+       within 13% of the Monte Carlo runs; the rules hold four sigma under
+       27 mV against 50 mV.
+     - tests/test_spread.py, 40 samples at fixed supplies within 25%.
 
 Steep Q knob
 ------------

@@ -45,6 +45,9 @@ mismatch                30 fixed-seed samples (seeds 1 to 30) of a unit inverter
                         and with only the area terms (delvto, factuo), only the width
                         offset and only the length offset on; sigma of the output current,
                         gm and input offset, and the area, width and length coefficients
+mismatch over supply    the same 30 seeds of eight separate unit inverters, each draw
+                        moved through every VDD of the trip table at its trip point, all
+                        kit terms on; sigma of gm of one finger at each VDD (240 draws)
 ======================  ==================================================================
 
 Every table is taken from eight-finger devices and divided by eight, so that a
@@ -151,3 +154,44 @@ fingers, so its capacitance dominates node 1.
 
 The plot is drawn by scripts/plot_boundary.py from the result of ``make
 boundary-plot`` at tt, which needs the plot extra (matplotlib).
+
+Checks against a second simulation
+----------------------------------
+
+Every figure that the tool reports and signoff does not simulate again is
+compared, at one point, with a hand calculation or an ngspice run of the
+schematic-level block. The model is given no wiring there, so that both sides
+see the same circuit. The tolerances are set from the model's known accuracy
+(gm within 2% and capacitance within 5% of a direct run), and each one fails
+a factor of 2 or a swapped sign.
+
+==========================  ==========================================  ===================  ===================  ===========
+figure                      second calculation                          tool                 second               tolerance
+==========================  ==========================================  ===================  ===================  ===========
+C12, C21 (gate-drain)       Y matrix of two driven copies, 50/100 MHz   -0.384 / +0.417 fF   -0.389 / +0.419 fF   5%
+C11, C22                    same run                                    682.5 / 616.0 fF     682.0 / 617.3 fF     5%
+Nauta boundary              equation (4) from the fit's trip entries    3.31206 fingers      3.31203 fingers      0.1%
+A_cm, tuned VDDQ            hand sum of the table entries               0.47389              0.47389              1e-9
+A_cm, tuned VDDQ            CM loop broken at the gm3 gates, 1 kHz      0.47389              0.47386              1%
+A_cm, VDDQ 0 V              same                                        0.84796              0.84790              1%
+dQ/dVDDQ                    two AC runs one code either side            371.6 /V             369.6 /V             10%
+VDDQ span for Q 8 to 12     five AC runs 4 mV apart                     10.81 mV             10.66 mV             10%
+Q budget, fit_gm            GEN gm gap added as a floating VCCS         +0.638%              +0.643%              10%
+gen1-limit at tt            node-1 GEN sweep of the boundary bench      36.28 fingers        36.25 fingers        1.5%
+==========================  ==========================================  ===================  ===================  ===========
+
+The capacitance and Nauta rows are at tt on the fit of the test's own
+0.5/1.0 um unit. The A_cm rows are at tt with VDDC = 1.076 V, and VDDQ at the
+tuned 1.064 V or at 0 V, where the a_cm_any_vddq sweep finds A_cm largest.
+The common-mode loop runs through gm3 and gm4, two inverting stages in a ring,
+so the loop is positive feedback. The return comes back in phase, and the
+rules bound A_cm below one instead of asking for a sign. The output
+conductances make up 13 to 16% of A_cm. The knob rows are at the tt knob
+codes that ``rubiq predict`` gives without wiring (VDDC 1.042 V, VDDQ
+1.030 V, model Q 9.69). The slope grows about as Q squared, so it depends on
+where the rounding to codes lands, and at the continuous tuned point (Q 10.00)
+the model gives 388.3 /V. The gen1-limit row is at VDDQ 0.8 V and VDDC
+1.1096 V with the wiring estimate, as ``rubiq gen1-limit tt`` states it in
+the planted fault's patch. The figures are those of the tests in
+tests/test_model.py, tests/test_common_mode.py, tests/test_knob_slopes.py and
+tests/test_faults.py on the fit of ``make fit``.

@@ -52,7 +52,13 @@ refuses a prediction that did not reach its target. Every command that reads
 a fit compares the fit's process, temperature, cap and resistor settings with
 the corner, and a design unit that the fit does not hold is refused. Outputs
 that cannot be written are refused before any search or simulation starts.
-tests/test_refusals.py holds each of these cases (design review R33, R34).
+The rules hold Q between 8 and 12, so ``rubiq size`` refuses a target Q
+outside that band, naming the rule q_on_grid, before it draws any candidate.
+It also refuses a gm1 count whose gain rule would need more than 64 gm3
+fingers, because a target of Q 1000 once drew millions of candidates and
+took 19 GB before any was judged. tests/test_refusals.py holds each of these
+cases, with the command lines in tests/cases/options_refused.txt (design
+review R33, R34, R37).
 
 Rules
 -----
@@ -102,11 +108,39 @@ window damps the biquad, and for every corner where T1 or T2 is negative at
 the tuned point (design review R24). A biquad whose node 1 is regenerative
 on its own can tune to a damped response and still oscillate at power-up.
 
-The mismatch spread takes the fitted gm sigma of one finger with every kit
-term on, n independent fingers for each half and the average of the two
-halves. The VDDQ spread is the sigma of T1 + T2 from the CM and GEN pairs over
-its slope against VDDQ, and the VDDC spread is the sigma of sqrt(gm3 gm4) over
-the slope of log fc against VDDC.
+The mismatch spread takes the gm sigma of one finger at the pair's own tuned
+supply, from the fit's sweep over supply, with n independent fingers for each
+half and the average of the two halves. Each pair's gm is moved in the model,
+and the moves of log fc and 1/Q are carried to both knobs through the inverse
+of their 2 x 2 slope matrix, because the VDDC step that restores fc moves 1/Q
+about as much as a VDDQ step of the same size.
+
+The finger sigma depends strongly on the supply (at tt 5.2% at 1.075 V
+against 4.0% at 1.2 V), and the tool took it at 1.2 V and left out the cross
+term of the knobs until the mismatch spread was checked against Monte Carlo
+runs. It then gave 0.71 (VDDC) and 0.57 (VDDQ) of the spread of the
+schematic-level block (design review R38). The mended spreads against the
+Monte Carlo runs:
+
+====================================================  ==========  ==========
+run at tt                                             VDDC sigma  VDDQ sigma
+====================================================  ==========  ==========
+tool, no wiring                                       2.86 mV     6.22 mV
+schematic block, 40 samples at fixed supplies         2.71 mV     6.56 mV
+schematic block, tune bench, 30 samples               2.81 mV     7.12 mV
+tool, wiring estimate                                 2.82 mV     6.26 mV
+extracted block, tune bench, 60 samples               2.72 mV     5.91 mV
+extracted block, tune bench, 30 samples (CI 227c0a5)  2.71 mV     4.96 mV
+====================================================  ==========  ==========
+
+The fixed-supply run (tests/test_spread.py) carries each sample's fc and Q
+to the knobs through the simulated knob slopes. The tool lies within 13% of
+every run but the 30-sample extracted one, whose VDDQ sigma is 16% under the
+60-sample run of the same bench. A sigma of 30 samples is uncertain by 13%,
+so we read that gap as the draw. The tune bench runs were made with
+``signoff sim signoff/gmc_biquad.toml tune --corner tt`` and 30 or 60
+samples. The spreads at every corner are 2.6 to 2.9 mV (VDDC) and 5.7 to
+6.5 mV (VDDQ), so four sigma stays under 27 mV against the 50 mV rule.
 
 Search
 ------

@@ -86,7 +86,7 @@ def wiring_subckt(wiring):
     return "\n".join(lines + [".ends"])
 
 
-def biquad_deck(header, design, counts, vddc, vddq, wiring=()):
+def biquad_deck(header, design, counts, vddc, vddq, wiring=(), name="biquad"):
     lines = ["* rubiq boundary: schematic biquads swept in node-1 GEN fingers", header,
              f"Vc vddc 0 {vddc}", f"Vq vddq 0 {vddq}",
              f"XMNR vcm vcm 0 0 sg13_lv_nmos w={design.wn}u l={design.length_core}u ng=1",
@@ -100,7 +100,7 @@ def biquad_deck(header, design, counts, vddc, vddq, wiring=()):
         lines.append(f"Xw{n} inp inn p{n} m{n} q{n} r{n} vddc vddq 0 wiring")
         probes += [f"real(v(p{n})-v(m{n}))", f"imag(v(p{n})-v(m{n}))"]
     start, stop, points = FREQUENCIES
-    lines += [".control", "op", f"ac dec {points} {start:g} {stop:g}", "wrdata biquad.dat " + " ".join(probes), ".endc", ".end"]
+    lines += [".control", "op", f"ac dec {points} {start:g} {stop:g}", f"wrdata {name}.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -109,7 +109,7 @@ def biquad_sweep(header, design, folder, vddc, vddq, centre, tag, wiring=()):
     step = max(1, round(0.03 * centre))
     first = max(1, round(centre) - 3 * step)
     counts = [first + k * step for k in range(8)]
-    run_ngspice(biquad_deck(header, design, counts, vddc, vddq, wiring), folder, tag)
+    run_ngspice(biquad_deck(header, design, counts, vddc, vddq, wiring, tag), folder, tag)
     frequency, data = read_columns(Path(folder) / f"{tag}.dat", 2 * len(counts))
     inverse_q, peaks = [], []
     for k, n in enumerate(counts):

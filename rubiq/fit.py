@@ -17,6 +17,7 @@ CAP_ROWS = 8
 VDD_GRID = [round(0.75 + 0.025 * i, 4) for i in range(25)]
 BIAS_VDD = 1.2
 SAMPLES = 30
+COPIES = 8  # independent unit inverters a sample in the mismatch sweep over supply
 # tables come from eight-finger devices and are divided by eight, so that a finger carries the shared
 # diffusion and edge of a finger inside a pair, as in the layout and in the netlists with ng
 FINGERS = 8
@@ -268,6 +269,8 @@ def _mismatch(corner, units, trips, folder, kit, samples):
                     "gm_sigma": float(np.std(gm / np.mean(gm), ddof=1)),
                     "offset_sigma": float(np.std(out / np.mean(gm), ddof=1)),
                 }
+    for key, sweep in _supply_sweep(corner, units, trips, folder, kit, samples).items():
+        result[key]["supply"] = sweep
     for wn, wp, length in units:
         entry = result[unit_key(wn, wp, length)]
         found = entry["mechanisms"]
@@ -278,6 +281,61 @@ def _mismatch(corner, units, trips, folder, kit, samples):
             "width": float(np.mean([found["width"][f"size{s}"]["current_sigma"] * s * wn for s in (1, 2)])),
             "length": float(np.mean([found["length"][f"size{s}"]["current_sigma"] * length for s in (1, 2)])),
         }
+    return result
+
+
+def _supply_deck(corner, units, trips, samples):
+    """Unit inverters drawn on their own and moved through every supply of the trip table at the trip point, so
+    that each draw is seen at every supply."""
+    lines = [f"* rubiq fit: mismatch over supply at {corner.name}",
+             f".lib cornerMOSlv.lib mos_{corner.process}_mismatch", f".lib cornerCAP.lib cap_{corner.cap}",
+             f".temp {corner.temp:g}"]
+    for k, (wn, wp, length) in enumerate(units):
+        lines += [f"Vdd{k} vdd{k} 0 {VDD_GRID[0]}", f"Vi{k} i{k} 0 {trips[k][0]:.6f}", f"Vo{k} o{k} 0 {trips[k][0]:.6f}"]
+        for copy in range(COPIES):
+            lines += [f"XN{k}c{copy} o{k} i{k} 0 0 sg13_lv_nmos w={um(wn)} l={um(length)} ng=1",
+                      f"XP{k}c{copy} o{k} i{k} vdd{k} vdd{k} sg13_lv_pmos w={um(wp)} l={um(length)} ng=1"]
+    seeds = " ".join(str(seed) for seed in range(1, samples + 1))
+    lines += [".control", f"foreach seed {seeds}", "  setseed $seed", "  mc_source"]
+    for index, vdd in enumerate(VDD_GRID):
+        for k in range(len(units)):
+            lines += [f"  alter Vdd{k} dc = {vdd}", f"  alter Vi{k} dc = {trips[k][index]:.6f}",
+                      f"  alter Vo{k} dc = {trips[k][index]:.6f}"]
+        lines.append("  op")
+        for k in range(len(units)):
+            lines += [f"  let gm{copy} = @n.xn{k}c{copy}.nsg13_lv_nmos[gm] + @n.xp{k}c{copy}.nsg13_lv_pmos[gm]"
+                      for copy in range(COPIES)]
+            lines.append(f'  echo "supply $seed {k} {index} ' + " ".join(f"$&gm{copy}" for copy in range(COPIES)) + '"')
+        # a deck that keeps every operating point slows down with each one it holds
+        lines.append("  destroy all")
+    lines += ["end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _supply_sweep(corner, units, trips, folder, kit, samples):
+    """Relative gm sigma of one finger at its trip point at each supply of the trip table, every kit term on."""
+    log = run_ngspice(_supply_deck(corner, units, trips, samples), folder, "mismatch_supply", kit=kit)
+    draws = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 + COPIES and words[0] == "supply":
+            try:
+                draws.setdefault((int(words[2]), int(words[3])), []).append([float(w) for w in words[4:]])
+            except ValueError:
+                raise SimulationError(f"{folder}/mismatch_supply.log: unreadable line: {line}") from None
+    result = {}
+    for k, unit in enumerate(units):
+        sigma = []
+        for index in range(len(VDD_GRID)):
+            gm = np.array(draws.get((k, index), []))
+            if gm.shape != (samples, COPIES):
+                raise SimulationError(f"{folder}: {len(gm)} of {samples} supply mismatch samples for unit {k} "
+                                      f"at {VDD_GRID[index]} V")
+            value = float(np.std(gm / np.mean(gm), ddof=1))
+            if not value > 0:
+                raise SimulationError(f"{folder}: no gm spread for unit {k} at {VDD_GRID[index]} V ({value})")
+            sigma.append(value)
+        result[unit_key(*unit)] = {"vdd": VDD_GRID, "draws": samples * COPIES, "gm_sigma": sigma}
     return result
 
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import Biquad
-from .fit import load_fit
+from .biquad import PAIRS, Biquad
+from .fit import FitError, load_fit
 from .model import ModelError, biquad_point, mim_half, small_signals, unit_of, wiring_matrix
 from .tuning import _bisect, _polynomial, measure, tune
 
@@ -18,6 +18,7 @@ A_CM_ANY = 1.0
 CF_OVER_PARASITIC = 2.5  # derived in doc/sizing.rst from the parasitic estimate's error
 Q_BAND = (8.0, 12.0)
 SWEEP_STEP = 0.1
+MAX_FINGERS = 64  # of one pair in the search; the sized design has 9 at most
 BOLTZMANN = 1.380649e-23
 
 # extracted wiring per um of block width, from signoff extract of the block with supply straps, split
@@ -93,43 +94,66 @@ def wiring_estimate(width_um):
 
 # PREDICTION AT ONE CORNER
 
-def _mismatch_sigma(fit, design):
-    """Relative gm sigma of one finger of each unit, from the fit's samples with every kit term on."""
+def _mismatch_sigma(fit, design, vddc, vddq):
+    """Relative gm sigma of one finger of each role at its own supply, from the fit's sweep over supply with
+    every kit term on."""
     sigma = {}
-    for role in design.pairs:
+    for role, (supply, *_) in PAIRS.items():
         unit = unit_of(design, role)
-        sigma[unit] = fit.mismatch(*unit)["mechanisms"]["all"]["size1"]["gm_sigma"]
+        volts = vddc if supply == "vddc" else vddq
+        sweep = fit.mismatch(*unit).get("supply")
+        if not isinstance(sweep, dict):
+            raise FitError(f"{fit.path}: no mismatch over supply for unit {unit} (run rubiq fit)")
+        try:
+            grid, values = np.asarray(sweep["vdd"], dtype=float), np.asarray(sweep["gm_sigma"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise FitError(f"{fit.path}: unreadable mismatch over supply for unit {unit}") from None
+        if (grid.ndim != 1 or grid.shape != values.shape or len(grid) < 2 or not np.all(np.isfinite(values))
+                or not np.all(values > 0) or not np.all(np.diff(grid) > 0)):
+            raise FitError(f"{fit.path}: mismatch over supply for unit {unit} is garbled")
+        if not grid[0] <= volts <= grid[-1]:
+            raise FitError(f"{fit.path}: {role} at {volts:.3f} V lies outside the mismatch sweep "
+                           f"({grid[0]:g} to {grid[-1]:g} V)")
+        sigma[role] = float(np.interp(volts, grid, values))
     return sigma
 
 
+def _log_fc_and_inverse_q(fit, design, corner, vddc, vddq, wiring, gm_scale=None):
+    point = biquad_point(fit, design, vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring, gm_scale=gm_scale)
+    fc, inverse_q = _polynomial(point)
+    return np.array([math.log(fc) if fc > 0 else math.nan, inverse_q])
+
+
 def _spreads(fit, design, corner, tuned, wiring):
-    """Four-sigma-ready spreads of the tuned VDDC and VDDQ from finger gm mismatch."""
-    sigma = _mismatch_sigma(fit, design)
-    t_variance = [0.0, 0.0]
-    gm_relative = {}
-    for role, (_, node, small) in small_signals(fit, design, tuned.point, tuned.vddc, tuned.vddq).items():
-        n = design.fingers[role]
-        s = sigma[unit_of(design, role)]
-        # each half has n independent fingers and the differential mode averages the halves
-        variance = n * (s * small["gm"]) ** 2 / 2
-        if role.startswith(("cm", "gen")):
-            t_variance[node - 1] += variance
-        gm_relative[role] = s / math.sqrt(2 * n)
+    """Sigma of the tuned VDDC and VDDQ from finger gm mismatch.
 
-    def total_t(vddq):
-        p = biquad_point(fit, design, tuned.vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring)
-        return p.t1 + p.t2
+    Each role's differential gm moves by the finger sigma at its supply over sqrt(2 n), for n independent
+    fingers a half and the average of the halves. The moves of log fc and 1/Q are carried to both knobs
+    through the inverse of their slopes, because the VDDC step that restores fc moves 1/Q about as much
+    as a VDDQ step of the same size.
+    """
+    sigma = _mismatch_sigma(fit, design, tuned.vddc, tuned.vddq)
 
-    def log_fc(vddc):
-        p = biquad_point(fit, design, vddc, tuned.vddq, cap_scale=corner.cap_scale, wiring=wiring)
-        return math.log(p.w0)
+    def state(vddc, vddq, gm_scale=None):
+        return _log_fc_and_inverse_q(fit, design, corner, vddc, vddq, wiring, gm_scale)
 
-    step = 2e-3
-    dt_dvq = (total_t(tuned.vddq + step) - total_t(tuned.vddq - step)) / (2 * step)
-    dlnf_dvc = (log_fc(tuned.vddc + step) - log_fc(tuned.vddc - step)) / (2 * step)
-    sigma_vddq = math.sqrt(sum(t_variance)) / abs(dt_dvq)
-    sigma_vddc = 0.5 * math.hypot(gm_relative["gm3"], gm_relative["gm4"]) / abs(dlnf_dvc)
-    return sigma_vddc, sigma_vddq
+    step, nudge = 2e-3, 1e-3
+    vc, vq = tuned.vddc, tuned.vddq
+    knobs = [state(vc + step, vq), state(vc - step, vq), state(vc, vq + step), state(vc, vq - step)]
+    roles = {role: (state(vc, vq, {role: 1 + nudge}), state(vc, vq, {role: 1 - nudge})) for role in design.fingers}
+    # no resonance or a knob without effect leaves no spread to give, and the spread rules then fail
+    if not all(np.all(np.isfinite(s)) for s in knobs + [s for pair in roles.values() for s in pair]):
+        return math.nan, math.nan
+    slopes = np.column_stack([(knobs[0] - knobs[1]) / (2 * step), (knobs[2] - knobs[3]) / (2 * step)])
+    if abs(np.linalg.det(slopes)) < 1e-12:
+        return math.nan, math.nan
+    moves = np.zeros((2, 2))
+    for role, (up, down) in roles.items():
+        sensitivity = (up - down) / (2 * nudge)
+        moves += sigma[role] ** 2 / (2 * design.fingers[role]) * np.outer(sensitivity, sensitivity)
+    inverse = np.linalg.inv(slopes)
+    spread = inverse @ moves @ inverse.T
+    return math.sqrt(spread[0, 0]), math.sqrt(spread[1, 1])
 
 
 def _noise(fit, design, tuned, response):
@@ -245,6 +269,24 @@ def predict_fixed(fit, design, corner, wiring):
         vddq_span_codes=none, fixed=True)
 
 
+def worst_a_cm(a_cm_at, vddqs):
+    """Greatest A_cm over the VDDQ points and the VDDQ where it lies; a point with no solution is the worst."""
+    worst, where = 0.0, 0.0
+    for vddq in vddqs:
+        try:
+            value = a_cm_at(vddq)
+        except ModelError:
+            value = math.inf
+        if value > worst:
+            worst, where = value, vddq
+    return worst, where
+
+
+def cf_over_parasitic(c, cf):
+    """Cf over the parasitic capacitance of the more heavily loaded node; each floating Cf is 2 Cf on the half circuit."""
+    return cf / max(c[i][i] - 2 * cf for i in (0, 1))
+
+
 def predict_corner(fit, design, corner, fc, q, wiring):
     if corner.fixed:
         return predict_fixed(fit, design, corner, wiring)
@@ -252,14 +294,10 @@ def predict_corner(fit, design, corner, fc, q, wiring):
     point, response = tuned.point, tuned.response
 
     # common-mode loop over the whole Q knob
-    worst, worst_vddq = 0.0, 0.0
-    for vddq in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP):
-        try:
-            a = biquad_point(fit, design, tuned.vddc, float(vddq), cap_scale=corner.cap_scale, wiring=wiring).a_cm
-        except ModelError:
-            a = math.inf
-        if a > worst:
-            worst, worst_vddq = a, float(vddq)
+    def a_cm_at(vddq):
+        return biquad_point(fit, design, tuned.vddc, vddq, cap_scale=corner.cap_scale, wiring=wiring).a_cm
+
+    worst, worst_vddq = worst_a_cm(a_cm_at, [float(v) for v in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP)])
 
     # Q knob slope and the VDDQ span that holds Q between 8 and 12
     step = 1e-3
@@ -276,7 +314,6 @@ def predict_corner(fit, design, corner, fc, q, wiring):
 
     sigma_vddc, sigma_vddq = _spreads(fit, design, corner, tuned, wiring)
     cf = 2 * mim_half(design.cap.side, corner.cap_scale)
-    parasitic = max(point.c[i][i] - 2 * cf for i in (0, 1))
 
     # stability with the Q knob at its floor and VDDC at its centre-frequency point
     floor = tune(fit, design, corner, fc, q, wiring=wiring, vddq=corner.vknob_min)
@@ -286,7 +323,7 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         noise_uvrms=1e6 * _noise(fit, design, tuned, response), a_cm=point.a_cm, a_cm_worst=worst,
         a_cm_worst_vddq=worst_vddq, t1=point.t1, t2=point.t2, cm1=point.cm1, cm2=point.cm2, dq_dvddq=slope,
         vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
-        parasitic_ratio=cf / parasitic, q_budget=_q_budget(fit, design, corner, tuned, wiring),
+        parasitic_ratio=cf_over_parasitic(point.c, cf), q_budget=_q_budget(fit, design, corner, tuned, wiring),
         stable_at_floor=floor.point.damping > 0, vddc_code=tuned.code_c, vddq_code=tuned.code_q,
         vddq_span_codes=abs(v12 - v8) / corner.knob_step)
 
@@ -505,6 +542,9 @@ def candidates(fc, q, options=Options(), ratio=2.0):
             for control in options.control_lengths:
                 for gm1 in options.gm1_fingers:
                     low, high = gm3_band(gm1, q)
+                    if high > MAX_FINGERS:
+                        raise SizingError(f"gm1 {gm1} at Q {q:g} needs up to {high} gm3 fingers for the gain rule, "
+                                          f"over the {MAX_FINGERS} that the search draws")
                     for n in range(low, high + 1):
                         first, last = cm_band(n, options)
                         for cm in range(first, last + 1):
@@ -547,15 +587,19 @@ def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=
                 log(text)
                 for name in {item.split("@")[0] for item in failed}:
                     counts[name] = counts.get(name, 0) + 1
-                # the candidate that came closest to each rule, judged at its own worst corner
-                for name, result in worst.items():
-                    if name not in closest or result.margin > closest[name].margin:
-                        closest[name] = result
+                keep_closest(closest, worst)
                 if design is not None and not failed:
                     feasible.append((area, design))
     if not feasible:
         raise SizingError(f"no size meets every rule over {evaluated} candidates; failed: " + failure_text(counts, closest))
     return least_area(feasible)
+
+
+def keep_closest(closest, worst):
+    """Keep, for each rule, the candidate result nearest to passing, each candidate judged at its own worst corner."""
+    for name, result in worst.items():
+        if name not in closest or result.margin > closest[name].margin:
+            closest[name] = result
 
 
 def failure_text(counts, closest=None):
@@ -602,10 +646,14 @@ def range_edges(design, options, q):
 def prescreen(fit_dir, corners, fc, q, options=Options(), ratio=2.0):
     """Quick bounds before the search: every corner must reach fc at the top of its window with the least
     Cf, and come down to fc at the bottom of its window with the largest, for some candidate."""
-    fits = _fits(fit_dir, corners)
+    # the Q rules hold the specification's band, so a target outside it fails them at every size
+    if not Q_BAND[0] < q < Q_BAND[1]:
+        raise SizingError(f"no size meets rule q_on_grid: the target Q {q:g} lies outside the band Q "
+                          f"{Q_BAND[0]:g} to {Q_BAND[1]:g} that the rule holds")
     found = candidates(fc, q, options, ratio)
     if not found:
         raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
+    fits = _fits(fit_dir, corners)
     for corner in tunable(corners):
         top, bottom = corner.vdd - MARGIN, corner.vknob_min + MARGIN
         highest = max(biquad_point(fits[corner.name], replace_cf(base, options.cf_range[0]), top, top,

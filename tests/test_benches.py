@@ -1,9 +1,12 @@
+import json
 import math
 import re
 from pathlib import Path
 
 import pytest
 
+from rubiq.benches import model_bench
+from rubiq.corners import find_corner
 from rubiq.spice import SimulationError, read_columns, run_ngspice
 
 ROOT = Path(__file__).parent.parent
@@ -11,16 +14,23 @@ CASES = Path(__file__).parent / "cases"
 POWERUP = ROOT / "benches" / "powerup.inc"
 
 
-def standin(folder, kit, pp_mv=(0.0, 0.0), shift_mv=(0.0, 0.0), held_mv=(0.0, 0.0), cm=0.6):
-    """Run the power-up measurement on sources that stand in for the block, with known ringing and drift."""
+def standin(folder, kit, pp_mv=(0.0, 0.0), shift_mv=(0.0, 0.0), held_mv=(0.0, 0.0), cm=0.6, order_scale=(1.0, 1.0)):
+    """Run the power-up measurement on sources that stand in for the block, with known ringing and drift.
+
+    Every figure is scaled by order_scale[0] where VDDC rises first and by order_scale[1] where VDDQ does:
+    node first integrates VDDC - VDDQ, which ends near +50 mV or -50 mV once both supplies are up.
+    """
     lines = ["* stand-in for the power-up measurement",
-             "Vc vddc 0 dc 1.0 pwl(0 0 1n 1)", "Vq vddq 0 dc 1.0 pwl(0 0 1n 1)", "Rc vddc 0 1k", "Rq vddq 0 1k"]
+             "Vc vddc 0 dc 1.0 pwl(0 0 1n 1)", "Vq vddq 0 dc 1.0 pwl(0 0 1n 1)", "Rc vddc 0 1k", "Rq vddq 0 1k",
+             "Gfirst 0 first vddc vddq 1u", "Cfirst first 0 1p", "Rfirst first 0 1e12"]
+    scale = f"(v(first) > 0 ? {order_scale[0]} : {order_scale[1]})"
     for node, pp, shift, held in zip((1, 2), pp_mv, shift_mv, held_mv):
         # a 100 MHz sine crosses zero at 1 us, so the outputs there are the offsets alone
         amplitude = pp * 1e-3 / 4
-        end, half = cm + shift * 1e-3, held * 1e-3 / 2
-        lines += [f"V{node}p out{node}p 0 dc {cm} sin({end + half} {amplitude} 100meg)",
-                  f"V{node}n out{node}n 0 dc {cm} sin({end - half} {amplitude} 100meg 0 0 180)"]
+        offset, half = shift * 1e-3, held * 1e-3 / 2
+        for side, sign in (("p", 1), ("n", -1)):
+            lines.append(f"B{node}{side} out{node}{side} 0 V = {cm} + {scale} * ({offset} + {sign * half} "
+                         f"+ {sign * amplitude} * sin(2 * pi * 100e6 * time))")
     lines += [".control", "set vc = 1.0", "set vq = 1.0", f"set cm1_dc = {cm}", f"set cm2_dc = {cm}", "set q_now = 10",
               ".endc", f".include {POWERUP}", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", folder, "standin", kit=kit)
@@ -47,6 +57,15 @@ def test_largest_of_both_nodes_in_either_order(tmp_path, kit, pp, shift):
     ringing, measured, _ = standin(tmp_path, kit, pp_mv=pp, shift_mv=shift)
     assert ringing == pytest.approx(0.8, rel=0.01)
     assert measured == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order_scale", [(1.0, 1.6), (1.6, 1.0)])
+def test_worse_supply_order_counts_in_either_order(tmp_path, kit, order_scale):
+    ringing, shift, latch = standin(tmp_path, kit, pp_mv=(0.5, 0.0), shift_mv=(10.0, 0.0), held_mv=(30.0, 0.0),
+                                    order_scale=order_scale)
+    assert ringing == pytest.approx(0.8, rel=0.01)
+    assert shift == pytest.approx(16.0, abs=0.05)
+    assert latch == pytest.approx(48.0, abs=0.05)
 
 
 def test_negative_drift_counts(tmp_path, kit):
@@ -85,28 +104,33 @@ def test_failed_deck_is_an_error(tmp_path, kit):
 
 TUNING = ROOT / "benches" / "tuning.inc"
 STEP = 2e-3
+KIT_PARAMS = ".param vknob_min = 0.8 vdd = 1.32 knob_step = 2e-3 fc_target = 100e6 q_target = 10"
+REPLICA = [".subckt replica vcm vdd", "Vr vcm 0 0.6", ".ends"]
 
 
-def grid_standin(folder, kit, vc0=1.0501, vq0=1.1006, slope=3.7, latch_above=9.0, node1=0.0):
-    """The tuning search on a behavioural biquad whose fc follows VDDC and whose 1/Q falls with VDDQ.
+def grid_block(vc0=1.0501, vq0=1.1006, slope=3.7, latch_above=9.0, node1=0.0, bandpass=False):
+    """A behavioural gmc_biquad whose fc follows VDDC and whose 1/Q falls with VDDQ.
 
     gm = gm0 (VDDC - 0.5) / (vc0 - 0.5) puts fc at 100 MHz for VDDC = vc0, and 1/Q = 0.1 - slope (VDDQ - vq0)
     at that gm, which is the measured steepness (0.37 per mV at Q 10) for slope = 3.7 per volt. Above
     latch_above volts of VDDQ node 1 holds 200 mV at DC, as a latched block does, and node1 adds a
-    conductance to node 1 alone, in units of gm0.
+    conductance to node 1 alone, in units of gm0. With bandpass the damping of node 2 moves to node 1, so the
+    output at node 1 is an exact second-order bandpass with fc = gm / (2 pi C) and Q = standin_q.
     """
     gm0 = 2 * math.pi * 100e6 * 1e-12
     gm = f"({gm0:.6e} * (v(vddc) - 0.5) / {vc0 - 0.5:.6f})"
     t = f"({gm0 / 2:.6e} * (0.1 - {slope} * (v(vddq) - {vq0})))"
-    lines = ["* stand-in for the tuning search",
-             ".param vknob_min = 0.8 vdd = 1.32 knob_step = 2e-3 fc_target = 100e6 q_target = 10",
-             ".subckt replica vcm vdd", "Vr vcm 0 0.6", ".ends",
-             ".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss",
-             "C1 out1p vss 1p", "C2 out2p vss 1p", "R1 out1n vss 1", "R2 out2n vss 1", "Rc vddc vss 10k", "Rq vddq vss 10k",
-             f"B1 out1p vss I = ({t} + {node1 * gm0:.6e}) * v(out1p) + {gm} * v(out2p) + 1e-4 * (v(inp) - v(inn))",
-             f"B2 out2p vss I = {t} * v(out2p) - {gm} * v(out1p)",
-             f"B3 vss out1n I = v(vddq) > {latch_above} ? 0.2 : 0", ".ends",
-             f".include {TUNING}",
+    t1, t2 = (f"2 * {t}", "0") if bandpass else (t, t)
+    return [".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss",
+            "C1 out1p vss 1p", "C2 out2p vss 1p", "R1 out1n vss 1", "R2 out2n vss 1", "Rc vddc vss 10k", "Rq vddq vss 10k",
+            f"B1 out1p vss I = ({t1} + {node1 * gm0:.6e}) * v(out1p) + {gm} * v(out2p) + 1e-4 * (v(inp) - v(inn))",
+            f"B2 out2p vss I = {t2} * v(out2p) - {gm} * v(out1p)",
+            f"B3 vss out1n I = v(vddq) > {latch_above} ? 0.2 : 0", ".ends"]
+
+
+def grid_standin(folder, kit, **block):
+    """The tuning search on the behavioural block."""
+    lines = ["* stand-in for the tuning search", KIT_PARAMS, *REPLICA, *grid_block(**block), f".include {TUNING}",
              ".control", 'echo "result $fc_now $q_now $vc $vq $code_c $code_q"', ".endc", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", folder, "grid", kit=kit, may_fail=("flo", "fhi"))
     words = next(line.split()[1:] for line in log.splitlines() if line.startswith("result "))
@@ -176,3 +200,85 @@ def test_damped_everywhere_ends_at_the_top_and_reads_positive(tmp_path, kit):
     # Q stays near 1 up to the ceiling: the search ends on the last code with a positive Q
     _, q, _, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=1.6)
     assert code_q == 260 and 0 < q < 2
+
+
+@pytest.mark.parametrize("q_edge, edge, code", [(3.0, 1.32, 260), (-4.0, 0.8, 0)], ids=["damped", "unstable"])
+def test_q_beyond_the_window_keeps_its_sign_and_size(tmp_path, kit, q_edge, edge, code):
+    # 1/Q reaches 1/q_edge at the edge code, so the search ends there far from Q 10
+    vq0 = edge + (1 / q_edge - 0.1) / 3.7
+    _, q, vddc, vddq, _, code_q = grid_standin(tmp_path, kit, vq0=vq0, bandpass=True)
+    assert code_q == code and vddq == pytest.approx(edge)
+    assert standin_q(vddc, vddq, vq0=vq0) == pytest.approx(q_edge, rel=0.001)
+    # the exact bandpass leaves only the sweep's interpolation, well inside 1%
+    assert q == pytest.approx(standin_q(vddc, vddq, vq0=vq0), rel=0.01)
+
+
+# TUNE BENCH
+
+def tune_bench(folder, kit, monkeypatch, **block):
+    """benches/tune.sp as committed, run under a root whose testbench holds the behavioural block."""
+    root = folder / "root"
+    (root / "build" / "netlist").mkdir(parents=True)
+    lines = ["* stand-in testbench", KIT_PARAMS, *REPLICA, *grid_block(**block)]
+    (root / "build" / "netlist" / "testbench.spice").write_text("\n".join(lines) + "\n")
+    (root / "benches").symlink_to(ROOT / "benches")
+
+    # ngspice expands $ROOT in an .include from the environment, as signoff does in the deck's text
+    monkeypatch.setenv("ROOT", str(root))
+    deck = (ROOT / "benches" / "tune.sp").read_text()
+    log = run_ngspice(deck, folder / "run", "tune", kit=kit, may_fail=("flo", "fhi"))
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+    return {name: float(found[name]) for name in ("fc_error_pct", "q", "vddc", "vddq", "vddc_code", "vddq_code")}
+
+
+@pytest.mark.parametrize("fc_edge, edge, code", [(90e6, 1.32, 260), (106e6, 0.8, 0)], ids=["below", "above"])
+def test_tune_bench_fc_error_off_the_window(tmp_path, kit, monkeypatch, fc_edge, edge, code):
+    # fc = fc_edge at the edge code, so 100 MHz lies outside the VDDC window and the search ends there
+    vc0 = 0.5 + (edge - 0.5) * 100e6 / fc_edge
+    result = tune_bench(tmp_path, kit, monkeypatch, vc0=vc0, bandpass=True)
+    assert result["vddc_code"] == code and result["vddc"] == pytest.approx(edge)
+
+    # 10% and 6% of the target; taken against the measured fc they would read 11.1% and 5.66%
+    assert result["fc_error_pct"] == pytest.approx(100 * abs(fc_edge - 100e6) / 100e6, rel=0.005)
+    assert result["q"] == pytest.approx(standin_q(result["vddc"], result["vddq"], vc0=vc0), rel=0.01)
+
+
+# MODEL BENCH
+
+def model_standin(folder, fc_predicted, q_predicted, fc_block, q_block, vddc=1.05, vddq=1.1):
+    """rubiq's model bench on the behavioural block, which sits at fc_block and q_block at the predicted supplies."""
+    netlist = folder / "block.spice"
+    vc0 = 0.5 + (vddc - 0.5) * 100e6 / fc_block
+    vq0 = vddq - (0.1 - fc_block / 100e6 / q_block) / 3.7
+    netlist.write_text("\n".join(["* stand-in block", *grid_block(vc0=vc0, vq0=vq0, bandpass=True)]) + "\n")
+    header = folder / "header.spice"
+    header.write_text("\n".join(find_corner("tt").model_lines()) + "\n")
+    prediction = folder / "prediction.json"
+    entry = {"reached": True, "fixed": False, "fc": fc_predicted, "q": q_predicted, "vddc": vddc, "vddq": vddq}
+    prediction.write_text(json.dumps({"corners": {"tt": entry}}))
+    return model_bench("tt", folder / "run", prediction, ROOT / "design" / "gmc_biquad.toml", netlist, header)
+
+
+# Errors are taken against the prediction and Q keeps its sign: against the measured fc the first two would
+# read 10% and 11.1%, and on |Q| the third and fourth would read 0 and 25%.
+@pytest.mark.parametrize("fc_predicted, q_predicted, fc_block, q_block, fc_error, q_error", [
+    (90e6, 8.0, 100e6, 10.0, 100 / 9, 25.0),
+    (100e6, 12.5, 90e6, 10.0, 10.0, 20.0),
+    (100e6, 10.0, 100e6, -10.0, 0.0, 200.0),
+    (100e6, -8.0, 100e6, 10.0, 0.0, 225.0),
+    (100e6, -5.0, 100e6, -4.0, 0.0, 20.0),
+])
+@pytest.mark.usefixtures("kit")
+def test_model_bench_errors_against_the_prediction(tmp_path, fc_predicted, q_predicted, fc_block, q_block,
+                                                   fc_error, q_error):
+    result = model_standin(tmp_path, fc_predicted, q_predicted, fc_block, q_block)
+    assert result["fc"] == pytest.approx(fc_block, rel=1e-3)
+    assert result["q"] == pytest.approx(q_block, rel=0.01)
+    assert result["fc_error_pct"] == pytest.approx(fc_error, rel=0.005, abs=0.01)
+    assert result["q_error_pct"] == pytest.approx(q_error, rel=0.005)
+
+
+@pytest.mark.usefixtures("kit")
+def test_model_bench_without_a_peak_in_the_sweep_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no resonance peak"):
+        model_standin(tmp_path, 100e6, 10.0, 300e6, 10.0)

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -52,14 +53,28 @@ def test_devices_follow_sizes(block_netlist):
             assert spice_number(parameters["l"]) == pytest.approx(pair.length * 1e-6)
             assert int(parameters["ng"]) == pair.fingers
             assert parameters["m"] == "1"
-        total = sum(spice_number(p["w"]) for _, _, m, p in devices if m.endswith("nmos"))
-        assert total == pytest.approx(2 * pair.fingers * pair.wn * 1e-6)
 
     cap = subckts["gmc_cf"]["devices"]
     assert len(cap) == 2
     for _, _, model, parameters in cap:
         assert model == "cap_cmim"
         assert spice_number(parameters["w"]) == spice_number(parameters["l"]) == pytest.approx(design.cap.side * 1e-6)
+
+
+def test_gate_area_by_hand(block_netlist):
+    # read from the design file itself, so a reader that mixed up roles, units or lengths is caught
+    raw = tomllib.loads(DESIGN.read_text())["gmc_biquad"]
+    core = ("gm1", "gm3", "gm4")
+    hand = {kind: 2 * sum(n * raw[unit] * raw["length_core" if role in core else "length_control"]
+                          for role, n in raw["fingers"].items()) * 1e-12
+            for kind, unit in (("sg13_lv_nmos", "wn"), ("sg13_lv_pmos", "wp"))}
+    subckts, _ = block_netlist
+    drawn = dict.fromkeys(hand, 0.0)
+    for _, _, cell, _ in subckts["gmc_biquad"]["devices"]:
+        for _, _, model, parameters in subckts[cell]["devices"]:
+            if model in drawn:
+                drawn[model] += spice_number(parameters["w"]) * spice_number(parameters["l"])
+    assert drawn == pytest.approx(hand, rel=1e-9)
 
 
 def test_wiring(block_netlist):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -7,8 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from rubiq.boundary import biquad_sweep
+from rubiq.corners import find_corner
 from rubiq.design import load_biquad
+from rubiq.fit import load_fit
 from rubiq.netlist import base_net, read_subckts, spice_number
+from rubiq.sizing import block_size, floor_boundary, wiring_estimate
 
 ROOT = Path(__file__).parent.parent
 PATCH = ROOT / "tests" / "faults" / "wide_gain_boost.patch"
@@ -57,18 +62,23 @@ def test_planted_width_reaches_the_extracted_netlist(tmp_path):
     assert sum(pmos) == pytest.approx(2 * 44 * design.wp * 1e-6)
 
 
-def test_patch_states_what_the_tool_computes():
+def test_patch_states_the_boundary_of_an_ngspice_sweep(tmp_path, kit):
     text = PATCH.read_text()
     assert text.splitlines()[0].startswith("Deliberate test bug")
     stated = float(re.search(r"1\.2 times (\d+\.\d+)", text).group(1))
     planted = int(re.search(r"^\+gen1 = (\d+)$", text, re.M).group(1))
-    assert planted == int(-(-1.2 * stated // 1))
-    fit = ROOT / "build" / "rubiq" / "fit" / "tt.json"
-    assert fit.is_file(), "run make fit before the tests"
-    result = subprocess.run([sys.executable, "-m", "rubiq", "gen1-limit", "tt"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    computed = float(re.search(r"boundary (\d+\.\d+) fingers", result.stdout).group(1))
-    assert computed == pytest.approx(stated, abs=0.01)
+    assert planted == math.ceil(1.2 * stated)
+
+    # the schematic block with the wiring estimate, swept in node-1 GEN fingers at the stated supplies
+    corner = find_corner("tt")
+    design = load_biquad(ROOT / "design" / "gmc_biquad.toml")
+    fit = load_fit(ROOT / "build" / "rubiq" / "fit" / "tt.json", corner)
+    wiring = wiring_estimate(block_size(design)[0])
+    _, vddc = floor_boundary(fit, design, corner, 1e8, 10.0, wiring)
+    sweep = biquad_sweep("\n".join(corner.model_lines()), design, tmp_path, vddc, corner.vknob_min, stated, "gen1",
+                         wiring)
+    # the boundary bench holds the tool within 1.5% of its sweeps at every corner
+    assert stated == pytest.approx(sweep["boundary"], rel=0.015)
 
 
 def test_check_names_a_regenerative_node(tmp_path):

@@ -67,12 +67,14 @@ def test_half_circuit_matrices_against_simulation(fits, tmp_path, kit):
         biquad_netlist(DESIGN, "bq", {"gen1": 20}),
         "XA vcm vcm a1p a1n a2p a2n vddc vddq 0 bq", "XB vcm vcm b1p b1n b2p b2n vddc vddq 0 bq",
         "IA a1n a1p dc 0 ac 1", "IB b2n b2p dc 0 ac 1",
-        ".control", "op", "ac lin 2 1k 100meg",
+        ".control", "op", "ac lin 3 1k 100meg",
         "wrdata y.dat " + " ".join(f"real(v({p},{n})) imag(v({p},{n}))" for p, n in
                                    (("a1p", "a1n"), ("a2p", "a2n"), ("b1p", "b1n"), ("b2p", "b2n"))),
         ".endc", ".end"])
     run_ngspice(deck, tmp_path, "y", kit=kit)
     frequency, data = read_columns(tmp_path / "y.dat", 8)
+    # both ends of the sweep must be there, or the capacitance checks below would never run
+    assert list(frequency) == pytest.approx([1e3, 50.0005e6, 100e6])
     point = biquad_point(fits["tt"], DESIGN, 1.2, 0.8, {"gen1": 20})
     for row, f in zip(data, frequency):
         z = np.array([[row[0] + 1j * row[1], row[4] + 1j * row[5]], [row[2] + 1j * row[3], row[6] + 1j * row[7]]])
@@ -81,8 +83,9 @@ def test_half_circuit_matrices_against_simulation(fits, tmp_path, kit):
         for i in range(2):
             for j in range(2):
                 assert point.g[i][j] == pytest.approx(y[i, j].real, rel=0.02, abs=2e-7), (f, i, j)
-                if f > 1e6 and i == j:
-                    assert point.c[i][j] == pytest.approx(y[i, j].imag / (2 * math.pi * f), rel=0.05), (i, j)
+                # the gate-drain terms off the diagonal are 0.4 fF beside 0.6 pF, and opposite in sign
+                if f > 1e6:
+                    assert point.c[i][j] == pytest.approx(y[i, j].imag / (2 * math.pi * f), rel=0.05), (f, i, j)
 
 
 def test_common_mode_against_op_at_ff_hot(fits, tmp_path, kit):
@@ -100,11 +103,13 @@ def test_common_mode_against_op_at_ff_hot(fits, tmp_path, kit):
 
 
 def test_nauta_boundary_by_hand(fits):
-    # with one supply every inverter sits at the trip point, so equation (4) gives the count directly
-    tables = fits["tt"].tables(0.5, 1.0, 0.13)
-    trip = tables.trip(1.2)
-    small = tables.inverter(1.2, trip, trip)
-    hand = (2 * small["go"] + 3 * (small["gm"] + small["go"])) / (small["gm"] - small["go"])
+    # one unit and one supply put every inverter at its trip point, where the fit holds gm and go from a
+    # direct run: equation (4) at the boundary, n_gen (gm - go) = n_core go + n_cm (gm + go)
+    trip = fits["tt"].trip_table(0.5, 1.0, 0.13)
+    k = trip["vdd"].index(1.2)
+    gm, go = trip["gm_inv"][k], trip["go_inv"][k]
+    hand = (2 * go + 3 * (gm + go)) / (gm - go)
+    # the tool reads gm and go from the bilinear device tables, within 0.1% of the direct run
     assert nauta_boundary(fits["tt"], 2, 3, 1.2, UNITS[0], UNITS[0]).boundary == pytest.approx(hand, rel=1e-3)
 
 

@@ -137,11 +137,8 @@ def test_size_writes_the_target(tmp_path):
 
 # OPTIONS NAMED IN THEIR REFUSAL
 
-@pytest.mark.parametrize("args, option", [(["fit", "--samples", "0"], "--samples"), (["fit", "--samples", "-3"], "--samples"),
-                                          (["fit", "--samples", "1"], "--samples"), (["fit", "--lengths", "-0.1"], "--lengths"),
-                                          (["size", "--gm1", "0"], "--gm1"), (["size", "--q", "0"], "--q"),
-                                          (["size", "--out", "/proc/rubiq/design.toml"], "/proc/rubiq/design.toml")])
-def test_bad_option_is_refused_before_any_work(args, option):
+@pytest.mark.parametrize("option, args", [(words[0], words[1:]) for words in lines("options_refused.txt")])
+def test_bad_option_is_refused_before_any_work(option, args):
     result = rubiq(*args)
     assert result.returncode == 2, result.stderr
     assert option in result.stderr and "Traceback" not in result.stderr

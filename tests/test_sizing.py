@@ -1,6 +1,7 @@
 import math
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,8 +11,11 @@ from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import FitError
 from rubiq.model import BiquadPoint
-from rubiq.sizing import (Prediction, RuleResult, SizingError, band_margin, failure_text, least_area, lower_margin,
-                          predict, rules, upper_margin, window_balance, window_margin, worst_results)
+from rubiq import model, sizing, tuning
+from rubiq.model import ModelError
+from rubiq.sizing import (Prediction, RuleResult, SizingError, band_margin, cf_over_parasitic, failure_text,
+                          keep_closest, least_area, lower_margin, predict, rules, upper_margin, window_balance,
+                          window_margin, worst_a_cm, worst_results)
 from rubiq.spice import read_columns, run_ngspice
 from rubiq.tuning import _polynomial, measure, nearest_code
 
@@ -133,6 +137,45 @@ def test_failure_text_lists_every_rule_most_frequent_first():
         failure_text({})
 
 
+@pytest.mark.parametrize("counts", [{"gain": 2, "power": 7}, {"power": 7, "gain": 2}])
+def test_most_failed_rule_leads_in_either_order(counts):
+    assert failure_text(counts).startswith("power (7 candidates)")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_closest_candidate_in_either_order(order):
+    near, far = _result("power", "tt", -0.01), _result("power", "ss_hot", -0.3)
+    closest = {}
+    for worst in ([{"power": near}, {"power": far}], [{"power": far}, {"power": near}])[order]:
+        keep_closest(closest, worst)
+    assert closest["power"] is near
+
+
+# WORST OVER VDDQ AND NODES
+
+@pytest.mark.parametrize("values", [(0.2, 0.9, 0.4), (0.4, 0.9, 0.2), (0.9, 0.4, 0.2), (0.2, 0.4, 0.9)])
+def test_worst_a_cm_in_any_order(values):
+    vddqs = [0.0, 0.1, 0.2]
+    worst, where = worst_a_cm(dict(zip(vddqs, values)).__getitem__, vddqs)
+    assert worst == 0.9 and where == vddqs[values.index(0.9)]
+
+
+def test_worst_a_cm_counts_a_point_with_no_solution():
+    def a_cm_at(vddq):
+        if vddq == 0.1:
+            raise ModelError("no operating point")
+        return 0.3
+
+    assert worst_a_cm(a_cm_at, [0.0, 0.1, 0.2]) == (math.inf, 0.1)
+
+
+@pytest.mark.parametrize("parasitic", [(60e-15, 90e-15), (90e-15, 60e-15)])
+def test_cf_over_parasitic_takes_the_heavier_node(parasitic):
+    cf = 0.5e-12
+    c = [[2 * cf + parasitic[0], -3e-15], [-4e-15, 2 * cf + parasitic[1]]]
+    assert cf_over_parasitic(c, cf) == pytest.approx(cf / 90e-15)
+
+
 def test_window_balance_in_both_orders():
     corners = [find_corner(name, LIMITS) for name in ("ss_hot", "ff_hot")]
     # 0.05 V left above the slow corner and 0.15 V below the fast one, whichever comes first
@@ -199,3 +242,47 @@ def test_excess_phase_against_ngspice(tmp_path, kit):
     # the planning form 1/Q_H = 1/Q - 2 w0 / wB, with wB = gm / C12
     w0 = point.w0
     assert 1 / (1 / 10 - 2 * w0 * 12e-15 / 1e-3) == pytest.approx(q, rel=0.03)
+
+
+# BISECTIONS
+
+@pytest.mark.parametrize("root, found", [(0.999, True), (1.001, False), (0.501, True), (0.499, False)])
+def test_tuning_bisection_at_the_window_edges(root, found):
+    value, inside = tuning._bisect(lambda v: v - root, 0.5, 1.0, 30)
+    assert inside is found
+    assert value == pytest.approx(root if found else (1.0 if root > 1 else 0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("root", [0.999, 0.501])
+def test_model_bisection_just_inside(root):
+    assert model._bisect(lambda v: root - v, 0.5, 1.0) == pytest.approx(root, abs=1e-9)
+
+
+@pytest.mark.parametrize("root", [1.001, 0.499])
+def test_model_bisection_just_outside(root):
+    with pytest.raises(ModelError, match="no operating point"):
+        model._bisect(lambda v: root - v, 0.5, 1.0)
+
+
+def _centred(monkeypatch, root):
+    """Cf centring on a stand-in whose tuned VDDC rises with Cf and sits mid-window at both corners for Cf = root."""
+    corners = [find_corner(name, LIMITS) for name in ("ss_hot", "ff_hot")]
+
+    def quick(fits, design, corners_, fc, q, wiring):
+        share = 0.5 + 0.4 * math.log(design.cf / root)
+        return {c.name: SimpleNamespace(vddc=c.vknob_min + share * (c.vdd - c.vknob_min)) for c in corners_}
+
+    monkeypatch.setattr(sizing, "_quick", quick)
+    design = load_biquad(ROOT / "design" / "gmc_biquad.toml")
+    return sizing._centre_cf({}, design, corners, 1e8, 10.0, (), (0.1e-12, 4e-12))
+
+
+@pytest.mark.parametrize("root", [0.102e-12, 3.95e-12])
+def test_centred_cf_just_inside_the_range(monkeypatch, root):
+    # eleven halvings of the log range leave 0.2% of Cf
+    assert _centred(monkeypatch, root) == pytest.approx(root, rel=0.003)
+
+
+@pytest.mark.parametrize("root", [0.098e-12, 4.05e-12])
+def test_centred_cf_just_outside_the_range(monkeypatch, root):
+    assert _centred(monkeypatch, root) is None
