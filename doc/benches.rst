@@ -216,6 +216,80 @@ q_wide_low and q_wide_high miss and the controller must retune within
 hold_c. The ringing figures are listed in the bench's as_printed, as
 the startup bench's are.
 
+Noise
+-----
+
+The noise bench (``rubiq bench noise``) tunes the extracted block with
+benches/tuning.inc, as the tune bench does, and then runs AC and .noise from
+the differential input to v(out1p, out1n) at 201 points over fc +- 0.75 fc/Q
+around the tuned fc. The in-band input-referred noise is the output noise
+density divided by the squared gain at each frequency, integrated between the
+-3 dB points of that gain. A node-1 source is then referred by 1/gm1 at every
+frequency, as in the derivation of "Analysis and Design of Inverter-Type Gm-C
+Bandpass Filter", section 3.3, and the tool integrates the same way
+(doc/sizing.rst). model_error_pct is the distance of the tool's figure, taken
+with the corner's fit and the wiring estimate at the supplies the bench tuned
+to, from the bench figure, as a share of the bench figure. On a behavioural
+stand-in with two noisy resistors the bench deck read 20.58 uVrms, the hand
+value (tests/test_noise.py).
+
+=========  ==========  ======  =====  ===============  ==========  ===========
+corner     codes C/Q   fc      Q      band, MHz        noise, uV   model error
+=========  ==========  ======  =====  ===============  ==========  ===========
+tt         138 / 133   99.79   10.25  95.04 to 104.78  460.4       3.29%
+ss_cold    217 / 209   99.75   10.09  94.93 to 104.82  394.6       3.66%
+ff_hot     44 / 47     99.79   9.75   94.80 to 105.03  579.3       2.55%
+ss_hot     215 / 212   100.05  9.95   95.15 to 105.20  536.0       3.11%
+=========  ==========  ======  =====  ===============  ==========  ===========
+
+The noise row (500 uVrms, a stretch row) misses at ff_hot and ss_hot, and
+noise_model (10%) is met at every corner. The tool reads 2.6 to 3.7% low on
+the extracted block, because the wire resistance lowers Q by about 4% and
+widens the band, and because the wire resistors add noise of their own
+(60 uVrms of the 460 at tt in one .noise run with each element's
+contribution). These figures come from runs of the bench on the extracted
+netlist of the current layout at each corner. One run takes about 24 s of
+CPU, nearly all of it the tuning.
+
+Two-tone IIP3
+-------------
+
+The IIP3 bench (``rubiq bench iip3``) tunes the extracted block as the tune
+bench does, then drives two equal tones at 98.33 and 101.67 MHz (fc - BW/6
+and fc + BW/6 of the 100 MHz target) around the replica's input common mode,
+at 10 mV and then 20 mV differential peak per tone. The IM3 products fall on
+95 and 105 MHz, at the band edges. Each transient runs at a fixed 0.3 ns step,
+settles for 400 ns (12 time constants) and is sampled over the next 600 ns.
+Every tone and every odd-order product lies on a 1.667 MHz bin, so the
+rectangular window has no leakage, and the samples are taken as written,
+because linear interpolation over uneven steps raised the floor from -163 to
+-149 dBV. The worse tone and the worse product at each drive are extrapolated
+with slopes of 1 and 3 dB/dB to iip3_dbv. A run fails, and prints no figure,
+if either product rises more than 0.5 dB/dB away from 3, stands less than
+20 dB above the largest empty bin around the band, or has a sample off the
+fixed grid.
+
+The Newton tolerance must be tight (reltol 1e-5, with trtol 1000 so that the
+step is never cut). At reltol 1e-4 the IM3 of a cubic stand-in at -80 dBc
+read 0.3 dB low, while the empty bins showed nothing. Cubic stand-ins with an
+IIP3 of 0 and -10.79 dBV read -0.011 and -10.754 dBV (tests/test_iip3.py).
+
+=========  ==========  ==========  ==========  =======================  ========
+corner     codes C/Q   IIP3, dBV   slope       worst IM3, 10 / 20 mV    floor
+=========  ==========  ==========  ==========  =======================  ========
+tt         138 / 133   -6.60       2.976       -106.4 / -88.4 dBV       -162 dBV
+ss_cold    217 / 209   -5.48       2.983       -108.7 / -90.8 dBV       -164 dBV
+ff_hot     44 / 47     -8.51       2.959       -102.9 / -85.1 dBV       -166 dBV
+ss_hot     215 / 212   -4.85       2.973       -109.9 / -92.0 dBV       -166 dBV
+=========  ==========  ==========  ==========  =======================  ========
+
+The iip3 row (-10 dBV, a stretch row) is met at every corner. With half the
+step and 600 ns of settling, tt read -6.44 dBV, so the bench's step reads
+about 0.15 dB low, because trapezoidal integration pulls the filter's fc down
+by about 0.3%. These figures come from runs of the bench on the extracted
+netlist of the current layout at each corner. One run takes about 60 s of
+CPU, 25 s of it the tuning.
+
 Run time
 --------
 

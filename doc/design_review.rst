@@ -157,7 +157,8 @@ and their rows come with that work.
        set up to +2 dB, and the datasheet prints the predicted noise and its
        power cost at each corner. The stretch limit is unchanged.
      - ``rubiq predict`` gives the noise with gm1 squared and fitted gamma
-       (doc/sizing.rst). The noise_model row (noise bench) is not built yet.
+       (doc/sizing.rst); the noise bench, rows noise and noise_model, and
+       tests/test_noise.py against the paper's closed form and .noise.
    * - R11
      - The Q budget is thin. T1 + T2 is the remainder of about 0.34 gm of
        output conductance and 1.4 gm of control conductance per node, so an

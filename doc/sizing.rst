@@ -131,15 +131,17 @@ schematic block, tune bench, 30 samples               2.81 mV     7.12 mV
 tool, wiring estimate                                 2.82 mV     6.26 mV
 extracted block, tune bench, 60 samples               2.72 mV     5.91 mV
 extracted block, tune bench, 30 samples (CI 227c0a5)  2.71 mV     4.96 mV
+extracted block, tune bench, both runs (90 samples)   2.74 mV     5.64 mV
 ====================================================  ==========  ==========
 
 The fixed-supply run (tests/test_spread.py) carries each sample's fc and Q
 to the knobs through the simulated knob slopes. The tool lies within 13% of
 every run but the 30-sample extracted one, whose VDDQ sigma is 16% under the
 60-sample run of the same bench. A sigma of 30 samples is uncertain by 13%,
-so we read that gap as the draw. The tune bench runs were made with
-``signoff sim signoff/gmc_biquad.toml tune --corner tt`` and 30 or 60
-samples. The spreads at every corner are 2.6 to 2.9 mV (VDDC) and 5.7 to
+and twenty 30-sample chunks of a 600-sample Monte Carlo of the schematic block
+ranged from 4.25 to 8.05 mV in VDDQ, so we read that gap as the draw. The
+tune bench runs were made with ``signoff sim signoff/gmc_biquad.toml tune
+--corner tt``, the 60 samples with another seed than CI's 30. The spreads at every corner are 2.6 to 2.9 mV (VDDC) and 5.7 to
 6.5 mV (VDDQ), so four sigma stays under 27 mV against the 50 mV rule.
 
 Search
@@ -329,15 +331,15 @@ No other variable sits on an edge.
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
 corner         VDDC (code)    VDDQ (code)    fc         Q       gain     power  noise     dQ/dVDDQ    Q 8 to 12
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
-tt             1.076 (138)    1.064 (132)    100.169    9.883   0.94     0.370  463.8     0.352       5.9
-ss_cold        1.234 (217)    1.216 (208)    100.212    9.731   0.81     0.402  397.1     0.375       5.3
-ff_hot         0.888 (44)     0.894 (47)     100.123    9.990   1.02     0.356  567.6     0.316       6.6
-ss_hot         1.226 (213)    1.218 (209)    99.835     9.815   0.87     0.660  534.1     0.242       8.3
-sf             1.082 (141)    1.070 (135)    99.850     10.145  1.16     0.370  458.1     0.381       5.8
-fs             1.066 (133)    1.054 (127)    99.910     9.609   0.70     0.364  470.0     0.322       6.0
-ss_cold_bcs    1.186 (193)    1.170 (185)    99.928     9.957   1.01     0.289  422.7     0.453       4.6
-ff_hot_wcs     0.958 (79)     0.966 (83)     99.847     9.733   0.79     0.507  535.9     0.257       7.7
-ff_cold        0.944 (72)     0.932 (66)     99.803     9.555   0.65     0.227  426.5     0.428       4.4
+tt             1.076 (138)    1.064 (132)    100.169    9.883   0.94     0.370  461.4     0.352       5.9
+ss_cold        1.234 (217)    1.216 (208)    100.212    9.731   0.81     0.402  395.1     0.375       5.3
+ff_hot         0.888 (44)     0.894 (47)     100.123    9.990   1.02     0.356  564.5     0.316       6.6
+ss_hot         1.226 (213)    1.218 (209)    99.835     9.815   0.87     0.660  531.1     0.242       8.3
+sf             1.082 (141)    1.070 (135)    99.850     10.145  1.16     0.370  455.7     0.381       5.8
+fs             1.066 (133)    1.054 (127)    99.910     9.609   0.70     0.364  467.4     0.322       6.0
+ss_cold_bcs    1.186 (193)    1.170 (185)    99.928     9.957   1.01     0.289  420.7     0.453       4.6
+ff_hot_wcs     0.958 (79)     0.966 (83)     99.847     9.733   0.79     0.507  532.8     0.257       7.7
+ff_cold        0.944 (72)     0.932 (66)     99.803     9.555   0.65     0.227  424.3     0.428       4.4
 =============  =============  =============  =========  ======  =======  =====  ========  ==========  =========
 
 Supplies are in V, fc in MHz, gain in dB, power in mW, noise in uV at the
@@ -371,6 +373,40 @@ every output conductance. capacitance takes the wiring estimate half as large
 again and the device capacitance 5% larger. The excess-phase term itself moves
 Q by about 3%, and the model holds it, so its budget share is 1% of the term,
 the accuracy of the fitted capacitances.
+
+Noise
+-----
+
+Each pair injects a noise current of 4 k T gamma n gm at its own output node
+in each half, with gamma fitted from .noise of the unit inverter at the trip
+point of its supply. The node-1 differential noise density follows from
+(G + jwC)^-1 of the half-circuit matrices, and the in-band input-referred
+noise is that density over the squared gain at each frequency, integrated
+between the -3 dB points of the gain, as the noise bench integrates it
+(doc/benches.rst). This generalises equation (14) of "Analysis and Design of
+Inverter-Type Gm-C Bandpass Filter", section 3.3, to unequal transconductors
+and a lossy node 2, and keeps the gm1 squared of its derivation (design
+review R10). With gm3 = gm4 and node 2 lossless it meets the paper's closed
+form within 0.3%. ``rubiq predict`` prints each pair's share, and the shares
+add in squares:
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+corner     gm1    gm3    gm4    cm1    cm2    gen1   gen2   total
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+tt         70.2   208.9  210.6  171.9  170.6  182.3  167.6  461.4
+ss_cold    60.4   179.5  181.0  147.7  146.7  154.7  142.3  395.1
+ff_hot     85.2   253.6  255.7  208.8  207.0  227.3  208.7  564.5
+ss_hot     80.6   239.8  241.8  197.4  195.8  211.3  194.1  531.1
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+
+Figures are in uVrms at the input, from ``rubiq predict``. gm3 and gm4
+contribute the most and gm1 the least, because a node-1 source is referred
+to the input by gm1 itself. Against .noise of the schematic-level block at
+the tuned codes the tool lies within 0.5% at the four locked corners, and
+every pair within 1.1% (tests/test_noise.py holds tt within 2%). The stretch
+limit of 500 uVrms is missed at ff_hot and ss_hot. Meeting it there needs
+more Cf per node, at a power cost, and the limit is unchanged (design review
+R10).
 
 Against the extracted netlist
 -----------------------------

@@ -139,6 +139,15 @@ def worst_point(rows, q_target):
     return max(range(len(rows)), key=lambda k: abs(1 / rows[k]["q"] - 1 / q_target))
 
 
+def tuned_codes(corner, header, netlist, folder, root="."):
+    """Temperature and knob codes of the tune bench's search on the block at the corner."""
+    log = run_ngspice(hold_tune_deck(header, netlist, Path(root).resolve()), folder, "tune", may_fail=("flo", "fhi"))
+    t0, code_c, code_q = (_echoed(log, name) for name in ("t0", "vddc_code", "vddq_code"))
+    if abs(t0 - corner.temp) > 1e-6:
+        raise SimulationError(f"{folder}: the deck ran at {t0} C, not at the corner's {corner.temp} C")
+    return t0, int(code_c), int(code_q)
+
+
 def hold_bench(corner_name, folder, design_path, netlist, header_path, root="."):
     """Tuned once at the corner temperature, then over T0 +- hold_c (the hold rows) and over the whole
     temperature range (the stretch rows, as if the controller never retuned), with one tuning run, one AC
@@ -148,12 +157,7 @@ def hold_bench(corner_name, folder, design_path, netlist, header_path, root=".")
     corner = find_corner(corner_name)
     design, law = load_biquad(design_path), read_law(design_path)
     header = Path(header_path).read_text()
-    root = Path(root).resolve()
-    log = run_ngspice(hold_tune_deck(header, netlist, root), folder, "tune", may_fail=("flo", "fhi"))
-    t0, code_c, code_q = (_echoed(log, name) for name in ("t0", "vddc_code", "vddq_code"))
-    if abs(t0 - corner.temp) > 1e-6:
-        raise SimulationError(f"{folder}: the deck ran at {t0} C, not at the corner's {corner.temp} C")
-    code_c, code_q = int(code_c), int(code_q)
+    t0, code_c, code_q = tuned_codes(corner, header, netlist, folder, root)
     spans = {"hold": float(corner.params["hold_c"]), "wide": TEMP_RANGE[1] - TEMP_RANGE[0]}
     lists = {name: hold_points(law, corner, code_c, code_q, t0, span) for name, span in spans.items()}
     points = sorted(set(lists["hold"]) | set(lists["wide"]))
@@ -222,7 +226,7 @@ def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="rubiq bench", description="The project's own benches, run by signoff.")
-    parser.add_argument("bench", choices=["model", "hold"])
+    parser.add_argument("bench", choices=["model", "hold", "noise", "iip3"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -243,6 +247,16 @@ def main(argv=None):
         setattr(args, name, str(path))
     if args.bench == "hold":
         _print_hold(hold_bench(args.corner, args.out, args.design, args.netlist, args.header))
+        return 0
+    if args.bench == "noise":
+        from .noise import noise_bench, print_noise
+
+        print_noise(noise_bench(args.corner, args.out, args.design, args.netlist, args.header))
+        return 0
+    if args.bench == "iip3":
+        from .iip3 import iip3_bench, print_iip3
+
+        print_iip3(iip3_bench(args.corner, args.out, args.design, args.netlist, args.header))
         return 0
     result = model_bench(args.corner, args.out, args.prediction, args.design, args.netlist, args.header)
     print(f"vddc = {result['vddc']:.4f}")

@@ -182,6 +182,13 @@ def _predict(args):
         print(f"{name:12} {p.vddc:6.3f} {p.vddc_code:4d} {p.vddq:6.3f} {p.vddq_code:4d} {p.fc / 1e6:8.3f} {p.q:7.3f} "
               f"{p.power_mw:6.3f} {p.gain_db:7.2f} {p.noise_uvrms:8.1f} {p.dq_dvddq / 1e3:8.3f} {p.vddq_span_codes:6.1f}")
     print("dQ/dVDDQ per mV; Q 8-12 is the VDDQ span that holds Q between 8 and 12, in knob steps")
+    roles = next((list(p.noise_pairs_uvrms) for p in predictions.values() if p.noise_pairs_uvrms), [])
+    if roles:
+        print(f"{'noise by pair':12} " + " ".join(f"{role:>6}" for role in roles))
+        for name, p in predictions.items():
+            if p.noise_pairs_uvrms:
+                print(f"{name:12} " + " ".join(f"{p.noise_pairs_uvrms[role]:6.1f}" for role in roles))
+        print("uV at the input over the -3 dB band; the shares add in squares to the noise column")
     print(args.out)
 
 

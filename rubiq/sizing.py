@@ -6,7 +6,7 @@ import numpy as np
 
 from .biquad import PAIRS, Biquad
 from .fit import FitError, load_fit
-from .model import ModelError, biquad_point, mim_half, small_signals, unit_of, wiring_matrix
+from .model import ModelError, biquad_point, mim_half, unit_of, wiring_matrix
 from .tuning import _bisect, _polynomial, measure, tune
 
 MARGIN = 0.05  # V inside the knob window
@@ -19,7 +19,6 @@ CF_OVER_PARASITIC = 2.5  # derived in doc/sizing.rst from the parasitic estimate
 Q_BAND = (8.0, 12.0)
 SWEEP_STEP = 0.1
 MAX_FINGERS = 64  # of one pair in the search; the sized design has 9 at most
-BOLTZMANN = 1.380649e-23
 
 # extracted wiring per um of block width, from signoff extract of the block with supply straps, split
 # tracks and twisted buses (68.62 um wide): p-n coupling of each node, each net to the supplies, ground
@@ -157,22 +156,19 @@ def _spreads(fit, design, corner, tuned, wiring):
 
 
 def _noise(fit, design, tuned, response):
-    """Input-referred noise in the -3 dB band: the paper's section 3.3 with gm1 squared, both halves."""
-    point = tuned.point
-    temp = fit.data["corner"]["temp"] + 273.15
-    current = [0.0, 0.0]
-    for role, (vdd, node, small) in small_signals(fit, design, point, tuned.vddc, tuned.vddq).items():
-        gamma = fit.at_trip(*unit_of(design, role), vdd)["gamma"]
-        current[node - 1] += 4 * BOLTZMANN * temp * gamma * design.fingers[role] * small["gm"]
-    fc = response.fc
-    # only a damped resonance has a -3 dB band to integrate over
-    if not (fc > 0 and 0.5 < response.q < math.inf):
-        return math.nan
-    bandwidth = fc / abs(response.q)
-    c2 = point.c[1][1]
-    node2 = (point.gm3 / (math.pi * c2)) ** 2 / (4 * fc * fc - bandwidth * bandwidth)
-    gm1 = point.g_input
-    return math.sqrt(2 * bandwidth * (current[0] + node2 * current[1]) / (gm1 * gm1))
+    """In-band input-referred noise and each pair's share, from the half-circuit matrices (doc/sizing.rst).
+
+    The paper's closed form (section 3.3, with gm1 squared) holds only for equal transconductors and a
+    lossless node 2, so every pair's noise current is carried to node 1 through the model itself.
+    """
+    from .noise import NoiseError, model_noise
+
+    try:
+        band = model_noise(fit, design, tuned.point, tuned.vddc, tuned.vddq, response.fc, response.q)
+    except NoiseError:
+        # only a damped resonance has a -3 dB band to integrate over
+        return math.nan, None
+    return 1e-6 * band.input_uvrms, band.pairs
 
 
 def _q_at(fit, design, corner, vddc, vddq, wiring):
@@ -250,6 +246,7 @@ class Prediction:
     vddq_code: int = None
     vddq_span_codes: float = None
     fixed: bool = False  # both knobs at the floor of a one-point window; only the stability rules apply
+    noise_pairs_uvrms: dict = None  # each pair's share of noise_uvrms
 
 
 def predict_fixed(fit, design, corner, wiring):
@@ -317,10 +314,11 @@ def predict_corner(fit, design, corner, fc, q, wiring):
 
     # stability with the Q knob at its floor and VDDC at its centre-frequency point
     floor = tune(fit, design, corner, fc, q, wiring=wiring, vddq=corner.vknob_min)
+    noise, noise_pairs = _noise(fit, design, tuned, response)
     return Prediction(
         corner=corner.name, vddc=tuned.vddc, vddq=tuned.vddq, reached=tuned.reached, note=tuned.note,
         fc=response.fc, q=response.q, gain_db=response.gain_db, power_mw=1e3 * point.power(tuned.vddc, tuned.vddq),
-        noise_uvrms=1e6 * _noise(fit, design, tuned, response), a_cm=point.a_cm, a_cm_worst=worst,
+        noise_uvrms=1e6 * noise, noise_pairs_uvrms=noise_pairs, a_cm=point.a_cm, a_cm_worst=worst,
         a_cm_worst_vddq=worst_vddq, t1=point.t1, t2=point.t2, cm1=point.cm1, cm2=point.cm2, dq_dvddq=slope,
         vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
         parasitic_ratio=cf_over_parasitic(point.c, cf), q_budget=_q_budget(fit, design, corner, tuned, wiring),

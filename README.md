@@ -33,4 +33,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN: what fails stands in signoff/pending. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid, and so are the rows of the hold after tuning: with the knobs on the tool's temperature law, Q stays between 9.26 and 10.89 over 25 C either side of the tuning temperature. The tuning controller must retune once the die has moved by 25 C (doc/benches.rst). signoff/pending holds the noise and two-tone benches and the complex bandpass. The stretch rows for noise and IIP3 are not measured, and over the whole -40 C to 125 C range without retuning Q falls to 5.3 at ff and rises to 12.7 at ss (stretch rows q_wide_low and q_wide_high). The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold budget (`rubiq hold`, doc/sizing.rst) misses at ss_cold: the Q knob is steep, and no candidate of the search met it.
+The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict is SIGNOFF OPEN: what fails stands in signoff/pending. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid, and so are the rows of the hold after tuning: with the knobs on the tool's temperature law, Q stays between 9.26 and 10.89 over 25 C either side of the tuning temperature. The tuning controller must retune once the die has moved by 25 C (doc/benches.rst). signoff/pending holds the complex bandpass. The noise and two-tone benches run at every corner: the in-band input-referred noise misses its 500 uVrms stretch row at ff_hot (579 uVrms) and ss_hot (536 uVrms), the tool's noise lies within 4% of .noise, and IIP3 is -8.5 dBV or better against -10 dBV (doc/benches.rst). Over the whole -40 C to 125 C range without retuning Q falls to 5.3 at ff and rises to 12.7 at ss (stretch rows q_wide_low and q_wide_high). The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold budget (`rubiq hold`, doc/sizing.rst) misses at ss_cold: the Q knob is steep, and no candidate of the search met it.
