@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all fit predict check hold size schematic layout netlist boundary-plot views test clean
+.PHONY: all fit predict check hold size schematic layout netlist boundary-plot datasheet views test clean
 
 all: fit schematic layout netlist predict
 
@@ -41,6 +41,11 @@ netlist: schematic
 boundary-plot:
 	$(RUBIQ) boundary --corner tt --out build/rubiq/boundary/tt --netlist build/signoff/gmc_biquad/netlists/gmc_biquad.spice
 	$(PYTHON) scripts/plot_boundary.py build/rubiq/boundary/tt/boundary.json --out doc/boundary_tt.png
+
+# datasheet and its plots from the last signoff run, with the crossing runs where build holds them; needs the plot extra
+CROSSINGS = $(wildcard build/signoff/gmc_biquad_crossings.sim.tune build/signoff/gmc_biquad_crossings.sim.startup)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --build build --out doc/datasheet.rst $(addprefix --crossings ,$(CROSSINGS))
 
 # refresh the committed xschem views from the generator
 views: schematic

@@ -236,10 +236,10 @@ value (tests/test_noise.py).
 =========  ==========  ======  =====  ===============  ==========  ===========
 corner     codes C/Q   fc      Q      band, MHz        noise, uV   model error
 =========  ==========  ======  =====  ===============  ==========  ===========
-tt         138 / 133   99.79   10.25  95.04 to 104.78  460.4       3.29%
-ss_cold    217 / 209   99.75   10.09  94.93 to 104.82  394.6       3.66%
-ff_hot     44 / 47     99.79   9.75   94.80 to 105.03  579.3       2.55%
-ss_hot     215 / 212   100.05  9.95   95.15 to 105.20  536.0       3.11%
+tt         138 / 133   99.79   10.25  95.04 to 104.78  460.5       3.30%
+ss_cold    217 / 209   99.75   10.09  94.93 to 104.82  394.6       3.67%
+ff_hot     44 / 47     99.79   9.75   94.80 to 105.03  579.3       2.57%
+ss_hot     215 / 212   100.05  9.95   95.15 to 105.20  536.1       3.13%
 =========  ==========  ======  =====  ===============  ==========  ===========
 
 The noise row (500 uVrms, a stretch row) misses at ff_hot and ss_hot, and
@@ -247,9 +247,10 @@ noise_model (10%) is met at every corner. The tool reads 2.6 to 3.7% low on
 the extracted block, because the wire resistance lowers Q by about 4% and
 widens the band, and because the wire resistors add noise of their own
 (60 uVrms of the 460 at tt in one .noise run with each element's
-contribution). These figures come from runs of the bench on the extracted
-netlist of the current layout at each corner. One run takes about 24 s of
-CPU, nearly all of it the tuning.
+contribution). The noise and model error columns are those of the CI run of
+commit 06264d9 (``signoff run signoff/gmc_biquad.toml``), and the codes,
+band and Q come from runs of the bench on the same extracted netlist. One run
+takes about 24 s of CPU, nearly all of it the tuning.
 
 Two-tone IIP3
 -------------
@@ -277,35 +278,37 @@ IIP3 of 0 and -10.79 dBV read -0.011 and -10.754 dBV (tests/test_iip3.py).
 =========  ==========  ==========  ==========  =======================  ========
 corner     codes C/Q   IIP3, dBV   slope       worst IM3, 10 / 20 mV    floor
 =========  ==========  ==========  ==========  =======================  ========
-tt         138 / 133   -6.60       2.976       -106.4 / -88.4 dBV       -162 dBV
+tt         138 / 133   -6.59       2.976       -106.4 / -88.4 dBV       -162 dBV
 ss_cold    217 / 209   -5.48       2.983       -108.7 / -90.8 dBV       -164 dBV
 ff_hot     44 / 47     -8.51       2.959       -102.9 / -85.1 dBV       -166 dBV
-ss_hot     215 / 212   -4.85       2.973       -109.9 / -92.0 dBV       -166 dBV
+ss_hot     215 / 212   -4.84       2.973       -109.9 / -92.0 dBV       -166 dBV
 =========  ==========  ==========  ==========  =======================  ========
 
 The iip3 row (-10 dBV, a stretch row) is met at every corner. With half the
 step and 600 ns of settling, tt read -6.44 dBV, so the bench's step reads
 about 0.15 dB low, because trapezoidal integration pulls the filter's fc down
-by about 0.3%. These figures come from runs of the bench on the extracted
-netlist of the current layout at each corner. One run takes about 60 s of
-CPU, 25 s of it the tuning.
+by about 0.3%. The IIP3 column is that of the CI run of commit 06264d9, and
+the slopes and levels come from runs of the bench on the same extracted
+netlist. One run takes about 60 s of CPU, 25 s of it the tuning.
 
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit 3fe782b, held to two cores with taskset
-and started with an empty HOME, took 49 min 38 s of wall time and 82 min of
-CPU time and ended SIGNOFF PASS: the fit of 31 corners 179 s, pytest 71 s,
-the specification rows 1852 s and the faults 863 s. Each extracted block now
-carries wire resistance, and one AC point of it costs about 4 ms, so the
-tuning search runs its AC from 30 to 300 MHz (with one point at 100 kHz for
-the sign) instead of 100 kHz to 5 GHz: one tuning run fell from 88 s to 26 s
-on the same codes. In that run a startup run took about 65 s of CPU (34 of
-them), a hold run 100 s and a whole-range run 130 to 170 s a corner. Since
-then the whole range shares the tuning, points and kicks of the hold bench,
-and its AC runs at 500 points a decade: a run at tt takes 200 s of CPU for
-both. That revision's ``.ci/run`` is the one the closing note of this work
-gives.
+``.ci/run`` on a clean clone of commit 06264d9, held to two cores with taskset
+and started with an empty HOME, took 47 min 26 s of wall time and 79 min of
+CPU time and ended SIGNOFF PASS: the fit of 31 corners 177 s, pytest 67 s,
+the specification rows 1819 s and the faults 770 s. The commit before it,
+without the noise and IIP3 benches, took 43 min 37 s with the specification
+rows at 1632 s, so the two benches add about 3 min on two cores (24 and 60 s
+of CPU a corner). The mismatch sweep over supply added about 2 s to each
+corner's fit.
+
+Each extracted block carries wire resistance, and one AC point of it costs
+about 4 ms, so the tuning search runs its AC from 30 to 300 MHz (with one
+point at 100 kHz for the sign) instead of 100 kHz to 5 GHz. One tuning run
+takes about 25 s of CPU, a startup run about 65 s (34 of them in CI), and a
+hold run, whose whole range shares the tuning, points and kicks of the hold
+range, about 200 s at tt.
 
 Every ngspice run is held to one thread (``set num_threads=1`` in its
 .spiceinit, and in the [spice] init of the signoff configurations). The

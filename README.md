@@ -16,7 +16,13 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
     make          # model fit, schematics, layouts, netlists and predictions into build/
     make test     # pytest, then signoff run signoff/gmc_biquad.toml
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq boundary`, `rubiq bench model`, `rubiq bench hold` and `rubiq coupling` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq boundary`, `rubiq bench model`, `rubiq bench hold`, `rubiq bench noise`, `rubiq bench iip3` and `rubiq coupling` are benches that signoff runs, beside the decks benches/tune.sp and benches/startup.sp (doc/benches.rst); `make boundary-plot` redraws the boundary plot and needs `pip install ".[plot]"`. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing) and then runs `make test`.
+
+## First steps
+
+- To read the block, start with doc/datasheet.rst: pins, supplies, the tuning procedure, every row of the specification at every corner with its margin, and the run that made it. `make datasheet` redraws it and its plots from the last `signoff run` (it needs `pip install ".[plot]"`).
+- To size another target, edit fc and q in [gmc_biquad.target] of design/gmc_biquad.toml and run `make size`, then `make` and `make test`. The tool holds Q between 8 and 12 and refuses a target outside that band. Where no size meets every rule, `rubiq size` names every rule that failed with its count of candidates and the best figure reached.
+- The committed views are the xschem schematics and symbols in xschem/, the design files in design/, and the notes and plots in doc/. Layouts and netlists are built into build/ and never committed.
 
 ## Tools
 
