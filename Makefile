@@ -51,11 +51,14 @@ datasheet:
 views: schematic
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
-# the benches call rubiq by name, so the interpreter's folder leads PATH
-test: all
-	$(PYTHON) -m pytest -q tests
+# each stage adds its wall and CPU time to build/stages.tsv; the benches call rubiq by name, so the
+# interpreter's folder leads PATH
+STAGE = $(PYTHON) scripts/stage.py run
+test:
+	$(STAGE) build -- $(MAKE) all PYTHON=$(PYTHON)
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q tests
 	cat signoff/pending
-	PATH="$(abspath $(dir $(PYTHON))):$$PATH" signoff run signoff/gmc_biquad.toml
+	PATH="$(abspath $(dir $(PYTHON))):$$PATH" $(STAGE) signoff -- signoff run signoff/gmc_biquad.toml
 
 clean:
 	rm -rf build

@@ -2,9 +2,11 @@ Tuning and power-up benches
 ===========================
 
 The block is tuned per die at power-up, so every corner and every mismatch
-sample is tuned by the bench before it is judged. Both benches are plain
-ngspice decks on the extracted block and share one testbench,
-benches/tuning.inc.
+sample is tuned by the bench before it is judged. The tune and startup benches
+(``rubiq bench tune`` and ``rubiq bench startup``) run ngspice decks on the
+extracted block from Python, and the hold, noise and IIP3 benches tune the
+block the same way before they measure it. The search and the measurement of
+a sweep live in rubiq/search.py and rubiq/response.py.
 
 =========================  ==========================================================
 part                       description
@@ -12,81 +14,156 @@ part                       description
 supplies                   VDDC and VDDQ from ideal sources set on the knob grid; a
                            0 V source in series with the block's VDDC measures its
                            current apart from the testbench
-input common mode          a self-biased replica of one core finger on VDDC
-                           (build/netlist/testbench.spice, written from the design
-                           file by ``rubiq netlist``), so it follows the tuned supply
+input common mode          a self-biased replica of one core finger on VDDC, so it
+                           follows the tuned supply
 input                      0.5 V AC on each input in antiphase; a 20 mV differential
-                           kick of 5 ns at 300 ns for the transients
-tuning                     knob codes from vknob_min in steps of knob_step (2 mV,
-                           codes 0 to 260); four passes: the VDDC code on fc with
-                           VDDQ on the same code, the VDDQ code on Q, the VDDC code
-                           on fc, the VDDQ code on Q
-measurement                an operating point, the response at 100 kHz, then AC from
-                           30 to 300 MHz at 400 points a decade; fc is the geometric
-                           mean of the -3 dB points and the magnitude of Q is fc
-                           over their distance
-sign of Q                  the continuous phase (cph) at 0.5% either side of fc; a
-                           rising phase is a right-half-plane pole pair and makes Q
-                           negative ("Analysis and Design of Inverter-Type Gm-C
-                           Bandpass Filter", section 3.2)
+                           kick of 5 ns for the transients
+knob codes                 from vknob_min in steps of knob_step (2 mV, codes 0 to
+                           260)
+one reading                an operating point (DC balance, power, common modes), the
+                           response at 100 kHz, and one AC sweep at 500 points a
+                           decade around the expected peak
 =========================  ==========================================================
 
-Each pass bisects the codes of one knob with the other held. It then takes the
-nearer of the two codes around the target (by |fc - 100 MHz| or |Q - 10|), or
-the code at the window edge where the target lies outside the window. The
-bench prints the codes as vddc_code and vddq_code beside the volts, and
-q_tuned and fc_reach are judged at the codes the search ends on. On a
-behavioural stand-in with the measured steepness (tests/test_benches.py) the
-search ends on the nearest code, takes the last code of the window and the
-floor where the root lies just beyond them, and ends outside Q 8 to 12 where
-one code moves 1/Q by more than the whole band.
+Search
+------
 
-The printed figures are checked on a stand-in whose answers are known in
-closed form. Node 2 of that block is lossless and node 1 holds all the
-damping, so node 1 is an exact second-order bandpass (fc = gm / 2 pi C,
-Q = gm / 2 T). The committed benches/tune.sp runs with the stand-in as its
-testbench, set so that the VDDC window cannot reach 100 MHz. At 90 MHz on the
-top code it printed fc_error_pct 9.9996 and at 106 MHz on code 0 it printed
-6.0, which shows the error is taken against the target and not the measured
-fc (11.1 and 5.66). tuning.inc read Q 2.9994 against 2.9995 by hand with the
-Q knob at the ceiling, and -3.9992 against -3.9993 at the floor. The model
-bench takes both errors against the prediction and keeps the sign of Q: a
-block at Q -10 against a prediction of 10 reads q_error_pct 200. The
-power-up measurement reports the worse supply order, with either order the
-worse one, on a stand-in whose ringing, drift and held output are 1.6 times
-larger after one order than after the other.
+The search starts at the codes that ``rubiq predict`` gives for the corner
+(build/rubiq/prediction.json), and a mismatch sample starts from its corner's.
+The same file gives the tool's knob slopes at those codes: fc and 1/Q per
+code of each knob. Each step is a Newton step on (fc, 1/Q) with those slopes.
+The VDDC step is rounded first and the VDDQ step is then taken for Q at that
+VDDC code, because one VDDC code moves 1/Q about as much as one VDDQ code.
+Rounding both parts of the joint step on their own moved VDDQ at ff_hot to
+make up for a VDDC move that the rounding had dropped, and cost three extra
+sweeps.
+
+Once a step leaves the codes where they are, the search measures both
+neighbour codes of each knob in one deck. It ends when neither VDDC neighbour
+lies nearer 100 MHz and neither VDDQ neighbour nearer Q 10, so it ends on the
+nearest code of each knob and proves it. Of two Q values, any positive one
+lies nearer than any negative one, and of two negative ones the more damped.
+Where that takes more than eight moves, or the tool's codes lie outside the
+window (a prediction that did not reach its target), the bench bisects the
+whole window instead and prints the reason. The bisection is the one the
+benches used before: four passes, the VDDC code on fc with VDDQ on the same
+code, the VDDQ code on Q, then both again, each pass ending on the nearer of
+the two codes around the target or on the window edge.
+
+Each sweep spans the expected fc times 1 +- (1 / (2 x 0.8 x Q) + 0.05): the
+-3 dB edges of the lowest Q of the band (0.8 times the target) with 5% of fc
+to spare, about 47 points. The expected fc comes from the nearest measured
+point and the tool's slopes. A sweep that holds no peak or not both edges is
+swept again from 0.3 to 3 times the target fc, and that sweep counts too.
+Every tuned run prints ac_sweeps (the 100 kHz point is not counted) and
+fallback.
+
+A sweep is read in one place for every bench and for the tool
+(``signed_q`` in rubiq/response.py). The peak is the vertex of a parabola
+through the three highest points in dB against log frequency. fc is the
+geometric mean of the -3 dB edges, each interpolated linearly in dB between
+points, and |Q| is fc over their distance. Q takes the sign of the slope of
+the unwrapped phase at the peak, from a cubic through the five points around
+it: a rising phase is a right-half-plane pole pair and makes Q negative
+("Analysis and Design of Inverter-Type Gm-C Bandpass Filter", section 3.2).
+Without both edges in the sweep, fc is the peak and Q = -(fc / 2) dphi/df. A
+peak at an end of the sweep is read there, so that a block with no resonance
+still reads as latched or unstable.
 
 A node latched at DC and a real right-half-plane pole both read as a heavily
 damped filter in the AC magnitude, with a small positive Q from the phase
-slope (design review R26). The bench therefore also counts Q as negative where
-the operating point holds either node more than 100 mV off balance, or where
-the response at 100 kHz does not invert. The constant term of the
-characteristic polynomial, T1 T2 + gm3 gm4, is then negative, and the block
-latches at power-up.
+slope (design review R26). A reading therefore counts Q as negative where the
+operating point holds either node more than 100 mV off balance, or where the
+response at 100 kHz does not invert. The constant term of the characteristic
+polynomial, T1 T2 + gm3 gm4, is then negative, and the block latches at
+power-up. A filter with no stable setting in the window drives VDDQ to the
+floor, where VDDC puts fc on target. The bench reports that setting with its
+negative Q, and the power-up bench runs its transients there, so an unstable
+block is judged and never voided.
 
-A filter with no stable setting in the window drives the VDDQ search to the
-floor, where the last VDDC pass puts fc on target. The bench then reports that
-setting with its negative Q, and the power-up bench runs its transients there,
-so an unstable block is judged and never voided.
+Checks of the search and the reading
+------------------------------------
 
-The power-up part, benches/powerup.inc, ramps both supplies from 0 V in
-100 ns, once with VDDC first and VDDQ 50 ns later and once the other way round,
-and runs each transient to 1 us. ringing_mv is the largest differential
-peak-to-peak at either node between 0.8 and 1 us over both orders, and
-cm_shift_mv the largest distance of a node common mode at 1 us from its value
-in the operating point at the tuned supplies. latch_mv is the largest
-differential output held at either node at 1 us, because a block whose node
-latches rings no longer (design review R14). The project's own rows no_latch
-and no_latch_mc hold it under 100 mV at every corner and sample.
-tests/test_benches.py runs that measurement on stand-in sources with known
-ringing, drift and held output on both sides of the limits. A block that
-settles well rings at a few nanovolts, so the three figures are listed in the
+* A second-order bandpass at 100.23 MHz and Q 10 reads fc within 0.01% and
+  Q within 0.1%, as the specification of the search asks. ``signed_q`` on the
+  closed form sampled at 500 points a decade from four grid offsets read fc
+  within 0.00004% and Q within 0.003%; the same response as a behavioural
+  RLC stand-in in ngspice (tests/cases/rlc_bandpass.spice, never inside the
+  block), swept by the tune bench's own deck, read fc within 0.00004% and Q within 0.002% at Q 10 and -10, over 30 to 300 MHz and over the search's narrow sweep. Before,
+  ``signed_q`` took the peak sample and a two-point phase slope, and read
+  that case 0.23% off in fc and 0.49% in Q. The phase slope also differs
+  from the -3 dB definition on the block itself by 0.48% of Q, because of
+  the zero of the node-1 response, so the tool's ``measure`` now samples the
+  model's response and reads it with the same ``signed_q``.
+* tests/test_search.py runs the search on a model block with known roots:
+  started one code off in each direction of each knob it ends on the nearest
+  codes in six sweeps or fewer, started on them it takes five, a root half a
+  code from a code is told apart in either direction, slopes a third off
+  still converge, slopes of the wrong sign and a start outside the window
+  fall back to the bisection, and a root exactly eight moves away is reached
+  where one more falls back. A narrow sweep that misses the band is swept
+  again wide, and a garbled, missing or non-finite prediction is refused.
+* tests/test_benches.py runs the search on behavioural stand-ins in ngspice
+  with the measured steepness: the last code of the window from inside and
+  by bisection, the floor, a grid too coarse for Q 8 to 12 (which must end
+  outside it), a block that latches above a VDDQ, a block unstable or
+  damped over the whole window, Q beyond the window with its sign and size,
+  and fc_error_pct taken against the target and not the measured fc.
+
+At one point the search was compared with the bisection as a second
+simulation. The bisection is benches/tuning.inc as it stood at commit
+9af5235, run as that revision's tune deck, and the search is ``rubiq bench
+tune`` of this revision. Both ran on the same extracted netlist of the block,
+with the headers of signoff's runs at tt, ss_cold and the first two mismatch
+samples at tt (seeds 1 and 2):
+
+==============  ==============  ==============  ======  ===============  ===============
+die             bisection C/Q   search C/Q      sweeps  Q, bisection     Q, search
+==============  ==============  ==============  ======  ===============  ===============
+tt              138 / 133       138 / 133       5       10.2405          10.2466
+ss_cold         217 / 209       217 / 209       5       10.0723          10.0829
+tt sample 1     139 / 132       139 / 132       5       10.0319          10.0543
+tt sample 2     139 / 129       139 / 129       6       9.8719           9.8811
+==============  ==============  ==============  ======  ===============  ===============
+
+The codes are the same. The Q readings differ by 0.06 to 0.22%, because the
+old deck took its -3 dB level from the highest sample of a sweep of 400
+points a decade rather than from the interpolated peak, which widened the
+band. The bisection took about 35 sweeps of 401 points at each of these.
+
+Power-up and the kick
+---------------------
+
+The startup bench tunes the block as above and then ramps both supplies from
+0 V in 100 ns, once with VDDC first and VDDQ 50 ns later and once the other
+way round. With VDDQ first the GEN pairs latch both nodes (380 mV
+differential at tt) until VDDC is up, and the latch then decays with the
+filter's envelope, so the node common modes settle about 150 ns after the
+last supply is up. The kick comes then, at 300 ns. settle_mv is the largest
+distance of a node common mode at the kick from its value in the operating
+point at the tuned supplies, and the project rows kick_settled and
+kick_settled_mc hold it under 1 mV at every corner and sample.
+
+The window after the kick is a count of envelope time constants
+tau = 2Q/w0 at Q 12, the largest Q of the specification (38.2 ns). A 20 mV
+kick, counted whole as ringing, on a block of Q 40 decays under the 1 mV limit
+after ln(20) x 40 / 12 = 9.99 of them, so the window is 10 time constants
+(``window_taus`` in rubiq/benches.py) and the run ends at 682 ns. ringing_mv
+is the largest differential peak-to-peak at either node over the last two
+time constants of the window, over both orders. A Q 40 block still reads over
+1 mV there and is flagged, as is one that grows, while a block of Q 12 has
+decayed by e^-8. On stand-ins that ring from 20 mV peak-to-peak at the kick
+(tests/test_benches.py) the bench read 0.006 mV at Q 12, 0.77 mV at Q 30, 1.73 mV at Q 40 and 382 mV at Q -40.
+
+cm_shift_mv is the largest distance of a node common mode at the end from
+its operating point, and latch_mv the largest differential output held at
+either node at the end, because a block whose node latches rings no longer
+(design review R14). The rows no_latch and no_latch_mc hold it under 100 mV.
+tests/test_benches.py runs the measurement on stand-in sources with known
+ringing, settling, drift and held output on both sides of each limit, with
+both nodes and both supply orders the worse in turn. A block that settles
+well rings at nanovolts to microvolts, so the four figures are listed in the
 bench's as_printed and signoff judges them as printed (design review R25).
-
-Where the response has no -3 dB band inside the sweep (real poles, or a
-strongly negative damping), fc is taken at the magnitude peak and Q from the
-phase slope alone, Q = -(fc / 2) dphi/df, and the measures flo and fhi are
-listed as may_fail.
 
 Results
 -------
@@ -146,20 +223,20 @@ the tool tunes to at ff_hot, tt and, for both slow corners, their mean.
 The bench ``hold`` (``rubiq bench hold``, run by signoff at the four locked
 corners without mismatch samples) does this at each corner:
 
-* It tunes the extracted block at the corner temperature with
-  benches/tuning.inc, as the tune bench does, and reads that temperature back
-  from the deck with ``temper``.
+* It tunes the extracted block at the corner temperature as the tune bench
+  does, and reads that temperature back from the decks with ``temper``.
 * It lists the temperatures where the law moves either knob by one code
   inside T0 +- hold_c (clamped to -40 C to 125 C), and measures the AC response
   at both ends and on both sides of every code step (design review R16): one
-  deck, the models re-run at each temperature with ``option temp``, 50 to
-  200 MHz at 500 points a decade. Q is signed by the phase slope at the peak,
-  as in the model bench, and a node held more than 100 mV off balance makes Q
-  negative, as in the tune bench.
-* It runs the kicked transient of the power-up bench (20 mV for 5 ns at
-  300 ns, 1 us) from the held operating point at both ends and at the point
-  whose 1/Q lies farthest from 1/10, and takes the differential peak-to-peak
-  from 0.8 to 1 us.
+  deck, the models re-run at each temperature with ``option temp``, 80 to
+  125 MHz at 500 points a decade, which holds the -3 dB edges of Q 5 with fc
+  5% off. Q is read by ``signed_q``, and a node held more than 100 mV off
+  balance makes Q negative, as in the tune bench.
+* It kicks the block from the held operating point at both ends and at the
+  point whose 1/Q lies farthest from 1/10. The operating point is settled at
+  the start, so the kick comes at 10 ns, and the window and the reading of
+  the ringing are those of the power-up bench (10 time constants, the last
+  two read).
 * It prints hold.q_min, hold.q_max, hold.fc_error_pct and hold.ringing_mv, and
   each point's temperature, knob voltages, fc and Q.
 
@@ -219,8 +296,8 @@ the startup bench's are.
 Noise
 -----
 
-The noise bench (``rubiq bench noise``) tunes the extracted block with
-benches/tuning.inc, as the tune bench does, and then runs AC and .noise from
+The noise bench (``rubiq bench noise``) tunes the extracted block as the tune
+bench does, and then runs AC and .noise from
 the differential input to v(out1p, out1n) at 201 points over fc +- 0.75 fc/Q
 around the tuned fc. The in-band input-referred noise is the output noise
 density divided by the squared gain at each frequency, integrated between the
@@ -259,7 +336,7 @@ The IIP3 bench (``rubiq bench iip3``) tunes the extracted block as the tune
 bench does, then drives two equal tones at 98.33 and 101.67 MHz (fc - BW/6
 and fc + BW/6 of the 100 MHz target) around the replica's input common mode,
 at 10 mV and then 20 mV differential peak per tone. The IM3 products fall on
-95 and 105 MHz, at the band edges. Each transient runs at a fixed 0.3 ns step,
+95 and 105 MHz, at the band edges. Each transient runs at a fixed 0.2 ns step,
 settles for 400 ns (12 time constants) and is sampled over the next 600 ns.
 Every tone and every odd-order product lies on a 1.667 MHz bin, so the
 rectangular window has no leakage, and the samples are taken as written,
@@ -284,12 +361,13 @@ ff_hot     44 / 47     -8.51       2.959       -102.9 / -85.1 dBV       -166 dBV
 ss_hot     215 / 212   -4.84       2.973       -109.9 / -92.0 dBV       -166 dBV
 =========  ==========  ==========  ==========  =======================  ========
 
-The iip3 row (-10 dBV, a stretch row) is met at every corner. With half the
-step and 600 ns of settling, tt read -6.44 dBV, so the bench's step reads
-about 0.15 dB low, because trapezoidal integration pulls the filter's fc down
-by about 0.3%. The IIP3 column is that of the CI run of commit 06264d9, and
-the slopes and levels come from runs of the bench on the same extracted
-netlist. One run takes about 60 s of CPU, 25 s of it the tuning.
+The iip3 row (-10 dBV, a stretch row) is met at every corner. The table is
+that of the CI run of commit 06264d9, at the 0.3 ns step of that revision.
+With half that step and 600 ns of settling, tt read -6.44 dBV, because
+trapezoidal integration pulls the filter's fc down by about 0.3%. At 0.3 ns the
+bench read 0.115 dB (tt) and 0.107 dB (first mismatch sample) below a 0.2 ns
+reference, more than 2% of the margin to -10 dBV, so the step is now 0.2 ns
+(Run time, below).
 
 Run time
 --------

@@ -19,7 +19,10 @@ R15 and R16 come from the plan's review of the hold after tuning and R32 from
 the runs of the landed block held at one temperature after tuning at another.
 R33, R34 and R37 came from probing the tool with inputs it cannot answer,
 and R35, R36 and R38 from checking each reported figure against a second
-calculation.
+calculation. R40 comes from the plan's review of the run cost, and R41 from a
+probe of the sweep reading that the same work asked for. R39 belongs to the
+plan's review of tuning at any temperature, and its row comes with that
+work.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -270,8 +273,9 @@ and their rows come with that work.
      - tests/test_benches.py, the search of the tune bench on a behavioural
        stand-in of the measured steepness (nearest code, last code in the
        window, the floor, a grid too coarse for Q 8 to 12 that must fail);
-       tests/test_sizing.py, the same cases for the tool; fc_reach and
-       q_tuned rows, met on the grid at every corner.
+       tests/test_search.py, the nearest codes proved by both neighbours of
+       each knob; tests/test_sizing.py, the same cases for the tool; fc_reach
+       and q_tuned rows, met on the grid at every corner.
    * - R24
      - ``rubiq check`` printed "unstable" only where no VDDQ in the window
        damps the biquad. The planted pair at ss_cold tunes to Q = +10 with
@@ -436,6 +440,40 @@ and their rows come with that work.
        within 13% of the Monte Carlo runs; the rules hold four sigma under
        27 mV against 50 mV.
      - tests/test_spread.py, 40 samples at fixed supplies within 25%.
+   * - R40
+     - The biquad sign-off took 47 min and 78.5 CPU-min on two cores, against
+       60 min, before the hold at every tuning temperature and cbpf3 add
+       their runs. Each of its 34 startup runs bisected the block with about
+       35 AC sweeps and then ran two 1 us transients at 0.2 ns. On the
+       extracted block one 401-point sweep took 0.66 s and one such
+       transient 18.7 s, so the transients were two thirds of the cost and a
+       cheaper search alone saves about a quarter.
+     - major
+     - Every bench that tunes starts at the tool's codes and takes Newton
+       steps with the tool's knob slopes, over a sweep of about 47 points
+       around the expected peak, and proves the end by both neighbour codes
+       of each knob; it bisects only where that fails. The kick comes once
+       the node common modes have settled (300 ns, a figure and a row), the
+       window is 10 envelope time constants at Q 12, and the step is 0.5 ns
+       after a 0.2 ns reference run moved no figure by 2% of its margin.
+       The IIP3 bench moved by more at 0.3 ns and now runs at 0.2 ns.
+     - tests/test_search.py and tests/test_benches.py; the comparison with
+       the bisection and the reference runs in doc/benches.rst; the stage
+       table of ``.ci/run``, held to two cores in doc/benches.rst.
+   * - R41
+     - ``signed_q`` read a second-order bandpass at 100.23 MHz and Q 10,
+       sampled at 500 points a decade, 0.23% off in fc and 0.49% in Q. It
+       took fc at the peak sample and Q from a phase slope over two points.
+       On the block the phase slope at the peak also differs from fc over
+       the -3 dB band by 0.48% of Q, so the tool and the benches read two
+       different Qs.
+     - minor
+     - The peak is a parabola through three points and fc and Q come from
+       the interpolated -3 dB edges, signed by the phase slope from a cubic.
+       The tool's ``measure`` samples the model's response and reads it with
+       the same function.
+     - tests/test_search.py, the closed form at four grid offsets and the
+       RLC stand-in of tests/cases/rlc_bandpass.spice in ngspice, both signs.
 
 Steep Q knob
 ------------

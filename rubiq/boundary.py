@@ -1,18 +1,16 @@
 import json
-import math
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from .corners import find_corner
 from .design import load_biquad
 from .fit import load_fit
 from .model import ModelError, biquad_boundary, crossing, nauta_boundary, unit_of, worst
 from .primitives import InvPair
+from .response import signed_q
 from .netlist import capacitors
-from .spice import SimulationError, biquad_netlist, pair_subckt, read_columns, run_ngspice
+from .spice import SimulationError, biquad_netlist, cpu_seconds, pair_subckt, read_columns, run_ngspice
 
 BENCH_VDD = 1.2
 CM_SIZES = (1, 2, 3, 4, 6)
@@ -68,18 +66,6 @@ def nauta_sweep(header, design, folder):
 
 # BIQUAD
 
-def signed_q(frequency, response):
-    """Q from the slope of the unwrapped phase at the magnitude peak, negative for right-half-plane poles."""
-    magnitude = np.abs(response)
-    peak = int(np.argmax(magnitude))
-    if peak == 0 or peak == len(magnitude) - 1:
-        return None, None
-    phase = np.unwrap(np.angle(response))
-    omega = 2 * math.pi * np.asarray(frequency)
-    slope = (phase[peak + 1] - phase[peak - 1]) / (omega[peak + 1] - omega[peak - 1])
-    return float(-omega[peak] * slope / 2), float(frequency[peak])
-
-
 def wiring_subckt(wiring):
     lines = [".subckt wiring inp inn out1p out1n out2p out2n vddc vddq vss"]
     lines += [f"Cw{k} {a} {b} {farad:.6g}" for k, (a, b, farad) in enumerate(wiring)]
@@ -113,9 +99,9 @@ def biquad_sweep(header, design, folder, vddc, vddq, centre, tag, wiring=()):
     frequency, data = read_columns(Path(folder) / f"{tag}.dat", 2 * len(counts))
     inverse_q, peaks = [], []
     for k, n in enumerate(counts):
-        q, peak = signed_q(frequency, data[:, 2 * k] + 1j * data[:, 2 * k + 1])
-        inverse_q.append(None if q is None else 1.0 / q)
-        peaks.append(peak)
+        reading = signed_q(frequency, data[:, 2 * k] + 1j * data[:, 2 * k + 1])
+        inverse_q.append(None if reading is None else 1.0 / reading.q)
+        peaks.append(None if reading is None else reading.peak)
     # the first fall through zero decides; points past it may have lost their peak
     valid = []
     for n, value in zip(counts, inverse_q):
@@ -188,4 +174,5 @@ def main(argv=None):
         print(f"biquad_{tag}_spice = {sweep['boundary']:.4f}")
         print(f"biquad_{tag}_tool = {sweep['tool']:.4f}")
     print(f"error_pct = {result['error_pct']:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

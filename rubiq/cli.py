@@ -35,7 +35,7 @@ def _layout(args):
 
 
 def _netlist(args):
-    from .benches import write_testbench
+    from .search import write_testbench
 
     for path in netlist(args.schematics, args.out, args.cells or TOP_CELLS, open_kit(args.kit)):
         print(path)
@@ -109,8 +109,9 @@ def _size(args):
     prescreen(args.fit, corners, args.fc, args.q, options)
     area, design = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
     # the committed design is written only once a candidate met every rule
-    from .hold import design_hold, write_law
-    from .sizing import block_size, wiring_estimate
+    from .hold import design_hold
+    from .law import write_law
+    from .estimates import block_size, wiring_estimate
 
     law, _ = design_hold(args.fit, design, args.fc, args.q, wiring_estimate(block_size(design)[0]))
     _write_design(args.out, design, args.fc, args.q, area)
@@ -157,7 +158,9 @@ def _writable(path):
 def _predict(args):
     import json
 
-    from .sizing import block_size, predict, prediction_json, unreached
+    from .estimates import block_size
+    from .rules import unreached
+    from .sizing import predict, prediction_json
 
     fc, q = _target(args, args.design)
     _writable(args.out)
@@ -193,7 +196,9 @@ def _predict(args):
 
 
 def _check(args):
-    from .sizing import block_size, predict, rules
+    from .estimates import block_size
+    from .rules import rules
+    from .sizing import predict
 
     _target(args, args.design)
     design = load_biquad(args.design)
@@ -235,8 +240,9 @@ def _print_hold(law, held):
 
 
 def _hold(args):
-    from .hold import design_hold, dq_dt, hold_fits, hold_rules, read_law, write_law
-    from .sizing import block_size, wiring_estimate
+    from .hold import design_hold, dq_dt, hold_fits, hold_rules
+    from .law import read_law, write_law
+    from .estimates import block_size, wiring_estimate
 
     _target(args, args.design)
     design = load_biquad(args.design)
@@ -262,7 +268,8 @@ def _gen1_limit(args):
     import math
 
     from .fit import load_fit
-    from .sizing import block_size, floor_boundary, tunable, wiring_estimate
+    from .estimates import block_size, wiring_estimate
+    from .sizing import floor_boundary, tunable
 
     _target(args, args.design)
     _positive("--factor", args.factor)

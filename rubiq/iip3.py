@@ -4,14 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import replica, tuned_codes
-from .corners import find_corner
-from .design import load_biquad
+from .search import replica
 from .spice import SimulationError, read_columns, run_ngspice
 
-STEP = 0.3e-9  # s, fixed transient step and output grid
-SETTLE_STEPS = 1333  # 400 ns, about 12 time constants 2Q/w0 of the tuned filter
-WINDOW_STEPS = 2000  # 600 ns, 1.667 MHz bins: both tones and every odd-order product sit on a bin
+STEP = 0.2e-9  # s, fixed transient step and output grid
+SETTLE = 400e-9  # about 12 time constants 2Q/w0 of the tuned filter
+WINDOW = 600e-9  # 1.667 MHz bins: both tones and every odd-order product sit on a bin
 AMPLITUDES = (0.01, 0.02)  # V, differential peak per tone
 SLOPE_TOLERANCE = 0.5  # dB/dB either side of 3
 FLOOR_MARGIN_DB = 20  # IM3 above the largest empty bin around the band
@@ -43,7 +41,7 @@ class Plan:
         return 2 * self.low - self.high, 2 * self.high - self.low
 
 
-def plan_tones(fc, q, step=STEP, settle=SETTLE_STEPS, window=WINDOW_STEPS):
+def plan_tones(fc, q, step=STEP, settle=round(SETTLE / STEP), window=round(WINDOW / STEP)):
     """Tones on the bins nearest fc - BW/6 and fc + BW/6 of the target, at least two bins apart so that the
     bins between the odd-order products stay empty."""
     bin_hz = 1 / (window * step)
@@ -143,15 +141,13 @@ def extrapolate(amplitudes, measured):
 
 # BENCH
 
-def iip3_bench(corner_name, folder, design_path, netlist, header_path, root=".", amplitudes=AMPLITUDES):
-    corner = find_corner(corner_name)
-    design = load_biquad(design_path)
-    header = Path(header_path).read_text()
-    _, code_c, code_q = tuned_codes(corner, header, netlist, folder, root)
-
-    plan = plan_tones(float(corner.params["fc_target"]), float(corner.params["q_target"]))
-    vddc, vddq = corner.volts(code_c), corner.volts(code_q)
-    result = two_tone(header, netlist, design, vddc, vddq, plan, folder, amplitudes)
+def iip3_bench(bench, tuning, amplitudes=AMPLITUDES, step=STEP):
+    """Two tones at the codes that the search tuned the block to; the settling and the window keep their
+    length in time at any step."""
+    code_c, code_q = tuning.point.code_c, tuning.point.code_q
+    plan = plan_tones(bench.fc, bench.q, step, round(SETTLE / step), round(WINDOW / step))
+    vddc, vddq = bench.corner.volts(code_c), bench.corner.volts(code_q)
+    result = two_tone(bench.header, bench.netlist, bench.design, vddc, vddq, plan, bench.folder, amplitudes)
     return {**result, "vddc": vddc, "vddq": vddq, "code_c": code_c, "code_q": code_q}
 
 

@@ -112,13 +112,11 @@ class BiquadPoint:
         import numpy as np
 
         omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-        g, c = np.asarray(self.g), np.asarray(self.c)
-        result = []
-        for w in omega:
-            y = g + 1j * w * c
-            drive = -np.array([self.g_input - 1j * w * self.c_input, 0.0])
-            result.append(np.linalg.solve(y, drive)[0])
-        return np.array(result)
+        (g11, g12), (g21, g22) = self.g
+        (c11, c12), (c21, c22) = self.c
+        y11, y12, y21, y22 = (g + 1j * omega * c for g, c in ((g11, c11), (g12, c12), (g21, c21), (g22, c22)))
+        drive = -(self.g_input - 1j * omega * self.c_input)
+        return drive * y22 / (y11 * y22 - y12 * y21)
 
     @property
     def t1(self):

@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import find_corner
-from .design import load_biquad
 from .fit import BOLTZMANN, load_fit
 from .model import biquad_point, small_signals, unit_of
-from .sizing import block_size, wiring_estimate
+from .estimates import block_size, wiring_estimate
+from .search import bench_lines
 from .spice import SimulationError, read_columns, run_ngspice
 from .tuning import measure
 
@@ -151,37 +150,16 @@ def closed_form(point, currents, fc, q):
 
 # BENCH
 
-def noise_deck(header, netlist, root):
-    """Tuning on the knob grid, then AC and .noise from the differential input to node 1 at the tuned codes."""
+def noise_deck(header, lines, vddc, vddq, low, high):
+    """AC and .noise from the differential input to node 1 at the tuned supplies."""
     return "\n".join([
-        "* rubiq noise bench: tuning on the knob grid, then in-band noise at node 1", header,
-        f".include {netlist}", f".include {root}/build/netlist/testbench.spice", f".include {root}/benches/tuning.inc",
-        "Bt ptemp 0 V=temper",
-        ".control", "op", "let t0 = v(ptemp)", 'echo "t0 = $&t0"',
-        'echo "vddc_code = $code_c"', 'echo "vddq_code = $code_q"', 'echo "vddc = $vc"', 'echo "vddq = $vq"',
-        'echo "fc_tuned = $fc_now"', 'echo "q_tuned = $q_now"',
-        # without a band there is nothing to integrate, and the bench stops on the tuned Q
-        "if $q_now > 1",
-        # a vector lives in its plot and the AC run starts a new one, so the sweep ends are kept as variables
-        f"  let edge = $fc_now * (1 - {SPAN} / $q_now)", "  set fa = $&edge",
-        f"  let edge = $fc_now * (1 + {SPAN} / $q_now)", "  set fb = $&edge",
-        f"  ac lin {POINTS} $fa $fb",
-        "  wrdata gain.dat real(v(out1p) - v(out1n)) imag(v(out1p) - v(out1n))",
+        "* rubiq noise bench: in-band noise at node 1 of the tuned block", header, *lines, ".control",
+        f"alter vc dc = {vddc:.6f}", f"alter vq dc = {vddq:.6f}",
+        f"ac lin {POINTS} {low:.6e} {high:.6e}",
+        "wrdata gain.dat real(v(out1p) - v(out1n)) imag(v(out1p) - v(out1n))",
         # the input source only names the gain that ngspice refers inoise by; the bench refers onoise itself
-        f"  noise v(out1p, out1n) vinp lin {POINTS} $fa $fb",
-        "  setplot noise1", "  wrdata noise.dat onoise_spectrum",
-        "end", ".endc", ".end"]) + "\n"
-
-
-def _echoed(log, name):
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            try:
-                return float(words[2])
-            except ValueError:
-                raise SimulationError(f"unreadable line {line!r}") from None
-    raise SimulationError(f"the log prints no {name}")
+        f"noise v(out1p, out1n) vinp lin {POINTS} {low:.6e} {high:.6e}",
+        "setplot noise1", "wrdata noise.dat onoise_spectrum", ".endc", ".end"]) + "\n"
 
 
 def read_spectra(folder):
@@ -205,29 +183,27 @@ def tool_noise(corner, design, vddc, vddq, root="."):
     return model_noise(fit, design, point, vddc, vddq, response.fc, response.q)
 
 
-def measure_noise(corner, folder, netlist, header_path, root="."):
-    """Tuning codes, supplies and the in-band noise of the block from one run of the bench's deck."""
-    header = Path(header_path).read_text()
-    log = run_ngspice(noise_deck(header, netlist, Path(root).resolve()), folder, "noise", may_fail=("flo", "fhi"))
-    t0 = _echoed(log, "t0")
-    if abs(t0 - corner.temp) > 1e-6:
-        raise SimulationError(f"{folder}: the deck ran at {t0} C, not at the corner's {corner.temp} C")
-    tuned = {name: _echoed(log, name) for name in ("vddc_code", "vddq_code", "vddc", "vddq", "fc_tuned", "q_tuned")}
-    if not tuned["q_tuned"] > 1:
-        raise NoiseError(f"{folder}: the block tuned to Q {tuned['q_tuned']:g}, which has no -3 dB band")
-    frequency, gain, density = read_spectra(folder)
-    return tuned, in_band(frequency, gain, density)
+def measure_noise(bench, point):
+    """In-band noise of the block at the tuned codes, over a sweep centred on the tuned fc."""
+    if not point.q > 1:
+        raise NoiseError(f"{bench.folder}: the block tuned to Q {point.q:g}, which has no -3 dB band")
+    frequency = sweep(point.fc, point.q)
+    lines = bench_lines(bench.netlist, bench.design)
+    vddc, vddq = bench.corner.volts(point.code_c), bench.corner.volts(point.code_q)
+    run_ngspice(noise_deck(bench.header, lines, vddc, vddq, frequency[0], frequency[-1]), bench.folder, "noise")
+    frequency, gain, density = read_spectra(bench.folder)
+    return in_band(frequency, gain, density)
 
 
-def noise_bench(corner_name, folder, design_path, netlist, header_path, root="."):
+def noise_bench(bench, tuning, root="."):
     """The extracted block tuned as the tune bench tunes it, its in-band input-referred noise from .noise, and
     the tool's figure at the same supplies."""
-    corner = find_corner(corner_name)
-    design = load_biquad(design_path)
-    tuned, band = measure_noise(corner, folder, netlist, header_path, root)
-    model = tool_noise(corner, design, tuned["vddc"], tuned["vddq"], root)
-    return {**tuned, "band": band, "model": model,
-            "model_error_pct": 100 * abs(model.input_uvrms - band.input_uvrms) / band.input_uvrms}
+    point = tuning.point
+    band = measure_noise(bench, point)
+    vddc, vddq = bench.corner.volts(point.code_c), bench.corner.volts(point.code_q)
+    model = tool_noise(bench.corner, bench.design, vddc, vddq, root)
+    return {"vddc_code": point.code_c, "vddq_code": point.code_q, "vddc": vddc, "vddq": vddq, "band": band,
+            "model": model, "model_error_pct": 100 * abs(model.input_uvrms - band.input_uvrms) / band.input_uvrms}
 
 
 def print_noise(result):

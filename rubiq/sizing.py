@@ -7,62 +7,18 @@ import numpy as np
 from .biquad import PAIRS, Biquad
 from .fit import FitError, load_fit
 from .model import ModelError, biquad_point, mim_half, unit_of, wiring_matrix
+from .estimates import block_size, wiring_estimate
+from .hold import HoldError, design_hold, hold_rules
+from .noise import NoiseError, model_noise
+from .rules import GAIN_DB, MARGIN, Q_BAND, rules, window_margin
 from .tuning import _bisect, _polynomial, measure, tune
 
-MARGIN = 0.05  # V inside the knob window
-SIGMAS = 4
-POWER_MAX = 0.8e-3  # W, 20% under the specification
-GAIN_DB = (0.0, 2.0)
-A_CM_TUNED = 0.5
-A_CM_ANY = 1.0
-CF_OVER_PARASITIC = 2.5  # derived in doc/sizing.rst from the parasitic estimate's error
-Q_BAND = (8.0, 12.0)
 SWEEP_STEP = 0.1
 MAX_FINGERS = 64  # of one pair in the search; the sized design has 9 at most
-
-# extracted wiring per um of block width, from signoff extract of the block with supply straps, split
-# tracks and twisted buses (68.62 um wide): p-n coupling of each node, each net to the supplies, ground
-# and inputs, and between the nodes with the same and with the opposite sign
-WIRING = {"pn1": 34.81e-15, "pn2": 41.82e-15, "rest1": 24.26e-15, "rest2": 21.23e-15,
-          "same": 8.02e-15, "opposite": 9.14e-15}
-WIRING_WIDTH = 68.62
 
 
 class SizingError(ValueError):
     pass
-
-
-# RULE MARGINS
-
-def window_margin(value, low, high, inside=MARGIN):
-    """Distance of value from the nearer edge of [low + inside, high - inside]; negative outside."""
-    return min(value - (low + inside), (high - inside) - value)
-
-
-def upper_margin(value, limit):
-    return limit - value
-
-
-def lower_margin(value, limit):
-    return value - limit
-
-
-def band_margin(value, low, high):
-    return min(value - low, high - value)
-
-
-@dataclass
-class RuleResult:
-    rule: str
-    corner: str
-    value: float
-    limit: str
-    margin: float
-    unit: str
-
-    @property
-    def passed(self):
-        return self.margin >= 0
 
 
 def least_area(candidates):
@@ -70,25 +26,6 @@ def least_area(candidates):
     if not candidates:
         raise SizingError("no candidate to choose from")
     return min(candidates, key=lambda item: item[0])
-
-
-# WIRING AND AREA
-
-def block_size(design, kit=None):
-    from .layout import draw_biquad
-
-    drawing = draw_biquad(design, kit=kit)
-    box = drawing.cell.bbox()
-    return box.width() / 1000, box.height() / 1000
-
-
-def wiring_estimate(width_um):
-    w = {kind: farad * width_um / WIRING_WIDTH for kind, farad in WIRING.items()}
-    return [("out1p", "out1n", w["pn1"]), ("out2p", "out2n", w["pn2"]),
-            ("out1p", "vss", w["rest1"]), ("out1n", "vss", w["rest1"]),
-            ("out2p", "vss", w["rest2"]), ("out2n", "vss", w["rest2"]),
-            ("out1p", "out2p", w["same"]), ("out1n", "out2n", w["same"]),
-            ("out1p", "out2n", w["opposite"]), ("out1n", "out2p", w["opposite"])]
 
 
 # PREDICTION AT ONE CORNER
@@ -161,8 +98,6 @@ def _noise(fit, design, tuned, response):
     The paper's closed form (section 3.3, with gm1 squared) holds only for equal transconductors and a
     lossless node 2, so every pair's noise current is carried to node 1 through the model itself.
     """
-    from .noise import NoiseError, model_noise
-
     try:
         band = model_noise(fit, design, tuned.point, tuned.vddc, tuned.vddq, response.fc, response.q)
     except NoiseError:
@@ -247,6 +182,7 @@ class Prediction:
     vddq_span_codes: float = None
     fixed: bool = False  # both knobs at the floor of a one-point window; only the stability rules apply
     noise_pairs_uvrms: dict = None  # each pair's share of noise_uvrms
+    knob_slopes: dict = None  # fc and 1/Q per code of each knob, where the benches' search starts
 
 
 def predict_fixed(fit, design, corner, wiring):
@@ -264,6 +200,19 @@ def predict_fixed(fit, design, corner, wiring):
         cm2=point.cm2, dq_dvddq=none, vddq_span_mv=none, sigma_vddc_mv=none, sigma_vddq_mv=none,
         parasitic_ratio=none, q_budget={}, stable_at_floor=point.damping > 0, vddc_code=0, vddq_code=0,
         vddq_span_codes=none, fixed=True)
+
+
+def knob_slopes(fit, design, corner, vddc, vddq, wiring):
+    """fc (Hz) and 1/Q per code of each knob at the tuned supplies, by central differences of one code."""
+    step = corner.knob_step
+
+    def state(vc, vq):
+        return _polynomial(biquad_point(fit, design, vc, vq, cap_scale=corner.cap_scale, wiring=wiring))
+
+    along_c = [(a - b) / 2 for a, b in zip(state(vddc + step, vddq), state(vddc - step, vddq))]
+    along_q = [(a - b) / 2 for a, b in zip(state(vddc, vddq + step), state(vddc, vddq - step))]
+    return {"fc_per_code_c": along_c[0], "fc_per_code_q": along_q[0],
+            "inverse_q_per_code_c": along_c[1], "inverse_q_per_code_q": along_q[1]}
 
 
 def worst_a_cm(a_cm_at, vddqs):
@@ -323,59 +272,8 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
         parasitic_ratio=cf_over_parasitic(point.c, cf), q_budget=_q_budget(fit, design, corner, tuned, wiring),
         stable_at_floor=floor.point.damping > 0, vddc_code=tuned.code_c, vddq_code=tuned.code_q,
-        vddq_span_codes=abs(v12 - v8) / corner.knob_step)
-
-
-FC_REACH = 0.05  # the specification's fc_reach row, as a share of the target
-
-
-def unreached(prediction: Prediction, fc, q):
-    """Why a prediction did not reach its target on the knob grid, or an empty string."""
-    if prediction.fixed:
-        return ""
-    if not prediction.reached:
-        return prediction.note or "a knob ran out of its window"
-    if abs(prediction.fc - fc) > FC_REACH * fc:
-        return f"VDDC cannot set fc {fc / 1e6:g} MHz within 5% (fc {prediction.fc / 1e6:.4g} MHz at code {prediction.vddc_code})"
-    low, high = (Q_BAND[0] / 10 * q, Q_BAND[1] / 10 * q)
-    if not low <= prediction.q <= high:
-        return (f"VDDQ cannot set Q {q:g} within {low:g} to {high:g} on the knob grid "
-                f"(Q {prediction.q:.4g} at code {prediction.vddq_code})")
-    return ""
-
-
-def rules(prediction: Prediction, corner):
-    """Every sizing rule at one corner, as margins that are negative where the rule fails."""
-    p, low, high = prediction, corner.vknob_min, corner.vdd
-    name = corner.name
-    stable = RuleResult("stable_at_floor", name, 1.0 if p.stable_at_floor else 0.0, "T1 + T2 > 0 with VDDQ at the floor",
-                        1.0 if p.stable_at_floor else -1.0, "")
-    t1 = RuleResult("t1_positive", name, p.t1 * 1e6, "T1 > 0", lower_margin(p.t1 * 1e6, 0.0), "uS")
-    t2 = RuleResult("t2_positive", name, p.t2 * 1e6, "T2 > 0", lower_margin(p.t2 * 1e6, 0.0), "uS")
-    if p.fixed:
-        return [stable, t1, t2, RuleResult("a_cm_any_vddq", name, p.a_cm, f"A_cm < {A_CM_ANY} at the floor",
-                                           upper_margin(p.a_cm, A_CM_ANY) - 1e-9, "")]
-    return [
-        RuleResult("fc_window", name, p.vddc, f"VDDC in [{low + MARGIN:.2f}, {high - MARGIN:.2f}] V",
-                   window_margin(p.vddc, low, high) if p.reached else -1.0, "V"),
-        RuleResult("q_window", name, p.vddq, f"VDDQ in [{low + MARGIN:.2f}, {high - MARGIN:.2f}] V",
-                   window_margin(p.vddq, low, high) if p.reached else -1.0, "V"),
-        RuleResult("vddc_spread", name, SIGMAS * p.sigma_vddc_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
-                   upper_margin(SIGMAS * p.sigma_vddc_mv, 1e3 * MARGIN), "mV"),
-        RuleResult("vddq_spread", name, SIGMAS * p.sigma_vddq_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
-                   upper_margin(SIGMAS * p.sigma_vddq_mv, 1e3 * MARGIN), "mV"),
-        RuleResult("q_on_grid", name, p.q, f"Q {Q_BAND[0]:g} to {Q_BAND[1]:g} on the knob grid",
-                   band_margin(p.q, *Q_BAND), ""),
-        t1, t2,
-        RuleResult("a_cm_tuned", name, p.a_cm, f"A_cm <= {A_CM_TUNED}", upper_margin(p.a_cm, A_CM_TUNED), ""),
-        RuleResult("a_cm_any_vddq", name, p.a_cm_worst, f"A_cm < {A_CM_ANY} for VDDQ 0 to {high} V",
-                   upper_margin(p.a_cm_worst, A_CM_ANY) - 1e-9, ""),
-        RuleResult("power", name, p.power_mw, f"<= {1e3 * POWER_MAX:.1f} mW", upper_margin(p.power_mw, 1e3 * POWER_MAX), "mW"),
-        RuleResult("gain", name, p.gain_db, f"{GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB", band_margin(p.gain_db, *GAIN_DB), "dB"),
-        RuleResult("cf_over_parasitic", name, p.parasitic_ratio, f">= {CF_OVER_PARASITIC:g}",
-                   lower_margin(p.parasitic_ratio, CF_OVER_PARASITIC), ""),
-        stable,
-    ]
+        vddq_span_codes=abs(v12 - v8) / corner.knob_step,
+        knob_slopes=knob_slopes(fit, design, corner, tuned.vddc, tuned.vddq, wiring))
 
 
 def predict(design, corners, fit_dir, fc, q, kit=None, width_um=None):
@@ -499,8 +397,6 @@ def _evaluate(task):
     failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
     if not failed:
         # the hold after tuning is judged once the candidate meets every rule at its own temperature
-        from .hold import HoldError, design_hold, hold_rules
-
         try:
             _, held = design_hold(fit_dir, design, fc, q, wiring)
         except HoldError as error:

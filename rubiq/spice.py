@@ -62,6 +62,14 @@ def run_ngspice(deck_text, folder, name="deck", timeout=600, kit=None, may_fail=
     return log
 
 
+def cpu_seconds():
+    """User and system CPU of this process and of the simulations it waited for."""
+    import resource
+
+    return sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for part in ("ru_utime", "ru_stime"))
+
+
 def read_columns(path, columns):
     """Columns of an ngspice wrdata file; the scale column repeats before each vector and is dropped."""
     import numpy as np

@@ -4,43 +4,27 @@ from dataclasses import dataclass
 import numpy as np
 
 from .model import biquad_point
+from .response import signed_q
 
 
 @dataclass
 class Response:
-    fc: float  # frequency of the magnitude peak
+    fc: float  # geometric mean of the -3 dB edges
     q: float  # signed by the slope of the unwrapped phase at the peak
     gain_db: float
 
 
+MODEL_POINTS = 2000  # a decade, four times the benches' sweep
+
+
 def measure(point, guess=None):
-    """Peak frequency, signed Q and peak gain of the model response, as the benches measure them."""
+    """fc, signed Q and peak gain of the model response, read as the benches read a sweep."""
     guess = guess or point.w0 / (2 * math.pi)
-    low, high = 0.5 * guess, 2.0 * guess
-
-    def magnitude(f):
-        return abs(point.response(f)[0])
-
-    # coarse scan, then golden section around the largest sample
-    grid = np.geomspace(low, high, 241)
-    values = np.abs(point.response(grid))
-    k = int(np.argmax(values))
-    if k == 0 or k == len(grid) - 1:
+    frequency = guess * 10 ** (np.arange(-MODEL_POINTS * 0.3, MODEL_POINTS * 0.3 + 1) / MODEL_POINTS)
+    reading = signed_q(frequency, point.response(frequency))
+    if reading is None:
         return None
-    a, b = grid[k - 1], grid[k + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        c, d = b - ratio * (b - a), a + ratio * (b - a)
-        if magnitude(c) > magnitude(d):
-            b = d
-        else:
-            a = c
-    peak = (a + b) / 2
-    step = peak * 1e-5
-    phase = np.unwrap(np.angle(point.response([peak - step, peak, peak + step])))
-    slope = (phase[2] - phase[0]) / (2 * math.pi * 2 * step)
-    q = -2 * math.pi * peak * slope / 2
-    return Response(peak, float(q), float(20 * math.log10(magnitude(peak))))
+    return Response(reading.fc, reading.q, reading.gain_db)
 
 
 @dataclass

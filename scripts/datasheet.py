@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rubiq.response import signed_q
+
 PIN_ROLES = {
     "inp": "differential input, positive",
     "inn": "differential input, negative",
@@ -210,15 +212,6 @@ def heading(text, mark="-"):
     return f"{text}\n{mark * len(text)}"
 
 
-def seconds(text):
-    """A SPICE time such as 100n."""
-    match = re.fullmatch(r"([0-9.eE+-]+?)([munp]?)s?", text)
-    if not match:
-        raise DatasheetError(f"cannot read the time {text!r}")
-    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
-    return number(match.group(1), "a time") * scale
-
-
 # RUN
 
 class Run:
@@ -235,21 +228,10 @@ class Run:
         self.prediction = read_json(build / "rubiq" / "prediction.json")
         self.design = read_toml(root / "design" / "gmc_biquad.toml")
         self.corner_names = [c["name"] for c in self.corners]
-        self.check_inputs()
         self.statuses = self.row_statuses()
 
     def spec(self, *parts):
         return self.folder.joinpath("spec", *parts)
-
-    def check_inputs(self):
-        """Each file that the datasheet reads from the tree must be the one the run used."""
-        inputs = self.report.get("inputs", {})
-        for name in ("benches/powerup.inc",):
-            if name not in inputs:
-                raise DatasheetError(f"the report lists no {name} among its inputs")
-            digest = hashlib.sha256(need(self.root / name).read_bytes()).hexdigest()
-            if digest != inputs[name]:
-                raise DatasheetError(f"{self.root / name} differs from the file the run used")
 
     def row_statuses(self):
         """Status of each row from the spec table, checked against the report."""
@@ -368,18 +350,16 @@ def supplies(run):
     floor, step, ceiling, hold = floors.pop(), steps.pop(), ceilings.pop(), holds.pop()
     codes = int(math.floor((ceiling - floor) / step + 1e-6))
 
-    text = need(run.root / "benches" / "powerup.inc").read_text()
-    ramps = {}
-    for supply in ("vc", "vq"):
-        for match in re.finditer(rf"alter @{supply}\[pwl\] = \[([^\]]*)\]", text):
-            ramps.setdefault(supply, []).append([w for w in match.group(1).split()])
-    if len(ramps.get("vc", [])) != 2 or len(ramps.get("vq", [])) != 2:
-        raise DatasheetError("benches/powerup.inc: cannot read the two supply orders")
-    lead = ramps["vc"][0]
-    late = ramps["vq"][0]
-    if len(lead) != 4 or len(late) != 6:
-        raise DatasheetError("benches/powerup.inc: cannot read the supply ramps")
-    ramp, delay = seconds(lead[2]), seconds(late[2])
+    # the power-up timing as the startup bench printed it, which every run must agree on
+    timing = {}
+    for folder in run.bench_runs("startup").values():
+        path = run.log_of(folder)
+        log = read_log(path)
+        timing.setdefault(tuple(log_value(log, key, path) for key in ("ramp_ns", "stagger_ns", "kick_ns", "stop_ns")),
+                          folder)
+    if len(timing) != 1:
+        raise DatasheetError(f"{run.spec('startup')}: the runs differ in their power-up timing, or there is none")
+    ramp, delay, kick, stop = next(iter(timing))
 
     law = run.design["gmc_biquad"].get("hold")
     if not isinstance(law, dict) or not len(law["nodes"]) == len(law["kc"]) == len(law["kq"]):
@@ -395,9 +375,9 @@ def supplies(run):
                ("VSS", "0 V", "", "")]), "",
         f"Both knob supplies come from regulators on a grid of {fmt(step * 1e3)} mV, counted in codes from "
         f"vknob_min = {fmt(floor)} V up to the vdd of the specification's corners.", "",
-        f"Either supply may come up first. The power-up bench ramps both from 0 V in {fmt(ramp * 1e9)} ns, once "
-        f"with VDDC first and VDDQ {fmt(delay * 1e9)} ns later and once the other way round, and judges the worse "
-        f"order. {startup_outcome(run)} No power-up waveform is drawn here, because the startup bench writes none. It "
+        f"Either supply may come up first. The power-up bench ramps both from 0 V in {fmt(ramp)} ns, once "
+        f"with VDDC first and VDDQ {fmt(delay)} ns later and once the other way round, kicks the block at "
+        f"{fmt(kick)} ns and runs to {fmt(stop)} ns, and judges the worse order. {startup_outcome(run)} No power-up waveform is drawn here, because the startup bench writes none. It "
         f"would have to write the node voltages of both supply orders at the worst corner.", "",
         heading("Temperature law", "^"), "",
         "Once tuned at a die temperature T0, the tuning controller moves both knobs with the die temperature, "
@@ -422,15 +402,31 @@ def tuning(run, hold, step, floor, codes):
     return "\n".join([
         heading("Tuning"), "",
         f"At power-up the tuning controller sets both knobs by codes from {fmt(floor)} V in steps of "
-        f"{fmt(step * 1e3)} mV (codes 0 to {codes}). It runs four passes, each a bisection of one knob's codes with "
-        f"the other held: the VDDC code on the centre frequency (with VDDQ on the same code), the VDDQ code on Q, "
-        f"then both once more. Each pass ends on the nearer of the two codes around the target "
-        f"({fmt(target['fc'] / 1e6)} MHz, Q {fmt(target['q'])}), or on the code at the window edge where the target "
-        f"lies outside the window. The centre frequency is the geometric mean of the -3 dB points and Q is signed "
-        f"by the phase slope, so a right-half-plane pole pair or a latched node reads as a negative Q.", "",
+        f"{fmt(step * 1e3)} mV (codes 0 to {codes}). It starts from the codes that ``rubiq predict`` gives for the "
+        f"die's corner and steps both knobs at once with the tool's knob slopes, the VDDC code rounded first and the "
+        f"VDDQ code then taken for Q at that VDDC code. It ends once both neighbour codes of each knob are measured "
+        f"and none lies nearer the target ({fmt(target['fc'] / 1e6)} MHz for VDDC, Q {fmt(target['q'])} for VDDQ). "
+        f"Where that takes more than eight moves, or the tool's codes lie outside the window, it bisects the whole "
+        f"window instead: four passes, the VDDC code on the centre frequency (with VDDQ on the same code), the VDDQ "
+        f"code on Q, then both once more. The centre frequency is the geometric mean of the -3 dB points and Q is "
+        f"signed by the phase slope, so a right-half-plane pole pair or a latched node reads as a negative Q. "
+        f"{sweep_counts(run)}", "",
         f"After tuning, the controller follows the temperature law. **It must retune once the die temperature has "
         f"moved by {fmt(hold)} C since the last tuning**, because the specification holds Q on the law over that "
         f"range only. {wide_outcome(run)}", ""])
+
+
+def sweep_counts(run):
+    counts = []
+    for name, folder in run.bench_runs("tune").items():
+        path = run.log_of(folder)
+        log = read_log(path)
+        counts.append((name, int(log_value(log, "ac_sweeps", path)), int(log_value(log, "fallback", path))))
+    if not counts:
+        raise DatasheetError(f"{run.spec('tune')}: no tuning run")
+    fell = [name for name, _, fallback in counts if fallback]
+    text = ("The tune bench measured " + ", ".join(f"{count} AC sweeps at {name}" for name, count, _ in counts) + ".")
+    return text + (f" It bisected at {', '.join(fell)}." if fell else "")
 
 
 def wide_outcome(run):
@@ -858,18 +854,6 @@ def hold_points_index(log):
     return dict(enumerate(sorted(points))), points
 
 
-def peak(frequency, response):
-    """Frequency of the magnitude peak and Q from the phase slope there, as the hold bench measures them."""
-    magnitude = np.abs(response)
-    k = int(np.argmax(magnitude))
-    if k == 0 or k == len(magnitude) - 1:
-        return None, None
-    phase = np.unwrap(np.angle(response))
-    omega = 2 * math.pi * frequency
-    slope = (phase[k + 1] - phase[k - 1]) / (omega[k + 1] - omega[k - 1])
-    return float(frequency[k]), float(-omega[k] * slope / 2)
-
-
 def hold_response(log):
     """The hold bench's AC response at T0 and the tuned codes, or None where no point lies there. The file is
     checked against the fc and Q that the log prints for it, so a wrong index cannot pass."""
@@ -880,7 +864,8 @@ def hold_response(log):
         return None
     path = log["folder"] / f"point{key}.dat"
     frequency, response = read_columns(path)
-    fc, q = peak(frequency, response)
+    reading = signed_q(frequency, response)
+    fc, q = (reading.fc, reading.q) if reading else (None, None)
     printed = points[tuned]
     if fc is None or abs(fc / 1e6 - printed["fc_mhz"]) > 1e-4 or abs(q - printed["q"]) > 1e-4:
         raise DatasheetError(f"{path}: peak at {fc} Hz with Q {q}, but the log prints {printed['fc_mhz']} MHz and "

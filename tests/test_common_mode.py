@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rubiq.benches import replica
+from rubiq.search import replica
 from rubiq.biquad import PAIRS
 from rubiq.corners import find_corner
 from rubiq.design import load_biquad

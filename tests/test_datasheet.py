@@ -68,7 +68,18 @@ def test_every_section_and_plot(tree):
     # what no run writes is named, never drawn
     assert "startup bench writes none" in text
     assert "(the law off) is written by no bench" in text
+
+
+def test_response_without_noise_or_hold_point_is_not_drawn(tree):
+    # without the noise bench the response comes from the hold bench's point at T0, which is gone at tt
+    shutil.rmtree(tree / RUN / "spec" / "noise")
+    for path in (tree / RUN / "spec" / "hold" / "tt").glob("point*.dat"):
+        path.unlink()
+    code, out = generate(tree)
+    assert code == 0
+    text = out.read_text()
     assert "at tt, so it is not drawn there" in text
+    assert "The noise bench was not part of this run" in text
 
 
 def test_table_values_are_the_run_values(tree):
@@ -80,7 +91,7 @@ def test_table_values_are_the_run_values(tree):
 
     # the spread of the samples is taken from the samples' own logs
     vddq = [float(datasheet.read_log(path)["vddq"])
-            for path in (tree / RUN / "spec" / "startup").glob("tt_sample_*/run.log")]
+            for path in (tree / RUN / "spec" / "startup").glob("tt_sample_*/command.log")]
     sigma = np.std(np.array(vddq) * 1e3, ddof=1)
     assert re.search(rf"^tt +VDDQ, mV +30 .* {datasheet.fmt(sigma, 3)} +1064 +6\.26$", text, re.MULTILINE)
 
@@ -88,9 +99,33 @@ def test_table_values_are_the_run_values(tree):
 def test_missed_stretch_row_is_shown_missed(tree):
     _, out = generate(tree)
     text = out.read_text()
-    assert re.search(r"^q_wide_low +ff_hot +5\.3379 +-2\.662 +missed \(stretch\)$", text, re.MULTILINE)
+    assert re.search(r"^q_wide_low +ff_hot +5\.3953 +-2\.605 +missed \(stretch\)$", text, re.MULTILINE)
+
+
+def test_stretch_row_without_a_value_is_shown_not_measured(tree):
+    # the run as it would read had every iip3 run failed
+    report_path, table_path, values_path = (tree / RUN / "report.json", tree / RUN / "spec" / "table.md",
+                                            tree / RUN / "spec" / "values.csv")
+    report = json.loads(report_path.read_text())
+    notes = report["checks"]["spec"]["notes"]
+    reason = "4 of 4 runs gave no value: at tt, the command of bench iip3 exited with 1"
+    report["checks"]["spec"]["notes"] = [f"stretch row iip3, not measured: {reason}" if note.startswith("stretch row iip3,")
+                                         else note for note in notes]
+    report_path.write_text(json.dumps(report))
+    lines = [line for line in table_path.read_text().splitlines(True)]
+    row = next(k for k, line in enumerate(lines) if line.startswith("| in-band two-tone IIP3"))
+    cells = lines[row].split("|")
+    cells[-2] = " not measured (stretch) "
+    lines[row] = "|".join(cells)
+    table_path.write_text("".join(lines))
+    values_path.write_text("".join(line for line in values_path.read_text().splitlines(True)
+                                   if not line.startswith("iip3,")))
+    shutil.rmtree(tree / RUN / "spec" / "iip3")
+    code, out = generate(tree)
+    assert code == 0
+    text = out.read_text()
     assert re.search(r"^iip3 +at least -10 dBV +not measured \(stretch\)$", text, re.MULTILINE)
-    assert "Row iip3 was not measured in this run (there is no [[bench]] named iip3 yet)." in text
+    assert f"Row iip3 was not measured in this run ({reason})." in text
 
 
 # BROKEN RUNS
@@ -136,14 +171,14 @@ def test_values_missing_a_row_fails(tree, capsys):
 
 def test_garbled_value_fails(tree, capsys):
     path = tree / RUN / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("power,ss_hot,0.670892,", "power,ss_hot,0.67O892,"))
-    fails(tree, capsys, "values.csv line", "'0.67O892'")
+    path.write_text(path.read_text().replace("power,ss_hot,0.67089,", "power,ss_hot,0.67O89,"))
+    fails(tree, capsys, "values.csv line", "'0.67O89'")
 
 
 def test_garbled_log_value_fails(tree, capsys):
-    path = tree / RUN / "spec" / "tune" / "ss_cold" / "run.log"
-    path.write_text(path.read_text().replace("q = 10.0723", "q = 10.07.23"))
-    fails(tree, capsys, "tune/ss_cold/run.log: q")
+    path = tree / RUN / "spec" / "tune" / "ss_cold" / "command.log"
+    path.write_text(path.read_text().replace("q = 10.0661", "q = 10.06.61"))
+    fails(tree, capsys, "tune/ss_cold/command.log: q")
 
 
 def test_garbled_limit_fails(tree, capsys):
@@ -155,7 +190,7 @@ def test_garbled_limit_fails(tree, capsys):
 def test_status_against_values_fails(tree, capsys):
     # the table and report say met, but one corner lies past the limit
     path = tree / RUN / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("power,ss_hot,0.670892,", "power,ss_hot,1.000001,"))
+    path.write_text(path.read_text().replace("power,ss_hot,0.67089,", "power,ss_hot,1.000001,"))
     fails(tree, capsys, "row power is met in the report")
 
 
@@ -180,7 +215,8 @@ def test_sample_short_of_the_configuration_fails(tree, capsys):
 
 
 def test_foreign_hold_point_fails(tree, capsys):
-    # another point's response in the file of the point at T0
+    # another point's response in the file of the point at T0, which draws the response where no noise bench ran
+    shutil.rmtree(tree / RUN / "spec" / "noise")
     folder = tree / RUN / "spec" / "hold" / "ss_hot"
     path = next(folder.glob("point*.dat"))
     data = np.loadtxt(path)
@@ -190,10 +226,10 @@ def test_foreign_hold_point_fails(tree, capsys):
     fails(tree, capsys, str(path.name), "but the log prints")
 
 
-def test_powerup_deck_not_the_run_one_fails(tree, capsys):
-    path = tree / "benches" / "powerup.inc"
-    path.write_text(path.read_text().replace("100n", "200n"))
-    fails(tree, capsys, "differs from the file the run used")
+def test_startup_runs_of_another_timing_fail(tree, capsys):
+    path = tree / RUN / "spec" / "startup" / "tt_sample_7" / "command.log"
+    path.write_text(path.read_text().replace("kick_ns = 300", "kick_ns = 250"))
+    fails(tree, capsys, "the runs differ in their power-up timing")
 
 
 # MEASURES
@@ -232,10 +268,10 @@ def test_crossings_on_the_same_extraction(tree):
     assert code == 0
     text = out.read_text()
     log = datasheet.read_log(tree / "crossings" / "gmc_biquad_crossings.sim.tune" / "spec" / "tune" / "ff_cold"
-                             / "run.log")
+                             / "command.log")
     assert re.search(rf"^ff_cold +ff +-40 +bcs +{log['vddc'][:5]} \(72\) .* {re.escape(log['fc_error_pct'])} ", text,
                      re.MULTILINE)
-    assert "Rows missed in the crossing runs: fc_reach at ff_hot_floor (21.85 %)." in text
+    assert "Rows missed in the crossing runs: fc_reach at ff_hot_floor (21.849 %)." in text
 
 
 def test_crossings_on_another_extraction_are_left_out(tree):

@@ -13,7 +13,8 @@ from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import load_fit
 from rubiq.netlist import base_net, read_subckts, spice_number
-from rubiq.sizing import block_size, floor_boundary, wiring_estimate
+from rubiq.estimates import block_size, wiring_estimate
+from rubiq.sizing import floor_boundary
 
 ROOT = Path(__file__).parent.parent
 PATCH = ROOT / "tests" / "faults" / "wide_gain_boost.patch"

@@ -3,12 +3,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rubiq.benches import _echoed, _tagged, worst_point
+from rubiq.benches import worst_point
 from rubiq.corners import locked_corners
 from rubiq.design import DesignError, load_biquad
-from rubiq.hold import (BUDGET_SHARE, CornerHold, HoldPoint, Law, band_figures, hold_points, hold_range, hold_rules,
-                        law_codes, read_law, step_temperatures, write_law)
-from rubiq.spice import SimulationError
+from rubiq.hold import BUDGET_SHARE, CornerHold, HoldPoint, band_figures, hold_rules
+from rubiq.law import Law, hold_points, hold_range, law_codes, read_law, step_temperatures, write_law
 
 TT = locked_corners()[0]
 DESIGN = "design/gmc_biquad.toml"
@@ -162,30 +161,13 @@ def test_missing_or_garbled_law_fails(tmp_path, table):
         read_law(path)
 
 
-# BENCH LOG
-
-def test_tagged_values_in_point_order():
-    assert _tagged("held 1 2.5\nheld 0 0.5\nother 0 9\n", "held", 2) == [0.5, 2.5]
-
-
-@pytest.mark.parametrize("log", ["held 0 0.5\n", "held 0 0.5\nheld 1 nonsense\n", ""])
-def test_missing_or_garbled_point_fails(log):
-    with pytest.raises(SimulationError):
-        _tagged(log, "held", 2)
-
-
-def test_missing_echo_fails():
-    assert _echoed("t0 = 27\n", "t0") == 27.0
-    with pytest.raises(SimulationError):
-        _echoed("vddc_code = 3\n", "t0")
-
-
 # dQ/dT OF THE MODEL AGAINST NGSPICE
 
 def test_model_dq_dt_against_ngspice(tmp_path, kit):
     """One point: tt, knobs held at the model's tuned codes, schematic netlist (no wiring), 25 C and 29 C."""
-    from rubiq.benches import HOLD_SWEEP, replica
-    from rubiq.boundary import signed_q
+    from rubiq.benches import HOLD_BAND
+    from rubiq.search import replica
+    from rubiq.response import signed_q
     from rubiq.hold import dq_dt, hold_fits
     from rubiq.spice import read_columns, run_ngspice
     from rubiq.tuning import tune
@@ -203,13 +185,13 @@ def test_model_dq_dt_against_ngspice(tmp_path, kit):
              "Vinp inp vcm dc 0 ac 0.5", "Vinn inn vcm dc 0 ac 0.5 180",
              "Xdut inp inn out1p out1n out2p out2n vddc vddq 0 gmc_biquad", ".control"]
     for k, t in enumerate((TT.temp - 2, TT.temp + 2)):
-        lines += [f"option temp={t}", "op", f"ac dec {HOLD_SWEEP[2]} {HOLD_SWEEP[0]:g} {HOLD_SWEEP[1]:g}",
+        lines += [f"option temp={t}", "op", f"ac dec 500 {HOLD_BAND[0] * 100e6:g} {HOLD_BAND[1] * 100e6:g}",
                   f"wrdata t{k}.dat real(v(out1p)-v(out1n)) imag(v(out1p)-v(out1n))", "destroy all"]
     run_ngspice("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path, "dqdt", kit=kit)
     qs = []
     for k in (0, 1):
         frequency, data = read_columns(tmp_path / f"t{k}.dat", 2)
-        qs.append(signed_q(frequency, data[:, 0] + 1j * data[:, 1])[0])
+        qs.append(signed_q(frequency, data[:, 0] + 1j * data[:, 1]).q)
     spice = (qs[1] - qs[0]) / 4.0
     print(f"dQ/dT tt: model {model:+.5f}, ngspice {spice:+.5f} per C")
     # same sign, and close enough to catch a factor of 2

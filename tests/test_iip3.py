@@ -32,12 +32,15 @@ def test_tones_on_the_bins_around_the_target():
     assert [p * plan.bin_hz for p in plan.products] == pytest.approx([95e6, 105e6])
 
 
-@pytest.mark.parametrize("centre, passed", [(992, True), (993, False)])
-def test_tones_and_floor_bins_either_side_of_the_window_edge(centre, passed):
-    # at Q 1000 the tones sit one bin either side of the centre, and the floor is read up to 7 bins above it
-    fc = centre / (plan_tones(100e6, 10).window * plan_tones(100e6, 10).step)
+@pytest.mark.parametrize("below_edge, passed", [(8, True), (7, False)])
+def test_tones_and_floor_bins_either_side_of_the_window_edge(below_edge, passed):
+    # at Q 1000 the tones sit one bin either side of the centre, and the floor is read up to 7 bins above it,
+    # which must stay under the last bin of the window, window / 2 - 1 (1499 at 3000 samples)
+    window = plan_tones(100e6, 10).window
+    centre = window // 2 - below_edge
+    fc = centre / (window * plan_tones(100e6, 10).step)
     if passed:
-        assert plan_tones(fc, 1000).products[1] + 4 == 999
+        assert plan_tones(fc, 1000).products[1] + 4 == window // 2 - 1
     else:
         with pytest.raises(SimulationError):
             plan_tones(fc, 1000)

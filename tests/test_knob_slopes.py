@@ -4,13 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rubiq.benches import replica
-from rubiq.boundary import signed_q
+from rubiq.search import replica
+from rubiq.response import signed_q
 from rubiq.corners import find_corner
 from rubiq.design import load_biquad, read_target
 from rubiq.fit import load_fit
 from rubiq.model import biquad_point, crossing, unit_of
-from rubiq.sizing import Q_BAND, predict_corner
+from rubiq.rules import Q_BAND
+from rubiq.sizing import predict_corner
 from rubiq.spice import SimulationError, biquad_netlist, read_columns, run_ngspice
 from rubiq.tuning import _polynomial
 
@@ -32,10 +33,10 @@ GAP_WINDOW = 0.05  # V, trip points of the fit that the Q budget takes its gm ga
 def simulated_q(path):
     """Signed Q of the differential response in one wrdata file; a sweep without a peak inside fails."""
     frequency, data = read_columns(path, 2)
-    q, _ = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
-    if q is None:
+    reading = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+    if reading is None:
         raise SimulationError(f"{path}: no resonance peak inside {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return q
+    return reading.q
 
 
 def vddq_at(volts, qs, level):

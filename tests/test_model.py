@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rubiq.boundary import signed_q
+from rubiq.response import signed_q
 from rubiq.corners import CornerError, find_corner, fit_corners, locked_corners
 from rubiq.design import load_biquad
 from rubiq.fit import FitError, fit_corner, load_fit
@@ -152,14 +152,14 @@ def test_signed_q_of_behavioural_biquad(q):
     s = 2j * math.pi * frequency
     w0 = 2 * math.pi * 1e8
     response = -s * w0 / (s * s + s * w0 / q + w0 * w0)
-    measured, peak = signed_q(frequency, response)
-    assert measured == pytest.approx(q, rel=0.02)
-    assert peak == pytest.approx(1e8, rel=0.01)
+    reading = signed_q(frequency, response)
+    assert reading.q == pytest.approx(q, rel=0.02)
+    assert reading.fc == pytest.approx(1e8, rel=0.01)
 
 
 def test_signed_q_without_peak():
     frequency = np.logspace(7, 9, 100)
-    assert signed_q(frequency, 1 / (1 + 1j * frequency / 1e6)) == (None, None)
+    assert signed_q(frequency, 1 / (1 + 1j * frequency / 1e6)) is None
 
 
 # INPUTS

@@ -6,16 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rubiq.benches import replica
+from rubiq.search import replica
 from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import BOLTZMANN, load_fit
 from rubiq.model import BiquadPoint, biquad_point
-from rubiq.noise import (POINTS, NoiseError, _echoed, closed_form, in_band, measure_noise, model_noise,
+from rubiq.noise import (POINTS, NoiseError, closed_form, in_band, measure_noise, model_noise,
                          node_transfer, read_spectra, sweep)
+from rubiq.search import printed, tune_block
 from rubiq.sizing import _noise
 from rubiq.spice import SimulationError, biquad_netlist, read_columns, run_ngspice
 from rubiq.tuning import Tuned, measure
+from standins import grid_slopes, standin_setup, write_prediction
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -161,7 +163,6 @@ def test_node_two_passes_through_gm4(gm3_scale):
 
 # THE BENCH'S DECK ON A STAND-IN
 
-KIT_PARAMS = ".param vknob_min = 0.8 vdd = 1.32 knob_step = 2e-3 fc_target = 100e6 q_target = 10"
 GM0 = 2 * math.pi * 100e6 * 1e-12
 GM1 = 1e-4
 NOISY = (50e3, 200e3)  # ohm, the only noise of the stand-in: a resistor on node 1 and one on node 2
@@ -184,21 +185,18 @@ def standin_block(vc0=1.0501, vq0=1.1006, slope=3.7):
             f"B2 out2p vss I = -{1 / r2:.6e} * v(out2p) - {gm} * v(out1p)", ".ends"]
 
 
-def standin_bench(folder, kit):
-    root = folder / "root"
-    (root / "build" / "netlist").mkdir(parents=True)
-    lines = ["* stand-in testbench", KIT_PARAMS, ".subckt replica vcm vdd", "Vr vcm 0 0.6", ".ends"]
-    (root / "build" / "netlist" / "testbench.spice").write_text("\n".join(lines) + "\n")
-    (root / "benches").symlink_to(ROOT / "benches")
-    netlist = folder / "block.spice"
-    netlist.write_text("\n".join(["* stand-in block", *standin_block()]) + "\n")
-    header = folder / "header.spice"
-    header.write_text(".temp 27\n")
-    return measure_noise(TT, folder / "run", netlist, header, root)
+def standin_bench(folder):
+    """The noise bench's search and deck on the stand-in, started from its own codes and knob slopes."""
+    bench = standin_setup(folder, standin_block())
+    prediction = write_prediction(folder / "prediction.json", 125, 150, grid_slopes())
+    tuning = tune_block(bench, prediction)
+    point = tuning.point
+    tuned = {"vddc": TT.volts(point.code_c), "vddq": TT.volts(point.code_q)}
+    return tuned, measure_noise(bench, point)
 
 
 def test_bench_deck_against_hand_values(tmp_path, kit):
-    tuned, band = standin_bench(tmp_path, kit)
+    tuned, band = standin_bench(tmp_path)
     gm = GM0 * (tuned["vddc"] - 0.5) / (1.0501 - 0.5)
     damping = GM0 * (0.1 - 3.7 * (tuned["vddq"] - 1.1006))
     f0, bandwidth = gm / (2 * math.pi * 1e-12), damping / (2 * math.pi * 1e-12)
@@ -321,4 +319,4 @@ def test_good_output_reads(tmp_path):
 def test_unusable_log_fails(name, message):
     log = (CASES / "noise_log_garbled.txt").read_text()
     with pytest.raises(SimulationError, match=message):
-        _echoed(log, name)
+        printed(log, ["vddc", name])

@@ -6,16 +6,16 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rubiq.boundary import signed_q
+from rubiq.response import signed_q
 from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import FitError
 from rubiq.model import BiquadPoint
 from rubiq import model, sizing, tuning
 from rubiq.model import ModelError
-from rubiq.sizing import (Prediction, RuleResult, SizingError, band_margin, cf_over_parasitic, failure_text,
-                          keep_closest, least_area, lower_margin, predict, rules, upper_margin, window_balance,
-                          window_margin, worst_a_cm, worst_results)
+from rubiq.rules import RuleResult, band_margin, lower_margin, rules, upper_margin, window_margin
+from rubiq.sizing import (Prediction, SizingError, cf_over_parasitic, failure_text, keep_closest, least_area, predict,
+                          window_balance, worst_a_cm, worst_results)
 from rubiq.spice import read_columns, run_ngspice
 from rubiq.tuning import _polynomial, measure, nearest_code
 
@@ -224,7 +224,8 @@ def _point(t, coupling=0.0):
 def test_signed_q_on_behavioural_biquad(tmp_path, kit, sign):
     # T1 + T2 = +-gm/10 gives Q = +-10 (w0 = 99.5 MHz)
     point = _point(sign * 1e-3 / 20)
-    q, fc = simulated_q(point, tmp_path, kit)
+    reading = simulated_q(point, tmp_path, kit)
+    q, fc = reading.q, reading.fc
     assert q == pytest.approx(sign * 10.0, rel=0.02)
     assert fc == pytest.approx(point.w0 / (2 * math.pi), rel=0.01)
     assert measure(point).q == pytest.approx(q, rel=0.02)
@@ -233,7 +234,7 @@ def test_signed_q_on_behavioural_biquad(tmp_path, kit, sign):
 def test_excess_phase_against_ngspice(tmp_path, kit):
     # gate-drain coupling of 12 fF on a 1 mS loop: the lag moves Q from 10 to about 11.8
     point = _point(1e-3 / 20, coupling=12e-15)
-    q, _ = simulated_q(point, tmp_path, kit)
+    q = simulated_q(point, tmp_path, kit).q
     model = _polynomial(point)[1]
     assert 1 / model == pytest.approx(q, rel=0.02)
     # the term left out, doubled or taken Q times too large misses by far more than the tolerance

@@ -6,13 +6,14 @@ import numpy as np
 import pytest
 
 from rubiq import fit as fitting
-from rubiq.boundary import signed_q
+from rubiq.response import signed_q
 from rubiq.corners import find_corner
 from rubiq.design import load_biquad
 from rubiq.fit import FitError, load_fit
 from rubiq.model import unit_of
 from rubiq import sizing
-from rubiq.sizing import Prediction, _mismatch_sigma, _spreads, rules
+from rubiq.rules import rules
+from rubiq.sizing import Prediction, _mismatch_sigma, _spreads
 from rubiq.spice import SimulationError, biquad_netlist, read_columns, run_ngspice
 from rubiq.tuning import Tuned, tune
 
@@ -48,18 +49,13 @@ def response_lines(vddc, vddq, name):
 
 
 def log_fc_and_inverse_q(path):
-    """log fc from a parabola through the three samples at the peak of the magnitude in dB, and 1/Q signed by
-    the phase slope; a sweep without a peak inside fails."""
+    """log fc at the interpolated peak of the magnitude and 1/Q signed by the phase slope; a sweep without a
+    peak inside fails."""
     frequency, data = read_columns(path, 2)
-    response = data[:, 0] + 1j * data[:, 1]
-    q, _ = signed_q(frequency, response)
-    if q is None:
+    reading = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+    if reading is None:
         raise SimulationError(f"{path}: no resonance peak inside {frequency[0]:g} to {frequency[-1]:g} Hz")
-    level = 20 * np.log10(np.abs(response))
-    k = int(np.argmax(level))
-    low, mid, high = level[k - 1: k + 2]
-    shift = 0.5 * (low - high) / (low - 2 * mid + high)
-    return np.array([math.log(frequency[k] + shift * (frequency[1] - frequency[0])), 1 / q])
+    return np.array([math.log(reading.peak), 1 / reading.q])
 
 
 def knob_spreads(states, slopes):
