@@ -38,8 +38,9 @@ Rounding both parts of the joint step on their own moved VDDQ at ff_hot to
 make up for a VDDC move that the rounding had dropped, and cost three extra
 sweeps.
 
-Once a step leaves the codes where they are, the search measures both
-neighbour codes of each knob in one deck. It ends when neither VDDC neighbour
+Once a Newton step no longer moves the codes, or would return to codes
+already measured, the search measures both neighbour codes of each knob in
+one deck. It ends when neither VDDC neighbour
 lies nearer 100 MHz and neither VDDQ neighbour nearer Q 10, so it ends on the
 nearest code of each knob and proves it. Of two Q values, any positive one
 lies nearer than any negative one, and of two negative ones the more damped.
@@ -113,7 +114,8 @@ Checks of the search and the reading
 At one point the search was compared with the bisection as a second
 simulation. The bisection is benches/tuning.inc as it stood at commit
 9af5235, run as that revision's tune deck, and the search is ``rubiq bench
-tune`` of this revision. Both ran on the same extracted netlist of the block,
+tune`` as commit c5176aa holds it, run from the working tree before that
+commit. Both ran on the same extracted netlist of the block,
 with the headers of signoff's runs at tt, ss_cold and the first two mismatch
 samples at tt (seeds 1 and 2):
 
@@ -168,30 +170,43 @@ bench's as_printed and signoff judges them as printed (design review R25).
 Results
 -------
 
-``signoff run signoff/gmc_biquad.toml`` on the sized design (0.3/0.6 um finger
-at L = 0.25 um), extracted with wire resistance, gave:
+``.ci/run`` on a clean clone of commit c5176aa, held to two cores, ran
+``signoff run signoff/gmc_biquad.toml`` on the sized design (0.3/0.6 um
+finger at L = 0.25 um), extracted with wire resistance:
 
-=========  =============  =============  ========  ======  =======  ========  ===========  ===========
-corner     VDDC (code)    VDDQ (code)    fc error  Q       power    gain      ringing      CM shift
-=========  =============  =============  ========  ======  =======  ========  ===========  ===========
-tt         1.076 (138)    1.066 (133)    0.208%    10.236  0.370    1.17 dB   2.0e-6 mV    0.0004 mV
-ss_cold    1.234 (217)    1.218 (209)    0.247%    10.078  0.402    1.04 dB   1.6e-6 mV    1e-13 mV
-ff_hot     0.888 (44)     0.894 (47)     0.209%    9.744   0.355    0.74 dB   1.3e-6 mV    0.0003 mV
-ss_hot     1.230 (215)    1.224 (212)    0.051%    9.937   0.671    0.91 dB   1.4e-6 mV    0.0005 mV
-=========  =============  =============  ========  ======  =======  ========  ===========  ===========
+=========  =============  =============  ========  ======  =======  ========  ======  ===========  ==========  ===========
+corner     VDDC (code)    VDDQ (code)    fc error  Q       power    gain      sweeps  ringing      settled     CM shift
+=========  =============  =============  ========  ======  =======  ========  ======  ===========  ==========  ===========
+tt         1.076 (138)    1.066 (133)    0.229%    10.230  0.370    1.17 dB   5       8.8e-4 mV    0.017 mV    2.1e-5 mV
+ss_cold    1.234 (217)    1.218 (209)    0.268%    10.066  0.402    1.03 dB   5       7.7e-4 mV    0.029 mV    4.5e-5 mV
+ff_hot     0.888 (44)     0.894 (47)     0.231%    9.737   0.355    0.73 dB   5       6.9e-4 mV    0.009 mV    1.5e-5 mV
+ss_hot     1.230 (215)    1.224 (212)    0.030%    9.932   0.671    0.90 dB   6       6.7e-4 mV    0.007 mV    4.7e-5 mV
+=========  =============  =============  ========  ======  =======  ========  ======  ===========  ==========  ===========
 
-Supplies are in V and power in mW. The bench ends on the tool's codes at
-ff_hot, one VDDQ code above them at tt and ss_cold, and two VDDC and three
-VDDQ codes above them at ss_hot (doc/sizing.rst). Q lies within half a code
-of 10, which at these sizes is 0.1 to 0.3 of Q.
+Supplies are in V and power in mW. sweeps is the tune bench's count of AC
+sweeps, settled the startup bench's settle_mv. The codes are those that the
+bisection of the previous revision ended on, and the search started from the
+tool's codes: on them at ff_hot, one VDDQ code below at tt and ss_cold, and
+two VDDC and three VDDQ codes below at ss_hot (doc/sizing.rst). Q lies within
+half a code of 10, which at these sizes is 0.1 to 0.3 of Q. The ringing now
+reads some hundred times the nanovolts of the previous revision, because it
+is read 305 to 382 ns after the kick instead of 500 to 700 ns.
 
 Over the 30 mismatch samples at tt of the same run every sample tuned to Q
-between 9.66 and 10.33 and settled, with ringing under 3.5e-6 mV, a
-common-mode shift under 0.0005 mV and a held differential output of 1.4 to
-17.0 mV. The tuned VDDC ranged from 1.070 to 1.084 V (sigma 2.7 mV) and VDDQ
-from 1.058 to 1.078 V (sigma 4.9 mV). The tool now predicts sigmas of 2.8 and
-6.3 mV, and 60 samples of the same bench gave 2.7 and 5.9 mV (doc/sizing.rst).
-Four sigma of the measured spread is 11 and 20 mV, inside the 50 mV margins.
+between 9.64 and 10.35 in 5 to 9 sweeps, none by bisection, and settled, with
+ringing under 0.0017 mV, the common modes within 0.10 mV of their operating
+point at the kick and within 0.00005 mV at the end, and a held differential
+output of 1.4 to 17.0 mV. The tuned VDDC ranged from 1.070 to 1.084 V (sigma
+2.7 mV) and VDDQ from 1.058 to 1.078 V (sigma 4.9 mV), as under the bisection.
+The tool predicts sigmas of 2.8 and 6.3 mV, and 60 samples of the bisection
+gave 2.7 and 5.9 mV (doc/sizing.rst). Four sigma of the measured spread is 11
+and 20 mV, inside the 50 mV margins.
+
+Two extractions of the same GDS are not always the same netlist: the
+wiring capacitance is split over other pieces of the nets (86 against 101
+capacitors at tt, with the same total). The run of c5176aa read Q 10.230 at
+tt, and a ``signoff run`` of the same layout in the working tree before that
+commit read 10.247 on the same codes.
 
 Hold after tuning
 -----------------
@@ -243,23 +258,24 @@ corners without mismatch samples) does this at each corner:
 The search of the points is tested on a stand-in sawtooth whose peak lies
 between two of five evenly spaced temperatures (tests/test_hold.py).
 
-``.ci/run`` on a clean clone of the previous revision (commit 3fe782b, the
-same law, AC at 1000 points a decade; at 500 points a decade a run at tt of
-this revision read Q 9.56 to 10.84):
+The CI run of commit c5176aa (the same law, AC at 500 points a decade from 80
+to 125 MHz):
 
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 corner     T0, range C   codes C/Q    kc, kq mV/C   points  Q bench         Q tool          fc error   ringing
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
-tt         27, 2 to 52   138 / 133    -0.23, -0.17  22      9.58 to 10.89   9.34 to 10.56   0.47%      5.6e-6 mV
-ss_cold    -40, to -15   217 / 209    -0.05, -0.01  4       9.99 to 10.80   9.78 to 10.52   0.47%      4.8e-6 mV
-ff_hot     125, 100 to   44 / 47      -0.31, -0.11  12      9.26 to 10.42   9.59 to 10.76   0.47%      9.4e-7 mV
-ss_hot     125, 100 to   215 / 212    -0.05, -0.01  4       9.90 to 10.63   9.86 to 10.48   0.69%      3.5e-6 mV
+tt         27, 2 to 52   138 / 133    -0.23, -0.17  22      9.61 to 10.91   9.34 to 10.56   0.58%      1.7e-3 mV
+ss_cold    -40, to -15   217 / 209    -0.05, -0.01  4       10.02 to 10.83  9.78 to 10.52   0.44%      1.5e-3 mV
+ff_hot     125, 100 to   44 / 47      -0.31, -0.11  12      9.30 to 10.45   9.59 to 10.76   0.47%      5.6e-4 mV
+ss_hot     125, 100 to   215 / 212    -0.05, -0.01  4       9.93 to 10.65   9.86 to 10.48   0.73%      1.3e-3 mV
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 
 Q tool is the band that ``rubiq hold`` predicts at the same law, from the
 codes the tool tunes to (tt and ss_cold one VDDQ code lower, ss_hot two VDDC
 and three VDDQ codes lower than the bench). Every hold row is met, with Q at
-least 1.1 inside 8 to 12.
+least 1.3 inside 8 to 12. The bench reads Q from the -3 dB edges, where the
+previous revision read it from the phase slope at the peak, which put the tt
+band at 9.58 to 10.89.
 
 At one point the tool's dQ/dT with both knobs held was compared with ngspice
 (tests/test_hold.py: tt, the tool's tuned codes, schematic netlist without
@@ -274,18 +290,16 @@ to 125 C range on the law, as if the controller never retuned, with the same
 points and kicks, and prints those figures with the prefix wide_ for the
 project's stretch rows q_wide_low, q_wide_high and no_oscillation_wide. The ff case that oscillated before the
 law (tuned at 125 C, Q -256 at 27 C with the supplies held, design review
-R32) is now damped over the whole range. From the CI run of the previous
-revision, where a bench of its own (hold_wide) measured the whole range at
-1000 points a decade:
+R32) is now damped over the whole range. From the CI run of commit c5176aa:
 
-=========  ======  ================  ===============  =========  ==========  ==========================
-corner     points  Q bench           Q tool           fc error   ringing     lowest Q, highest Q (tool)
-=========  ======  ================  ===============  =========  ==========  ==========================
-tt         68      8.62 to 10.89     8.59 to 10.53    1.15%      8.0e-7 mV   117.5 C, 32.5 C
-ss_cold    12      8.99 to 11.13     8.97 to 10.89    0.70%      1.6e-6 mV   125 C, 17.5 C
-ff_hot     70      5.34 to 10.42     5.83 to 10.41    2.73%      9.4e-7 mV   -40 C, 110 C
-ss_hot     12      9.90 to 12.70     9.86 to 12.06    1.62%      3.4e-5 mV   125 C, 40 C
-=========  ======  ================  ===============  =========  ==========  ==========================
+=========  ======  ================  ===============  =========  ==========
+corner     points  Q bench           Q tool           fc error   ringing
+=========  ======  ================  ===============  =========  ==========
+tt         68      8.66 to 10.92     8.59 to 10.53    1.26%      5.0e-4 mV
+ss_cold    12      9.02 to 11.16     8.97 to 10.89    0.77%      7.7e-4 mV
+ff_hot     70      5.40 to 10.45     5.83 to 10.41    2.86%      5.6e-4 mV
+ss_hot     12      9.93 to 12.72     9.86 to 12.07    1.69%      4.9e-3 mV
+=========  ======  ================  ===============  =========  ==========
 
 Q tool is what ``rubiq hold`` prints for the datasheet. Every kick settles,
 but Q leaves 8 to 12 at ff_hot when cold and at ss_hot, so the stretch rows
@@ -313,10 +327,10 @@ value (tests/test_noise.py).
 =========  ==========  ======  =====  ===============  ==========  ===========
 corner     codes C/Q   fc      Q      band, MHz        noise, uV   model error
 =========  ==========  ======  =====  ===============  ==========  ===========
-tt         138 / 133   99.79   10.25  95.04 to 104.78  460.5       3.30%
-ss_cold    217 / 209   99.75   10.09  94.93 to 104.82  394.6       3.67%
-ff_hot     44 / 47     99.79   9.75   94.80 to 105.03  579.3       2.57%
-ss_hot     215 / 212   100.05  9.95   95.15 to 105.20  536.1       3.13%
+tt         138 / 133   99.77   10.23  95.01 to 104.77  460.8       3.36%
+ss_cold    217 / 209   99.73   10.07  94.90 to 104.81  394.9       3.74%
+ff_hot     44 / 47     99.77   9.74   94.78 to 105.02  579.7       2.63%
+ss_hot     215 / 212   100.03  9.93   95.12 to 105.19  536.4       3.19%
 =========  ==========  ======  =====  ===============  ==========  ===========
 
 The noise row (500 uVrms, a stretch row) misses at ff_hot and ss_hot, and
@@ -324,10 +338,9 @@ noise_model (10%) is met at every corner. The tool reads 2.6 to 3.7% low on
 the extracted block, because the wire resistance lowers Q by about 4% and
 widens the band, and because the wire resistors add noise of their own
 (60 uVrms of the 460 at tt in one .noise run with each element's
-contribution). The noise and model error columns are those of the CI run of
-commit 06264d9 (``signoff run signoff/gmc_biquad.toml``), and the codes,
-band and Q come from runs of the bench on the same extracted netlist. One run
-takes about 24 s of CPU, nearly all of it the tuning.
+contribution). The table is that of the CI run of commit c5176aa
+(``signoff run signoff/gmc_biquad.toml``). One run takes about 3 s of CPU,
+most of it the tuning.
 
 Two-tone IIP3
 -------------
@@ -355,38 +368,109 @@ IIP3 of 0 and -10.79 dBV read -0.011 and -10.754 dBV (tests/test_iip3.py).
 =========  ==========  ==========  ==========  =======================  ========
 corner     codes C/Q   IIP3, dBV   slope       worst IM3, 10 / 20 mV    floor
 =========  ==========  ==========  ==========  =======================  ========
-tt         138 / 133   -6.59       2.976       -106.4 / -88.4 dBV       -162 dBV
-ss_cold    217 / 209   -5.48       2.983       -108.7 / -90.8 dBV       -164 dBV
-ff_hot     44 / 47     -8.51       2.959       -102.9 / -85.1 dBV       -166 dBV
-ss_hot     215 / 212   -4.84       2.973       -109.9 / -92.0 dBV       -166 dBV
+tt         138 / 133   -6.48       2.974       -106.5 / -88.6 dBV       -159 dBV
+ss_cold    217 / 209   -5.37       2.981       -108.9 / -90.9 dBV       -160 dBV
+ff_hot     44 / 47     -8.41       2.953       -103.0 / -85.2 dBV       -163 dBV
+ss_hot     215 / 212   -4.71       2.977       -110.1 / -92.2 dBV       -161 dBV
 =========  ==========  ==========  ==========  =======================  ========
 
 The iip3 row (-10 dBV, a stretch row) is met at every corner. The table is
-that of the CI run of commit 06264d9, at the 0.3 ns step of that revision.
-With half that step and 600 ns of settling, tt read -6.44 dBV, because
-trapezoidal integration pulls the filter's fc down by about 0.3%. At 0.3 ns the
-bench read 0.115 dB (tt) and 0.107 dB (first mismatch sample) below a 0.2 ns
-reference, more than 2% of the margin to -10 dBV, so the step is now 0.2 ns
-(Run time, below).
+that of the CI run of commit c5176aa, at the 0.2 ns step. The worst IM3 is the
+larger product at each drive, and the floor the largest empty bin at 20 mV. The
+bench ran at 0.3 ns until that commit, and there read 0.115 dB (tt) and
+0.107 dB (first mismatch sample) below a 0.2 ns reference, more than 2% of
+the margin to -10 dBV (Run time, below). With 0.15 ns and 600 ns of settling,
+tt read -6.44 dBV in an earlier revision, because trapezoidal integration
+pulls the filter's fc down by about 0.3%. One run takes about 45 to 50 s of
+CPU, 3 s of it the tuning.
 
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit 06264d9, held to two cores with taskset
-and started with an empty HOME, took 47 min 26 s of wall time and 79 min of
-CPU time and ended SIGNOFF PASS: the fit of 31 corners 177 s, pytest 67 s,
-the specification rows 1819 s and the faults 770 s. The commit before it,
-without the noise and IIP3 benches, took 43 min 37 s with the specification
-rows at 1632 s, so the two benches add about 3 min on two cores (24 and 60 s
-of CPU a corner). The mismatch sweep over supply added about 2 s to each
-corner's fit.
+CI must end within 60 minutes on two cores, and the biquad's part of it is
+held to 25 minutes and 40 CPU-minutes, so that the hold at every tuning
+temperature and the complex bandpass fit beside it.
 
-Each extracted block carries wire resistance, and one AC point of it costs
-about 4 ms, so the tuning search runs its AC from 30 to 300 MHz (with one
-point at 100 kHz for the sign) instead of 100 kHz to 5 GHz. One tuning run
-takes about 25 s of CPU, a startup run about 65 s (34 of them in CI), and a
-hold run, whose whole range shares the tuning, points and kicks of the hold
-range, about 200 s at tt.
+Before the search and the window were chosen, one AC sweep and one transient
+were timed on the extracted block of commit 9af5235 at tt, one ngspice run on
+one core: loading the netlist and the models with an operating point took
+0.35 s, a sweep of 401 points (30 to 300 MHz, 400 a decade) 0.66 s more, a
+sweep of 40 points 0.08 s more, and a 1 us transient 18.7 s at 0.2 ns and
+8.2 s at 0.5 ns. A startup run of that revision, about 35 sweeps and two 1 us
+transients at 0.2 ns, was therefore about one third search and two thirds
+transient, and both were cut.
+
+Transients are budgeted in simulated microseconds. One CI run of commit
+c5176aa simulates:
+
+================  =====================================  ==========  ====================
+bench             transients                             step        simulated
+================  =====================================  ==========  ====================
+startup           34 runs, both supply orders, 682 ns    0.5 ns      46.4 us
+hold              4 corners, 20 kicks of 392 ns          0.5 ns      7.8 us
+iip3              4 corners, 2 drives of 1 us            0.2 ns      8.0 us
+planted faults    4 startup runs                         0.5 ns      5.5 us
+================  =====================================  ==========  ====================
+
+67.7 us in all, against 104 us before: 68 us for the startup runs and 20 us for the hold kicks at
+0.2 ns, and 8 us each for IIP3 (at 0.3 ns) and the fault runs.
+
+The step was raised from 0.2 ns only after reference runs at 0.2 ns. At tt and
+at the first mismatch sample (seed 1), on one extracted netlist, each figure
+that a row judges moved by less than 2% of its margin to the limit:
+
+===============================  ==============  ==============  ==============  ==============
+figure                           tt, 0.2 ns      tt, 0.5 ns      sample, 0.2 ns  sample, 0.5 ns
+===============================  ==============  ==============  ==============  ==============
+startup.ringing_mv               0.00075         0.00089         0.00062         0.00075
+startup.settle_mv                0.0032          0.0168          0.0149          0.0312
+startup.cm_shift_mv              2.09e-5         2.09e-5         1.07e-5         1.07e-5
+startup.latch_mv                 0.02356         0.02351         4.554           4.554
+hold.ringing_mv                  0.00143         0.00168         0.00111         0.00133
+hold.wide_ringing_mv             0.00042         0.00051         0.00036         0.00044
+hold.q_min, q_max, fc_error_pct  equal           equal           equal           equal
+===============================  ==============  ==============  ==============  ==============
+
+The largest move is settle_mv, 0.0163 mV at the sample against 2% of its
+margin, 0.0194 mV. With the kick at 250 ns it moved by 0.066 mV, more than the
+2%, so the kick was moved to 300 ns, where the common modes have settled
+further. The IIP3 bench at its former 0.3 ns step read 0.115 dB (tt) and
+0.107 dB (sample) below the 0.2 ns reference, more than 2% of the 3.5 dB
+margin to -10 dBV, so it runs at 0.2 ns. The hold figures from AC are the same
+at both steps, because only the kicks are transients.
+
+``.ci/run`` prints the wall and CPU time of each stage (scripts/stage.py,
+CPU of the stage and of every process it waited for), the seconds of each
+signoff check from report.json, and the CPU time that each bench printed as
+cpu_s, summed over its runs. signoff's report gives no CPU time of its own, so
+the benches print theirs. A clean clone of commit c5176aa, held to two cores
+with taskset and started with an empty HOME, took 16 min 10 s of wall time and
+26.2 min of CPU time, and ended SIGNOFF PASS:
+
+=====================  ======  ======  ==========================================
+stage                  wall s  CPU s   runs
+=====================  ======  ======  ==========================================
+install                14      12
+build (make)           163     314     fit of 31 corners on two workers
+pytest                 103     105     489 tests
+signoff                691     1143
+ - spec                454             every bench at 4 corners, startup 30 samples
+ - faults              236             two planted faults
+ - drc, lvs, pex       16
+bench startup                  536     34 runs
+bench iip3                     185     4 runs
+bench hold                     119     4 runs
+bench boundary                 12      4 runs
+bench tune                     11      4 runs
+bench noise                    11      4 runs
+bench model                    3       4 runs
+=====================  ======  ======  ==========================================
+
+The commit before (9af5235) took 47 min and 78.5 CPU-min, 66 min on a busy
+machine. A startup run now takes about 16 s of CPU (tuning 2 to 3 s), a hold
+run 20 to 40 s and an IIP3 run about 48 s. The four fault runs of the startup
+bench took 232 s of CPU: the faulted block needs 11 to 22 sweeps where no
+setting is stable, and bisects at ss_hot (37 sweeps).
 
 Every ngspice run is held to one thread (``set num_threads=1`` in its
 .spiceinit, and in the [spice] init of the signoff configurations). The
@@ -420,22 +504,27 @@ wide_gain_boost_oscillates              ``make schematic layout netlist``, which
 wide_gain_boost_flagged                 ``rubiq check design/gmc_biquad.toml``      exit 1 and "unstable"
 ======================================  ==========================================  =============================
 
-In the fault run of ``signoff run signoff/gmc_biquad.toml`` the startup bench
-gave:
+In the fault run of the CI run of commit c5176aa the startup bench gave:
 
-=========  =======  =======  ========  ==========  ==========
-corner     VDDC     VDDQ     Q         ringing     held
-=========  =======  =======  ========  ==========  ==========
-tt         1.158    0.800    -35.2     1166 mV     566 mV
-ss_cold    1.278    0.958    +10.58    1565 mV     754 mV
-ff_hot     1.316    0.800    -1.16     1020 mV     461 mV
-ss_hot     1.320    0.812    +10.22    1.4e-5 mV   1.4 mV
-=========  =======  =======  ========  ==========  ==========
+=========  =======  =======  ========  ==========  ==========  ======================
+corner     VDDC     VDDQ     Q         ringing     held        search
+=========  =======  =======  ========  ==========  ==========  ======================
+tt         1.142    0.800    -14.25    1195 mV     581 mV      11 sweeps
+ss_cold    1.272    0.956    +10.41    1567 mV     760 mV      16 sweeps
+ff_hot     1.318    0.800    -1.17     1024 mV     468 mV      22 sweeps
+ss_hot     1.320    0.812    +10.24    0.0036 mV   1.4 mV      bisection, 37 sweeps
+=========  =======  =======  ========  ==========  ==========  ======================
 
-At ss_cold the faulted block tunes to Q = +10.6 and still oscillates at
-power-up, because node 1 is regenerative on its own (T1 < 0), which ``rubiq
-check`` names (design review R24). At ss_hot it tunes with VDDC at the 1.32 V
-ceiling and settles. no_oscillation fails at three of the four corners.
+The search starts from the clean design's codes, because the fault build
+never runs ``rubiq predict``. Where no setting is stable (tt and ff_hot) its
+Newton steps take VDDQ to the floor, where VDDC is set for fc; VDDC ends
+1.142 V at tt where the bisection of the previous revision ended at 1.158 V,
+both with Q negative. At ss_cold the faulted block tunes to Q = +10.4 and
+still oscillates at power-up, because node 1 is regenerative on its own
+(T1 < 0), which ``rubiq check`` names (design review R24). At ss_hot the
+search does not settle in eight moves and bisects, and tunes with VDDC at the
+1.32 V ceiling, as the bisection of the previous revision did, and the block
+settles. no_oscillation fails at three of the four corners.
 
 tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
 build, extracts the block with ``signoff extract`` and finds 2 x 44 finger
@@ -456,17 +545,23 @@ now a locked corner.
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
 crossing      process    temp    cap   VDDC (code)    VDDQ (code)    fc err   Q       power    start-up
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
-ss_cold_bcs   ss         -40 C   bcs   1.186 (193)    1.170 (185)    0.304%   9.571   0.288    settles
-ff_hot_wcs    ff         125 C   wcs   0.962 (81)     0.972 (86)     0.151%   9.948   0.516    settles
-ff_cold       ff         -40 C   bcs   0.944 (72)     0.934 (67)     0.366%   10.122  0.228    settles
-ff_hot_floor  ff         125 C   bcs   0.800 (0)      0.800 (0)      21.8%    8.538   0.214    settles
+ss_cold_bcs   ss         -40 C   bcs   1.186 (193)    1.170 (185)    0.302%   9.570   0.288    settles
+ff_hot_wcs    ff         125 C   wcs   0.962 (81)     0.972 (86)     0.152%   9.947   0.516    settles
+ff_cold       ff         -40 C   bcs   0.944 (72)     0.934 (67)     0.364%   10.119  0.228    settles
+ff_hot_floor  ff         125 C   bcs   0.800 (0)      0.800 (0)      21.8%    8.539   0.214    settles
 ============  =========  ======  ====  =============  =============  =======  ======  =======  ==========
 
-Supplies are in V and power in mW, from the runs of the sized design of this
-revision on its extraction with wire resistance (signoff/crossings.toml now
-asks for it as the main configuration does). "settles" means ringing under
-6.7e-6 mV, a common-mode shift under 0.0005 mV and a held differential output
-under 0.04 mV after both supply orders.
+Supplies are in V and power in mW, from runs of ``signoff sim`` on a clean
+clone of commit c5176aa after its CI run, with the benches of this revision.
+"settles" means ringing under 0.002 mV, the common modes within 0.016 mV of
+their operating point at the kick and 0.00005 mV at the end, and a held
+differential output under 0.04 mV after both supply orders. The search took
+five or six sweeps at each crossing but ff_hot_floor, whose window is one
+code. signoff extracts the block again for signoff/crossings.toml, which
+lists gmc_biquad alone, and that extraction is not the one of the main
+configuration (the wiring capacitance is split over other pieces of the
+nets), so the datasheet, which shows crossings only on the same extraction,
+leaves them out.
 
 * ff_hot_floor pins both knobs at the 0.8 V floor. The block cannot tune
   there (fc 21.8% low), which the knob window of the specification does not

@@ -1,7 +1,7 @@
 import json
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .corners import find_corner
@@ -126,7 +126,9 @@ def read_sweeps(folder, log, points):
             raise SimulationError(f"{folder}/sweep{k}.dat: {error}") from None
         # a latched block is no filter, and one whose response no longer inverts at 100 kHz has a real
         # right-half-plane pole: both count as unstable
-        q = -abs(reading.q) if held > HELD_MV or dc > 0 else reading.q
+        # a Q of exactly zero (no phase slope at an end) is kept as the least of its sign, so 1/Q stays finite
+        q = math.copysign(max(abs(reading.q), 1e-6), reading.q)
+        q = -abs(q) if held > HELD_MV or dc > 0 else q
         found.append(Point(code_c, code_q, reading.fc, q, reading.gain_db, held, power, cm1, cm2,
                            reading.band is not None, temp))
     return found
@@ -184,7 +186,6 @@ class Tuning:
     sweeps: int
     start: tuple  # codes the search started from, or None where it bisected from the first
     fallback: str = ""  # why the bisection took over, or empty
-    visited: list = field(default_factory=list)
 
 
 class Search:
@@ -294,13 +295,14 @@ class Search:
         while True:
             step = self.better_neighbours(start, point)
             if step == codes:
-                return Tuning(point, self.sweeps, (start.code_c, start.code_q), "", visited)
+                return Tuning(point, self.sweeps, (start.code_c, start.code_q))
             moves += 1
-            if moves > MAX_MOVES or step in proved:
+            if step in proved:
+                return self.bisect(f"the neighbour codes led back to codes {step[0]}/{step[1]}")
+            if moves > MAX_MOVES:
                 return self.bisect(f"no convergence in {MAX_MOVES} moves from codes {start.code_c}/{start.code_q}")
             codes = step
             proved.add(codes)
-            visited.append(codes)
             point = self.read([(*codes, self.expected(start, codes))])[0]
 
     # FALLBACK
