@@ -211,52 +211,63 @@ commit read 10.247 on the same codes.
 Hold after tuning
 -----------------
 
-The block is tuned once at a die temperature T0, and the tuning controller
-then moves both knobs with the die temperature by the law of
-design/gmc_biquad.toml, rounded to the nearest code:
+The block is tuned once at whatever die temperature T0 it is at, anywhere in
+-40 C to 125 C, and the tuning controller then moves both knobs with the die
+temperature by the law of design/gmc_biquad.toml:
 
     VDDC(T) = VDDC(T0) + kc (T - T0),   VDDQ(T) = VDDQ(T0) + kq (T - T0)
 
-kc and kq are piecewise linear in the VDDC code tuned at T0, the same for
-every die (design review R15). **The tuning controller must retune once the die
-temperature has moved by hold_c = 25 C since the last tuning.** The law holds
-Q only over that range; over the whole temperature range it does not (below).
+kc and kq, with the knob slopes of fc and 1/Q per code, come from a table over
+T0 and process that the tool fits (doc/sizing.rst), read at the die's T0 and
+tuned VDDC code, and are the same function for every die. At each
+temperature the controller writes the pair of codes around the law's point
+whose 1/Q lies nearest it, among those within 1% of fc; doc/datasheet.rst
+states the rule as the controller implements it. **The tuning controller must
+retune once the die temperature has moved by hold_c = 25 C since the last
+tuning.** The law holds Q only over that range; over the whole temperature
+range it does not (below).
 
-``rubiq hold --write`` chose the law from the model with the fits between the
-corners (doc/sizing.rst):
+The bench ``hold`` (``rubiq bench hold``) does this at each run:
 
-=============  ========  ========  ========
-VDDC code      44        138       215
-=============  ========  ========  ========
-kc, mV/C       -0.306    -0.227    -0.053
-kq, mV/C       -0.106    -0.169    -0.008
-=============  ========  ========  ========
-
-straight between the nodes and flat beyond them. The nodes are the codes that
-the tool tunes to at ff_hot, tt and, for both slow corners, their mean.
-
-The bench ``hold`` (``rubiq bench hold``, run by signoff at the four locked
-corners without mismatch samples) does this at each corner:
-
-* It tunes the extracted block at the corner temperature as the tune bench
-  does, and reads that temperature back from the decks with ``temper``.
-* It lists the temperatures where the law moves either knob by one code
-  inside T0 +- hold_c (clamped to -40 C to 125 C), and measures the AC response
-  at both ends and on both sides of every code step (design review R16): one
-  deck, the models re-run at each temperature with ``option temp``, 80 to
-  125 MHz at 500 points a decade, which holds the -3 dB edges of Q 5 with fc
-  5% off. Q is read by ``signed_q``, and a node held more than 100 mV off
-  balance makes Q negative, as in the tune bench.
+* It tunes the extracted block at the run's temperature as the tune bench
+  does, and reads that temperature back from the decks with ``temper``. At a
+  corner's own temperature the search starts from the tool's codes; where a
+  row's conditions set another temperature it starts from those codes moved on
+  the law to it, with the law's knob slopes there.
+* It lists the temperatures inside T0 +- hold_c (clamped to -40 C to 125 C)
+  where the controller's codes change, found by scanning the rule every
+  0.02 C and bisecting each change to 1e-4 C, and measures the AC response at
+  both ends and on both sides of every change (design review R16): one deck,
+  the models re-run at each temperature with ``option temp``, 80 to 125 MHz
+  at 500 points a decade, which holds the -3 dB edges of Q 5 with fc 5% off.
+  Q is read by ``signed_q``, and a node held more than 100 mV off balance
+  makes Q negative, as in the tune bench.
 * It kicks the block from the held operating point at both ends and at the
-  point whose 1/Q lies farthest from 1/10. The operating point is settled at
-  the start, so the kick comes at 10 ns, and the window and the reading of
-  the ringing are those of the power-up bench (10 time constants, the last
-  two read).
+  point whose 1/Q lies farthest from 1/10; a mismatch sample only at that
+  point. The operating point is settled at the start, so the kick comes at
+  10 ns, and the window and the reading of the ringing are those of the
+  power-up bench (10 time constants, the last two read).
 * It prints hold.q_min, hold.q_max, hold.fc_error_pct and hold.ringing_mv, and
-  each point's temperature, knob voltages, fc and Q.
+  each point's temperature, knob voltages, fc and Q. From a corner's own
+  temperature, without mismatch, it also takes the whole temperature range
+  (below).
+
+signoff runs it at the four locked corners for the locked rows, and for the
+project's rows at tt, ss_cold (ss with wcs caps) and ff_hot (ff with bcs caps)
+tuned at -27.5, -2.5, 22.5, 47.5, 72.5, 97.5 and 122.5 C, half way between the
+T0 of the law's table, so that no row tunes where the law was fitted (design
+review R39). The 30 mismatch samples run at ff tuned at -2.5 C, where the
+nominal die came nearest a limit (Q 10.82) in a run of those 21 points. The
+three runs that broke the law that took its slopes from the VDDC code alone
+are rows of their own: ff with bcs caps tuned at 27 C (Q 12.10 then) and at
+-10 C (7.76 then), and ff tuned at -40 C over the first four mismatch samples,
+whose fourth had tuned to codes 73 and 69 and reached 12.29.
 
 The search of the points is tested on a stand-in sawtooth whose peak lies
-between two of five evenly spaced temperatures (tests/test_hold.py).
+between two of five evenly spaced temperatures, and the rule of the
+controller on stand-in slopes where rounding each knob alone leaves Q 8 to 12
+and the pair does not, with a pair just inside and just past 1% of fc
+(tests/test_hold.py).
 
 The CI run of commit c5176aa (the same law, AC at 500 points a decade from 80
 to 125 MHz):

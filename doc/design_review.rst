@@ -19,10 +19,9 @@ R15 and R16 come from the plan's review of the hold after tuning and R32 from
 the runs of the landed block held at one temperature after tuning at another.
 R33, R34 and R37 came from probing the tool with inputs it cannot answer,
 and R35, R36 and R38 from checking each reported figure against a second
-calculation. R40 comes from the plan's review of the run cost, and R41 from a
-probe of the sweep reading that the same work asked for. R39 belongs to the
-plan's review of tuning at any temperature, and its row comes with that
-work.
+calculation. R39 and R40 come from the plan's review of tuning at any
+temperature and of the run cost, and R41 from a probe of the sweep reading
+that the same work asked for.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -440,6 +439,27 @@ and their rows come with that work.
        within 13% of the Monte Carlo runs; the rules hold four sigma under
        27 mV against 50 mV.
      - tests/test_spread.py, 40 samples at fixed supplies within 25%.
+   * - R39
+     - The hold rows were to take T0 every 25 C from -40 C at tt, ss and ff.
+       None of the three runs that broke the law that took its slopes from the
+       tuned VDDC code alone lies on that grid (ff tuned at 27 C reached Q 12.10,
+       ff tuned at -10 C 7.76, and the ff die of seed 4 at -40 C 12.29). A
+       table fitted on the same grid and processes puts every row on one of
+       its own nodes, where a law still wrong between its nodes passes.
+     - major
+     - The law is a table of kc, kq and the knob slopes over T0 (every 25 C
+       from -40 C, and 125 C) and process (tt, ss with wcs caps, ff with bcs
+       caps, sf, fs), straight between its entries, and the controller rounds
+       both knobs together. The project's hold rows tune half way between the
+       T0 of the table, at tt, ss and ff, and over 30 mismatch samples where
+       the nominal die comes nearest a limit; the three runs are rows of their
+       own; ff with wcs caps, about 34 VDDC codes off the ff entries, is run
+       outside CI at every one of those T0.
+     - hold_t0_* and hold_t0_*_mc rows, hold_ff27_*, hold_ffm10_* and
+       hold_ffm40_seed4_* rows (doc/benches.rst); the hold_wcs_* rows of
+       signoff/crossings.toml; tests/test_hold.py, the table between two T0 and
+       two codes by hand, the joint rounding and its fc share, and the model's
+       drift from 47.5 C against ngspice.
    * - R40
      - The biquad sign-off took 47 min and 78.5 CPU-min on two cores, against
        60 min, before the hold at every tuning temperature and cbpf3 add

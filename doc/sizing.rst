@@ -88,16 +88,18 @@ hold_budget        at each locked corner: half a VDDQ code of tuning, half a cod
                    each knob for the law's rounding and the drift that the law
                    leaves over hold_c, together at most 0.8 of 1/10 - 1/12 in 1/Q
 q_hold             at each locked corner: Q between 8 and 12 at both ends of the
-                   hold range and on both sides of every code step of the law
+                   hold range and on both sides of every change of the law's codes
+q_hold_aim         for every process of the law, tuned at every T0 of the law and
+                   half way between: Q between 8.5 and 11.5 over the hold range
 =================  ===============================================================
 
 The hold rules need the law and every locked corner at once, so ``rubiq
 size`` judges them only for a candidate that meets every other rule, and
 ``rubiq hold`` judges them on the design file with its law (exit 1 where one
-fails). ``rubiq check`` holds the rules above them only, because the planted
-fault's command runs it on the clean design and the committed design misses
-the hold budget at ss_cold (below). The share 0.8 keeps the budget 20% inside
-the Q band, as the power rule keeps 20% under the specification.
+fails). ``rubiq check`` holds the rules above them only: it runs in the
+planted fault's command, and the hold rules tune the model at every T0 and
+process of the law, about 45 s. The share 0.8 keeps the budget 20% inside the
+Q band, as the power rule keeps 20% under the specification.
 
 The crossing ff_hot_floor holds both knobs at the 0.8 V floor, a window of one
 point where nothing can be tuned. There the tool holds only t1_positive,
@@ -229,38 +231,62 @@ The temperature law
 
 ``rubiq hold --write`` chooses the knob temperature law of the hold after
 tuning (doc/benches.rst) and writes it into design/gmc_biquad.toml; ``rubiq
-size`` writes it for the design it chooses. At each locked corner the tool
-tunes at the corner temperature on the grid, then moves both knobs by
-(kc, kq) without codes to both ends of T0 +- hold_c and takes the change of
-1/Q and of log fc there, the model read from the fits between the corners.
-kc and kq are piecewise linear in the tuned VDDC code, with a node at each
-corner's code; corners tuned within 10 codes of each other share one node,
-because a die cannot tell them apart. The node values come from Gauss-Newton
-least squares over the four corners, with 5% of fc weighed as the whole
-1/10 - 1/12 of 1/Q.
+size`` writes it for the design it chooses. The law is a table over the
+tuning temperature T0 and the process, because a die's drift depends on
+both, and a VDDC code alone does not tell them apart: code 72 is an ff die at
+-40 C or a slower die hot, whose drifts differ by a factor of eight.
 
-ss_cold and ss_hot tune four VDDC codes apart (217 and 213) and share the
-node at 215, but with both knobs held dQ/dT is +0.0007 per C at ss_cold and
--0.034 per C at ss_hot (against -0.020 at tt and -0.073 at ff_hot, ``rubiq
-hold``). Slopes that hold Q at both need about 1 to 3 mV/C on each knob and
-move fc by 6 to 21% (the same fit with the fc weight cut to a tenth and to
-three hundredths), so the law splits the difference. ``rubiq hold`` on the
-design of this revision:
+For each process and cap setting of the law (tt, ss with wcs caps, ff with bcs
+caps, sf and fs with typical caps) and each T0 of -40 C to 110 C every 25 C and
+125 C, the tool tunes the model at T0 on the grid and fits kc and kq by
+Gauss-Newton least squares. The fit holds 1/Q and, at a small weight (5% of fc
+as the whole 1/10 - 1/12 of 1/Q), log fc at five temperatures across
+T0 +- hold_c, with the knobs moved without codes. Each entry also holds the
+tuned codes and the knob slopes there, fc and 1/Q per code of each knob,
+which the controller needs to round both knobs together (doc/datasheet.rst
+states its rule). The model reads the fits between the corners, which now
+cover sf and fs at every hold temperature too.
 
-=========  ============  ===============  =======================  =================================
-corner     codes C/Q     kc, kq mV/C      Q over the hold range    budget: tune + round + drift
-=========  ============  ===============  =======================  =================================
-tt         138 / 132     -0.227, -0.169   9.34 to 10.56            0.0036 + 0.0071 + 0.0009 = 0.0116
-ss_cold    217 / 208     -0.053, -0.008   9.78 to 10.52            0.0039 + 0.0077 + 0.0038 = 0.0154
-ff_hot     44 / 47       -0.306, -0.106   9.59 to 10.76            0.0031 + 0.0064 + 0.0003 = 0.0098
-ss_hot     213 / 209     -0.057, -0.012   9.86 to 10.48            0.0025 + 0.0050 + 0.0054 = 0.0129
-=========  ============  ===============  =======================  =================================
+A die's values come from the table at its T0 and tuned VDDC code: straight in
+the code between the processes at each T0 of the table, flat beyond them, and
+straight in T0 between the T0 of the table. The controller then writes, at
+each die temperature, the pair of codes around the law's point whose 1/Q lies
+nearest it by the knob slopes, among those within 1% of fc.
 
-The limit is 0.0133. The hold budget misses at ss_cold, although the
-predicted and the measured bands lie at least 1.2 inside 8 to 12: the budget
-adds the worst rounding of both knobs to the worst drift, while the band is
-one die on the grid. Tuning and rounding alone take 0.0075 to 0.0116, so most
-of the budget goes to the steep Q knob. Three attempts are recorded:
+``rubiq hold`` prints the band of the nominal die for every process at every
+T0 of the table and half way between, and the hold budget at the locked
+corners. On the design of this revision, with the law it chose (the
+whole range is the stretch rows' -40 C to 125 C without retuning):
+
+=========  ============  ===============  =======================  =================================  ============
+corner     codes C/Q     kc, kq mV/C      Q over the hold range    budget: tune + round + drift       whole range
+=========  ============  ===============  =======================  =================================  ============
+tt         138 / 132     -0.228, -0.170   9.56 to 10.26            0.0036 + 0.0071 + 0.0009 = 0.0116  8.75 to 10.25
+ss_cold    217 / 208     -0.074, -0.071   9.77 to 9.78             0.0039 + 0.0077 + 0.0000 = 0.0116  7.91 to 9.78
+ff_hot     44 / 47       -0.309, -0.107   9.70 to 10.39            0.0031 + 0.0064 + 0.0002 = 0.0097  5.53 to 10.38
+ss_hot     213 / 209     +0.031, +0.159   9.60 to 10.13            0.0025 + 0.0050 + 0.0001 = 0.0077  6.53 to 10.12
+=========  ============  ===============  =======================  =================================  ============
+
+Every hold rule passes, the budget at ss_cold too, which missed at 0.0154
+under the law that took its slopes from the VDDC code alone: ss_cold and
+ss_hot then shared one entry and needed slopes of opposite sense. Over every
+process and every T0 of the table and half way between, the nominal die stays
+between Q 9.17 (ff with bcs caps tuned at 10 C) and 10.66, inside the aim of
+8.5 to 11.5 with 0.67 to spare. Over the whole range the slow corners now
+fall below 8 as well (7.91 and 6.53), because the law is fitted for hold_c
+only and the controller must retune within it.
+
+Rounding both knobs together holds the Q error of the chosen pair against the
+law's point under 0.43 (ff with bcs caps, cold, where one code moves Q by
+about 0.9) and under 0.37 for the other processes, against 0.88 with each knob
+rounded alone: 8% of the temperatures of the hold ranges sample it above 0.3,
+the step that the plan asked for before part of each GEN pair would move onto
+VDDC. That move was not made: the worst error stays inside the margin of the
+aim, and every hold row of the extracted block is met with Q at least 1.09
+inside 8 to 12 (doc/benches.rst). It stays open as the remedy should a
+later design need a flatter code.
+
+Three attempts at the hold budget were recorded before this law:
 
 ==============================================  ====================================================
 attempt                                         result
@@ -270,12 +296,9 @@ through all four corners                        limit; ss_cold 0.0133 and ff_hot
 the search with the hold rules (``rubiq size    stopped after 1685 of 2106 candidates: 9 met every
 --fit build/rubiq/fit_size --jobs 5``, that     other rule, and every one failed the hold budget at
 straight law)                                   tt, most at every locked corner
-law piecewise linear in the code (this          only ss_cold misses, at 0.0154; a smaller fc weight
-revision)                                       holds both ss corners only by moving fc 6 to 21%
+law piecewise linear in the code                only ss_cold missed, at 0.0154; a smaller fc weight
+                                                held both ss corners only by moving fc 6 to 21%
 ==============================================  ====================================================
-
-A flatter Q knob is what would meet the budget: at these sizes one VDDQ code
-moves 1/Q by 0.005 to 0.008. The search with the piecewise law was not run.
 
 The Cf floor
 ------------

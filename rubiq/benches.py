@@ -8,10 +8,10 @@ from pathlib import Path
 from .corners import find_corner
 from .design import load_biquad
 from .iip3 import STEP as IIP3_STEP, iip3_bench, print_iip3
-from .law import TEMP_RANGE, hold_points, hold_range, read_law
+from .law import TEMP_RANGE, hold_range, read_law
 from .noise import noise_bench, print_noise
 from .response import signed_q
-from .search import PREDICTION, bench_lines, printed, replica, setup, tune_block
+from .search import PREDICTION, Start, bench_lines, printed, read_start, replica, setup, tune_block
 from .spice import SimulationError, cpu_seconds, read_columns, run_ngspice
 
 MODEL_BAND = (0.5, 2.0)  # of the predicted fc, at 500 points a decade
@@ -215,17 +215,31 @@ def worst_point(rows, q_target):
     return max(range(len(rows)), key=lambda k: abs(1 / rows[k]["q"] - 1 / q_target))
 
 
+def hold_start(bench, law, prediction_path):
+    """The tool's codes at the corner moved on the law to the run's temperature, with the law's knob slopes
+    there: where the search starts when a row's conditions change the temperature."""
+    start = read_start(prediction_path, bench.corner)
+    if start is None or bench.corner.temp == bench.corner_temp:
+        return start
+    code_c, code_q = law.start(bench.corner, start.code_c, start.code_q, bench.corner_temp, bench.corner.temp)
+    slopes = law.at(bench.corner.temp, code_c)
+    return Start(code_c, code_q, slopes.fc_per_code, slopes.inverse_q_per_code)
+
+
 def hold_bench(bench, design_path, prediction_path=PREDICTION, step=STEP):
-    """Tuned once at the corner temperature, then over T0 +- hold_c (the hold rows) and over the whole
-    temperature range (the stretch rows, as if the controller never retuned)."""
+    """Tuned once at the run's temperature T0, then over T0 +- hold_c with the controller's codes (the hold
+    rows). From the corner's own temperature the whole temperature range is taken too (the stretch rows, as if
+    the controller never retuned). A mismatch sample is kicked at its worst Q only."""
     corner, law = bench.corner, read_law(design_path)
-    tuning = tune_block(bench, prediction_path)
+    tuning = tune_block(bench, prediction_path, hold_start(bench, law, prediction_path))
     t0, code_c, code_q = tuning.point.temp, tuning.point.code_c, tuning.point.code_q
     if abs(t0 - corner.temp) > 1e-6:
-        raise SimulationError(f"{bench.folder}: the decks ran at {t0} C, not at the corner's {corner.temp} C")
-    spans = {"hold": float(corner.params["hold_c"]), "wide": TEMP_RANGE[1] - TEMP_RANGE[0]}
-    lists = {name: hold_points(law, corner, code_c, code_q, t0, span) for name, span in spans.items()}
-    points = sorted(set(lists["hold"]) | set(lists["wide"]))
+        raise SimulationError(f"{bench.folder}: the decks ran at {t0} C, not at the run's {corner.temp} C")
+    spans = {"hold": float(corner.params["hold_c"])}
+    if bench.seed is None and corner.temp == bench.corner_temp:
+        spans["wide"] = TEMP_RANGE[1] - TEMP_RANGE[0]
+    lists = {name: law.points(corner, code_c, code_q, t0, span) for name, span in spans.items()}
+    points = sorted(set().union(*lists.values()))
     lines = bench_lines(bench.netlist, bench.design, kick_at=KICK_FROM_OP)
 
     log = run_ngspice(hold_ac_deck(bench.header, lines, points, corner, bench.fc), bench.folder, "ac")
@@ -243,14 +257,16 @@ def hold_bench(bench, design_path, prediction_path=PREDICTION, step=STEP):
 
     kicked = {}
     for name, chosen in lists.items():
-        rows = [measured[point] for point in chosen]
-        kicked[name] = [chosen[0], chosen[worst_point(rows, bench.q)], chosen[-1]]
-    kicks = sorted(set(kicked["hold"]) | set(kicked["wide"]))
+        worst = chosen[worst_point([measured[point] for point in chosen], bench.q)]
+        kicked[name] = [worst] if bench.seed is not None else [chosen[0], worst, chosen[-1]]
+    kicks = sorted(set().union(*kicked.values()))
     window = Window.after(KICK_FROM_OP, envelope_tau(bench.fc, bench.q))
     log = run_ngspice(hold_kick_deck(bench.header, lines, kicks, corner, window, step), bench.folder, "kick")
-    rings = {point: 1e3 * max(row[0], row[1]) for point, row in zip(kicks, transient_rows(log, [f"kick{k}" for k in range(len(kicks))]))}
+    rows = transient_rows(log, [f"kick{k}" for k in range(len(kicks))])
+    rings = {point: 1e3 * max(row[0], row[1]) for point, row in zip(kicks, rows)}
 
-    result = {"t0": t0, "code_c": code_c, "code_q": code_q, "law": law.slopes(code_c), "tuning": tuning}
+    slopes = law.at(t0, code_c)
+    result = {"t0": t0, "code_c": code_c, "code_q": code_q, "law": (slopes.kc, slopes.kq), "tuning": tuning}
     for name, chosen in lists.items():
         rows = [measured[point] for point in chosen]
         result[name] = {"low": hold_range(t0, spans[name])[0], "high": hold_range(t0, spans[name])[1], "rows": rows,
@@ -271,6 +287,8 @@ def print_hold(result):
     print(f"kq_mv_per_c = {1e3 * kq:.4f}")
     # the hold range without a prefix, the whole range with wide_
     for name, prefix in (("hold", ""), ("wide", "wide_")):
+        if name not in result:
+            continue
         part = result[name]
         print(f"{prefix}t_low = {part['low']:g}")
         print(f"{prefix}t_high = {part['high']:g}")
@@ -280,7 +298,8 @@ def print_hold(result):
             print(f"{prefix}point{k}_vddq = {row['vddq']:.3f}")
             print(f"{prefix}point{k}_fc_mhz = {row['fc'] / 1e6:.4f}")
             print(f"{prefix}point{k}_q = {row['q']:.4f}")
-        for kick, t, ring in zip(("low", "worst", "high"), part["kicked"], part["rings"]):
+        names = ("low", "worst", "high") if len(part["kicked"]) == 3 else ("worst",)
+        for kick, t, ring in zip(names, part["kicked"], part["rings"]):
             print(f"{prefix}kick_{kick}_temp = {t:.3f}")
             print(f"{prefix}kick_{kick}_mv = {ring:.4g}")
         print(f"{prefix}q_min = {part['q_min']:.4f}")
@@ -303,6 +322,10 @@ def main(argv=None):
     parser.add_argument("--prediction", default=PREDICTION)
     parser.add_argument("--design", default="design/gmc_biquad.toml")
     parser.add_argument("--step", type=float, help="transient step in seconds, for the reference runs")
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP") or None,
+                        help="temperature of the run, where a row's conditions change the corner's")
+    parser.add_argument("--seed", type=int, default=os.environ.get("SIGNOFF_SEED") or None,
+                        help="the mismatch sample of the run")
     args = parser.parse_args(argv)
     missing = [name for name in ("corner", "out", "netlist", "header") if not getattr(args, name)]
     if missing:
@@ -318,7 +341,7 @@ def main(argv=None):
             print(f"rubiq bench: --{name} {getattr(args, name)} is missing or empty", file=sys.stderr)
             return 2
         setattr(args, name, str(path))
-    bench = setup(args.corner, args.out, args.design, args.netlist, args.header)
+    bench = setup(args.corner, args.out, args.design, args.netlist, args.header, args.temp, args.seed)
     if args.bench == "tune":
         print_tuning(bench, tune_block(bench, args.prediction))
     elif args.bench == "startup":

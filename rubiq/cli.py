@@ -113,7 +113,7 @@ def _size(args):
     from .law import write_law
     from .estimates import block_size, wiring_estimate
 
-    law, _ = design_hold(args.fit, design, args.fc, args.q, wiring_estimate(block_size(design)[0]))
+    law, _, _ = design_hold(args.fit, design, args.fc, args.q, wiring_estimate(block_size(design)[0]))
     _write_design(args.out, design, args.fc, args.q, area)
     write_law(args.out, law)
     print(f"{args.out}: area {area:.0f} um2, unit {design.wn}/{design.wp} um, L {design.length_core}/"
@@ -224,19 +224,23 @@ def _check(args):
     return 1 if failed else 0
 
 
-def _print_hold(law, held):
-    print("corner    T0 C   range C        codes C/Q   kc kq mV/C        Q min   Q max   fc err %  "
+def _print_hold(law, held, bands):
+    print("corner    T0 C   range C        codes C/Q   kc kq mV/C        Q min   Q max   fc err %  Q step  "
           "budget (tune+round+drift)   -40 to 125 C: Q min  Q max")
     for h in held:
-        kc, kq = law.slopes(h.tuned.code_c)
+        s = law.at(h.corner.temp, h.tuned.code_c)
         low, high = h.points[0].temp, h.points[-1].temp
-        b, w = h.budget, h.whole
+        b, w, f = h.budget, h.whole, h.figures
         print(f"{h.corner.name:8} {h.corner.temp:6.1f} {low:6.1f} to {high:5.1f}  {h.tuned.code_c:4d} {h.tuned.code_q:4d}  "
-              f"{1e3 * kc:+.4f} {1e3 * kq:+.4f}  {h.figures['q_min']:7.3f} {h.figures['q_max']:7.3f} "
-              f"{h.figures['fc_error_pct']:8.3f}  {b['total']:.4f} of {b['limit']:.4f} "
-              f"({b['tuning']:.4f}+{b['rounding']:.4f}+{b['drift']:.4f})  {w['q_min']:7.3f} {w['q_max']:7.3f}")
-    print("law: VDDC code " + ", ".join(str(n) for n in law.nodes) + "; kc " +
-          ", ".join(f"{1e3 * k:+.4f}" for k in law.kc) + " mV/C; kq " + ", ".join(f"{1e3 * k:+.4f}" for k in law.kq) + " mV/C")
+              f"{1e3 * s.kc:+.4f} {1e3 * s.kq:+.4f}  {f['q_min']:7.3f} {f['q_max']:7.3f} {f['fc_error_pct']:8.3f}  "
+              f"{f['q_step']:6.3f}  {b['total']:.4f} of {b['limit']:.4f} ({b['tuning']:.4f}+{b['rounding']:.4f}+"
+              f"{b['drift']:.4f})  {w['q_min']:7.3f} {w['q_max']:7.3f}")
+    print()
+    print("process   T0 C   codes C/Q   kc kq mV/C        Q min   Q max   fc err %  Q step")
+    for band in bands:
+        s, f = law.at(band.t0, band.code_c), band.figures
+        print(f"{band.process:8} {band.t0:6.1f}  {band.code_c:4d} {band.code_q:4d}  {1e3 * s.kc:+.4f} {1e3 * s.kq:+.4f}  "
+              f"{f['q_min']:7.3f} {f['q_max']:7.3f} {f['fc_error_pct']:8.3f}  {f['q_step']:6.3f}")
 
 
 def _hold(args):
@@ -247,8 +251,9 @@ def _hold(args):
     _target(args, args.design)
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
-    law, held = design_hold(args.fit, design, args.fc, args.q, wiring, law=None if args.write else read_law(args.design))
-    _print_hold(law, held)
+    law, held, bands = design_hold(args.fit, design, args.fc, args.q, wiring,
+                                   law=None if args.write else read_law(args.design))
+    _print_hold(law, held, bands)
     for h in held:
         slope = dq_dt(hold_fits(args.fit, h.corner), design, h.corner, h.tuned.vddc, h.tuned.vddq, wiring, h.corner.temp)
         print(f"{h.corner.name}: dQ/dT {slope:+.5f} per C with both knobs held at the tuned codes")
@@ -256,7 +261,7 @@ def _hold(args):
         write_law(args.design, law)
         print(f"{args.design}: law written")
     failed = 0
-    for result in hold_rules(held):
+    for result in hold_rules(held, bands):
         failed += not result.passed
         print(f"{'pass' if result.passed else 'FAIL'} {result.corner:8} {result.rule:12} {result.value:10.4g} "
               f"margin {result.margin:+.4g}  ({result.limit})")

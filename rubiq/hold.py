@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import LIMITS, Corner, locked_corners
+from .corners import LIMITS, SKEWED, Corner, fit_corners, locked_corners
 from .fit import DeviceTables, FitError, load_fit
-from .law import TEMP_RANGE, Law, hold_points, hold_range, law_codes
+from .law import T0_NODES, TEMP_RANGE, Entry, Law, hold_range
 from .model import biquad_point
 from .rules import Q_BAND, RuleResult
-from .tuning import _polynomial, tune
+from .tuning import _polynomial, knob_slopes, tune
 
 # temperatures of the hold fits, evenly across the range that a hold can reach
 HOLD_TEMPS = tuple(float(t) for t in np.linspace(*TEMP_RANGE, 7))
@@ -23,18 +23,23 @@ class HoldError(ValueError):
 
 # FITS BETWEEN THE CORNERS
 
-def hold_fit_corners(limits=LIMITS):
-    """Each locked corner's process and cap setting at every hold temperature, once each."""
+def law_processes(limits=LIMITS):
+    """The process and cap settings of the law: each locked corner's, and the skewed processes at typical
+    caps, as base corners named process_cap."""
     found, seen = [], set()
-    for corner in locked_corners(limits):
-        for t in HOLD_TEMPS:
-            models = (corner.process, t, corner.cap, corner.res)
-            if models in seen:
-                continue
+    skewed = [c for c in fit_corners(limits) if c.name in {entry["name"] for entry in SKEWED}]
+    for corner in locked_corners(limits) + skewed:
+        models = (corner.process, corner.cap, corner.res)
+        if models not in seen:
             seen.add(models)
-            name = f"hold_{corner.process}_{corner.cap}_{'m' if t < 0 else ''}{abs(t):g}".replace(".", "p")
-            found.append(replace(corner, name=name, temp=t))
+            found.append(replace(corner, name=f"{corner.process}_{corner.cap}"))
     return found
+
+
+def hold_fit_corners(limits=LIMITS):
+    """Each process and cap setting of the law at every hold temperature."""
+    return [replace(base, name=f"hold_{base.name}_{'m' if t < 0 else ''}{abs(t):g}".replace(".", "p"), temp=t)
+            for base in law_processes(limits) for t in HOLD_TEMPS]
 
 
 class BlendedFit:
@@ -121,81 +126,81 @@ def _point(fits, design, corner, t, vddc, vddq, wiring):
     return fc, (1 / inverse_q if inverse_q not in (0, math.inf) else (math.inf if inverse_q == 0 else 0.0))
 
 
-def model_band(fits, design, corner, law, fc, q, wiring, hold_c, tuned=None, span=None):
-    """Q and fc at every hold point of the corner, tuned on the grid at the corner temperature."""
-    t0 = corner.temp
-    tuned = tuned or tune(fits.at(t0), design, corner, fc, q, wiring=wiring)
+def tuned_at(fits, design, corner, t0, fc, q, wiring):
+    """The model tuned on the grid at a die temperature t0."""
+    tuned = tune(fits.at(t0), design, replace(corner, temp=t0), fc, q, wiring=wiring)
     if not tuned.reached:
         raise HoldError(f"{corner.name}: the tuning at {t0:g} C did not reach its target ({tuned.note})")
+    return tuned
+
+
+def model_band(fits, design, corner, law, tuned, t0, wiring, hold_c=None, span=None):
+    """Q and fc at every hold point of a die tuned at t0, with the controller's codes; span gives the
+    temperatures instead of the hold points."""
     if span is None:
-        points = hold_points(law, corner, tuned.code_c, tuned.code_q, t0, hold_c)
+        points = law.points(corner, tuned.code_c, tuned.code_q, t0, hold_c)
     else:
-        points = [(t, *law_codes(law, corner, tuned.code_c, tuned.code_q, t0, t)) for t in span]
+        points = [(t, *law.codes(corner, tuned.code_c, tuned.code_q, t0, t)) for t in span]
     found = []
     for t, code_c, code_q in points:
         vc, vq = corner.volts(code_c), corner.volts(code_q)
         f, qq = _point(fits, design, corner, t, vc, vq, wiring)
         found.append(HoldPoint(t, code_c, code_q, vc, vq, f, qq))
-    return tuned, found
+    return found
 
 
 def band_figures(points, fc):
     qs = [p.q for p in points]
-    return {"q_min": min(qs), "q_max": max(qs), "fc_error_pct": max(100 * abs(p.fc - fc) / fc for p in points)}
+    figures = {"q_min": min(qs), "q_max": max(qs), "fc_error_pct": max(100 * abs(p.fc - fc) / fc for p in points)}
+    # the largest move of Q where the controller's codes change, between the two sides of one temperature
+    figures["q_step"] = max([abs(a.q - b.q) for a, b in zip(points, points[1:]) if a.temp == b.temp] or [0.0])
+    return figures
 
 
 FC_WEIGHT = (1 / 10 - 1 / Q_BAND[1]) / 0.05  # 5% of fc, the fc_hold row, weighs as the whole Q budget
 SLOPE_STEP = 1e-4  # V/C, for the law's sensitivities
-NODE_SPAN = 10  # codes: corners tuned closer than this share one node of the law
+DRIFT_POINTS = 5  # temperatures of the hold range that a law entry is fitted over
 
 
-def drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc):
-    """Change of 1/Q and weighted log fc from the tuned point to each end of the hold range, with the
-    knobs moved by (kc, kq) in V/C without codes."""
-    t0 = corner.temp
+def drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc):
+    """Change of 1/Q and weighted log fc from the tuned point at t0 to temperatures across the hold range,
+    with the knobs moved by (kc, kq) in V/C without codes."""
     base_fc, base_q = _solve(fits, design, corner, t0, tuned.vddc, tuned.vddq, wiring)
     errors = []
-    for t in hold_range(t0, hold_c):
-        if t == t0:
+    for t in np.linspace(*hold_range(t0, hold_c), DRIFT_POINTS):
+        if abs(t - t0) < 1e-9:
             continue
         f, inverse_q = _solve(fits, design, corner, t, tuned.vddc + kc * (t - t0), tuned.vddq + kq * (t - t0), wiring)
         if not math.isfinite(inverse_q) or f <= 0:
-            raise HoldError(f"{corner.name}: no resonance at {t:g} C on the trial law")
+            raise HoldError(f"{corner.name}: no resonance at {t:g} C on the trial law from {t0:g} C")
         errors += [inverse_q - base_q, FC_WEIGHT * math.log(f / base_fc)]
     return np.array(errors)
 
 
-def choose_law(cases, design, wiring, hold_c, fc, passes=3):
-    """kc and kq at node codes, chosen by Gauss-Newton least squares to hold 1/Q (and, at a small weight,
-    fc) at both ends of each corner's hold range.
-
-    The nodes are the tuned VDDC codes of the corners, with codes closer than NODE_SPAN merged into their
-    mean: one die cannot tell such corners apart, so one node serves them all.
-    cases: (corner, HoldFits, Tuned) of each corner, tuned at its own temperature."""
-    groups = []
-    for code in sorted(tuned.code_c for _, _, tuned in cases):
-        if groups and code - groups[-1][-1] < NODE_SPAN:
-            groups[-1].append(code)
-        else:
-            groups.append([code])
-    nodes = tuple(int(round(float(np.mean(g)))) for g in groups)
-    n = len(nodes)
-    law = Law(nodes, (0.0,) * n, (0.0,) * n)
+def law_entry(fits, design, corner, t0, fc, q, wiring, hold_c, passes=3):
+    """One entry of the law: the model tuned at t0 on the grid, its knob slopes, and the kc, kq that hold its
+    1/Q and (at a small weight) fc across the hold range, by Gauss-Newton least squares."""
+    tuned = tuned_at(fits, design, corner, t0, fc, q, wiring)
+    kc = kq = 0.0
     for _ in range(passes):
-        rows, values = [], []
-        for corner, fits, tuned in cases:
-            kc, kq = law.slopes(tuned.code_c)
-            w = law.weights(tuned.code_c)
-            e = drift_errors(fits, design, corner, tuned, kc, kq, wiring, hold_c, fc)
-            jc = (drift_errors(fits, design, corner, tuned, kc + SLOPE_STEP, kq, wiring, hold_c, fc) - e) / SLOPE_STEP
-            jq = (drift_errors(fits, design, corner, tuned, kc, kq + SLOPE_STEP, wiring, hold_c, fc) - e) / SLOPE_STEP
-            for k in range(len(e)):
-                rows.append([jc[k] * x for x in w] + [jq[k] * x for x in w])
-                values.append(-e[k])
-        step = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0]
-        law = Law(nodes, tuple(float(a + b) for a, b in zip(law.kc, step[:n])),
-                  tuple(float(a + b) for a, b in zip(law.kq, step[n:])))
-    return law
+        e = drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc)
+        jc = (drift_errors(fits, design, corner, tuned, t0, kc + SLOPE_STEP, kq, wiring, hold_c, fc) - e) / SLOPE_STEP
+        jq = (drift_errors(fits, design, corner, tuned, t0, kc, kq + SLOPE_STEP, wiring, hold_c, fc) - e) / SLOPE_STEP
+        step = np.linalg.lstsq(np.column_stack([jc, jq]), -e, rcond=None)[0]
+        kc, kq = kc + float(step[0]), kq + float(step[1])
+    slopes = knob_slopes(fits.at(t0), design, corner, tuned.vddc, tuned.vddq, wiring)
+    return Entry(t0, corner.name, tuned.code_c, tuned.code_q, kc, kq,
+                 (slopes["fc_per_code_c"], slopes["fc_per_code_q"]),
+                 (slopes["inverse_q_per_code_c"], slopes["inverse_q_per_code_q"]))
+
+
+def choose_law(fit_dir, design, fc, q, wiring, hold_c, limits=LIMITS):
+    """An entry for every process of the law at every tuning temperature of T0_NODES."""
+    entries = []
+    for base in law_processes(limits):
+        fits = hold_fits(fit_dir, base, limits)
+        entries += [law_entry(fits, design, base, t0, fc, q, wiring, hold_c) for t0 in T0_NODES]
+    return Law(tuple(entries))
 
 
 def hold_budget(fits, design, corner, law, tuned, wiring, hold_c):
@@ -209,9 +214,9 @@ def hold_budget(fits, design, corner, law, tuned, wiring, hold_c):
     base = inverse_q(t0, tuned.vddc, tuned.vddq)
     per_q = abs(inverse_q(t0, tuned.vddc, tuned.vddq + step) - inverse_q(t0, tuned.vddc, tuned.vddq - step)) / 2
     per_c = abs(inverse_q(t0, tuned.vddc + step, tuned.vddq) - inverse_q(t0, tuned.vddc - step, tuned.vddq)) / 2
-    kc, kq = law.slopes(tuned.code_c)
+    s = law.at(t0, tuned.code_c)
     low, high = hold_range(t0, hold_c)
-    drift = max(abs(inverse_q(t, tuned.vddc + kc * (t - t0), tuned.vddq + kq * (t - t0)) - base)
+    drift = max(abs(inverse_q(t, tuned.vddc + s.kc * (t - t0), tuned.vddq + s.kq * (t - t0)) - base)
                 for t in np.linspace(low, high, 11))
     parts = {"tuning": per_q / 2, "rounding": (per_q + per_c) / 2, "drift": drift}
     parts["total"] = sum(parts.values())
@@ -229,6 +234,10 @@ def dq_dt(fits, design, corner, vddc, vddq, wiring, t, step=2.0):
 
 # STUDY OF A DESIGN
 
+STUDY_T0 = tuple(sorted({*T0_NODES, *(t + 12.5 for t in T0_NODES[:-1] if t + 12.5 < TEMP_RANGE[1])}))
+AIM = (8.5, 11.5)  # Q of the nominal die over every hold range, leaving the rest of 8 to 12 to mismatch
+
+
 @dataclass
 class CornerHold:
     corner: Corner
@@ -237,6 +246,15 @@ class CornerHold:
     figures: dict
     budget: dict
     whole: dict  # band over -40 C to 125 C with the law, tuned at the corner temperature
+
+
+@dataclass
+class Band:
+    process: str
+    t0: float
+    code_c: int
+    code_q: int
+    figures: dict
 
 
 _HOLD_FITS = {}
@@ -249,30 +267,30 @@ def hold_fits(fit_dir, corner, limits=LIMITS):
     return _HOLD_FITS[key]
 
 
-def hold_cases(fit_dir, design, fc, q, wiring, limits=LIMITS):
-    cases = []
+def study(fit_dir, design, law, fc, q, wiring, limits=LIMITS):
+    """The hold of the nominal die at every locked corner, and its band at every tuning temperature of
+    STUDY_T0 (the law's T0 and those half way between) for every process of the law."""
+    held = []
     for corner in locked_corners(limits):
         fits = hold_fits(fit_dir, corner, limits)
-        tuned = tune(fits.at(corner.temp), design, corner, fc, q, wiring=wiring)
-        if not tuned.reached:
-            raise HoldError(f"{corner.name}: the tuning at {corner.temp:g} C did not reach its target ({tuned.note})")
-        cases.append((corner, fits, tuned))
-    return cases
-
-
-def study(cases, design, law, fc, q, wiring):
-    found = []
-    for corner, fits, tuned in cases:
         hold_c = float(corner.params["hold_c"])
-        _, points = model_band(fits, design, corner, law, fc, q, wiring, hold_c, tuned=tuned)
-        _, whole = model_band(fits, design, corner, law, fc, q, wiring, hold_c, tuned=tuned,
-                              span=np.linspace(*TEMP_RANGE, 67))
-        found.append(CornerHold(corner, tuned, points, band_figures(points, fc),
-                                hold_budget(fits, design, corner, law, tuned, wiring, hold_c), band_figures(whole, fc)))
-    return found
+        tuned = tuned_at(fits, design, corner, corner.temp, fc, q, wiring)
+        points = model_band(fits, design, corner, law, tuned, corner.temp, wiring, hold_c)
+        whole = model_band(fits, design, corner, law, tuned, corner.temp, wiring, span=np.linspace(*TEMP_RANGE, 67))
+        held.append(CornerHold(corner, tuned, points, band_figures(points, fc),
+                               hold_budget(fits, design, corner, law, tuned, wiring, hold_c), band_figures(whole, fc)))
+    bands = []
+    for base in law_processes(limits):
+        fits = hold_fits(fit_dir, base, limits)
+        hold_c = float(base.params["hold_c"])
+        for t0 in STUDY_T0:
+            tuned = tuned_at(fits, design, base, t0, fc, q, wiring)
+            points = model_band(fits, design, base, law, tuned, t0, wiring, hold_c)
+            bands.append(Band(base.name, t0, tuned.code_c, tuned.code_q, band_figures(points, fc)))
+    return held, bands
 
 
-def hold_rules(held):
+def hold_rules(held, bands):
     results = []
     for h in held:
         b = h.budget
@@ -281,12 +299,22 @@ def hold_rules(held):
         results.append(RuleResult("q_hold", h.corner.name, h.figures["q_max"] if h.figures["q_max"] - 10 >
                                   10 - h.figures["q_min"] else h.figures["q_min"], f"Q {Q_BAND[0]:g} to {Q_BAND[1]:g} over the hold range",
                                   min(h.figures["q_min"] - Q_BAND[0], Q_BAND[1] - h.figures["q_max"]), ""))
+    for process in dict.fromkeys(b.process for b in bands):
+        mine = [b for b in bands if b.process == process]
+        low = min(mine, key=lambda b: b.figures["q_min"])
+        high = max(mine, key=lambda b: b.figures["q_max"])
+        margin_low, margin_high = low.figures["q_min"] - AIM[0], AIM[1] - high.figures["q_max"]
+        worst = low if margin_low < margin_high else high
+        value = worst.figures["q_min"] if worst is low else worst.figures["q_max"]
+        results.append(RuleResult("q_hold_aim", f"{process}@{worst.t0:g}", value,
+                                  f"Q {AIM[0]:g} to {AIM[1]:g} over every hold range", min(margin_low, margin_high), ""))
     return results
 
 
 def design_hold(fit_dir, design, fc, q, wiring, law=None, limits=LIMITS):
-    """The law (chosen here unless given) and the hold study of a design at every locked corner."""
-    cases = hold_cases(fit_dir, design, fc, q, wiring, limits)
+    """The law (chosen here unless given) and the hold study of a design."""
     if law is None:
-        law = choose_law(cases, design, wiring, float(cases[0][0].params["hold_c"]), fc)
-    return law, study(cases, design, law, fc, q, wiring)
+        hold_c = float(locked_corners(limits)[0].params["hold_c"])
+        law = choose_law(fit_dir, design, fc, q, wiring, hold_c, limits)
+    held, bands = study(fit_dir, design, law, fc, q, wiring, limits)
+    return law, held, bands

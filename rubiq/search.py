@@ -1,7 +1,7 @@
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .corners import find_corner
@@ -351,11 +351,13 @@ class Search:
 
 @dataclass
 class Setup:
-    corner: object
+    corner: object  # at the temperature of the run
     design: object
     header: str
     netlist: str
     folder: Path
+    corner_temp: float = None  # the corner's own temperature, where the tool's prediction holds
+    seed: int = None  # the mismatch sample, or None
 
     @property
     def fc(self):
@@ -366,13 +368,17 @@ class Setup:
         return float(self.corner.params["q_target"])
 
 
-def setup(corner_name, folder, design_path, netlist, header_path):
-    return Setup(find_corner(corner_name), load_biquad(design_path), Path(header_path).read_text(), netlist,
-                 Path(folder))
+def setup(corner_name, folder, design_path, netlist, header_path, temp=None, seed=None):
+    """A bench's set-up at a corner, at another temperature where a row's conditions give one."""
+    corner = find_corner(corner_name)
+    run = corner if temp is None else replace(corner, temp=float(temp))
+    return Setup(run, load_biquad(design_path), Path(header_path).read_text(), netlist, Path(folder), corner.temp,
+                 seed)
 
 
-def tune_block(bench, prediction_path=PREDICTION):
-    """The block tuned on the knob grid from the tool's codes, each deck of sweeps in the bench's folder."""
+def tune_block(bench, prediction_path=PREDICTION, start=None):
+    """The block tuned on the knob grid from the tool's codes (or the start given), each deck of sweeps in
+    the bench's folder."""
     lines = bench_lines(bench.netlist, bench.design)
     decks = []
 
@@ -383,4 +389,4 @@ def tune_block(bench, prediction_path=PREDICTION):
         return read_sweeps(bench.folder, log, points)
 
     search = Search(bench.corner, measure, bench.fc, bench.q)
-    return search.run(read_start(prediction_path, bench.corner))
+    return search.run(start or read_start(prediction_path, bench.corner))

@@ -11,7 +11,7 @@ from .estimates import block_size, wiring_estimate
 from .hold import HoldError, design_hold, hold_rules
 from .noise import NoiseError, model_noise
 from .rules import GAIN_DB, MARGIN, Q_BAND, rules, window_margin
-from .tuning import _bisect, _polynomial, measure, tune
+from .tuning import _bisect, _polynomial, knob_slopes, measure, tune
 
 SWEEP_STEP = 0.1
 MAX_FINGERS = 64  # of one pair in the search; the sized design has 9 at most
@@ -202,19 +202,6 @@ def predict_fixed(fit, design, corner, wiring):
         vddq_span_codes=none, fixed=True)
 
 
-def knob_slopes(fit, design, corner, vddc, vddq, wiring):
-    """fc (Hz) and 1/Q per code of each knob at the tuned supplies, by central differences of one code."""
-    step = corner.knob_step
-
-    def state(vc, vq):
-        return _polynomial(biquad_point(fit, design, vc, vq, cap_scale=corner.cap_scale, wiring=wiring))
-
-    along_c = [(a - b) / 2 for a, b in zip(state(vddc + step, vddq), state(vddc - step, vddq))]
-    along_q = [(a - b) / 2 for a, b in zip(state(vddc, vddq + step), state(vddc, vddq - step))]
-    return {"fc_per_code_c": along_c[0], "fc_per_code_q": along_q[0],
-            "inverse_q_per_code_c": along_c[1], "inverse_q_per_code_q": along_q[1]}
-
-
 def worst_a_cm(a_cm_at, vddqs):
     """Greatest A_cm over the VDDQ points and the VDDQ where it lies; a point with no solution is the worst."""
     worst, where = 0.0, 0.0
@@ -398,10 +385,10 @@ def _evaluate(task):
     if not failed:
         # the hold after tuning is judged once the candidate meets every rule at its own temperature
         try:
-            _, held = design_hold(fit_dir, design, fc, q, wiring)
+            _, held, bands = design_hold(fit_dir, design, fc, q, wiring)
         except HoldError as error:
             return None, design, ["hold_budget"], worst_results(results), f"{label}: {error}"
-        results += hold_rules(held)
+        results += hold_rules(held, bands)
         failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
     area = width * height
     text = (f"{label} gen {design.fingers['gen1']}/{design.fingers['gen2']} Cf {design.cf * 1e12:.3f} pF "

@@ -153,3 +153,16 @@ def tune(fit, design, corner, fc, q, wiring=(), steps=24, window=None, vddq=None
     if not reached_q:
         note.append(f"Q needs VDDQ outside [{low}, {high}] V")
     return Tuned(vc, vq, final, response, reached_c and reached_q, "; ".join(note), code_c, code_q)
+
+
+def knob_slopes(fit, design, corner, vddc, vddq, wiring):
+    """fc (Hz) and 1/Q per code of each knob at the tuned supplies, by central differences of one code."""
+    step = corner.knob_step
+
+    def state(vc, vq):
+        return _polynomial(biquad_point(fit, design, vc, vq, cap_scale=corner.cap_scale, wiring=wiring))
+
+    along_c = [(a - b) / 2 for a, b in zip(state(vddc + step, vddq), state(vddc - step, vddq))]
+    along_q = [(a - b) / 2 for a, b in zip(state(vddc, vddq + step), state(vddc, vddq - step))]
+    return {"fc_per_code_c": along_c[0], "fc_per_code_q": along_q[0],
+            "inverse_q_per_code_c": along_c[1], "inverse_q_per_code_q": along_q[1]}

@@ -362,11 +362,15 @@ def supplies(run):
     ramp, delay, kick, stop = next(iter(timing))
 
     law = run.design["gmc_biquad"].get("hold")
-    if not isinstance(law, dict) or not len(law["nodes"]) == len(law["kc"]) == len(law["kq"]):
+    entries = law.get("entries") if isinstance(law, dict) else None
+    if not isinstance(entries, list) or not entries:
         raise DatasheetError("design/gmc_biquad.toml: no [gmc_biquad.hold] law")
-    law_rows = [("VDDC code", *[str(n) for n in law["nodes"]]),
-                ("kc, mV/C", *[f"{1e3 * k:.3f}" for k in law["kc"]]),
-                ("kq, mV/C", *[f"{1e3 * k:.3f}" for k in law["kq"]])]
+    law_rows = []
+    for e in sorted(entries, key=lambda e: (float(e["t0"]), int(e["code_c"]))):
+        law_rows.append((fmt(e["t0"]), e["process"], f"{int(e['code_c'])} / {int(e['code_q'])}",
+                         f"{1e3 * float(e['kc']):.3f}", f"{1e3 * float(e['kq']):.3f}",
+                         f"{float(e['fc_per_code'][0]) / 1e3:.0f} / {float(e['fc_per_code'][1]) / 1e3:.1f}",
+                         f"{1e3 * float(e['inverse_q_per_code'][0]):.3f} / {1e3 * float(e['inverse_q_per_code'][1]):.3f}"))
     return "\n".join([
         heading("Supplies"), "",
         table(("supply", "window", "step", "codes"),
@@ -380,12 +384,24 @@ def supplies(run):
         f"{fmt(kick)} ns and runs to {fmt(stop)} ns, and judges the worse order. {startup_outcome(run)} No power-up waveform is drawn here, because the startup bench writes none. It "
         f"would have to write the node voltages of both supply orders at the worst corner.", "",
         heading("Temperature law", "^"), "",
-        "Once tuned at a die temperature T0, the tuning controller moves both knobs with the die temperature, "
-        "rounded to the nearest code:", "",
-        "    VDDC(T) = VDDC(T0) + kc (T - T0),   VDDQ(T) = VDDQ(T0) + kq (T - T0)", "",
-        "kc and kq are piecewise linear in the VDDC code tuned at T0, straight between the nodes and flat beyond "
-        "them, and the same for every die:", "",
-        table(law_rows[0], law_rows[1:]), "",
+        f"Once tuned at a die temperature T0 to the codes C0 and Q0, the tuning controller reads the die "
+        f"temperature T and writes the codes of the law for it. Its rule is:", "",
+        "1. The die's values kc, kq, dfc/dC, dfc/dQ, d(1/Q)/dC and d(1/Q)/dQ come from the table below at T0 and C0. "
+        "At each T0 of the table each value is interpolated linearly in the VDDC code between the two processes "
+        "whose codes lie on either side of C0, and takes the value of the nearest process beyond the outermost "
+        "codes. Between two T0 of the table the values are interpolated linearly in T0. They are fixed until the "
+        "next tuning.",
+        f"2. The law's point is c = C0 + kc (T - T0) / {fmt(step * 1e3)} mV and q = Q0 + kq (T - T0) / "
+        f"{fmt(step * 1e3)} mV, in codes.",
+        f"3. Of the four pairs of whole codes (C, Q) around (c, q), each held to 0 to {codes}, it writes the one "
+        f"whose error in 1/Q, |d(1/Q)/dC (C - c) + d(1/Q)/dQ (Q - q)|, is least among those whose error in fc, "
+        f"|dfc/dC (C - c) + dfc/dQ (Q - q)|, is within 1% of the target fc. Ties go to the pair of less fc error, "
+        f"then to the lower codes. Where no pair is within 1%, it takes the least error in 1/Q of all four.", "",
+        "The two knobs are rounded together because one VDDC code moves 1/Q about as much as one VDDQ code, in the "
+        "other sense: rounded alone their errors can add. The table, with fc per code in kHz and 1/Q per code in "
+        "thousandths:", "",
+        table(("T0, C", "process", "codes C/Q", "kc, mV/C", "kq, mV/C", "fc per code C / Q", "1/Q per code C / Q"),
+              law_rows), "",
         f"The law holds Q only within hold_c = {fmt(hold)} C of T0.", ""]), hold, step, floor, codes
 
 
@@ -604,16 +620,47 @@ def hold_section(run, logs):
     return "\n".join([
         heading("Hold after tuning"), "",
         "The hold bench tunes the block at the corner temperature T0 and then moves the die with the knobs on the "
-        "temperature law. It measures the AC response at both ends of the range and on both sides of every code "
-        "step, and a kicked transient at both ends and at the point of worst Q. Within hold_c of T0:", "",
+        "temperature law. It measures the AC response at both ends of the range and on both sides of every change "
+        "of the controller's codes, and a kicked transient at both ends and at the point of worst Q. Within hold_c "
+        "of T0:", "",
         table(("corner", "T0, C", "range, C", "codes C/Q", "kc, kq mV/C", "points", "Q", "fc error, %",
                "ringing, mV"), rows), "",
         "Over the whole temperature range from the same tuning, as if the controller never retuned:", "",
         table(("corner", "range, C", "points", "Q", "fc error, %", "ringing, mV"), wide), "",
         ".. image:: {hold}", "",
+        hold_t0_section(run),
         "Q against temperature with the knobs held at their tuned codes (the law off) is written by no bench, so it "
         "is not drawn. A hold bench run that also measures the AC response at the tuned codes at each point would "
         "have to write it.", ""])
+
+
+def hold_t0_section(run):
+    """The hold from every tuning temperature that a row's conditions give, by corner."""
+    found = {}
+    for name, folder in run.bench_runs("hold").items():
+        match = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", name)
+        if match and match.group(1) in run.corner_names:
+            path = run.log_of(folder)
+            log = read_log(path)
+            found[float(match.group(2)), match.group(1)] = {key: log_value(log, key, path)
+                                                           for key in ("q_min", "q_max", "fc_error_pct")}
+    if not found:
+        return ""
+    corners = [c for c in run.corner_names if any(corner == c for _, corner in found)]
+    rows = []
+    for t0 in sorted({t0 for t0, _ in found}):
+        cells = []
+        for corner in corners:
+            value = found.get((t0, corner))
+            cells.append(f"{fmt(value['q_min'])} to {fmt(value['q_max'])} ({fmt(value['fc_error_pct'], 3)}%)"
+                         if value else "")
+        rows.append((fmt(t0), *cells))
+    return "\n".join([
+        heading("Hold by tuning temperature", "^"), "",
+        "The same bench tunes the block at each tuning temperature that the rows give, half way between the T0 "
+        "of the law's table, and takes it over hold_c either side. Q over the range and, in brackets, the largest "
+        "fc error:", "",
+        table(("T0, C", *corners), rows), ""])
 
 
 def bench_logs(run, bench, keys):
@@ -786,11 +833,13 @@ def runs_section(run):
         runs = run.bench_runs(bench)
         if not runs:
             continue
-        found = {name.split("_sample_")[0] for name in runs}
+        found = {re.sub(r"_temp_.*", "", name.split("_sample_")[0]) for name in runs}
         corners = [name for name in run.corner_names if name in found] + sorted(found - set(run.corner_names))
         samples = sum("_sample_" in name for name in runs)
+        moved = sum("_temp_" in name and "_sample_" not in name for name in runs)
         first = next(iter(runs.values()))
-        where = ", ".join(corners) + (f", {samples} samples" if samples else "")
+        where = (", ".join(corners) + (f", {moved} runs at other temperatures" if moved else "")
+                 + (f", {samples} samples" if samples else ""))
         rows.append((bench, where, f"``{run.command_of(first)}``"))
     return "\n".join([
         heading("Runs"), "",

@@ -18,7 +18,7 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 SECTIONS = ["Pins", "Supplies", "Temperature law", "Tuning", "Tuned operating points", "Specification", "Mismatch",
-            "Hold after tuning", "Noise", "Two-tone IIP3", "Sizing tool against simulation", "Crossings", "Runs"]
+            "Hold after tuning", "Hold by tuning temperature", "Noise", "Two-tone IIP3", "Sizing tool against simulation", "Crossings", "Runs"]
 
 
 @pytest.fixture
@@ -96,10 +96,19 @@ def test_table_values_are_the_run_values(tree):
     assert re.search(rf"^tt +VDDQ, mV +30 .* {datasheet.fmt(sigma, 3)} +1064 +6\.26$", text, re.MULTILINE)
 
 
+def test_hold_by_tuning_temperature_is_the_runs_own(tree):
+    _, out = generate(tree)
+    text = out.read_text()
+    path = tree / RUN / "spec" / "hold" / "ff_hot_temp_-2.5" / "command.log"
+    log = datasheet.read_log(path)
+    q_max = datasheet.fmt(float(log["q_max"]))
+    assert re.search(rf"^-2\.5 .* to {re.escape(q_max)} \(", text, re.MULTILINE)
+
+
 def test_missed_stretch_row_is_shown_missed(tree):
     _, out = generate(tree)
     text = out.read_text()
-    assert re.search(r"^q_wide_low +ff_hot +5\.3953 +-2\.605 +missed \(stretch\)$", text, re.MULTILINE)
+    assert re.search(r"^q_wide_low +ff_hot +5\.3647 +-2\.635 +missed \(stretch\)$", text, re.MULTILINE)
 
 
 def test_stretch_row_without_a_value_is_shown_not_measured(tree):
