@@ -215,6 +215,12 @@ def worst_point(rows, q_target):
     return max(range(len(rows)), key=lambda k: abs(1 / rows[k]["q"] - 1 / q_target))
 
 
+def kick_points(points, rows, q_target, sample):
+    """Points to kick: both ends and the worst Q, or the worst Q alone for a mismatch sample."""
+    worst = points[worst_point(rows, q_target)]
+    return [worst] if sample else [points[0], worst, points[-1]]
+
+
 def hold_start(bench, law, prediction_path):
     """The tool's codes at the corner moved on the law to the run's temperature, with the law's knob slopes
     there: where the search starts when a row's conditions change the temperature."""
@@ -255,10 +261,8 @@ def hold_bench(bench, design_path, prediction_path=PREDICTION, step=STEP):
         measured[t, c, q_code] = {"temp": t, "vddc": corner.volts(c), "vddq": corner.volts(q_code), "fc": reading.fc,
                                   "q": -abs(reading.q) if held_mv > 100 else reading.q, "held_mv": held_mv}
 
-    kicked = {}
-    for name, chosen in lists.items():
-        worst = chosen[worst_point([measured[point] for point in chosen], bench.q)]
-        kicked[name] = [worst] if bench.seed is not None else [chosen[0], worst, chosen[-1]]
+    kicked = {name: kick_points(chosen, [measured[point] for point in chosen], bench.q, bench.seed is not None)
+              for name, chosen in lists.items()}
     kicks = sorted(set().union(*kicked.values()))
     window = Window.after(KICK_FROM_OP, envelope_tau(bench.fc, bench.q))
     log = run_ngspice(hold_kick_deck(bench.header, lines, kicks, corner, window, step), bench.folder, "kick")

@@ -317,3 +317,40 @@ def test_model_drift_from_a_t0_between_the_corners_against_ngspice(tmp_path, kit
     drift_model, drift_spice = model[1] - model[0], spice[1] - spice[0]
     print(f"Q drift ff_bcs from {t0} C to {t1} C: model {drift_model:+.4f}, ngspice {drift_spice:+.4f}")
     assert drift_model == pytest.approx(drift_spice, rel=0.10)
+
+
+# THE BENCH'S START AND KICKS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_is_kicked_at_its_worst_q_only(order):
+    from rubiq.benches import kick_points
+
+    points = [(2.0, 100, 100), (20.0, 101, 100), (30.0, 101, 101), (52.0, 102, 101)][::order]
+    rows = [{"q": q} for q in (10.1, 11.6, 9.4, 10.2)][::order]
+    assert kick_points(points, rows, 10.0, sample=True) == [(20.0, 101, 100)]
+    assert kick_points(points, rows, 10.0, sample=False) == [points[0], (20.0, 101, 100), points[-1]]
+
+
+def test_law_moves_the_start_by_its_slopes():
+    # -0.3 mV/C on VDDC and -0.2 on VDDQ from 27 C to -2.5 C: +4.425 and +2.95 codes
+    law = flat(kc=-3e-4, kq=-2e-4)
+    assert law.start(TT, 138, 132, 27.0, -2.5) == (142, 135)
+    assert law.start(TT, 138, 132, 27.0, 27.0) == (138, 132)
+
+
+def test_hold_start_moves_only_off_the_corner_temperature(tmp_path):
+    from dataclasses import replace
+
+    from rubiq.benches import hold_start
+    from rubiq.search import read_start
+    from standins import grid_slopes, standin_setup, write_prediction
+
+    prediction = write_prediction(tmp_path / "prediction.json", 138, 132, grid_slopes())
+    law = flat(kc=-3e-4, kq=-2e-4, inverse_q_per_code=(0.006, -0.0065))
+    bench = standin_setup(tmp_path / "run", [])
+    bench.corner_temp = TT.temp
+    assert hold_start(bench, law, prediction) == read_start(prediction, TT)
+    bench.corner = replace(TT, temp=-2.5)
+    moved = hold_start(bench, law, prediction)
+    assert (moved.code_c, moved.code_q) == (142, 135)
+    assert moved.inverse_q_per_code == pytest.approx((0.006, -0.0065))
