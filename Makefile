@@ -1,15 +1,25 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 RUBIQ = $(PYTHON) -m rubiq
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all fit predict check hold size schematic layout netlist boundary-plot datasheet views test clean
+.PHONY: all venv fit predict check hold size schematic layout netlist boundary-plot datasheet views test clean
 
 all: fit schematic layout netlist predict
 
+# the project's venv with the package and its test and plot extras, made on first use; it sees the system
+# site-packages, so the machine's klayout module is used where it is present
+VENV_STAMP = $(VENV)/.rubiq-installed
+venv: $(VENV_STAMP)
+$(VENV_STAMP): pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test,plot]'
+	touch $@
+
 # model fit at every corner for the lengths of the design, two workers
-fit:
+fit: venv
 	$(RUBIQ) fit --jobs 2
 
 predict: fit
@@ -24,27 +34,27 @@ hold: fit
 
 # sizing, outside CI: fit every candidate finger and length, then search and rewrite design/gmc_biquad.toml
 JOBS ?= 2
-size:
+size: venv
 	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out build/rubiq/fit_size --work build/rubiq/fit_size/work --jobs $(JOBS)
 	$(RUBIQ) size --fit build/rubiq/fit_size --jobs $(JOBS)
 
-schematic:
+schematic: venv
 	$(RUBIQ) schematic --out build/xschem
 
-layout:
+layout: venv
 	$(RUBIQ) layout --out build/gds
 
 netlist: schematic
 	$(RUBIQ) netlist --schematics build/xschem --out build/netlist
 
 # boundary plot of the design notes at tt, after make and a signoff run; needs the plot extra
-boundary-plot:
+boundary-plot: venv
 	$(RUBIQ) boundary --corner tt --out build/rubiq/boundary/tt --netlist build/signoff/gmc_biquad/netlists/gmc_biquad.spice
 	$(PYTHON) scripts/plot_boundary.py build/rubiq/boundary/tt/boundary.json --out doc/boundary_tt.png
 
 # datasheet and its plots from the last signoff run, with the crossing runs where build holds them; needs the plot extra
 CROSSINGS = $(wildcard build/signoff/gmc_biquad_crossings.sim.tune build/signoff/gmc_biquad_crossings.sim.startup)
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py --build build --out doc/datasheet.rst $(addprefix --crossings ,$(CROSSINGS))
 
 # refresh the committed xschem views from the generator
@@ -54,7 +64,7 @@ views: schematic
 # each stage adds its wall and CPU time to build/stages.tsv; the benches call rubiq by name, so the
 # interpreter's folder leads PATH
 STAGE = $(PYTHON) scripts/stage.py run
-test:
+test: venv
 	$(STAGE) build -- $(MAKE) all PYTHON=$(PYTHON)
 	$(STAGE) pytest -- $(PYTHON) -m pytest -q tests
 	cat signoff/pending
