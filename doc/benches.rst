@@ -269,24 +269,93 @@ controller on stand-in slopes where rounding each knob alone leaves Q 8 to 12
 and the pair does not, with a pair just inside and just past 1% of fc
 (tests/test_hold.py).
 
-The CI run of commit c5176aa (the same law, AC at 500 points a decade from 80
-to 125 MHz):
+The CI run of commit 52e427c, on a clean clone held to two cores, at each
+corner's own temperature:
 
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 corner     T0, range C   codes C/Q    kc, kq mV/C   points  Q bench         Q tool          fc error   ringing
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
-tt         27, 2 to 52   138 / 133    -0.23, -0.17  22      9.61 to 10.91   9.34 to 10.56   0.58%      1.7e-3 mV
-ss_cold    -40, to -15   217 / 209    -0.05, -0.01  4       10.02 to 10.83  9.78 to 10.52   0.44%      1.5e-3 mV
-ff_hot     125, 100 to   44 / 47      -0.31, -0.11  12      9.30 to 10.45   9.59 to 10.76   0.47%      5.6e-4 mV
-ss_hot     125, 100 to   215 / 212    -0.05, -0.01  4       9.93 to 10.65   9.86 to 10.48   0.73%      1.3e-3 mV
+tt         27, 2 to 52   138 / 133    -0.23, -0.17  10      9.81 to 10.63   9.56 to 10.26   0.88%      1.3e-3 mV
+ss_cold    -40, to -15   217 / 209    -0.07, -0.07  2       9.99 to 10.07   9.77 to 9.78    0.31%      7.7e-4 mV
+ff_hot     125, 100 to   44 / 47      -0.31, -0.11  16      9.40 to 10.09   9.70 to 10.39   0.62%      5.6e-4 mV
+ss_hot     125, 100 to   215 / 212    +0.03, +0.16  10      9.70 to 10.24   9.60 to 10.13   0.30%      6.7e-4 mV
 =========  ============  ===========  ============  ======  ==============  ==============  =========  ==========
 
-Q tool is the band that ``rubiq hold`` predicts at the same law, from the
+Q tool is the band that ``rubiq hold`` predicts at the same law from the
 codes the tool tunes to (tt and ss_cold one VDDQ code lower, ss_hot two VDDC
-and three VDDQ codes lower than the bench). Every hold row is met, with Q at
-least 1.3 inside 8 to 12. The bench reads Q from the -3 dB edges, where the
-previous revision read it from the phase slope at the peak, which put the tt
-band at 9.58 to 10.89.
+and three VDDQ codes lower than the bench). kc and kq are the law's slopes at
+the die's T0 and tuned VDDC code, so a die tuned elsewhere moves its knobs
+otherwise. Every locked hold row is met, with Q at least 1.37 inside 8 to 12.
+
+Hold by tuning temperature
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same CI run, with the die tuned half way between the law's T0 nodes
+(rows hold_t0_q_low, hold_t0_q_high, hold_t0_fc and hold_t0_ringing). Each
+cell gives the Q band over T0 +- 25 C (clamped to -40 C to 125 C) and the
+largest fc error; the tool's band from ``rubiq hold`` is in brackets.
+
+=======  ==================================  ==================================  ==================================
+T0, C    tt                                  ss with wcs caps                    ff with bcs caps
+=======  ==================================  ==================================  ==================================
+-27.5    10.06 to 10.52, 0.90% (9.71-10.04)  9.90 to 10.07, 0.57% (9.69-9.75)    9.49 to 10.10, 1.01% (9.86-10.54)
+-2.5     9.62 to 10.38, 0.78% (9.35-9.93)    9.64 to 10.02, 0.61% (9.48-9.72)    9.81 to 10.82, 0.92% (9.41-10.24)
+22.5     9.90 to 10.75, 0.65% (9.61-10.35)   9.87 to 10.63, 0.62% (9.71-10.35)   9.28 to 10.06, 0.92% (9.63-10.47)
+47.5     9.39 to 10.06, 0.69% (9.77-10.48)   9.54 to 10.16, 0.55% (9.39-9.97)    9.28 to 10.01, 0.73% (9.62-10.38)
+72.5     9.94 to 10.68, 0.81% (9.72-10.38)   9.62 to 10.21, 0.56% (9.49-10.05)   9.60 to 10.47, 0.84% (9.26-10.06)
+97.5     9.55 to 10.31, 0.76% (9.38-10.05)   9.53 to 10.09, 0.58% (9.94-10.55)   9.70 to 10.57, 0.84% (9.40-10.19)
+122.5    9.77 to 10.38, 0.72% (9.57-10.14)   9.78 to 10.33, 0.32% (9.69-10.23)   9.61 to 10.27, 0.65% (9.91-10.60)
+=======  ==================================  ==================================  ==================================
+
+Q stays within 9.28 to 10.82 and fc within 1.01% at all 21 points, and every
+kick settles under 0.0015 mV. The bench's band and the tool's differ by up to
+0.58 in Q at one edge. The bench and the tool can tune to different codes at
+T0, and one code moves the tool's Q by up to 0.84, but the two causes were
+not separated from model error here. The rows at ss_hot would repeat the ss_cold runs (same
+process and caps at the same T0), which signoff notes and skips.
+
+The other hold rows of the same run:
+
+==============================================  =======  =================  =========  ==========
+row (conditions)                                runs     Q                  fc error   ringing
+==============================================  =======  =================  =========  ==========
+hold_t0_*_mc (ff, bcs, T0 -2.5 C, 30 samples)   30       9.09 to 10.90      1.13%      1.7e-3 mV
+hold_ff27_* (ff, bcs, T0 27 C)                  1        9.90 to 10.81
+hold_ffm10_* (ff, bcs, T0 -10 C)                1        9.16 to 9.99
+hold_ffm40_seed4_* (ff, T0 -40 C, samples 1-4)  4        9.33 to 10.47
+==============================================  =======  =================  =========  ==========
+
+The three runs that broke the first law reached 12.10, 7.76 and 12.29 (the
+fourth sample); they now hold 10.81, 9.16 and 10.47 at worst. The worst
+mismatch sample (13) comes within 1.09 of Q 8 and sample 26 within 1.10 of
+Q 12.
+
+Outside CI, the hold bench was run at the crossings of signoff/crossings.toml
+on a clean clone of commit 52e427c after its CI run (``signoff sim
+signoff/crossings.toml hold --samples 0``, 150 s wall and 4.6 CPU-min on two
+cores). ff with wcs caps tunes 24 to 37 VDDC codes above ff with bcs caps at
+the same T0, so it reads the law far from the ff node. Rows hold_wcs_q_low,
+hold_wcs_q_high and hold_wcs_fc judge it:
+
+=======  ============  ===============  =========
+T0, C    codes C/Q     Q                fc error
+=======  ============  ===============  =========
+-27.5    94 / 89       9.54 to 10.22    0.78%
+-2.5     91 / 87       9.71 to 10.81    1.26%
+22.5     88 / 85       9.80 to 10.80    1.18%
+47.5     86 / 84       9.66 to 10.51    1.45%
+72.5     83 / 83       9.61 to 10.76    1.14%
+97.5     82 / 84       9.48 to 10.61    0.93%
+122.5    81 / 86       9.94 to 10.70    1.13%
+=======  ============  ===============  =========
+
+At each crossing's own temperature, ss_cold_bcs held Q 9.56 to 9.59 (fc
+0.83%), ff_hot_wcs 9.76 to 10.51 (1.18%) and ff_cold 9.72 to 10.10 (0.41%).
+ff_hot_floor gave no figure. Both knobs are pinned at the 0.8 V floor there,
+so the block cannot tune (fc 21.8% low in the tune bench), and at -40 C its
+peak leaves the bench's fixed 80 to 125 MHz window, which the bench reports as
+a failed run. The locked hold rows run at the four locked corners only, and
+this crossing stays listed here as not measured.
 
 At one point the tool's dQ/dT with both knobs held was compared with ngspice
 (tests/test_hold.py: tt, the tool's tuned codes, schematic netlist without
@@ -301,22 +370,24 @@ to 125 C range on the law, as if the controller never retuned, with the same
 points and kicks, and prints those figures with the prefix wide_ for the
 project's stretch rows q_wide_low, q_wide_high and no_oscillation_wide. The ff case that oscillated before the
 law (tuned at 125 C, Q -256 at 27 C with the supplies held, design review
-R32) is now damped over the whole range. From the CI run of commit c5176aa:
+R32) is damped over the whole range. From the CI run of commit 52e427c:
 
 =========  ======  ================  ===============  =========  ==========
 corner     points  Q bench           Q tool           fc error   ringing
 =========  ======  ================  ===============  =========  ==========
-tt         68      8.66 to 10.92     8.59 to 10.53    1.26%      5.0e-4 mV
-ss_cold    12      9.02 to 11.16     8.97 to 10.89    0.77%      7.7e-4 mV
-ff_hot     70      5.40 to 10.45     5.83 to 10.41    2.86%      5.6e-4 mV
-ss_hot     12      9.93 to 12.72     9.86 to 12.07    1.69%      4.9e-3 mV
+tt         50      8.84 to 10.63     8.75 to 10.25    1.58%      5.0e-4 mV
+ss_cold    14      7.92 to 10.07     7.91 to 9.78     1.56%      7.7e-4 mV
+ff_hot     86      5.36 to 10.09     5.53 to 10.38    2.75%      5.6e-4 mV
+ss_hot     70      6.66 to 10.24     6.53 to 10.13    3.57%      6.7e-4 mV
 =========  ======  ================  ===============  =========  ==========
 
 Q tool is what ``rubiq hold`` prints for the datasheet. Every kick settles,
-but Q leaves 8 to 12 at ff_hot when cold and at ss_hot, so the stretch rows
-q_wide_low and q_wide_high miss and the controller must retune within
-hold_c. The ringing figures are listed in the bench's as_printed, as
-the startup bench's are.
+but Q leaves 8 to 12 at ss_cold once hot, at ff_hot when cold and at ss_hot
+when cold, so the stretch row q_wide_low misses and the controller must
+retune within hold_c. The law that takes its slopes from T0 holds each hold
+range more closely and the whole range less well than the law of c5176aa,
+which reached 9.02 at ss_cold and 9.93 at ss_hot. The ringing figures are
+listed in the bench's as_printed, as the startup bench's are.
 
 Noise
 -----
@@ -398,9 +469,10 @@ CPU, 3 s of it the tuning.
 Run time
 --------
 
-CI must end within 60 minutes on two cores, and the biquad's part of it is
-held to 25 minutes and 40 CPU-minutes, so that the hold at every tuning
-temperature and the complex bandpass fit beside it.
+CI must end within 60 minutes on two cores. The biquad's part was held to 25
+minutes and 40 CPU-minutes before the hold rows at every tuning temperature
+were added, and the hold bench is held to 8 minutes on two cores, so that the
+complex bandpass fits beside them.
 
 Before the search and the window were chosen, one AC sweep and one transient
 were timed on the extracted block of commit 9af5235 at tt, one ngspice run on
@@ -412,19 +484,21 @@ transients at 0.2 ns, was therefore about one third search and two thirds
 transient, and both were cut.
 
 Transients are budgeted in simulated microseconds. One CI run of commit
-c5176aa simulates:
+52e427c simulates:
 
 ================  =====================================  ==========  ====================
 bench             transients                             step        simulated
 ================  =====================================  ==========  ====================
 startup           34 runs, both supply orders, 682 ns    0.5 ns      46.4 us
-hold              4 corners, 20 kicks of 392 ns          0.5 ns      7.8 us
+hold              61 runs, 114 kicks of 392 ns           0.5 ns      44.7 us
 iip3              4 corners, 2 drives of 1 us            0.2 ns      8.0 us
 planted faults    4 startup runs                         0.5 ns      5.5 us
 ================  =====================================  ==========  ====================
 
-67.7 us in all, against 104 us before: 68 us for the startup runs and 20 us for the hold kicks at
-0.2 ns, and 8 us each for IIP3 (at 0.3 ns) and the fault runs.
+104.6 us in all. Commit c5176aa simulated 67.7 us with 20 hold kicks at the
+four corners, and commit 9af5235 104 us, with 68 us for the startup runs and
+20 us for the hold kicks at 0.2 ns, and 8 us each for IIP3 (at 0.3 ns) and
+the fault runs.
 
 The step was raised from 0.2 ns only after reference runs at 0.2 ns. At tt and
 at the first mismatch sample (seed 1), on one extracted netlist, each figure
@@ -454,34 +528,40 @@ at both steps, because only the kicks are transients.
 CPU of the stage and of every process it waited for), the seconds of each
 signoff check from report.json, and the CPU time that each bench printed as
 cpu_s, summed over its runs. signoff's report gives no CPU time of its own, so
-the benches print theirs. A clean clone of commit c5176aa, held to two cores
-with taskset and started with an empty HOME, took 16 min 10 s of wall time and
-26.2 min of CPU time, and ended SIGNOFF PASS:
+the benches print theirs. A clean clone of commit 52e427c, held to two cores
+with taskset and started with an empty HOME, took 26 min 54 s of wall time
+and 46.0 min of CPU time, and ended SIGNOFF PASS:
 
 =====================  ======  ======  ==========================================
 stage                  wall s  CPU s   runs
 =====================  ======  ======  ==========================================
-install                14      12
-build (make)           163     314     fit of 31 corners on two workers
-pytest                 103     105     489 tests
-signoff                691     1143
- - spec                454             every bench at 4 corners, startup 30 samples
- - faults              236             two planted faults
+install                13      11
+build (make)           274     528     fit of 42 corners on two workers
+pytest                 112     106     503 tests
+signoff                1216    2113
+ - spec                930             every bench at 4 corners, 30 samples, hold rows
+ - faults              285             two planted faults
  - drc, lvs, pex       16
-bench startup                  536     34 runs
-bench iip3                     185     4 runs
-bench hold                     119     4 runs
-bench boundary                 12      4 runs
+bench hold                     921     61 runs
+bench startup                  586     34 runs
+bench iip3                     244     4 runs
+bench noise                    16      4 runs
+bench boundary                 14      4 runs
 bench tune                     11      4 runs
-bench noise                    11      4 runs
-bench model                    3       4 runs
+bench model                    4       4 runs
 =====================  ======  ======  ==========================================
 
-The commit before (9af5235) took 47 min and 78.5 CPU-min, 66 min on a busy
-machine. A startup run now takes about 16 s of CPU (tuning 2 to 3 s), a hold
-run 20 to 40 s and an IIP3 run about 48 s. The four fault runs of the startup
-bench took 232 s of CPU: the faulted block needs 11 to 22 sweeps where no
-setting is stable, and bisects at ss_hot (37 sweeps).
+Against the plan's lines for the biquad on two cores, install and build took
+4.8 min (5), pytest 1.9 min (3), DRC, LVS and extraction 0.3 min (2), the
+benches without the hold about 7.8 min (10), the hold 7.7 min of CPU on two
+cores (8) and the faults 4.8 min (3). The fault stage is over its line. Its
+four startup runs on the faulted block need 11 to 22 sweeps where no setting
+is stable, and bisect at ss_hot (37 sweeps). The build grew from 163 s at
+c5176aa because the law's fits now cover five processes at seven
+temperatures. A clean clone of commit c5176aa took 16 min 10 s and 26.2
+CPU-min, and commit 9af5235 47 min and 78.5 CPU-min (66 min on a busy
+machine). A startup run takes about 16 s of CPU (tuning 2 to 3 s), a hold run
+10 to 40 s and an IIP3 run about 60 s.
 
 Every ngspice run is held to one thread (``set num_threads=1`` in its
 .spiceinit, and in the [spice] init of the signoff configurations). The
