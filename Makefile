@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all venv fit predict check hold size schematic layout netlist boundary-plot datasheet views test clean
+.PHONY: all venv fit predict check hold fit-size size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
 
 all: fit schematic layout netlist predict
 
@@ -32,11 +32,26 @@ check: predict
 hold: fit
 	$(RUBIQ) hold
 
-# sizing, outside CI: fit every candidate finger and length, then search and rewrite design/gmc_biquad.toml
+# sizing, outside CI: the fit of every candidate finger and length, made once and reused while its inputs
+# hold, then the search, which rewrites design/gmc_biquad.toml
 JOBS ?= 2
-size: venv
-	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out build/rubiq/fit_size --work build/rubiq/fit_size/work --jobs $(JOBS)
-	$(RUBIQ) size --fit build/rubiq/fit_size --jobs $(JOBS)
+FIT_SIZE = build/rubiq/fit_size
+fit-size: venv
+	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out $(FIT_SIZE) --work $(FIT_SIZE)/work --jobs $(JOBS)
+
+size: fit-size
+	$(RUBIQ) size --fit $(FIT_SIZE) --jobs $(JOBS)
+
+# three fixed targets, each with its wall and CPU time; a benchmark, not a test
+size-bench: fit-size
+	$(PYTHON) scripts/size_targets.py --fit $(FIT_SIZE) --jobs $(JOBS) --out build/rubiq/size_bench \
+		100e6:10 70e6:8 140e6:14
+
+# the map of reachable targets in doc/sizing.rst and doc/sizing_map.png
+size-map: fit-size
+	$(PYTHON) scripts/size_targets.py --fit $(FIT_SIZE) --jobs $(JOBS) --out build/rubiq/size_map \
+		--summary doc/sizing_map.json 50e6:5 50e6:10 50e6:20 100e6:5 100e6:10 100e6:20 200e6:5 200e6:10 200e6:20
+	$(PYTHON) scripts/plot_size_map.py doc/sizing_map.json --out doc/sizing_map.png
 
 schematic: venv
 	$(RUBIQ) schematic --out build/xschem

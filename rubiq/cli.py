@@ -70,9 +70,23 @@ def _fit(args):
         corners = hold_fit_corners()
     else:
         corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners() + hold_fit_corners()
+    from .fit import cached, fit_inputs, read_manifest, write_manifest
+
+    kit = open_kit()
+    inputs = fit_inputs(corners, units, args.samples, kit.name)
+    if cached(args.out, inputs):
+        print(f"{args.out}: fit of {len(corners)} corners reused, made from the same kit, corners, units and samples")
+        return
     start = time.monotonic()
-    for path, seconds in fit_all(corners, units, args.out, args.work, args.samples, args.jobs):
-        print(f"{path} ({seconds:.1f} s)")
+    fit_all(corners, units, args.out, args.work, args.samples, args.jobs)
+    # a set fitted in parts keeps the corners of the earlier parts where the rest of its inputs agree
+    try:
+        earlier = read_manifest(args.out)["inputs"]
+    except FitError:
+        earlier = None
+    if earlier and all(earlier.get(key) == inputs[key] for key in ("kit", "samples", "units")):
+        inputs["corners"] = {**earlier["corners"], **inputs["corners"]}
+    write_manifest(args.out, inputs)
     print(f"fit of {len(corners)} corners took {time.monotonic() - start:.1f} s on {args.jobs} workers")
 
 
@@ -91,7 +105,11 @@ def _write_design(path, design, fc, q, area):
 
 
 def _size(args):
-    from .sizing import Options, prescreen, range_edges, search
+    import json
+    import resource
+    import time
+
+    from .sizing import Options, SizingError, range_edges, reach, screen_target, search
 
     for option, value in (("--fc", args.fc), ("--q", args.q)):
         _positive(option, value)
@@ -102,24 +120,62 @@ def _size(args):
             raise DesignError(f"{option} {bad[0]:g} is not a positive size or count")
     if args.jobs < 1:
         raise DesignError(f"--jobs {args.jobs} is not a count of workers")
-    # the search takes an hour: an output it could not write is refused first
+    # an output the search could not write is refused before it starts
     _writable(args.out)
+    if args.report:
+        _writable(args.report)
     corners = fit_corners()
     options = Options(tuple(args.widths), tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
-    prescreen(args.fit, corners, args.fc, args.q, options)
-    area, design = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
-    # the committed design is written only once a candidate met every rule
-    from .hold import design_hold
-    from .law import write_law
-    from .estimates import block_size, wiring_estimate
+    report = {"target": {"fc": args.fc, "q": args.q}}
+    start = time.monotonic()
 
-    law, _, _ = design_hold(args.fit, design, args.fc, args.q, wiring_estimate(block_size(design)[0]))
+    def finish(outcome, **found):
+        if args.report:
+            children = resource.getrusage(resource.RUSAGE_CHILDREN)
+            own = resource.getrusage(resource.RUSAGE_SELF)
+            report.update(outcome=outcome, wall_s=round(time.monotonic() - start, 1),
+                          cpu_s=round(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, 1), **found)
+            Path(args.report).write_text(json.dumps(report, indent=1) + "\n")
+
+    try:
+        screen_target(args.fit, corners, args.fc, args.q, options)
+    except SizingError as error:
+        finish("refused", message=str(error))
+        raise
+    from .fit import check_fit_set
+    from .hold import hold_fit_corners
+
+    units = [(wn, round(2.0 * wn, 3), length) for wn in options.widths
+             for length in {*options.core_lengths, *options.control_lengths}]
+    check_fit_set(args.fit, corners + hold_fit_corners(), open_kit().name, units)
+    try:
+        reach(args.fit, corners, args.fc, args.q, options)
+        area, design, law = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
+    except SizingError as error:
+        failures = {rule: {"candidates": count, "best": best.value if best else None, "unit": best.unit if best else "",
+                           "corner": best.corner if best else "", "limit": best.limit if best else ""}
+                    for rule, (count, best) in error.failures.items()}
+        finish("refused" if not failures else "no size", message=str(error), failures=failures)
+        raise
+    # the committed design is written only once a candidate met every rule
+    from .estimates import block_size
+    from .law import write_law
+    from .sizing import predict
+
     _write_design(args.out, design, args.fc, args.q, area)
     write_law(args.out, law)
     print(f"{args.out}: area {area:.0f} um2, unit {design.wn}/{design.wp} um, L {design.length_core}/"
           f"{design.length_control} um, fingers {design.fingers}, Cf {design.cf * 1e12:.3f} pF")
-    for edge in range_edges(design, options, args.q):
+    edges = range_edges(design, options, args.q)
+    for edge in edges:
         print(f"edge: {edge}")
+    predictions = predict(design, corners, args.fit, args.fc, args.q, width_um=block_size(design)[0])
+    finish("sized", area_um2=round(area, 1), edges=edges,
+           design={"fingers": design.fingers, "wn": design.wn, "wp": design.wp, "length_core": design.length_core,
+                   "length_control": design.length_control, "cf": design.cf},
+           corners={name: {"vddc_code": p.vddc_code, "vddq_code": p.vddq_code, "power_mw": round(p.power_mw, 4),
+                           "fc": p.fc if p.fc == p.fc else None, "q": p.q if p.q == p.q else None,
+                           "fixed": p.fixed} for name, p in predictions.items()})
 
 
 def _positive(option, value):
@@ -139,6 +195,9 @@ def _target(args, design_path):
         if value is not None and abs(value - own) > 1e-9 * own:
             raise DesignError(f"{option} {value:g} differs from the target {own:g} of {design_path}")
     args.fc, args.q = fc, q
+    from .sizing import screen_target
+
+    screen_target(args.fit, fit_corners(), fc, q)
     return fc, q
 
 
@@ -207,7 +266,7 @@ def _check(args):
     failed = 0
     for corner in corners:
         prediction = predictions[corner.name]
-        for result in rules(prediction, corner):
+        for result in rules(prediction, corner, args.q):
             verdict = "pass" if result.passed else "FAIL"
             failed += not result.passed
             print(f"{verdict} {corner.name:8} {result.rule:18} {result.value:10.4g} {result.unit:3} "
@@ -261,7 +320,7 @@ def _hold(args):
         write_law(args.design, law)
         print(f"{args.design}: law written")
     failed = 0
-    for result in hold_rules(held, bands):
+    for result in hold_rules(held, bands, args.q):
         failed += not result.passed
         print(f"{'pass' if result.passed else 'FAIL'} {result.corner:8} {result.rule:12} {result.value:10.4g} "
               f"margin {result.margin:+.4g}  ({result.limit})")
@@ -368,6 +427,7 @@ def main(argv=None):
     command.add_argument("--control-lengths", type=float, nargs="+", default=[0.13, 0.18, 0.25])
     command.add_argument("--gm1", type=int, nargs="+", default=[1, 2])
     command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--report", help="a JSON summary of the outcome, its codes, power and times")
     command.set_defaults(run=_size)
 
     for name, run, help_text in (("predict", _predict, "tuned supplies, fc, Q, power, gain and noise at every corner"),

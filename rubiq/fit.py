@@ -391,15 +391,91 @@ def _fit_one(arguments):
     return written
 
 
-def fit_all(corners, units, out, work, samples=SAMPLES, jobs=2):
+def fit_all(corners, units, out, work, samples=SAMPLES, jobs=2, progress=print):
     out, work = Path(out), Path(work)
     out.mkdir(parents=True, exist_ok=True)
     groups = {}
     for corner in corners:
         groups.setdefault(corner.models, []).append(corner)
     tasks = [(group[0], units, work / group[0].name, samples, out, [c.name for c in group]) for group in groups.values()]
+    written = []
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return [item for written in pool.map(_fit_one, tasks) for item in written]
+        for done, items in enumerate(pool.map(_fit_one, tasks), start=1):
+            written += items
+            path, seconds = items[0]
+            progress(f"fit {done} of {len(tasks)} done, {len(tasks) - done} left: {path} ({seconds:.1f} s)")
+    return written
+
+
+# FIT SET
+
+MANIFEST = "fit.json"
+
+
+def fit_inputs(corners, units, samples, kit_name):
+    """What a fit set is made from; two sets of equal inputs are the same fit."""
+    return {"kit": kit_name, "samples": samples,
+            "units": [{"wn": wn, "wp": wp, "length": length} for wn, wp, length in sorted(units)],
+            "corners": {c.name: {"process": c.process, "temp": float(c.temp), "cap": c.cap, "res": c.res,
+                                 "vdd": float(c.vdd)} for c in sorted(corners, key=lambda c: c.name)}}
+
+
+def inputs_key(inputs):
+    import hashlib
+
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+
+
+def read_manifest(folder):
+    path = Path(folder) / MANIFEST
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FitError(f"{path}: no fit manifest (run rubiq fit)") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: not a readable fit manifest ({error})") from None
+    if (not isinstance(data, dict) or data.get("kind") != "rubiq-fit-set" or not isinstance(data.get("inputs"), dict)
+            or data.get("key") != inputs_key(data["inputs"])
+            or not isinstance(data["inputs"].get("corners"), dict)):
+        raise FitError(f"{path}: garbled fit manifest")
+    return data
+
+
+def cached(folder, inputs):
+    """True where the folder already holds a whole fit of these inputs."""
+    try:
+        data = read_manifest(folder)
+    except FitError:
+        return False
+    return data["key"] == inputs_key(inputs) and all((Path(folder) / f"{name}.json").is_file()
+                                                      for name in inputs["corners"])
+
+
+def write_manifest(folder, inputs):
+    path = Path(folder) / MANIFEST
+    path.write_text(json.dumps({"kind": "rubiq-fit-set", "key": inputs_key(inputs), "inputs": inputs}, indent=1))
+    return path
+
+
+def check_fit_set(folder, corners, kit_name, units=()):
+    """Refuse a fit set made with another kit, without one of the corners (or with it at other settings),
+    or without one of the units."""
+    data = read_manifest(folder)
+    made = data["inputs"]
+    where = Path(folder) / MANIFEST
+    if made.get("kit") != kit_name:
+        raise FitError(f"{where}: made with kit {made.get('kit')!r}, not {kit_name!r}")
+    wanted = fit_inputs(corners, units, made.get("samples"), kit_name)
+    for name, settings in wanted["corners"].items():
+        if made["corners"].get(name) != settings:
+            raise FitError(f"{where}: made for another corner set (corner {name} "
+                           f"{'missing' if name not in made['corners'] else 'at other settings'})")
+    have = {(u["wn"], u["wp"], u["length"]) for u in made.get("units", [])}
+    lacking = [u for u in wanted["units"] if (u["wn"], u["wp"], u["length"]) not in have]
+    if lacking:
+        raise FitError(f"{where}: no unit {lacking[0]['wn']:g}/{lacking[0]['wp']:g} um at length "
+                       f"{lacking[0]['length']:g} um")
+    return data
 
 
 # READING A FIT
@@ -427,16 +503,23 @@ class DeviceTables:
         value = self._bilinear(kind, name, vg, vd)
         return math.exp(value) if name in self.LOGARITHMIC else value
 
+    def _rows(self, kind, name):
+        # nested lists index several times faster than numpy scalars and give the same sums
+        rows = self.__dict__.setdefault("_lists", {})
+        if (kind, name) not in rows:
+            rows[kind, name] = self.arrays[kind, name].tolist()
+        return rows[kind, name]
+
     def _bilinear(self, kind, name, vg, vd):
-        table = self.arrays[kind, name]
+        table = self._rows(kind, name)
         step = STEP if name in ("id", "gm", "gds") else CAP_STEP
-        last = table.shape[0] - 1
+        last = len(table) - 1
         x = min(max(vg, 0.0), SPAN) / step
         y = min(max(vd, 0.0), SPAN) / step
         i, j = min(int(x), last - 1), min(int(y), last - 1)
         u, w = x - i, y - j
-        return float((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
-                     + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
+        return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
+                + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
 
     def device(self, kind, vg, vd, names=("id", "gm", "gds")):
         return {name: self._lookup(kind, name, vg, vd) for name in names}
@@ -447,6 +530,10 @@ class DeviceTables:
         p = self.device("pmos", vdd - vin, vdd - vout)
         return {"current": p["id"] - n["id"], "gm": n["gm"] + p["gm"], "go": n["gds"] + p["gds"],
                 "id_n": n["id"], "id_p": p["id"]}
+
+    def current(self, vdd, vin, vout):
+        """Unit inverter output current alone, as inverter() gives it, for the operating-point solve."""
+        return self._lookup("pmos", "id", vdd - vin, vdd - vout) - self._lookup("nmos", "id", vin, vout)
 
     def capacitances(self, vdd, vin, vout):
         """Unit inverter: gate, gate-drain, drain-gate and drain capacitance, both devices together."""
@@ -464,7 +551,7 @@ class DeviceTables:
         low, high = 0.0, vdd
         for _ in range(48):
             mid = (low + high) / 2
-            if self.inverter(vdd, mid, mid)["current"] > 0:
+            if self.current(vdd, mid, mid) > 0:
                 low = mid
             else:
                 high = mid

@@ -9,12 +9,12 @@ from .corners import LIMITS, SKEWED, Corner, fit_corners, locked_corners
 from .fit import DeviceTables, FitError, load_fit
 from .law import T0_NODES, TEMP_RANGE, Entry, Law, hold_range
 from .model import biquad_point
-from .rules import Q_BAND, RuleResult
+from .rules import RuleResult, q_band
 from .tuning import _polynomial, knob_slopes, tune
 
 # temperatures of the hold fits, evenly across the range that a hold can reach
 HOLD_TEMPS = tuple(float(t) for t in np.linspace(*TEMP_RANGE, 7))
-BUDGET_SHARE = 0.8  # of 1/10 - 1/12, as the tool's power rule keeps 20% under the specification
+BUDGET_SHARE = 0.8  # of the Q band in 1/Q above the target, as the tool's power rule keeps 20% under the specification
 
 
 class HoldError(ValueError):
@@ -157,12 +157,23 @@ def band_figures(points, fc):
     return figures
 
 
-FC_WEIGHT = (1 / 10 - 1 / Q_BAND[1]) / 0.05  # 5% of fc, the fc_hold row, weighs as the whole Q budget
+FC_HOLD = 0.05  # the fc_hold row, as a share of fc
+
+
+def q_room(q):
+    """1/Q from the target to the top of its band: 1/10 - 1/12 at Q 10."""
+    return 1 / q - 1 / q_band(q)[1]
+
+
+def fc_weight(q):
+    """Weight of log fc against 1/Q in the law's fit: the whole fc_hold row weighs as the whole Q room."""
+    return q_room(q) / FC_HOLD
+
 SLOPE_STEP = 1e-4  # V/C, for the law's sensitivities
 DRIFT_POINTS = 5  # temperatures of the hold range that a law entry is fitted over
 
 
-def drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc):
+def drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc, q):
     """Change of 1/Q and weighted log fc from the tuned point at t0 to temperatures across the hold range,
     with the knobs moved by (kc, kq) in V/C without codes."""
     base_fc, base_q = _solve(fits, design, corner, t0, tuned.vddc, tuned.vddq, wiring)
@@ -173,7 +184,7 @@ def drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc):
         f, inverse_q = _solve(fits, design, corner, t, tuned.vddc + kc * (t - t0), tuned.vddq + kq * (t - t0), wiring)
         if not math.isfinite(inverse_q) or f <= 0:
             raise HoldError(f"{corner.name}: no resonance at {t:g} C on the trial law from {t0:g} C")
-        errors += [inverse_q - base_q, FC_WEIGHT * math.log(f / base_fc)]
+        errors += [inverse_q - base_q, fc_weight(q) * math.log(f / base_fc)]
     return np.array(errors)
 
 
@@ -183,9 +194,9 @@ def law_entry(fits, design, corner, t0, fc, q, wiring, hold_c, passes=3):
     tuned = tuned_at(fits, design, corner, t0, fc, q, wiring)
     kc = kq = 0.0
     for _ in range(passes):
-        e = drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc)
-        jc = (drift_errors(fits, design, corner, tuned, t0, kc + SLOPE_STEP, kq, wiring, hold_c, fc) - e) / SLOPE_STEP
-        jq = (drift_errors(fits, design, corner, tuned, t0, kc, kq + SLOPE_STEP, wiring, hold_c, fc) - e) / SLOPE_STEP
+        e = drift_errors(fits, design, corner, tuned, t0, kc, kq, wiring, hold_c, fc, q)
+        jc = (drift_errors(fits, design, corner, tuned, t0, kc + SLOPE_STEP, kq, wiring, hold_c, fc, q) - e) / SLOPE_STEP
+        jq = (drift_errors(fits, design, corner, tuned, t0, kc, kq + SLOPE_STEP, wiring, hold_c, fc, q) - e) / SLOPE_STEP
         step = np.linalg.lstsq(np.column_stack([jc, jq]), -e, rcond=None)[0]
         kc, kq = kc + float(step[0]), kq + float(step[1])
     slopes = knob_slopes(fits.at(t0), design, corner, tuned.vddc, tuned.vddq, wiring)
@@ -203,7 +214,7 @@ def choose_law(fit_dir, design, fc, q, wiring, hold_c, limits=LIMITS):
     return Law(tuple(entries))
 
 
-def hold_budget(fits, design, corner, law, tuned, wiring, hold_c):
+def hold_budget(fits, design, corner, law, tuned, wiring, hold_c, q):
     """Parts of the hold budget in 1/Q: half a VDDQ code of tuning, half a code of each knob of the law's
     rounding, and the drift that the law without codes leaves over the hold range."""
     t0, step = corner.temp, corner.knob_step
@@ -220,7 +231,7 @@ def hold_budget(fits, design, corner, law, tuned, wiring, hold_c):
                 for t in np.linspace(low, high, 11))
     parts = {"tuning": per_q / 2, "rounding": (per_q + per_c) / 2, "drift": drift}
     parts["total"] = sum(parts.values())
-    parts["limit"] = BUDGET_SHARE * (1 / 10 - 1 / Q_BAND[1])
+    parts["limit"] = BUDGET_SHARE * q_room(q)
     return parts
 
 
@@ -235,7 +246,12 @@ def dq_dt(fits, design, corner, vddc, vddq, wiring, t, step=2.0):
 # STUDY OF A DESIGN
 
 STUDY_T0 = tuple(sorted({*T0_NODES, *(t + 12.5 for t in T0_NODES[:-1] if t + 12.5 < TEMP_RANGE[1])}))
-AIM = (8.5, 11.5)  # Q of the nominal die over every hold range, leaving the rest of 8 to 12 to mismatch
+AIM_SHARE = (0.85, 1.15)  # of the target Q, for the nominal die over every hold range; the rest of the band is
+                          # left to mismatch
+
+
+def aim(q):
+    return tuple(round(share * q, 9) for share in AIM_SHARE)
 
 
 @dataclass
@@ -278,7 +294,7 @@ def study(fit_dir, design, law, fc, q, wiring, limits=LIMITS):
         points = model_band(fits, design, corner, law, tuned, corner.temp, wiring, hold_c)
         whole = model_band(fits, design, corner, law, tuned, corner.temp, wiring, span=np.linspace(*TEMP_RANGE, 67))
         held.append(CornerHold(corner, tuned, points, band_figures(points, fc),
-                               hold_budget(fits, design, corner, law, tuned, wiring, hold_c), band_figures(whole, fc)))
+                               hold_budget(fits, design, corner, law, tuned, wiring, hold_c, q), band_figures(whole, fc)))
     bands = []
     for base in law_processes(limits):
         fits = hold_fits(fit_dir, base, limits)
@@ -290,24 +306,28 @@ def study(fit_dir, design, law, fc, q, wiring, limits=LIMITS):
     return held, bands
 
 
-def hold_rules(held, bands):
+def hold_rules(held, bands, q):
+    q_low, q_high = q_band(q)
+    aim_low, aim_high = aim(q)
     results = []
     for h in held:
         b = h.budget
         results.append(RuleResult("hold_budget", h.corner.name, b["total"],
-                                  f"<= {b['limit']:.4g} of 1/Q, {BUDGET_SHARE:g} of 1/10 - 1/12", b["limit"] - b["total"], ""))
-        results.append(RuleResult("q_hold", h.corner.name, h.figures["q_max"] if h.figures["q_max"] - 10 >
-                                  10 - h.figures["q_min"] else h.figures["q_min"], f"Q {Q_BAND[0]:g} to {Q_BAND[1]:g} over the hold range",
-                                  min(h.figures["q_min"] - Q_BAND[0], Q_BAND[1] - h.figures["q_max"]), ""))
+                                  f"<= {b['limit']:.4g} of 1/Q, {BUDGET_SHARE:g} of 1/{q:g} - 1/{q_high:g}",
+                                  b["limit"] - b["total"], ""))
+        margin_low, margin_high = h.figures["q_min"] - q_low, q_high - h.figures["q_max"]
+        results.append(RuleResult("q_hold", h.corner.name, h.figures["q_max"] if margin_high < margin_low else
+                                  h.figures["q_min"], f"Q {q_low:g} to {q_high:g} over the hold range",
+                                  min(margin_low, margin_high), ""))
     for process in dict.fromkeys(b.process for b in bands):
         mine = [b for b in bands if b.process == process]
         low = min(mine, key=lambda b: b.figures["q_min"])
         high = max(mine, key=lambda b: b.figures["q_max"])
-        margin_low, margin_high = low.figures["q_min"] - AIM[0], AIM[1] - high.figures["q_max"]
+        margin_low, margin_high = low.figures["q_min"] - aim_low, aim_high - high.figures["q_max"]
         worst = low if margin_low < margin_high else high
         value = worst.figures["q_min"] if worst is low else worst.figures["q_max"]
         results.append(RuleResult("q_hold_aim", f"{process}@{worst.t0:g}", value,
-                                  f"Q {AIM[0]:g} to {AIM[1]:g} over every hold range", min(margin_low, margin_high), ""))
+                                  f"Q {aim_low:g} to {aim_high:g} over every hold range", min(margin_low, margin_high), ""))
     return results
 
 

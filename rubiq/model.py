@@ -248,7 +248,7 @@ def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=No
         for role in PAIRS:
             if _net(PAIRS[role][3])[0] == node:
                 vin_role, vout = biases(role, v1, v2)
-                total += fingers[role] * tables[role].inverter(supply[role], vin_role, vout)["current"]
+                total += fingers[role] * tables[role].current(supply[role], vin_role, vout)
         return total
 
     v1, v2 = _solve_nodes(node_current, tables["gm1"].trip(vddc), max(vddc, vddq))

@@ -7,11 +7,16 @@ GAIN_DB = (0.0, 2.0)
 A_CM_TUNED = 0.5
 A_CM_ANY = 1.0
 CF_OVER_PARASITIC = 2.5  # derived in doc/sizing.rst from the parasitic estimate's error
-Q_BAND = (8.0, 12.0)
+Q_SHARE = (0.8, 1.2)  # of the target Q, the specification's 8 to 12 at Q 10
 FC_REACH = 0.05  # the specification's fc_reach row, as a share of the target
 
 
 # RULE MARGINS
+
+def q_band(q):
+    """The Q band of a target, rounded so that Q 10 gives exactly 8 and 12."""
+    return tuple(round(share * q, 9) for share in Q_SHARE)
+
 
 def window_margin(value, low, high, inside=MARGIN):
     """Distance of value from the nearer edge of [low + inside, high - inside]; negative outside."""
@@ -54,16 +59,17 @@ def unreached(prediction, fc, q):
         return prediction.note or "a knob ran out of its window"
     if abs(prediction.fc - fc) > FC_REACH * fc:
         return f"VDDC cannot set fc {fc / 1e6:g} MHz within 5% (fc {prediction.fc / 1e6:.4g} MHz at code {prediction.vddc_code})"
-    low, high = (Q_BAND[0] / 10 * q, Q_BAND[1] / 10 * q)
+    low, high = q_band(q)
     if not low <= prediction.q <= high:
         return (f"VDDQ cannot set Q {q:g} within {low:g} to {high:g} on the knob grid "
                 f"(Q {prediction.q:.4g} at code {prediction.vddq_code})")
     return ""
 
 
-def rules(prediction, corner):
+def rules(prediction, corner, q):
     """Every sizing rule at one corner, as margins that are negative where the rule fails."""
     p, low, high = prediction, corner.vknob_min, corner.vdd
+    q_low, q_high = q_band(q)
     name = corner.name
     stable = RuleResult("stable_at_floor", name, 1.0 if p.stable_at_floor else 0.0, "T1 + T2 > 0 with VDDQ at the floor",
                         1.0 if p.stable_at_floor else -1.0, "")
@@ -81,8 +87,8 @@ def rules(prediction, corner):
                    upper_margin(SIGMAS * p.sigma_vddc_mv, 1e3 * MARGIN), "mV"),
         RuleResult("vddq_spread", name, SIGMAS * p.sigma_vddq_mv, f"4 sigma <= {1e3 * MARGIN:.0f} mV",
                    upper_margin(SIGMAS * p.sigma_vddq_mv, 1e3 * MARGIN), "mV"),
-        RuleResult("q_on_grid", name, p.q, f"Q {Q_BAND[0]:g} to {Q_BAND[1]:g} on the knob grid",
-                   band_margin(p.q, *Q_BAND), ""),
+        RuleResult("q_on_grid", name, p.q, f"Q {q_low:g} to {q_high:g} on the knob grid",
+                   band_margin(p.q, q_low, q_high), ""),
         t1, t2,
         RuleResult("a_cm_tuned", name, p.a_cm, f"A_cm <= {A_CM_TUNED}", upper_margin(p.a_cm, A_CM_TUNED), ""),
         RuleResult("a_cm_any_vddq", name, p.a_cm_worst, f"A_cm < {A_CM_ANY} for VDDQ 0 to {high} V",

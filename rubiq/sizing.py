@@ -10,7 +10,7 @@ from .model import ModelError, biquad_point, mim_half, unit_of, wiring_matrix
 from .estimates import block_size, wiring_estimate
 from .hold import HoldError, design_hold, hold_rules
 from .noise import NoiseError, model_noise
-from .rules import GAIN_DB, MARGIN, Q_BAND, rules, window_margin
+from .rules import GAIN_DB, MARGIN, q_band, rules, window_margin
 from .tuning import _bisect, _polynomial, knob_slopes, measure, tune
 
 SWEEP_STEP = 0.1
@@ -18,14 +18,9 @@ MAX_FINGERS = 64  # of one pair in the search; the sized design has 9 at most
 
 
 class SizingError(ValueError):
-    pass
-
-
-def least_area(candidates):
-    """The feasible candidate of least area; ties keep the first. Each candidate is (area, design)."""
-    if not candidates:
-        raise SizingError("no candidate to choose from")
-    return min(candidates, key=lambda item: item[0])
+    def __init__(self, text, failures=None):
+        super().__init__(text)
+        self.failures = failures or {}  # rule: (candidates that failed it, best result reached)
 
 
 # PREDICTION AT ONE CORNER
@@ -232,7 +227,7 @@ def predict_corner(fit, design, corner, fc, q, wiring):
 
     worst, worst_vddq = worst_a_cm(a_cm_at, [float(v) for v in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP)])
 
-    # Q knob slope and the VDDQ span that holds Q between 8 and 12
+    # Q knob slope and the VDDQ span that holds Q in its band
     step = 1e-3
     slope = (_q_at(fit, design, corner, tuned.vddc, tuned.vddq + step, wiring)
              - _q_at(fit, design, corner, tuned.vddc, tuned.vddq - step, wiring)) / (2 * step)
@@ -242,8 +237,9 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         return -_polynomial(p)[1]
 
     low, high = corner.vknob_min, corner.vdd
-    v8, _ = _bisect(lambda v: inverse_q(v) + 1 / Q_BAND[0], low, high, 20)
-    v12, _ = _bisect(lambda v: inverse_q(v) + 1 / Q_BAND[1], low, high, 20)
+    q_low, q_high = q_band(q)
+    v_low, _ = _bisect(lambda v: inverse_q(v) + 1 / q_low, low, high, 20)
+    v_high, _ = _bisect(lambda v: inverse_q(v) + 1 / q_high, low, high, 20)
 
     sigma_vddc, sigma_vddq = _spreads(fit, design, corner, tuned, wiring)
     cf = 2 * mim_half(design.cap.side, corner.cap_scale)
@@ -256,10 +252,10 @@ def predict_corner(fit, design, corner, fc, q, wiring):
         fc=response.fc, q=response.q, gain_db=response.gain_db, power_mw=1e3 * point.power(tuned.vddc, tuned.vddq),
         noise_uvrms=1e6 * noise, noise_pairs_uvrms=noise_pairs, a_cm=point.a_cm, a_cm_worst=worst,
         a_cm_worst_vddq=worst_vddq, t1=point.t1, t2=point.t2, cm1=point.cm1, cm2=point.cm2, dq_dvddq=slope,
-        vddq_span_mv=1e3 * abs(v12 - v8), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
+        vddq_span_mv=1e3 * abs(v_high - v_low), sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
         parasitic_ratio=cf_over_parasitic(point.c, cf), q_budget=_q_budget(fit, design, corner, tuned, wiring),
         stable_at_floor=floor.point.damping > 0, vddc_code=tuned.code_c, vddq_code=tuned.code_q,
-        vddq_span_codes=abs(v12 - v8) / corner.knob_step,
+        vddq_span_codes=abs(v_high - v_low) / corner.knob_step,
         knob_slopes=knob_slopes(fit, design, corner, tuned.vddc, tuned.vddq, wiring))
 
 
@@ -358,42 +354,51 @@ def _fits(fit_dir, corners):
     return _FITS[key]
 
 
+def _label(base):
+    f = base.fingers
+    return (f"W {base.wn}/{base.wp} L {base.length_core}/{base.length_control} gm1 {f['gm1']} gm {f['gm3']} "
+            f"cm {f['cm1']}")
+
+
 def _evaluate(task):
-    """Size Cf and GEN for one candidate and hold it against every rule.
+    """Size Cf and GEN for one candidate and hold it against every rule at every corner.
 
     Returns the area, the design, the failed rules (rule@corner), the worst result of each rule over the
     corners, and a line for the log.
     """
     fit_dir, corners, fc, q, options, base = task
     fits = _fits(fit_dir, corners)
-    f = base.fingers
-    label = (f"W {base.wn}/{base.wp} L {base.length_core}/{base.length_control} gm1 {f['gm1']} gm {f['gm3']} "
-             f"cm {f['cm1']}")
+    label = _label(base)
     design = _fit_gen_and_cf(fits, base, corners, fc, q, options, None)
     if design is None:
         return None, None, ["fc_window"], {}, f"{label}: no Cf centres VDDC in the window"
     width, height = block_size(design)
     wiring = wiring_estimate(width)
-    failed, results = [], []
+    results = []
     for corner in corners:
         try:
             prediction = predict_corner(fits[corner.name], design, corner, fc, q, wiring)
         except ModelError as error:
             return None, design, ["fc_window"], {}, f"{label}: {error}"
-        results += rules(prediction, corner)
+        results += rules(prediction, corner, q)
     failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
-    if not failed:
-        # the hold after tuning is judged once the candidate meets every rule at its own temperature
-        try:
-            _, held, bands = design_hold(fit_dir, design, fc, q, wiring)
-        except HoldError as error:
-            return None, design, ["hold_budget"], worst_results(results), f"{label}: {error}"
-        results += hold_rules(held, bands)
-        failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
     area = width * height
     text = (f"{label} gen {design.fingers['gen1']}/{design.fingers['gen2']} Cf {design.cf * 1e12:.3f} pF "
-            f"area {area:.0f} um2: " + (", ".join(sorted(set(failed))) if failed else "meets every rule"))
+            f"area {area:.0f} um2: " + (", ".join(sorted(set(failed))) if failed else "meets every corner rule"))
     return area, design, failed, worst_results(results), text
+
+
+def _evaluate_hold(task):
+    """The hold rules of a candidate that met every corner rule: its law, the failed rules and their worst."""
+    fit_dir, fc, q, design = task
+    wiring = wiring_estimate(block_size(design)[0])
+    try:
+        law, held, bands = design_hold(fit_dir, design, fc, q, wiring)
+    except HoldError as error:
+        return None, ["hold_budget"], {}, f"{error}"
+    results = hold_rules(held, bands, q)
+    failed = [f"{r.rule}@{r.corner}" for r in results if not r.passed]
+    return law, failed, worst_results(results), ", ".join(sorted(set(failed))) if failed else "meets every hold rule"
 
 
 def worst_results(results):
@@ -423,10 +428,7 @@ def candidates(fc, q, options=Options(), ratio=2.0):
             for control in options.control_lengths:
                 for gm1 in options.gm1_fingers:
                     low, high = gm3_band(gm1, q)
-                    if high > MAX_FINGERS:
-                        raise SizingError(f"gm1 {gm1} at Q {q:g} needs up to {high} gm3 fingers for the gain rule, "
-                                          f"over the {MAX_FINGERS} that the search draws")
-                    for n in range(low, high + 1):
+                    for n in range(low, min(high, MAX_FINGERS) + 1):
                         first, last = cm_band(n, options)
                         for cm in range(first, last + 1):
                             found.append(Biquad({"gm1": gm1, "gm3": n, "gm4": n, "cm1": cm, "cm2": cm, "gen1": cm + 1,
@@ -442,38 +444,65 @@ def area_floor(base, options):
 
 
 def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=2.0):
-    """Least-area design that meets every rule at every corner; SizingError names the rules none meets.
-
-    Candidates run in order of the least area they could reach, and the search ends once that floor
-    lies above the least area already met, because no later candidate can then be smaller.
-    """
+    """Least-area design that meets every rule at every corner and every hold rule, with its law;
+    SizingError names every rule that failed."""
     from concurrent.futures import ProcessPoolExecutor
 
     bases = candidates(fc, q, options, ratio)
     if not bases:
         raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
     ordered = sorted(((area_floor(base, options), k, base) for k, base in enumerate(bases)), key=lambda item: item[:2])
-    feasible, counts, closest, evaluated = [], {}, {}, 0
-    batch = 4 * max(1, jobs)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for start in range(0, len(ordered), batch):
-            if feasible and ordered[start][0] > least_area(feasible)[0]:
-                log(f"{len(ordered) - start} candidates left out: their least area lies above "
-                    f"{least_area(feasible)[0]:.0f} um2")
-                break
-            chunk = ordered[start:start + batch]
-            tasks = [(fit_dir, corners, fc, q, options, base) for _, _, base in chunk]
-            for area, design, failed, worst, text in pool.map(_evaluate, tasks):
-                evaluated += 1
-                log(text)
-                for name in {item.split("@")[0] for item in failed}:
-                    counts[name] = counts.get(name, 0) + 1
-                keep_closest(closest, worst)
-                if design is not None and not failed:
-                    feasible.append((area, design))
-    if not feasible:
-        raise SizingError(f"no size meets every rule over {evaluated} candidates; failed: " + failure_text(counts, closest))
-    return least_area(feasible)
+        return least_area_search(
+            ordered, lambda chunk: pool.map(_evaluate, [(fit_dir, corners, fc, q, options, base) for base in chunk]),
+            lambda designs: pool.map(_evaluate_hold, [(fit_dir, fc, q, design) for design in designs]),
+            batch=4 * max(1, jobs), log=log)
+
+
+def least_area_search(ordered, evaluate, evaluate_hold, batch, log=print):
+    """The search over candidates ordered by the least area each can reach, as (floor, index, base).
+
+    The corner rules are cheap and run in batches in that order; the hold rules are dear and run only on
+    a candidate that met every corner rule, smallest first, once no candidate still to run can be smaller.
+    The first one that meets the hold rules is then the least area of all, so the search stops there.
+    """
+    import heapq
+
+    waiting, counts, closest = [], {}, {}
+    done = held = 0
+    position = 0
+    while True:
+        floor = ordered[position][0] if position < len(ordered) else math.inf
+        if waiting and waiting[0][0] <= floor:
+            chosen = [heapq.heappop(waiting) for _ in range(min(batch // 4 or 1, len(waiting)))
+                      if waiting and waiting[0][0] <= floor]
+            for (area, _, design), (law, failed, worst, text) in zip(chosen, evaluate_hold([c[2] for c in chosen])):
+                held += 1
+                log(f"hold of {area:.0f} um2 ({held} held, {len(waiting)} waiting): {text}")
+                tally(counts, closest, failed, worst)
+                if not failed:
+                    log(f"least area {area:.0f} um2 after {done} of {len(ordered)} candidates, "
+                        f"{len(ordered) - done} left out: none can be smaller")
+                    return area, design, law
+            continue
+        if position >= len(ordered):
+            break
+        chunk = ordered[position:position + batch]
+        position += len(chunk)
+        for (_, index, _), (area, design, failed, worst, text) in zip(chunk, evaluate([c[2] for c in chunk])):
+            done += 1
+            log(f"[{done}/{len(ordered)}] {text}")
+            tally(counts, closest, failed, worst)
+            if design is not None and not failed:
+                heapq.heappush(waiting, (area, index, design))
+    raise SizingError(f"no size meets every rule over {done} candidates ({held} held); failed: "
+                      + failure_text(counts, closest), {rule: (count, closest.get(rule)) for rule, count in counts.items()})
+
+
+def tally(counts, closest, failed, worst):
+    for name in {item.split("@")[0] for item in failed}:
+        counts[name] = counts.get(name, 0) + 1
+    keep_closest(closest, worst)
 
 
 def keep_closest(closest, worst):
@@ -524,16 +553,42 @@ def range_edges(design, options, q):
     return found
 
 
-def prescreen(fit_dir, corners, fc, q, options=Options(), ratio=2.0):
-    """Quick bounds before the search: every corner must reach fc at the top of its window with the least
-    Cf, and come down to fc at the bottom of its window with the largest, for some candidate."""
-    # the Q rules hold the specification's band, so a target outside it fails them at every size
-    if not Q_BAND[0] < q < Q_BAND[1]:
-        raise SizingError(f"no size meets rule q_on_grid: the target Q {q:g} lies outside the band Q "
-                          f"{Q_BAND[0]:g} to {Q_BAND[1]:g} that the rule holds")
+def screen_target(fit_dir, corners, fc, q, options=Options()):
+    """Refuse, before any search, a target that no size of the topology can hold with the units the fit
+    holds: a Q whose gain rule needs more gm3 fingers than a pair may have, or an fc out of reach."""
+    for name, value in (("fc", fc), ("Q", q)):
+        if not (math.isfinite(value) and value > 0):
+            raise SizingError(f"the target {name} {value:g} is not a positive number")
+    bands = [gm3_band(gm1, q) for gm1 in options.gm1_fingers]
+    least = min(low for low, high in bands if low <= high) if any(low <= high for low, high in bands) else None
+    if least is None:
+        raise SizingError(f"no size meets rule gain: no gm3 count gives a peak gain of {GAIN_DB[0]:g} to "
+                          f"{GAIN_DB[1]:g} dB at Q {q:g}")
+    if least > MAX_FINGERS:
+        gm1 = min(options.gm1_fingers)
+        raise SizingError(f"no size meets rule gain: Q {q:g} needs at least {least} gm3 fingers with gm1 {gm1} for "
+                          f"a peak gain of at most {GAIN_DB[1]:g} dB, over the {MAX_FINGERS} that a pair may have")
+    units = fitted_units(fit_dir, tunable(corners)[0])
+    fitted = replace(options, widths=tuple(sorted({wn for wn, _, _ in units})),
+                     core_lengths=tuple(sorted({length for _, _, length in units})),
+                     control_lengths=tuple(sorted({length for _, _, length in units})))
+    reach(fit_dir, corners, fc, q, fitted, ratio=units[0][1] / units[0][0])
+
+
+def fitted_units(fit_dir, corner):
+    from .fit import load_fit
+
+    fit = load_fit(Path(fit_dir) / f"{corner.name}.json", corner)
+    return [(u["wn"], u["wp"], u["length"]) for u in fit.data["units"]]
+
+
+def reach(fit_dir, corners, fc, q, options, ratio=2.0):
+    """Every corner must reach fc at the top of its window with the least Cf, and come down to fc at the
+    bottom of its window with the largest, for some candidate."""
     found = candidates(fc, q, options, ratio)
     if not found:
-        raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
+        raise SizingError(f"no size meets rule gain: no gm3 count gives a peak gain of {GAIN_DB[0]:g} to "
+                          f"{GAIN_DB[1]:g} dB at Q {q:g}")
     fits = _fits(fit_dir, corners)
     for corner in tunable(corners):
         top, bottom = corner.vdd - MARGIN, corner.vknob_min + MARGIN

@@ -164,13 +164,13 @@ def held(total, q_min=9.0, q_max=11.0):
 @pytest.mark.parametrize("factor, passed", [(0.999, True), (1.001, False)])
 def test_budget_either_side_of_its_limit(factor, passed):
     limit = BUDGET_SHARE * (1 / 10 - 1 / 12)
-    budget = [r for r in hold_rules([held(factor * limit)], []) if r.rule == "hold_budget"][0]
+    budget = [r for r in hold_rules([held(factor * limit)], [], 10.0) if r.rule == "hold_budget"][0]
     assert budget.passed == passed
 
 
 @pytest.mark.parametrize("q_min, q_max, passed", [(8.001, 11.999, True), (7.999, 10.0, False), (10.0, 12.001, False)])
 def test_q_band_either_side_of_its_edges(q_min, q_max, passed):
-    band = [r for r in hold_rules([held(0.0, q_min, q_max)], []) if r.rule == "q_hold"][0]
+    band = [r for r in hold_rules([held(0.0, q_min, q_max)], [], 10.0) if r.rule == "q_hold"][0]
     assert band.passed == passed
 
 
@@ -180,7 +180,7 @@ def band(process, t0, q_min, q_max):
 
 @pytest.mark.parametrize("q_min, q_max, passed", [(8.501, 11.499, True), (8.499, 10.0, False), (10.0, 11.501, False)])
 def test_aim_either_side_of_its_edges(q_min, q_max, passed):
-    aim = [r for r in hold_rules([], [band("tt_typ", 10.0, 9.5, 10.5), band("tt_typ", 35.0, q_min, q_max)])
+    aim = [r for r in hold_rules([], [band("tt_typ", 10.0, 9.5, 10.5), band("tt_typ", 35.0, q_min, q_max)], 10.0)
            if r.rule == "q_hold_aim"]
     assert len(aim) == 1 and aim[0].passed == passed
 
@@ -188,7 +188,7 @@ def test_aim_either_side_of_its_edges(q_min, q_max, passed):
 @pytest.mark.parametrize("order", [1, -1])
 def test_aim_names_the_worst_band_of_each_process_in_either_order(order):
     bands = [band("ff_bcs", 10.0, 9.2, 10.1), band("ff_bcs", 35.0, 9.6, 11.3), band("ss_wcs", 60.0, 9.8, 10.2)][::order]
-    aim = {r.corner: r for r in hold_rules([], bands) if r.rule == "q_hold_aim"}
+    aim = {r.corner: r for r in hold_rules([], bands, 10.0) if r.rule == "q_hold_aim"}
     # 11.5 - 11.3 = 0.2 lies nearer its edge than 9.2 - 8.5 = 0.7
     assert aim["ff_bcs@35"].value == 11.3 and aim["ff_bcs@35"].margin == pytest.approx(0.2)
     assert aim["ss_wcs@60"].margin == pytest.approx(1.3)

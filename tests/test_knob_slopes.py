@@ -10,7 +10,7 @@ from rubiq.corners import find_corner
 from rubiq.design import load_biquad, read_target
 from rubiq.fit import load_fit
 from rubiq.model import biquad_point, crossing, unit_of
-from rubiq.rules import Q_BAND
+from rubiq.rules import q_band
 from rubiq.sizing import predict_corner
 from rubiq.spice import SimulationError, biquad_netlist, read_columns, run_ngspice
 from rubiq.tuning import _polynomial
@@ -145,13 +145,13 @@ def test_vddq_span_of_q_band(model, simulated):
     fit, prediction = model
     volts = [prediction.vddq + 1e-3 * mv for mv in SPAN_MV]
     qs = [simulated["q"][f"s{k}"] for k in range(len(SPAN_MV))]
-    low, high = (vddq_at(volts, qs, level) for level in Q_BAND)
+    low, high = (vddq_at(volts, qs, level) for level in q_band(10.0))
     span = 1e3 * (high - low)
 
     # the same five points of the model, interpolated alike, must give the model's own span
     model_qs = [model_q(point_of(fit, prediction.vddc, v)) for v in volts]
-    sampled = 1e3 * (vddq_at(volts, model_qs, Q_BAND[1]) - vddq_at(volts, model_qs, Q_BAND[0]))
-    print(f"VDDQ span of Q {Q_BAND[0]:g} to {Q_BAND[1]:g}: model {prediction.vddq_span_mv:.2f} mV "
+    sampled = 1e3 * (vddq_at(volts, model_qs, q_band(10.0)[1]) - vddq_at(volts, model_qs, q_band(10.0)[0]))
+    print(f"VDDQ span of Q {q_band(10.0)[0]:g} to {q_band(10.0)[1]:g}: model {prediction.vddq_span_mv:.2f} mV "
           f"(sampled {sampled:.2f} mV), ngspice {span:.2f} mV from {1e3 * low:.2f} to {1e3 * high:.2f} mV")
     assert sampled == pytest.approx(prediction.vddq_span_mv, rel=0.01)
     # each end moves by 1% of its 1/Q over the slope of 1/Q, and at worst in opposite directions that is

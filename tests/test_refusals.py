@@ -65,14 +65,14 @@ def with_target(tmp_path, fc=1e8, q=10.0):
     return path
 
 
-@pytest.mark.parametrize("option, value, knob", lines("targets_unreachable.txt"))
-def test_unreachable_target_keeps_the_prediction(fit_ready, tmp_path, option, value, knob):
+@pytest.mark.parametrize("option, value, rule", lines("targets_unreachable.txt"))
+def test_unreachable_target_keeps_the_prediction(fit_ready, tmp_path, option, value, rule):
     out = tmp_path / "prediction.json"
     out.write_text("previous\n")
     design = with_target(tmp_path, **{option[2:]: float(value)})
     result = rubiq("predict", "--design", str(design), "--out", str(out))
-    assert result.returncode == 1
-    assert "not reached" in result.stderr and knob in result.stderr
+    assert result.returncode == 2
+    assert f"no size meets rule {rule}" in result.stderr
     assert out.read_text() == "previous\n"
 
 
@@ -92,7 +92,7 @@ def test_gen1_limit_refuses_a_factor_that_is_not_positive(factor):
 
 def test_gen1_limit_names_the_knob_for_an_unreachable_fc(fit_ready, tmp_path):
     result = rubiq("gen1-limit", "tt", "--design", str(with_target(tmp_path, fc=1e10)))
-    assert result.returncode == 2 and "VDDC cannot set fc" in result.stderr
+    assert result.returncode == 2 and "rule fc_window" in result.stderr and "VDDC at" in result.stderr
 
 
 def test_unwritable_prediction_is_refused_before_any_work():

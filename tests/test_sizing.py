@@ -14,7 +14,7 @@ from rubiq.model import BiquadPoint
 from rubiq import model, sizing, tuning
 from rubiq.model import ModelError
 from rubiq.rules import RuleResult, band_margin, lower_margin, rules, upper_margin, window_margin
-from rubiq.sizing import (Prediction, SizingError, cf_over_parasitic, failure_text, keep_closest, least_area, predict,
+from rubiq.sizing import (Prediction, SizingError, cf_over_parasitic, failure_text, keep_closest, predict,
                           window_balance, worst_a_cm, worst_results)
 from rubiq.spice import read_columns, run_ngspice
 from rubiq.tuning import _polynomial, measure, nearest_code
@@ -47,7 +47,7 @@ def _prediction(**changes):
 
 
 def _failed(prediction):
-    return {r.rule for r in rules(prediction, find_corner("tt", LIMITS)) if not r.passed}
+    return {r.rule for r in rules(prediction, find_corner("tt", LIMITS), 10.0) if not r.passed}
 
 
 @pytest.mark.parametrize("field, bad, good, rule", [
@@ -81,10 +81,10 @@ def test_clean_prediction_meets_every_rule():
 def test_fixed_corner_holds_only_stability():
     corner = find_corner("ff_hot_floor", LIMITS)
     fixed = _prediction(fixed=True, power_mw=5.0, gain_db=9.0, vddc=0.8, vddq=0.8, reached=False)
-    assert {r.rule for r in rules(fixed, corner)} == {"stable_at_floor", "t1_positive", "t2_positive", "a_cm_any_vddq"}
-    assert all(r.passed for r in rules(fixed, corner))
-    assert {r.rule for r in rules(replace(fixed, t2=-1e-9), corner) if not r.passed} == {"t2_positive"}
-    assert {r.rule for r in rules(replace(fixed, a_cm=1.0), corner) if not r.passed} == {"a_cm_any_vddq"}
+    assert {r.rule for r in rules(fixed, corner, 10.0)} == {"stable_at_floor", "t1_positive", "t2_positive", "a_cm_any_vddq"}
+    assert all(r.passed for r in rules(fixed, corner, 10.0))
+    assert {r.rule for r in rules(replace(fixed, t2=-1e-9), corner, 10.0) if not r.passed} == {"t2_positive"}
+    assert {r.rule for r in rules(replace(fixed, a_cm=1.0), corner, 10.0) if not r.passed} == {"a_cm_any_vddq"}
 
 
 # GRID SEARCH ON A STAND-IN
@@ -110,13 +110,6 @@ def test_grid_too_coarse_for_the_q_band_fails():
     q = standin_q(corner.volts(picked), 1.1010, 40.0)
     assert not 8 <= q <= 12
     assert "q_on_grid" in _failed(_prediction(q=q))
-
-
-def test_least_area_in_both_orders():
-    assert least_area([(120.0, "wide"), (90.0, "narrow")]) == (90.0, "narrow")
-    assert least_area([(90.0, "narrow"), (120.0, "wide")]) == (90.0, "narrow")
-    with pytest.raises(SizingError):
-        least_area([])
 
 
 def _result(rule, corner, margin):

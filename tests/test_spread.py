@@ -126,7 +126,7 @@ def test_spread_without_a_figure_fails_its_rules(monkeypatch, state):
         noise_uvrms=400.0, a_cm=0.3, a_cm_worst=0.6, a_cm_worst_vddq=0.0, t1=5e-5, t2=5e-5, cm1=0.5, cm2=0.5,
         dq_dvddq=500.0, vddq_span_mv=8.0, sigma_vddc_mv=1e3 * sigma_vddc, sigma_vddq_mv=1e3 * sigma_vddq,
         parasitic_ratio=6.0, q_budget={}, stable_at_floor=True)
-    failed = {r.rule for r in rules(prediction, CORNER) if not r.passed}
+    failed = {r.rule for r in rules(prediction, CORNER, 10.0) if not r.passed}
     assert failed == {"vddc_spread", "vddq_spread"}
 
 

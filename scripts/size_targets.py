@@ -1,0 +1,62 @@
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+
+def target(text):
+    try:
+        fc, q = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not fc:q (for example 100e6:10)") from None
+    return fc, q
+
+
+def size(fc, q, fit, jobs, folder):
+    name = f"{fc / 1e6:g}MHz_q{q:g}"
+    report = folder / f"{name}.json"
+    report.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "rubiq", "size", "--fc", f"{fc:g}", "--q", f"{q:g}", "--fit", str(fit),
+               "--jobs", str(jobs), "--out", str(folder / f"{name}.toml"), "--report", str(report)]
+    with (folder / f"{name}.log").open("w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if not report.is_file():
+        raise SystemExit(f"size_targets: rubiq size wrote no report for {name} (exit {result.returncode}, "
+                         f"see {folder / (name + '.log')})")
+    found = json.loads(report.read_text())
+    if (result.returncode == 0) != (found.get("outcome") == "sized"):
+        raise SystemExit(f"size_targets: {name} exited {result.returncode} with outcome {found.get('outcome')!r}")
+    return found
+
+
+def line(found):
+    fc, q = found["target"]["fc"], found["target"]["q"]
+    head = f"{fc / 1e6:7g} MHz  Q {q:4g}  {found['wall_s']:7.1f} s wall  {found['cpu_s']:7.1f} s CPU  "
+    if found["outcome"] == "sized":
+        return head + f"area {found['area_um2']:.0f} um2"
+    return head + f"{found['outcome']}: {found['message']}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size several targets one after another with one shared fit.")
+    parser.add_argument("targets", nargs="+", type=target, help="fc:q, for example 100e6:10")
+    parser.add_argument("--fit", required=True)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", required=True, help="folder of the sized designs, reports and logs")
+    parser.add_argument("--summary", help="every report in one JSON file")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    reports = []
+    for fc, q in args.targets:
+        reports.append(size(fc, q, args.fit, args.jobs, folder))
+        print(line(reports[-1]), flush=True)
+    if args.summary:
+        Path(args.summary).write_text(json.dumps({"generator": "scripts/size_targets.py", "reports": reports},
+                                                 indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
