@@ -60,6 +60,23 @@ took 19 GB before any was judged. tests/test_refusals.py holds each of these
 cases, with the command lines in tests/cases/options_refused.txt (design
 review R33, R34, R37).
 
+Every figure that a command reads must be a finite number with the sign of
+its quantity. A file that breaks this is refused with one line that names it,
+before any work starts, and no file is written:
+
+* A capacitor of an extracted netlist (``rubiq wiring``, ``coupling`` and the
+  boundary bench) must be finite and at least 0 F.
+* The prediction given to the model bench must hold the design's own target,
+  finite positive supplies and fc, and a finite Q other than 0. Q may be
+  negative, for a block that the tool predicts to latch.
+* Each T0 of the law in [gmc_biquad.hold] lies within -40 to 125 C and each
+  code is a whole number from 0. A bench's --temp keeps to the same range.
+* The --factor of ``rubiq gen1-limit`` is above 0 and at most 10.
+
+An output file that is an existing folder, and a run folder that is a file or
+cannot be made, are refused in the same way. tests/test_probe.py holds these
+cases, with their inputs in tests/cases/probe.
+
 Rules
 -----
 

@@ -5,8 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cli import writable
 from .corners import find_corner
-from .design import load_biquad
+from .design import DesignError, load_biquad, read_target
 from .iip3 import STEP as IIP3_STEP, iip3_bench, print_iip3
 from .law import TEMP_RANGE, hold_range, read_law
 from .noise import noise_bench, print_noise
@@ -28,18 +29,44 @@ def ac_deck(header, netlist, design, vddc, vddq, fc):
         "wrdata response.dat real(v(out1p)-v(out1n)) imag(v(out1p)-v(out1n))", ".endc", ".end"]) + "\n"
 
 
+def predicted(table, name, where, signed=False):
+    """A figure read from the tool's prediction, refused unless it is a finite number of its sign. Q alone
+    may be negative, for a block the tool predicts to be regenerative."""
+    value = table.get(name)
+    number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    if not (number and (value != 0 if signed else value > 0)):
+        raise DesignError(f"{where} has {name} = {value}, not a finite {'nonzero' if signed else 'positive'} number")
+    return float(value)
+
+
 def model_bench(corner_name, folder, prediction_path, design_path, netlist, header_path):
     corner = find_corner(corner_name)
     design = load_biquad(design_path)
     try:
-        prediction = json.loads(Path(prediction_path).read_text())["corners"][corner.name]
+        table = json.loads(Path(prediction_path).read_text())
+        prediction = table["corners"][corner.name]
     except FileNotFoundError:
         raise SimulationError(f"{prediction_path}: no prediction (run rubiq predict)") from None
-    except (KeyError, json.JSONDecodeError) as error:
+    except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise SimulationError(f"{prediction_path}: no prediction for {corner.name} ({error})") from None
+    if not isinstance(prediction, dict):
+        raise SimulationError(f"{prediction_path}: the prediction for {corner.name} is not a table")
     if not prediction.get("reached", False) or prediction.get("fixed"):
         raise SimulationError(f"{prediction_path}: the prediction at {corner.name} did not reach its target "
                               f"({prediction.get('note') or 'a knob at the window floor'})")
+
+    # the prediction must be made for the design's own target
+    target = table.get("target")
+    if not isinstance(target, dict):
+        raise DesignError(f"{prediction_path}: no target (run rubiq predict)")
+    for name, own in zip(("fc", "q"), read_target(design_path)):
+        value = predicted(target, name, f"{prediction_path}: the target")
+        if abs(value - own) > 1e-9 * own:
+            raise DesignError(f"{prediction_path}: made for {name} {value:.10g}, not the target {own:.10g} of "
+                              f"{design_path}")
+    for name in ("vddc", "vddq", "fc", "q"):
+        predicted(prediction, name, f"{prediction_path}: the prediction at {corner.name}", signed=name == "q")
+
     header = Path(header_path).read_text()
     run_ngspice(ac_deck(header, netlist, design, prediction["vddc"], prediction["vddq"], prediction["fc"]), folder, "model")
     frequency, data = read_columns(Path(folder) / "response.dat", 2)
@@ -338,6 +365,10 @@ def main(argv=None):
     if args.step is not None and not (math.isfinite(args.step) and 0 < args.step <= 1e-9):
         print(f"rubiq bench: --step {args.step:g} is not a transient step of at most 1 ns", file=sys.stderr)
         return 2
+    if args.temp is not None and not TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]:
+        print(f"rubiq bench: --temp {args.temp:g} lies outside the die temperatures {TEMP_RANGE[0]:g} to "
+              f"{TEMP_RANGE[1]:g} C", file=sys.stderr)
+        return 2
     # ngspice runs in the output folder, so relative paths are taken from here first
     for name in ("netlist", "header", "prediction"):
         path = Path(getattr(args, name)).resolve()
@@ -345,6 +376,7 @@ def main(argv=None):
             print(f"rubiq bench: --{name} {getattr(args, name)} is missing or empty", file=sys.stderr)
             return 2
         setattr(args, name, str(path))
+    writable(args.out, folder=True)
     bench = setup(args.corner, args.out, args.design, args.netlist, args.header, args.temp, args.seed)
     if args.bench == "tune":
         print_tuning(bench, tune_block(bench, args.prediction))

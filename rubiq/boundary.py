@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from .cli import writable
 from .corners import find_corner
 from .design import load_biquad
 from .fit import load_fit
@@ -167,6 +168,7 @@ def main(argv=None):
     if not args.corner or not args.out:
         print("rubiq boundary: no corner or run folder (set --corner and --out, or run under signoff)", file=sys.stderr)
         return 2
+    writable(args.out, folder=True)
     result = run(args.corner, args.out, args.design, args.fit, args.netlist)
     for key, value in result["errors_pct"].items():
         print(f"{key}_error_pct = {abs(value):.3f}")

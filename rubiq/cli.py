@@ -14,6 +14,7 @@ from .primitives import InvPair, SizeError
 from .sizing import SizingError
 
 TOP_CELLS = ["inv_pair", "mim_pair", "gmc_biquad"]
+FACTOR_MAX = 10.0  # gen1-limit: a GEN width further from the boundary than this tells nothing about it
 
 
 def _schematic(args):
@@ -21,6 +22,7 @@ def _schematic(args):
 
     open_kit(args.kit)
     primitives, biquad = load_primitives(args.primitives), load_biquad(args.design)
+    writable(args.out, folder=True)
     for path in write_schematics(args.out, primitives) + write_biquad_schematics(args.out, biquad):
         print(path)
 
@@ -30,6 +32,7 @@ def _layout(args):
 
     kit = open_kit(args.kit)
     primitives, biquad = load_primitives(args.primitives), load_biquad(args.design)
+    writable(args.out, folder=True)
     for path in write_primitives(args.out, primitives, kit) + [write_biquad(args.out, biquad, kit)]:
         print(path)
 
@@ -37,9 +40,11 @@ def _layout(args):
 def _netlist(args):
     from .search import write_testbench
 
+    design = load_biquad(args.design)
+    writable(args.out, folder=True)
     for path in netlist(args.schematics, args.out, args.cells or TOP_CELLS, open_kit(args.kit)):
         print(path)
-    print(write_testbench(load_biquad(args.design), Path(args.out) / "testbench.spice"))
+    print(write_testbench(design, Path(args.out) / "testbench.spice"))
 
 
 def _fit(args):
@@ -70,6 +75,8 @@ def _fit(args):
         corners = hold_fit_corners()
     else:
         corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners() + hold_fit_corners()
+    for folder in (args.out, args.work):
+        writable(folder, folder=True)
     start = time.monotonic()
     for path, seconds in fit_all(corners, units, args.out, args.work, args.samples, args.jobs):
         print(f"{path} ({seconds:.1f} s)")
@@ -103,7 +110,7 @@ def _size(args):
     if args.jobs < 1:
         raise DesignError(f"--jobs {args.jobs} is not a count of workers")
     # the search takes an hour: an output it could not write is refused first
-    _writable(args.out)
+    writable(args.out)
     corners = fit_corners()
     options = Options(tuple(args.widths), tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
     prescreen(args.fit, corners, args.fc, args.q, options)
@@ -142,16 +149,22 @@ def _target(args, design_path):
     return fc, q
 
 
-def _writable(path):
-    """Refuse an output that cannot be written before any work starts."""
-    folder = Path(path).parent
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise DesignError(f"{path}: the output folder cannot be made ({error.strerror})") from None
+def writable(path, folder=False):
+    """Refuse an output that cannot be written before any work starts. A file output must not be an existing
+    folder and a folder output not an existing file; the folder that takes the output is made here."""
     import os
 
-    if not os.access(folder, os.W_OK) or (Path(path).exists() and not os.access(path, os.W_OK)):
+    path = Path(path)
+    if folder and path.exists() and not path.is_dir():
+        raise DesignError(f"{path}: is a file, not an output folder")
+    if not folder and path.is_dir():
+        raise DesignError(f"{path}: is a folder, not an output file")
+    place = path if folder else path.parent
+    try:
+        place.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise DesignError(f"{path}: the output folder cannot be made ({error.strerror})") from None
+    if not os.access(place, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
         raise DesignError(f"{path}: cannot be written")
 
 
@@ -163,7 +176,7 @@ def _predict(args):
     from .sizing import predict, prediction_json
 
     fc, q = _target(args, args.design)
-    _writable(args.out)
+    writable(args.out)
     design = load_biquad(args.design)
     width, height = block_size(design)
     predictions = predict(design, fit_corners(), args.fit, fc, q, width_um=width)
@@ -250,6 +263,8 @@ def _hold(args):
 
     _target(args, args.design)
     design = load_biquad(args.design)
+    if args.write:
+        writable(args.design)
     wiring = wiring_estimate(block_size(design)[0])
     law, held, bands = design_hold(args.fit, design, args.fc, args.q, wiring,
                                    law=None if args.write else read_law(args.design))
@@ -278,6 +293,8 @@ def _gen1_limit(args):
 
     _target(args, args.design)
     _positive("--factor", args.factor)
+    if args.factor > FACTOR_MAX:
+        raise DesignError(f"--factor {args.factor:g} is more than {FACTOR_MAX:g} times the boundary width")
     design = load_biquad(args.design)
     wiring = wiring_estimate(block_size(design)[0])
     for corner in [find_corner(name) for name in args.corners] if args.corners else tunable(fit_corners()):

@@ -160,6 +160,9 @@ def _entry(item, where):
         raise DesignError(f"{where}: an entry holds a value that is not a finite number")
     if isinstance(item["code_c"], float) or isinstance(item["code_q"], float) or min(entry.code_c, entry.code_q) < 0:
         raise DesignError(f"{where}: codes are whole numbers from 0")
+    if not TEMP_RANGE[0] <= entry.t0 <= TEMP_RANGE[1]:
+        raise DesignError(f"{where}: t0 {entry.t0:g} C lies outside the die temperatures {TEMP_RANGE[0]:g} to "
+                          f"{TEMP_RANGE[1]:g} C")
     return entry
 
 

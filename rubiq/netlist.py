@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -130,9 +131,12 @@ def capacitors(path, cell):
             continue
         if len(nodes) != 2:
             raise NetlistError(f"{path}: capacitor {name} does not have two nodes")
+        farad = spice_number(value)
+        if not (math.isfinite(farad) and farad >= 0):
+            raise NetlistError(f"{path}: capacitor {name} of {value} is not a finite capacitance of 0 F or more")
         a, b = base_net(nodes[0]), base_net(nodes[1])
         if a != b:
-            found.append((a, b, spice_number(value)))
+            found.append((a, b, farad))
     return found
 
 

@@ -245,7 +245,7 @@ def model_standin(folder, fc_predicted, q_predicted, fc_block, q_block, vddc=1.0
     header.write_text("\n".join(find_corner("tt").model_lines()) + "\n")
     prediction = folder / "prediction.json"
     entry = {"reached": True, "fixed": False, "fc": fc_predicted, "q": q_predicted, "vddc": vddc, "vddq": vddq}
-    prediction.write_text(json.dumps({"corners": {"tt": entry}}))
+    prediction.write_text(json.dumps({"target": {"fc": 1e8, "q": 10.0}, "corners": {"tt": entry}}))
     return model_bench("tt", folder / "run", prediction, ROOT / "design" / "gmc_biquad.toml", netlist, header)
 
 
