@@ -267,7 +267,9 @@ The search of the points is tested on a stand-in sawtooth whose peak lies
 between two of five evenly spaced temperatures, and the rule of the
 controller on stand-in slopes where rounding each knob alone leaves Q 8 to 12
 and the pair does not, with a pair just inside and just past 1% of fc
-(tests/test_hold.py).
+(tests/test_hold.py). The kicked points, the figures of each span and what
+the bench prints are tested on stand-in rows, and on a stand-in simulator
+that answers the bench's AC and kick decks (tests/test_hold_selection.py).
 
 The CI run of commit c5176aa (the same law, AC at 500 points a decade from 80
 to 125 MHz):

@@ -185,6 +185,7 @@ def print_startup(bench, tuning, window, figures):
 # HOLD AFTER TUNING
 
 HOLD_BAND = (0.8, 1.25)  # of the target fc: the -3 dB edges of Q 5 with fc 5% off
+LATCHED_MV = 100  # either output this far off balance at the operating point reads as latched
 
 
 def hold_ac_deck(header, lines, points, corner, fc):
@@ -221,6 +222,51 @@ def kick_points(points, rows, q_target, sample):
     return [worst] if sample else [points[0], worst, points[-1]]
 
 
+def hold_spans(corner, corner_temp, seed):
+    """Temperature spans of a run by name: the hold range, and the whole range from the corner's own
+    temperature without mismatch."""
+    spans = {"hold": float(corner.params["hold_c"])}
+    if seed is None and corner.temp == corner_temp:
+        spans["wide"] = TEMP_RANGE[1] - TEMP_RANGE[0]
+    return spans
+
+
+def merged(lists):
+    return sorted(set().union(*lists.values()))
+
+
+def hold_reading(folder, k, t, fc):
+    frequency, data = read_columns(folder / f"point{k}.dat", 2)
+    reading = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+    if reading is None:
+        low, high = (fc * share for share in HOLD_BAND)
+        raise SimulationError(f"{folder}: no resonance peak at {t:g} C between {low:g} and {high:g} Hz")
+    return reading
+
+
+def hold_row(corner, point, reading, held_mv):
+    t, code_c, code_q = point
+    # a latched block is no filter: its Q counts as negative, as the tune bench counts it
+    q = -abs(reading.q) if held_mv > LATCHED_MV else reading.q
+    return {"temp": t, "vddc": corner.volts(code_c), "vddq": corner.volts(code_q), "fc": reading.fc, "q": q,
+            "held_mv": held_mv}
+
+
+def kick_rings(kicks, rows):
+    """Ringing in mV at each kicked point, the larger of the two outputs."""
+    return {point: 1e3 * max(row[0], row[1]) for point, row in zip(kicks, rows)}
+
+
+def hold_figures(t0, span, rows, kicked, rings, fc):
+    """Printed figures of one span: its rows, the kicks and the worst Q, fc error and ringing."""
+    low, high = hold_range(t0, span)
+    return {"low": low, "high": high, "rows": rows,
+            "kicked": [p[0] for p in kicked], "rings": [rings[p] for p in kicked],
+            "q_min": min(r["q"] for r in rows), "q_max": max(r["q"] for r in rows),
+            "fc_error_pct": max(100 * abs(r["fc"] - fc) / fc for r in rows),
+            "ringing_mv": max(rings[p] for p in kicked)}
+
+
 def hold_start(bench, law, prediction_path):
     """The tool's codes at the corner moved on the law to the run's temperature, with the law's knob slopes
     there: where the search starts when a row's conditions change the temperature."""
@@ -241,43 +287,28 @@ def hold_bench(bench, design_path, prediction_path=PREDICTION, step=STEP):
     t0, code_c, code_q = tuning.point.temp, tuning.point.code_c, tuning.point.code_q
     if abs(t0 - corner.temp) > 1e-6:
         raise SimulationError(f"{bench.folder}: the decks ran at {t0} C, not at the run's {corner.temp} C")
-    spans = {"hold": float(corner.params["hold_c"])}
-    if bench.seed is None and corner.temp == bench.corner_temp:
-        spans["wide"] = TEMP_RANGE[1] - TEMP_RANGE[0]
+    spans = hold_spans(corner, bench.corner_temp, bench.seed)
     lists = {name: law.points(corner, code_c, code_q, t0, span) for name, span in spans.items()}
-    points = sorted(set().union(*lists.values()))
+    points = merged(lists)
     lines = bench_lines(bench.netlist, bench.design, kick_at=KICK_FROM_OP)
 
     log = run_ngspice(hold_ac_deck(bench.header, lines, points, corner, bench.fc), bench.folder, "ac")
     held = printed(log, [f"held{k}" for k in range(len(points))])
-    measured = {}
-    for k, ((t, c, q_code), held_mv) in enumerate(zip(points, held)):
-        frequency, data = read_columns(bench.folder / f"point{k}.dat", 2)
-        reading = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
-        if reading is None:
-            low, high = (bench.fc * share for share in HOLD_BAND)
-            raise SimulationError(f"{bench.folder}: no resonance peak at {t:g} C between {low:g} and {high:g} Hz")
-        # a latched block is no filter: its Q counts as negative, as the tune bench counts it
-        measured[t, c, q_code] = {"temp": t, "vddc": corner.volts(c), "vddq": corner.volts(q_code), "fc": reading.fc,
-                                  "q": -abs(reading.q) if held_mv > 100 else reading.q, "held_mv": held_mv}
+    measured = {point: hold_row(corner, point, hold_reading(bench.folder, k, point[0], bench.fc), held_mv)
+                for k, (point, held_mv) in enumerate(zip(points, held))}
 
     kicked = {name: kick_points(chosen, [measured[point] for point in chosen], bench.q, bench.seed is not None)
               for name, chosen in lists.items()}
-    kicks = sorted(set().union(*kicked.values()))
+    kicks = merged(kicked)
     window = Window.after(KICK_FROM_OP, envelope_tau(bench.fc, bench.q))
     log = run_ngspice(hold_kick_deck(bench.header, lines, kicks, corner, window, step), bench.folder, "kick")
-    rows = transient_rows(log, [f"kick{k}" for k in range(len(kicks))])
-    rings = {point: 1e3 * max(row[0], row[1]) for point, row in zip(kicks, rows)}
+    rings = kick_rings(kicks, transient_rows(log, [f"kick{k}" for k in range(len(kicks))]))
 
     slopes = law.at(t0, code_c)
     result = {"t0": t0, "code_c": code_c, "code_q": code_q, "law": (slopes.kc, slopes.kq), "tuning": tuning}
     for name, chosen in lists.items():
-        rows = [measured[point] for point in chosen]
-        result[name] = {"low": hold_range(t0, spans[name])[0], "high": hold_range(t0, spans[name])[1], "rows": rows,
-                        "kicked": [p[0] for p in kicked[name]], "rings": [rings[p] for p in kicked[name]],
-                        "q_min": min(r["q"] for r in rows), "q_max": max(r["q"] for r in rows),
-                        "fc_error_pct": max(100 * abs(r["fc"] - bench.fc) / bench.fc for r in rows),
-                        "ringing_mv": max(rings[p] for p in kicked[name])}
+        result[name] = hold_figures(t0, spans[name], [measured[point] for point in chosen], kicked[name], rings,
+                                    bench.fc)
     return result
 
 
