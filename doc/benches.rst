@@ -136,23 +136,22 @@ band. The bisection took about 35 sweeps of 401 points at each of these.
 Power-up and the kick
 ---------------------
 
-The startup bench tunes the block as above and then ramps both supplies from
-0 V in 100 ns, once with VDDC first and VDDQ 50 ns later and once the other
-way round. With VDDQ first the GEN pairs latch both nodes (380 mV
-differential at tt) until VDDC is up, and the latch then decays with the
-filter's envelope, so the node common modes settle about 150 ns after the
-last supply is up. The kick comes then, at 300 ns. settle_mv is the largest
-distance of a node common mode at the kick from its value in the operating
-point at the tuned supplies, and the project rows kick_settled and
-kick_settled_mc hold it under 1 mV at every corner and sample.
+The startup bench tunes the block as above and then powers it up from 0 V in
+the order that the block requires (Power-up order, below). VDDC ramps to its
+code in 100 ns while VDDQ is held at 0 V, and VDDQ then ramps to its code in
+the next 100 ns. The kick comes 150 ns after VDDQ is up, at 350 ns, the same
+distance from the last supply as in the bench that ran both orders. settle_mv
+is the largest distance of a node common mode at the kick from its value in
+the operating point at the tuned supplies, and the project rows kick_settled
+and kick_settled_mc hold it under 1 mV at every corner and sample.
 
 The window after the kick is a count of envelope time constants
 tau = 2Q/w0 at Q 12, the largest Q of the specification (38.2 ns). A 20 mV
 kick, counted whole as ringing, on a block of Q 40 decays under the 1 mV limit
 after ln(20) x 40 / 12 = 9.99 of them, so the window is 10 time constants
-(``window_taus`` in rubiq/benches.py) and the run ends at 682 ns. ringing_mv
+(``window_taus`` in rubiq/benches.py) and the run ends at 732 ns. ringing_mv
 is the largest differential peak-to-peak at either node over the last two
-time constants of the window, over both orders. A Q 40 block still reads over
+time constants of the window. A Q 40 block still reads over
 1 mV there and is flagged, as is one that grows, while a block of Q 12 has
 decayed by e^-8. On stand-ins that ring from 20 mV peak-to-peak at the kick
 (tests/test_benches.py) the bench read 0.006 mV at Q 12, 0.77 mV at Q 30, 1.73 mV at Q 40 and 382 mV at Q -40.
@@ -163,9 +162,127 @@ either node at the end, because a block whose node latches rings no longer
 (design review R14). The rows no_latch and no_latch_mc hold it under 100 mV.
 tests/test_benches.py runs the measurement on stand-in sources with known
 ringing, settling, drift and held output on both sides of each limit, with
-both nodes and both supply orders the worse in turn. A block that settles
+each node the worse in turn. A block that settles
 well rings at nanovolts to microvolts, so the four figures are listed in the
 bench's as_printed and signoff judges them as printed (design review R25).
+
+vddc_out_ua is the greatest current out of the VDDC pin over the whole run,
+read on the 0 V source in series with the block's VDDC pin. The run starts
+with both supplies at 0 V, so a block that only draws from VDDC reads zero.
+The project row vddc_no_backfeed holds it under 1 uA at every corner. We take
+the VDDC regulator to be one that cannot sink, so any current out of the pin
+would pull its rail up, and 1 uA lies more than two decades under what the
+block drives out with VDDQ first (120 to 272 uA, below). It is listed in
+as_printed with the other four. tests/test_benches.py checks the measurement
+on stand-in blocks:
+
+* a pulse of 0.98 or 1.02 uA out of the pin reads on its side of the limit
+* pulses of 3 and 5 uA read 5 uA in either order
+* a 1.5 V inner node behind 10 kOhm drives 150 uA out of the pin before VDDC
+  rises and reads 150.0 uA, and a plain 10 kOhm load reads 0. With the sign
+  of the pin current swapped they would read -50 and 100 uA, and with the
+  sign swapped in rubiq/benches.py for one run both cases failed
+* a block that drives current out while VDDC is below its code, in
+  proportion to VDDQ, reads 0, because VDDQ stays at 0 V until VDDC is up
+* a log whose figure is garbled, not a number or missing is refused.
+
+``signoff sim signoff/gmc_biquad.toml startup -j 2``, run from the working
+tree on top of commit 52e427c held to two cores, gave at the four corners:
+
+=========  ==========  ======  ===========  ===========  ==========  ===========  ===========
+corner     codes C/Q   Q       ringing      settled      CM shift    held         VDDC out
+=========  ==========  ======  ===========  ===========  ==========  ===========  ===========
+tt         138 / 133   10.247  8.9e-4 mV    2.1e-5 mV    2.1e-5 mV   0.023 mV     0 uA
+ss_cold    217 / 209   10.083  7.8e-4 mV    4.5e-5 mV    4.5e-5 mV   0.043 mV     0 uA
+ff_hot     44 / 47     9.752   5.6e-4 mV    1.5e-5 mV    1.5e-5 mV   0.020 mV     0 uA
+ss_hot     215 / 212   9.949   6.8e-4 mV    5.3e-5 mV    4.7e-5 mV   0.014 mV     0 uA
+=========  ==========  ======  ===========  ===========  ==========  ===========  ===========
+
+Every start-up row is met there and over the 30 mismatch samples of the same
+run: ringing under 0.0011 mV, the common modes within 0.00023 mV of their
+operating point at the kick and 0.00005 mV at the end, a held output of 1.4
+to 17.0 mV, and no current out of the VDDC pin. The settled figure is now
+several hundred times smaller than with both orders, where the VDDQ-first
+run set it. signoff extracts the block again for each ``signoff sim``, so Q
+differs from the table under Results by up to 0.02. The 34 runs took 325 s
+of CPU, about 10 s each, where the bench with both orders took 536 s in the
+CI run of commit c5176aa.
+
+The new timing was checked against a 0.2 ns reference at tt and ss_cold
+(``rubiq bench startup --step 2e-10``) on the extraction of an earlier
+``signoff sim`` of the same tree at the corners alone, against the 0.5 ns
+runs of that ``signoff sim``. ringing_mv moved by 0.00013 and 0.00011 mV,
+settle_mv by at most 0.00001 mV, latch_mv by 0.00006 mV and vddc_out_ua not
+at all, each far inside 2% of its margin.
+
+Power-up order
+^^^^^^^^^^^^^^
+
+With VDDQ up and VDDC at 0 V, the GEN pairs latch each node pair with one
+side high. The high side sits above the unpowered VDDC well, so the drain
+junctions of the VDDC PMOS devices are forward-biased and the block drives
+current out of its VDDC pin. We ran the bench ``rubiq bench order`` outside
+CI at the four locked corners to see whether that order could be allowed:
+
+    signoff sim signoff/supply_order.toml order --samples 0 -j 2
+
+The bench tunes the block as the tune bench does and then runs three
+power-ups, in each of which the second supply starts 10 us after the first:
+
+* reverse: VDDQ first, with the VDDC regulator an ideal source held at 0 V,
+  which sinks whatever the block drives out
+* floating: VDDQ first, with the VDDC regulator behind an output stage that
+  sources through 0.1 Ohm and never sinks (a one-sided conductance in a
+  behavioural source, bench-only)
+* forward: VDDC first, with VDDQ held at 0 V by an ideal source.
+
+The replica that sets the input common mode runs from the regulator, so the
+VDDC rail between the output stage and the block carries the block alone and
+is pulled up as far as the block can pull it. Pin currents and the rail are
+read as the peak over the first 10 us and at 10 us, just before the second
+supply starts. Each run then ends with the kick and window of the startup
+bench, 150 ns after the second supply is up. From the working tree on top of
+commit 52e427c, held to two cores (11 min of wall time, 21.5 min of CPU):
+
+=========  ===============  ===============  ===============  ========
+corner     back-feed, uA    VDDQ draws, uA   rail pulled to   outcome
+=========  ===============  ===============  ===============  ========
+tt         175.7 / 175.7    490 / 377        0.594 / 0.486 V  settles
+ss_cold    252.4 / 252.4    660 / 614        0.709 / 0.698 V  settles
+ff_hot     120.3 / 115.0    360 / 313        0.457 / 0.427 V  settles
+ss_hot     271.8 / 271.8    586 / 444        0.650 / 0.494 V  settles
+=========  ===============  ===============  ===============  ========
+
+The back-feed is the current out of the VDDC pin in the reverse run, peak and
+at 10 us. VDDQ draws is the current into the VDDQ pin at 10 us in the
+reverse and floating runs. The rail is that of the floating run, peak and at
+10 us. In that run the rail carries nothing but the block, so no current
+flows out of the pin and the block's own back-feed sets the rail. "settles"
+means that in both runs, once VDDC was up, the block came up at its tuned
+operating point: ringing under 0.0012 mV, the common modes within 0.036 mV
+of the operating point at the kick and 0.014 mV at the end, and a held
+output under 0.043 mV.
+
+In the forward run no current flowed out of the VDDC pin at any corner, and
+the block settled as in the startup bench. While VDDQ was held at 0 V its pin
+drove 0.007 uA (tt), 0.00006 uA (ss_cold), 0.55 uA (ff_hot) and 1.8 uA
+(ss_hot) out into the source that held it, so whatever holds VDDQ at 0 V
+must sink about 2 uA.
+
+The block itself recovers from the reverse order at every corner, but the
+order is not harmless. A VDDC regulator that sinks must take 120 to 272 uA
+for as long as VDDQ leads, and one that cannot is pulled up to 0.46 to 0.71 V
+while it should be off, with VDDQ feeding 310 to 660 uA into forward-biased
+junctions. The startup bench therefore runs VDDC first only, and the order is
+a requirement on the supplies: VDDQ must be held at 0 V until VDDC is at its
+code.
+
+What was not run: mismatch samples and crossing corners in the study,
+staggers other than 10 us, a VDDC rail with any load or decoupling beside
+the block, and the charge that the forward-biased drain junctions inject
+into the substrate, which the kit's MOS models do not carry. The study runs
+on signoff's own extraction for signoff/supply_order.toml, which is not the
+extraction of the startup table above.
 
 Results
 -------
@@ -536,6 +653,17 @@ still oscillates at power-up, because node 1 is regenerative on its own
 search does not settle in eight moves and bisects, and tunes with VDDC at the
 1.32 V ceiling, as the bisection of the previous revision did, and the block
 settles. no_oscillation fails at three of the four corners.
+
+With the startup bench on VDDC first alone, the patch was applied to a copy
+of the working tree on top of commit 52e427c, rebuilt with ``make schematic
+layout netlist`` and run with ``signoff sim signoff/gmc_biquad.toml startup
+--samples 0``. The faulted block rang at 1194 mV at tt (Q -14.25) and 1027 mV
+at ff_hot (Q -1.16), and settled at ss_cold (0.001 mV, Q +10.41) and ss_hot,
+so no_oscillation still fails, now at two of the four corners. At ss_cold
+the faulted block rang only in the VDDQ-first order, which the bench no
+longer runs, and ``rubiq check`` still names ss_cold as regenerative. The [[fault]] entries
+themselves were not run through ``signoff run``, whose first step empties
+build/signoff/gmc_biquad.
 
 tests/test_faults.py applies the patch to a copy, rebuilds it with the fault
 build, extracts the block with ``signoff extract`` and finds 2 x 44 finger

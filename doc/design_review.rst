@@ -21,7 +21,8 @@ R33, R34 and R37 came from probing the tool with inputs it cannot answer,
 and R35, R36 and R38 from checking each reported figure against a second
 calculation. R39 and R40 come from the plan's review of tuning at any
 temperature and of the run cost, and R41 from a probe of the sweep reading
-that the same work asked for.
+that the same work asked for. R42 comes from the same review's reading of the
+power-up order and from the supply order study that it asked for.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -46,7 +47,8 @@ and their rows come with that work.
        from 0 V to the ceiling.
      - ``rubiq check`` rules a_cm_tuned and a_cm_any_vddq at all five fitted
        corners (doc/sizing.rst); start_up_cm and start_up_cm_mc rows (startup
-       bench, both supply orders), met at every corner and sample.
+       bench, VDDQ rising from 0 V with VDDC up), met at every corner and
+       sample. The reverse order is judged by the supply order study (R42).
    * - R2
      - A boundary bench that sweeps a node inside the biquad sees gm3 and gm4
        add gm^2/T2 (about 25 gm) to the node conductance. The sign change then
@@ -494,6 +496,25 @@ and their rows come with that work.
        the same function.
      - tests/test_search.py, the closed form at four grid offsets and the
        RLC stand-in of tests/cases/rlc_bandpass.spice in ngspice, both signs.
+   * - R42
+     - With VDDQ up and VDDC at 0 V, the GEN pairs latch each node pair with
+       one side high, above the unpowered VDDC well, so every VDDC PMOS drain
+       junction is forward-biased. The block then drives 120 to 272 uA out of
+       its VDDC pin (175.7 uA at tt), and pulls a VDDC regulator that cannot
+       sink up to 0.46 to 0.71 V. The startup bench ran this order with a
+       50 ns stagger on ideal sources, where neither shows.
+     - major
+     - The block recovers from that order at every corner, but the order is
+       not allowed. VDDC must come up first and VDDQ is held at 0 V until
+       VDDC is at its code, a requirement on the supplies. The startup bench
+       runs that order only and prints vddc_out_ua, the greatest current out
+       of the VDDC pin, which the project row vddc_no_backfeed holds under
+       1 uA.
+     - ``signoff sim signoff/supply_order.toml order --samples 0`` outside CI,
+       from the working tree on top of commit 52e427c (doc/benches.rst,
+       Power-up order); vddc_no_backfeed row, 0 uA at every corner;
+       tests/test_benches.py, the pin current by hand on resistor stand-ins
+       and the study's three runs on one.
 
 Steep Q knob
 ------------

@@ -11,7 +11,8 @@ from .iip3 import STEP as IIP3_STEP, iip3_bench, print_iip3
 from .law import TEMP_RANGE, hold_range, read_law
 from .noise import noise_bench, print_noise
 from .response import signed_q
-from .search import PREDICTION, Start, bench_lines, printed, read_start, replica, setup, tune_block
+from .search import (PREDICTION, Start, bench_lines, kick_source, printed, read_start, replica, setup,
+                     tune_block)
 from .spice import SimulationError, cpu_seconds, read_columns, run_ngspice
 
 MODEL_BAND = (0.5, 2.0)  # of the predicted fc, at 500 points a decade
@@ -81,8 +82,8 @@ def print_tuning(bench, tuning):
 # POWER-UP AND KICKS
 
 RAMP = 100e-9  # each supply from 0 V
-STAGGER = 50e-9  # the second supply starts this much after the first
-SETTLE = 150e-9  # after both supplies are up: VDDQ first leaves the nodes latched until VDDC is up
+STAGGER = 100e-9  # VDDQ held at 0 V until VDDC is up
+SETTLE = 150e-9  # after VDDQ is up, for the common modes
 KICK_FROM_OP = 10e-9  # a held point starts at its operating point, so the kick comes at once
 STEP = 0.5e-9  # transient step, raised from 0.2 ns after the reference runs of doc/benches.rst
 FLAGGED_Q = 4.0  # times the target: a ringing block of this Q must still read over the limit
@@ -133,15 +134,19 @@ def transient_rows(log, tags):
     return [printed(log, [f"{tag}_{name}" for name in FIGURES]) for tag in tags]
 
 
+# pin currents in uA, each positive out of the block: Vblk carries the VDDC pin alone and Vq the VDDQ pin
+PIN_CURRENTS = ["let vddc_out = -i(vblk) * 1e6", "let vddq_out = i(vq) * 1e6"]
+
+
 def powerup_deck(header, lines, vddc, vddq, window, step):
-    """Both supplies from 0 V, once with VDDC first and once with VDDQ first."""
-    deck = ["* rubiq startup bench: power-up in both supply orders at the tuned supplies", header, *lines, ".control"]
+    """VDDC from 0 V, then VDDQ once VDDC is up, with the greatest current out of the VDDC pin."""
     up = RAMP + STAGGER
-    for order, (first, second) in enumerate((("c", "q"), ("q", "c"))):
-        volts = {"c": vddc, "q": vddq}
-        deck += [f"alter @v{first}[pwl] = [ 0 0 {RAMP:.4g} {volts[first]:.6f} ]",
-                 f"alter @v{second}[pwl] = [ 0 0 {STAGGER:.4g} 0 {up:.4g} {volts[second]:.6f} ]",
-                 *transient_lines(window, step, f"order{order}")]
+    measures = transient_lines(window, step, "up")
+    deck = ["* rubiq startup bench: power-up with VDDC first at the tuned supplies", header, *lines, ".control",
+            f"alter @vc[pwl] = [ 0 0 {RAMP:.4g} {vddc:.6f} ]",
+            f"alter @vq[pwl] = [ 0 0 {STAGGER:.4g} 0 {up:.4g} {vddq:.6f} ]",
+            *measures[:-1], *PIN_CURRENTS, f"meas tran up_vddc_out max vddc_out from=0 to={window.stop:.6g}",
+            measures[-1]]
     return "\n".join(deck + [".endc", ".end"]) + "\n"
 
 
@@ -158,28 +163,105 @@ def worst_transients(rows, cm):
             "latch_mv": 1e3 * max(max(abs(r[6]), abs(r[7])) for r in rows)}
 
 
+def vddc_out_ua(log, tag="up"):
+    """Greatest current out of the VDDC pin over a power-up, in uA. The deck starts with both supplies at 0 V,
+    so a block that only ever draws reads zero, and a negative zero is taken as zero."""
+    return printed(log, [f"{tag}_vddc_out"])[0] + 0.0
+
+
 def startup_bench(bench, prediction_path=PREDICTION, step=STEP):
-    """Tuned as the tune bench tunes, then powered up from 0 V in both supply orders and kicked once the
-    supplies and common modes have settled."""
+    """Tuned as the tune bench tunes, then powered up from 0 V with VDDC first and kicked once the supplies and
+    common modes have settled."""
     tuning = tune_block(bench, prediction_path)
     point, window = tuning.point, powerup_window(bench)
     lines = bench_lines(bench.netlist, bench.design, kick_at=window.kick)
     deck = powerup_deck(bench.header, lines, bench.corner.volts(point.code_c), bench.corner.volts(point.code_q),
                         window, step)
     log = run_ngspice(deck, bench.folder, "powerup")
-    figures = worst_transients(transient_rows(log, ("order0", "order1")), (point.cm1, point.cm2))
+    figures = worst_transients(transient_rows(log, ("up",)), (point.cm1, point.cm2))
+    figures["vddc_out_ua"] = vddc_out_ua(log)
     return tuning, window, figures
 
 
 def print_startup(bench, tuning, window, figures):
     print_tuning(bench, tuning)
-    for name in ("ringing_mv", "settle_mv", "cm_shift_mv", "latch_mv"):
+    for name in ("ringing_mv", "settle_mv", "cm_shift_mv", "latch_mv", "vddc_out_ua"):
         print(f"{name} = {figures[name]:.4g}")
     print(f"ramp_ns = {RAMP * 1e9:.1f}")
     print(f"stagger_ns = {STAGGER * 1e9:.1f}")
     print(f"kick_ns = {window.kick * 1e9:.1f}")
     print(f"stop_ns = {window.stop * 1e9:.1f}")
     print(f"read_from_ns = {window.read_from * 1e9:.1f}")
+
+
+# SUPPLY ORDER STUDY
+
+LEAD = 10e-6  # the first supply is up this long before the second starts
+OUTPUT_SIEMENS = 10.0  # the VDDC regulator's output stage when it conducts
+ORDERS = {"reverse": ("q", True), "floating": ("q", False), "forward": ("c", True)}  # first supply, VDDC sinks
+ORDER_FIGURES = {"vddc_out_peak": "vddc_out_peak_ua", "vddc_out_held": "vddc_out_held_ua",
+                 "vddq_out_held": "vddq_out_held_ua", "rail_peak": "rail_peak_v", "rail_held": "rail_held_v",
+                 "vddc_out": "vddc_out_ua"}
+
+
+def order_lines(netlist, design, kick_at, sinks):
+    """The bench's lines with the VDDC regulator (vreg) behind an output stage that either sinks or only
+    sources. The replica runs from vreg, so the rail between the stage and the block carries the block alone."""
+    plus, minus = kick_source(kick_at)
+    drive = "v(vreg, vddc)"
+    output = f"{OUTPUT_SIEMENS:g} * {drive}" if sinks else f"{drive} > 0 ? {OUTPUT_SIEMENS:g} * {drive} : 0"
+    return [f".include {netlist}", "Vc vreg 0 0", f"Breg vreg vddc I = {output}", "Vblk vddc vddc_dut 0", "Vq vddq 0 0",
+            *replica(design, "vreg"), f"Vinp inp vcm dc 0 {plus}", f"Vinn inn vcm dc 0 {minus}",
+            "Xdut inp inn out1p out1n out2p out2n vddc_dut vddq 0 gmc_biquad"]
+
+
+def order_deck(header, lines, first, vddc, vddq, window, step, tag):
+    """One supply up at once and the other LEAD later, with the pin currents and the VDDC rail read just before
+    the second one starts, then the kick and the bench's transient figures."""
+    second = "q" if first == "c" else "c"
+    volts = {"c": vddc, "q": vddq}
+    lead = f"{LEAD:.6g}"
+    measures = transient_lines(window, step, tag)
+    deck = [f"* rubiq supply order study: {'VDDC' if first == 'c' else 'VDDQ'} first by {LEAD * 1e6:g} us", header,
+            *lines, ".control",
+            f"alter @v{first}[pwl] = [ 0 0 {RAMP:.4g} {volts[first]:.6f} ]",
+            f"alter @v{second}[pwl] = [ 0 0 {lead} 0 {LEAD + RAMP:.6g} {volts[second]:.6f} ]",
+            *measures[:-1], *PIN_CURRENTS,
+            f"meas tran {tag}_vddc_out_peak max vddc_out from=0 to={lead}",
+            f"meas tran {tag}_vddc_out_held find vddc_out at={lead}",
+            f"meas tran {tag}_vddq_out_held find vddq_out at={lead}",
+            f"meas tran {tag}_rail_peak max v(vddc) from=0 to={lead}",
+            f"meas tran {tag}_rail_held find v(vddc) at={lead}",
+            f"meas tran {tag}_vddc_out max vddc_out from=0 to={window.stop:.6g}", measures[-1]]
+    return "\n".join(deck + [".endc", ".end"]) + "\n"
+
+
+def order_study(bench, prediction_path=PREDICTION, step=STEP):
+    """Tuned as the tune bench tunes, then three long power-ups: VDDQ first with a VDDC regulator that sinks
+    and with one that cannot, and VDDC first with VDDQ held at 0 V."""
+    tuning = tune_block(bench, prediction_path)
+    point = tuning.point
+    window = Window.after(LEAD + RAMP + SETTLE, envelope_tau(bench.fc, bench.q))
+    vddc, vddq = bench.corner.volts(point.code_c), bench.corner.volts(point.code_q)
+    results = {}
+    for tag, (first, sinks) in ORDERS.items():
+        lines = order_lines(bench.netlist, bench.design, window.kick, sinks)
+        log = run_ngspice(order_deck(bench.header, lines, first, vddc, vddq, window, step, tag), bench.folder, tag,
+                          timeout=3600)
+        values = printed(log, [f"{tag}_{name}" for name in ORDER_FIGURES])
+        results[tag] = {figure: value + 0.0 for figure, value in zip(ORDER_FIGURES.values(), values)}
+        results[tag].update(worst_transients(transient_rows(log, (tag,)), (point.cm1, point.cm2)))
+    return tuning, window, results
+
+
+def print_order(bench, tuning, window, results):
+    print_tuning(bench, tuning)
+    print(f"lead_us = {LEAD * 1e6:g}")
+    print(f"kick_ns = {window.kick * 1e9:.1f}")
+    print(f"stop_ns = {window.stop * 1e9:.1f}")
+    for tag, figures in results.items():
+        for name, value in figures.items():
+            print(f"{tag}_{name} = {value:.4g}")
 
 
 # HOLD AFTER TUNING
@@ -318,7 +400,7 @@ def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="rubiq bench", description="The project's own benches, run by signoff.")
-    parser.add_argument("bench", choices=["tune", "startup", "model", "hold", "noise", "iip3"])
+    parser.add_argument("bench", choices=["tune", "startup", "order", "model", "hold", "noise", "iip3"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -350,6 +432,8 @@ def main(argv=None):
         print_tuning(bench, tune_block(bench, args.prediction))
     elif args.bench == "startup":
         print_startup(bench, *startup_bench(bench, args.prediction, args.step or STEP))
+    elif args.bench == "order":
+        print_order(bench, *order_study(bench, args.prediction, args.step or STEP))
     elif args.bench == "hold":
         print_hold(hold_bench(bench, args.design, args.prediction, args.step or STEP))
     elif args.bench == "noise":

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from rubiq.benches import (READ_TAUS, STEP, envelope_tau, model_bench, powerup_deck, powerup_window, print_tuning,
-                           transient_rows, window_taus, worst_transients)
+from rubiq.benches import (LEAD, ORDER_FIGURES, ORDERS, OUTPUT_SIEMENS, RAMP, READ_TAUS, SETTLE, STEP, Window,
+                           envelope_tau, model_bench, order_deck, order_lines, powerup_deck, powerup_window,
+                           print_tuning, transient_rows, vddc_out_ua, window_taus, worst_transients)
 from rubiq.corners import find_corner
-from rubiq.search import bench_lines, tune_block
+from rubiq.search import bench_lines, printed, tune_block
 from rubiq.spice import SimulationError, read_columns, run_ngspice
 from standins import TT, grid_block, grid_slopes, standin_q, standin_setup, write_prediction
 
@@ -20,20 +21,16 @@ CASES = Path(__file__).parent / "cases"
 # POWER-UP MEASUREMENT
 
 def powerup_standin(folder, pp_mv=(0.0, 0.0), shift_mv=(0.0, 0.0), held_mv=(0.0, 0.0), settle_mv=(0.0, 0.0),
-                    cm=0.6, order_scale=(1.0, 1.0), decay=None):
+                    cm=0.6, decay=None):
     """The power-up deck on a block of sources with known ringing, settling, drift and held output.
 
-    Every figure is scaled by order_scale[0] where VDDC rises first and by order_scale[1] where VDDQ does:
-    node first integrates VDDC - VDDQ, which ends far positive or far negative once both supplies are up.
     A node's common mode sits settle_mv from cm until 5 ns after the kick and shift_mv from it after 15 ns.
     With decay (a Q), the ringing starts at the kick with pp_mv and decays as a filter of that Q would.
     """
     bench = standin_setup(folder, [])
     window = powerup_window(bench)
     kick = window.kick
-    scale = f"(v(first) > 0 ? {order_scale[0]} : {order_scale[1]})"
-    lines = [".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss", "Rc vddc vss 10k", "Rq vddq vss 10k",
-             "Gfirst vss first vddc vddq 1u", "Cfirst first vss 1p", "Rfirst first vss 1e12"]
+    lines = [".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss", "Rc vddc vss 10k", "Rq vddq vss 10k"]
     for node, pp, shift, held, settle in zip((1, 2), pp_mv, shift_mv, held_mv, settle_mv):
         amplitude = pp * 1e-3 / 4
         if decay is not None:
@@ -44,14 +41,14 @@ def powerup_standin(folder, pp_mv=(0.0, 0.0), shift_mv=(0.0, 0.0), held_mv=(0.0,
         drift = (f"pwl(time, 0, {settle * 1e-3:g}, {kick + 5e-9:.6g}, {settle * 1e-3:g}, {kick + 15e-9:.6g}, "
                  f"{shift * 1e-3:g}, 1, {shift * 1e-3:g})")
         for side, sign in (("p", 1), ("n", -1)):
-            lines.append(f"B{node}{side} out{node}{side} vss V = {cm} + {scale} * ({drift} + {sign * held * 1e-3 / 2:g} "
-                         f"+ {sign} * {amplitude} * sin(2 * pi * 100e6 * time))")
+            lines.append(f"B{node}{side} out{node}{side} vss V = {cm} + {drift} + {sign * held * 1e-3 / 2:g} "
+                         f"+ {sign} * {amplitude} * sin(2 * pi * 100e6 * time)")
     lines.append(".ends")
     bench.netlist = str(folder / "block.spice")
     Path(bench.netlist).write_text("\n".join(["* stand-in block", *lines]) + "\n")
     deck = powerup_deck(bench.header, bench_lines(bench.netlist, bench.design, kick_at=kick), 1.0, 1.0, window, STEP)
     log = run_ngspice(deck, folder / "run", "powerup")
-    return worst_transients(transient_rows(log, ("order0", "order1")), (cm, cm))
+    return worst_transients(transient_rows(log, ("up",)), (cm, cm))
 
 
 # 0.5 ns steps sample a 100 MHz ring 20 times a period, so a peak reads up to 1.2% low
@@ -84,18 +81,6 @@ def test_largest_of_both_nodes_in_either_order(tmp_path, kit, pp, shift):
     assert figures["cm_shift_mv"] == pytest.approx(12.0, abs=0.05)
 
 
-@pytest.mark.parametrize("order_scale", [(1.0, 1.6), (1.6, 1.0)])
-def test_worse_supply_order_counts_in_either_order(tmp_path, kit, order_scale):
-    figures = powerup_standin(tmp_path, pp_mv=(0.5, 0.0), shift_mv=(10.0, 0.0), held_mv=(30.0, 0.0),
-                              settle_mv=(0.5, 0.0), order_scale=order_scale)
-    assert figures["ringing_mv"] == pytest.approx(0.8, rel=0.015)
-    assert figures["cm_shift_mv"] == pytest.approx(16.0, abs=0.05)
-    # the held output at the end carries the ring's value there too
-    stop = powerup_window(standin_setup(tmp_path / "window", [])).stop
-    assert figures["latch_mv"] == pytest.approx(1.6 * (30.0 + 0.5 / 2 * math.sin(2 * math.pi * 100e6 * stop)), abs=0.05)
-    assert figures["settle_mv"] == pytest.approx(0.8, abs=0.005)
-
-
 def test_negative_drift_counts(tmp_path, kit):
     assert powerup_standin(tmp_path, shift_mv=(-15.0, 3.0))["cm_shift_mv"] == pytest.approx(15.0, abs=0.05)
 
@@ -110,6 +95,94 @@ def test_held_output_either_side_of_100_mv(tmp_path, kit, held, below):
 @pytest.mark.parametrize("held", [(40.0, 70.0), (70.0, 40.0)])
 def test_held_output_largest_of_both_nodes(tmp_path, kit, held):
     assert powerup_standin(tmp_path, held_mv=held)["latch_mv"] == pytest.approx(70.0, abs=0.05)
+
+
+# CURRENT OUT OF THE VDDC PIN
+
+def vddc_standin(folder, pin_lines):
+    """The power-up deck on a block whose outputs sit at 0.6 V and whose VDDC pin holds pin_lines; the
+    greatest current out of that pin in uA."""
+    bench = standin_setup(folder, [".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss",
+                                   *[f"V{node} {node} vss 0.6" for node in ("out1p", "out1n", "out2p", "out2n")],
+                                   "Rq vddq vss 10k", *pin_lines, ".ends"])
+    window = powerup_window(bench)
+    deck = powerup_deck(bench.header, bench_lines(bench.netlist, bench.design, kick_at=window.kick), 1.0, 1.0,
+                        window, STEP)
+    return vddc_out_ua(run_ngspice(deck, folder / "run", "powerup"))
+
+
+def pulses(*pairs):
+    """Current out of the VDDC pin: a 20 ns pulse of each (uA, start) with 1 ns edges."""
+    points = ["0", "0"]
+    for amplitude, start in pairs:
+        points += [f"{start:g}", "0", f"{start + 1e-9:g}", f"{amplitude * 1e-6:g}", f"{start + 21e-9:g}",
+                   f"{amplitude * 1e-6:g}", f"{start + 22e-9:g}", "0"]
+    return [f"Bout vss vddc I = pwl(time, {', '.join(points)}, 1, 0)"]
+
+
+@pytest.mark.parametrize("amplitude, below", [(0.98, True), (1.02, False)])
+def test_vddc_out_either_side_of_1_ua(tmp_path, kit, amplitude, below):
+    figure = vddc_standin(tmp_path, pulses((amplitude, 400e-9)))
+    assert figure == pytest.approx(amplitude, rel=1e-3)
+    assert (figure < 1.0) == below
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
+def test_vddc_out_takes_the_greater_pulse_in_either_order(tmp_path, kit, first, second):
+    assert vddc_standin(tmp_path, pulses((first, 120e-9), (second, 500e-9))) == pytest.approx(5.0, rel=1e-3)
+
+
+# A resistor from an inner 1.5 V node drives (1.5 V - VDDC) / 10 kOhm out of the pin, 150 uA before VDDC
+# rises and 50 uA once it is at 1 V; with the sign swapped the figure would read -50 uA. A plain 10 kOhm load
+# draws 100 uA once VDDC is up and never drives any out, where a swapped sign would read 100 uA.
+@pytest.mark.parametrize("pin_lines, expected", [
+    (["Vinner inner vss 1.5", "Rback inner vddc 10k"], 150.0),
+    (["Rload vddc vss 10k"], 0.0),
+], ids=["back-feed", "load"])
+def test_vddc_out_sign_by_hand(tmp_path, kit, pin_lines, expected):
+    assert vddc_standin(tmp_path, pin_lines) == pytest.approx(expected, rel=1e-3, abs=1e-3)
+
+
+def test_vddq_held_until_vddc_is_up(tmp_path, kit):
+    # the stand-in drives 1 uA per volt of VDDQ out of the pin while VDDC is under 99.9% of its 1 V
+    assert vddc_standin(tmp_path, ["Bout vss vddc I = v(vddc) < 0.999 ? 1e-6 * v(vddq) : 0"]) == 0.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("powerup_log_garbled.txt", "unreadable line"),
+    ("powerup_log_nan.txt", "not a finite number"),
+    ("powerup_log_short.txt", "prints no up_vddc_out"),
+])
+def test_vddc_out_refuses_a_bad_log(case, message):
+    with pytest.raises(SimulationError, match=message):
+        vddc_out_ua((CASES / case).read_text())
+
+
+# SUPPLY ORDER STUDY
+
+def test_order_study_on_a_back_feed_by_hand(tmp_path, kit):
+    # 1.5 V behind 10 kOhm and a 20 kOhm load: 150 uA into a regulator held at 0 V, the rail at
+    # 1.5 x 20 / 30 = 1.0 V where the regulator cannot sink, and 30 uA drawn once VDDC leads at 1.2 V
+    bench = standin_setup(tmp_path, [".subckt gmc_biquad inp inn out1p out1n out2p out2n vddc vddq vss",
+                                     *[f"V{node} {node} vss 0.6" for node in ("out1p", "out1n", "out2p", "out2n")],
+                                     "Vinner inner vss 1.5", "Rback inner vddc 10k", "Rload vddc vss 20k",
+                                     "Rq vddq vss 10k", ".ends"])
+    window = Window.after(LEAD + RAMP + SETTLE, envelope_tau(100e6, 10.0))
+    read = {}
+    for tag, (first, sinks) in ORDERS.items():
+        lines = order_lines(bench.netlist, bench.design, window.kick, sinks)
+        log = run_ngspice(order_deck(bench.header, lines, first, 1.2, 1.0, window, STEP, tag), tmp_path / tag, tag)
+        read[tag] = dict(zip(ORDER_FIGURES.values(), printed(log, [f"{tag}_{name}" for name in ORDER_FIGURES])))
+    assert read["reverse"]["vddc_out_held_ua"] == pytest.approx(150.0, rel=1e-3)
+    assert read["reverse"]["rail_held_v"] == pytest.approx(150e-6 / OUTPUT_SIEMENS, rel=0.01)
+    # VDDQ at 1 V on 10 kOhm draws 100 uA, which reads negative out of the pin
+    assert read["reverse"]["vddq_out_held_ua"] == pytest.approx(-100.0, rel=1e-3)
+    assert read["floating"]["rail_held_v"] == pytest.approx(1.0, rel=1e-3)
+    assert abs(read["floating"]["vddc_out_held_ua"]) < 1e-3
+    assert read["forward"]["rail_held_v"] == pytest.approx(1.2, abs=1e-4)
+    # 1.2 V draws 0.3 / 10k - 1.2 / 20k = -30 uA out of the pin
+    assert read["forward"]["vddc_out_held_ua"] == pytest.approx(-30.0, rel=1e-3)
+    assert read["forward"]["vddq_out_held_ua"] == pytest.approx(0.0, abs=1e-6)
 
 
 # THE WINDOW AFTER THE KICK
