@@ -324,8 +324,7 @@ def hold_rules(held, bands, q):
         low = min(mine, key=lambda b: b.figures["q_min"])
         high = max(mine, key=lambda b: b.figures["q_max"])
         margin_low, margin_high = low.figures["q_min"] - aim_low, aim_high - high.figures["q_max"]
-        worst = low if margin_low < margin_high else high
-        value = worst.figures["q_min"] if worst is low else worst.figures["q_max"]
+        worst, value = (low, low.figures["q_min"]) if margin_low < margin_high else (high, high.figures["q_max"])
         results.append(RuleResult("q_hold_aim", f"{process}@{worst.t0:g}", value,
                                   f"Q {aim_low:g} to {aim_high:g} over every hold range", min(margin_low, margin_high), ""))
     return results

@@ -494,7 +494,7 @@ def held_band(q_min, q_max):
     (7.9, 10.4, 7.9, -0.1),
 ])
 def test_q_hold_names_the_farther_edge_and_the_nearer_margin(q_min, q_max, value, margin):
-    row = [r for r in hold_rules([held_band(q_min, q_max)], []) if r.rule == "q_hold"][0]
+    row = [r for r in hold_rules([held_band(q_min, q_max)], [], 10.0) if r.rule == "q_hold"][0]
     assert row.value == value and row.margin == pytest.approx(margin)
     assert row.corner == "tt" and row.limit == "Q 8 to 12 over the hold range"
 
@@ -516,23 +516,20 @@ def aim_band(process, t0, q_min, q_max):
     ([aim_band("tt_typ", 10.0, 8.74, 10.2), aim_band("tt_typ", 35.0, 9.4, 11.25)], "tt_typ@10", 8.74, 0.24),
 ])
 def test_aim_names_the_band_nearer_its_edge(bands, corner, value, margin, order):
-    aim = [r for r in hold_rules([], bands[::order]) if r.rule == "q_hold_aim"]
+    aim = [r for r in hold_rules([], bands[::order], 10.0) if r.rule == "q_hold_aim"]
     assert len(aim) == 1
     assert (aim[0].corner, aim[0].value) == (corner, value) and aim[0].margin == pytest.approx(margin)
     assert aim[0].limit == "Q 8.5 to 11.5 over every hold range"
 
 
-@pytest.mark.xfail(strict=True, reason="hold_rules names q_min as the value whenever the worst band is also the band "
-                                       "of the lowest Q, so a band holding both extremes with its high edge nearer "
-                                       "prints 9.0 with the margin of 11.3")
 @pytest.mark.parametrize("order", [1, -1])
 def test_aim_names_the_high_edge_of_a_band_holding_both_extremes(order):
     bands = [aim_band("tt_typ", 10.0, 9.0, 11.3), aim_band("tt_typ", 35.0, 9.4, 10.2)][::order]
-    aim = [r for r in hold_rules([], bands) if r.rule == "q_hold_aim"][0]
+    aim = [r for r in hold_rules([], bands, 10.0) if r.rule == "q_hold_aim"][0]
     assert (aim.corner, aim.value) == ("tt_typ@10", 11.3) and aim.margin == pytest.approx(0.2)
 
 
 def test_rules_of_a_band_with_a_figure_missing_fail():
     band = Band("tt_typ", 10.0, 100, 100, {"q_max": 10.2})
     with pytest.raises(KeyError):
-        hold_rules([], [band])
+        hold_rules([], [band], 10.0)
