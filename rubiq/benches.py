@@ -5,9 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cli import writable
 from .corners import find_corner
-from .design import DesignError, load_biquad, read_target
+from .design import DesignError, load_biquad, read_target, writable
 from .iip3 import STEP as IIP3_STEP, iip3_bench, print_iip3
 from .law import TEMP_RANGE, hold_range, read_law
 from .noise import noise_bench, print_noise
@@ -165,6 +164,9 @@ def transient_rows(log, tags):
 PIN_CURRENTS = ["let vddc_out = -i(vblk) * 1e6", "let vddq_out = i(vq) * 1e6"]
 
 
+POWERUP_WAVES = "powerup.dat"  # time and value of each supply and output, for the datasheet's plot
+
+
 def powerup_deck(header, lines, vddc, vddq, window, step):
     """VDDC from 0 V, then VDDQ once VDDC is up, with the greatest current out of the VDDC pin."""
     up = RAMP + STAGGER
@@ -173,7 +175,7 @@ def powerup_deck(header, lines, vddc, vddq, window, step):
             f"alter @vc[pwl] = [ 0 0 {RAMP:.4g} {vddc:.6f} ]",
             f"alter @vq[pwl] = [ 0 0 {STAGGER:.4g} 0 {up:.4g} {vddq:.6f} ]",
             *measures[:-1], *PIN_CURRENTS, f"meas tran up_vddc_out max vddc_out from=0 to={window.stop:.6g}",
-            measures[-1]]
+            f"wrdata {POWERUP_WAVES} v(vddc) v(vddq) v(out1p) v(out1n) v(out2p) v(out2n)", measures[-1]]
     return "\n".join(deck + [".endc", ".end"]) + "\n"
 
 
@@ -297,17 +299,38 @@ HOLD_BAND = (0.8, 1.25)  # of the target fc: the -3 dB edges of Q 5 with fc 5% o
 LATCHED_MV = 100  # either output this far off balance at the operating point reads as latched
 
 
-def hold_ac_deck(header, lines, points, corner, fc):
+FIXED_BAND = (0.3, 3.0)  # of the target fc, for the knobs held over the whole range, where fc moves far
+FIXED_POINTS = 12  # temperatures across the whole range with the knobs held
+
+
+def hold_ac_deck(header, lines, points, corner, fc, band=HOLD_BAND, name="point", per_decade=500):
     """AC response and DC balance at each (T, VDDC code, VDDQ code), the models re-run at each temperature."""
-    low, high = (fc * share for share in HOLD_BAND)
+    low, high = (fc * share for share in band)
     deck = ["* rubiq hold bench: AC at each hold point", header, *lines, ".control", "set numdgt=12"]
     for k, (t, code_c, code_q) in enumerate(points):
         deck += [f"option temp={t:.4f}", f"alter vc dc = {corner.volts(code_c):.6f}",
                  f"alter vq dc = {corner.volts(code_q):.6f}", "op",
                  f"let held{k} = max(abs(v(out1p) - v(out1n)), abs(v(out2p) - v(out2n))) * 1e3", f"print held{k}",
-                 "destroy all", f"ac dec 500 {low:.6g} {high:.6g}",
-                 f"wrdata point{k}.dat real(v(out1p)-v(out1n)) imag(v(out1p)-v(out1n))", "destroy all"]
+                 "destroy all", f"ac dec {per_decade} {low:.6g} {high:.6g}",
+                 f"wrdata {name}{k}.dat real(v(out1p)-v(out1n)) imag(v(out1p)-v(out1n))", "destroy all"]
     return "\n".join(deck + [".endc", ".end"]) + "\n"
+
+
+def fixed_rows(bench, lines, t0, code_c, code_q):
+    """Q and fc over the whole range with both knobs held at the codes tuned at T0, as if the law were off; a
+    point whose peak leaves the sweep gives no figure, as the datasheet's plot shows it."""
+    low, high = TEMP_RANGE
+    temps = [low + (high - low) * k / (FIXED_POINTS - 1) for k in range(FIXED_POINTS)]
+    points = [(t, code_c, code_q) for t in temps]
+    log = run_ngspice(hold_ac_deck(bench.header, lines, points, bench.corner, bench.fc, FIXED_BAND, "fixed", 100),
+                      bench.folder, "fixed")
+    held = printed(log, [f"held{k}" for k in range(len(points))])
+    rows = []
+    for k, (point, held_mv) in enumerate(zip(points, held)):
+        frequency, data = read_columns(bench.folder / f"fixed{k}.dat", 2)
+        reading = signed_q(frequency, data[:, 0] + 1j * data[:, 1])
+        rows.append(None if reading is None else hold_row(bench.corner, point, reading, held_mv))
+    return temps, rows
 
 
 def hold_kick_deck(header, lines, points, corner, window, step):
@@ -415,6 +438,8 @@ def hold_bench(bench, design_path, prediction_path=PREDICTION, step=STEP):
 
     slopes = law.at(t0, code_c)
     result = {"t0": t0, "code_c": code_c, "code_q": code_q, "law": (slopes.kc, slopes.kq), "tuning": tuning}
+    if "wide" in spans:
+        result["fixed"] = fixed_rows(bench, lines, t0, code_c, code_q)
     for name, chosen in lists.items():
         result[name] = hold_figures(t0, spans[name], [measured[point] for point in chosen], kicked[name], rings,
                                     bench.fc)
@@ -450,6 +475,12 @@ def print_hold(result):
         print(f"{prefix}q_max = {part['q_max']:.4f}")
         print(f"{prefix}fc_error_pct = {part['fc_error_pct']:.4f}")
         print(f"{prefix}ringing_mv = {part['ringing_mv']:.4g}")
+    # the knobs held at the tuned codes over the whole range; no figure is judged from these
+    temps, rows = result.get("fixed", ([], []))
+    for k, (t, row) in enumerate(zip(temps, rows)):
+        print(f"fixed_point{k}_temp = {t:.3f}")
+        print(f"fixed_point{k}_fc_mhz = {'none' if row is None else format(row['fc'] / 1e6, '.4f')}")
+        print(f"fixed_point{k}_q = {'none' if row is None else format(row['q'], '.4f')}")
 
 
 # COMMAND LINE

@@ -3,9 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from .cli import writable
 from .corners import find_corner
-from .design import load_biquad
+from .design import load_biquad, writable
 from .fit import load_fit
 from .model import ModelError, biquad_boundary, crossing, nauta_boundary, unit_of, worst
 from .primitives import InvPair

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .corners import CornerError, find_corner, fit_corners
-from .design import DesignError, load_biquad, load_primitives, read_target
+from .design import DesignError, load_biquad, load_primitives, read_target, writable
 from .fit import FitError
 from .model import ModelError
 from .hold import HoldError
@@ -206,25 +206,6 @@ def _target(args, design_path):
 
     screen_target(args.fit, fit_corners(), fc, q)
     return fc, q
-
-
-def writable(path, folder=False):
-    """Refuse an output that cannot be written before any work starts. A file output must not be an existing
-    folder and a folder output not an existing file; the folder that takes the output is made here."""
-    import os
-
-    path = Path(path)
-    if folder and path.exists() and not path.is_dir():
-        raise DesignError(f"{path}: is a file, not an output folder")
-    if not folder and path.is_dir():
-        raise DesignError(f"{path}: is a folder, not an output file")
-    place = path if folder else path.parent
-    try:
-        place.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise DesignError(f"{path}: the output folder cannot be made ({error.strerror})") from None
-    if not os.access(place, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
-        raise DesignError(f"{path}: cannot be written")
 
 
 def _predict(args):

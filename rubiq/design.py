@@ -1,3 +1,4 @@
+import os
 import tomllib
 from pathlib import Path
 
@@ -92,3 +93,20 @@ def read_target(path):
     if not (math.isfinite(fc) and fc > 0 and math.isfinite(q) and q > 0):
         raise DesignError(f"{path}: [gmc_biquad.target] fc {fc:g} and q {q:g} must be positive numbers")
     return fc, q
+
+
+def writable(path, folder=False):
+    """Refuse an output that cannot be written before any work starts. A file output must not be an existing
+    folder and a folder output not an existing file; the folder that takes the output is made here."""
+    path = Path(path)
+    if folder and path.exists() and not path.is_dir():
+        raise DesignError(f"{path}: is a file, not an output folder")
+    if not folder and path.is_dir():
+        raise DesignError(f"{path}: is a folder, not an output file")
+    place = path if folder else path.parent
+    try:
+        place.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise DesignError(f"{path}: the output folder cannot be made ({error.strerror})") from None
+    if not os.access(place, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        raise DesignError(f"{path}: cannot be written")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import rubiq.benches as benches
-from rubiq.benches import (HOLD_BAND, hold_bench, hold_figures, hold_reading, hold_row, hold_spans, kick_points,
+from rubiq.benches import (FIXED_BAND, FIXED_POINTS, HOLD_BAND, hold_bench, hold_figures, hold_reading, hold_row, hold_spans, kick_points,
                            kick_rings, merged, print_hold, worst_point)
 from rubiq.cli import _print_hold
 from rubiq.corners import locked_corners
@@ -309,8 +309,9 @@ class StandIn:
     0.6 per code, except 12.5 at 33 C on that code and 7.5 at -27 C. fc moves 0.02% per C about 40 C, and the
     ringing of each output follows the temperature."""
 
-    def __init__(self, corner, latched=LATCHED, missing=(), no_peak=()):
+    def __init__(self, corner, latched=LATCHED, missing=(), no_peak=(), fixed_no_peak=()):
         self.corner, self.latched, self.missing, self.no_peak = corner, latched, missing, no_peak
+        self.fixed_no_peak = fixed_no_peak
 
     def q(self, t, vddq):
         code_q = round((vddq - self.corner.vknob_min) / self.corner.knob_step)
@@ -329,6 +330,10 @@ class StandIn:
             elif (match := re.match(r"wrdata (point\d+\.dat)", line)) and match[1] not in self.missing:
                 fc = 1.5 * FC if t in self.no_peak else FC * (1 + 2e-4 * (t - 40.0))
                 write_sweep(Path(folder) / match[1], fc, self.q(t, vddq))
+            elif match := re.match(r"wrdata (fixed\d+\.dat)", line):
+                # the law-off sweep spans 0.3 to 3 fc; a peak beyond it gives no reading
+                fc = 4 * FC if t in self.fixed_no_peak else FC * (1 + 2e-3 * (t - 40.0))
+                write_sweep(Path(folder) / match[1], fc, self.q(t, vddq), *(share * FC for share in FIXED_BAND))
             elif (match := re.match(r"meas tran (kick\d+)_(\w+) ", line)) and match[1] not in self.missing:
                 value = {"ring1": 1e-6 * (200 - t), "ring2": 1e-6 * (100 + 2 * t)}.get(match[2], 0.6)
                 log.append(f"{match[1]}_{match[2]} = {value}")
@@ -533,3 +538,30 @@ def test_rules_of_a_band_with_a_figure_missing_fail():
     band = Band("tt_typ", 10.0, 100, 100, {"q_max": 10.2})
     with pytest.raises(KeyError):
         hold_rules([], [band], 10.0)
+
+
+def test_law_off_points_hold_the_tuned_codes(monkeypatch, tmp_path, capsys):
+    found = run_bench(monkeypatch, tmp_path, latched={})
+    temps, rows = found["fixed"]
+    assert temps[0] == -40.0 and temps[-1] == 125.0 and len(temps) == FIXED_POINTS
+    # the stand-in's Q rises 0.05 per C on code 133 and its fc 0.2% per C about 40 C
+    assert rows[0]["q"] == pytest.approx(10 + 0.05 * (-67.0), abs=0.03)
+    assert rows[-1]["q"] == pytest.approx(10 + 0.05 * 98.0, abs=0.05)
+    assert rows[-1]["fc"] == pytest.approx(FC * (1 + 2e-3 * 85.0), rel=1e-3)
+    assert all(row["vddq"] == pytest.approx(TT.volts(133)) for row in rows)
+    print_hold(found)
+    lines = printed_lines(capsys)
+    assert lines["fixed_point11_temp"] == "125.000" and float(lines["fixed_point0_q"]) == pytest.approx(6.65, abs=0.03)
+
+
+def test_law_off_point_without_a_peak_prints_none(monkeypatch, tmp_path, capsys):
+    found = run_bench(monkeypatch, tmp_path, latched={}, fixed_no_peak=(-40.0,))
+    assert found["fixed"][1][0] is None and found["fixed"][1][1] is not None
+    print_hold(found)
+    lines = printed_lines(capsys)
+    assert lines["fixed_point0_q"] == "none" and lines["fixed_point0_fc_mhz"] == "none"
+
+
+def test_a_sample_or_another_temperature_takes_no_law_off_points(monkeypatch, tmp_path):
+    assert "fixed" not in run_bench(monkeypatch, tmp_path, seed=3)
+    assert "fixed" not in run_bench(monkeypatch, tmp_path, temp=22.5, latched={})
