@@ -63,7 +63,7 @@ A sweep is read in one place for every bench and for the tool
 (``signed_q`` in rubiq/response.py). The peak is the vertex of a parabola
 through the three highest points in dB against log frequency. fc is the
 geometric mean of the -3 dB edges, each interpolated linearly in dB between
-points, and |Q| is fc over their distance. Q takes the sign of the slope of
+points, and the magnitude of Q is fc over their distance. Q takes the sign of the slope of
 the unwrapped phase at the peak, from a cubic through the five points around
 it: a rising phase is a right-half-plane pole pair and makes Q negative
 ("Analysis and Design of Inverter-Type Gm-C Bandpass Filter", section 3.2).
@@ -486,7 +486,7 @@ Over the whole range
 
 The same bench, from the same tuning, takes the block over the whole -40 C
 to 125 C range on the law, as if the controller never retuned, with the same
-points and kicks, and prints those figures with the prefix wide_ for the
+points and kicks, and prints those figures with the prefix ``wide_`` for the
 project's stretch rows q_wide_low, q_wide_high and no_oscillation_wide. The ff case that oscillated before the
 law (tuned at 125 C, Q -256 at 27 C with the supplies held, design review
 R32) is damped over the whole range. From the CI run of commit 52e427c:

@@ -46,19 +46,36 @@ which ``rubiq size`` writes. ``rubiq predict``, ``check``, ``gen1-limit`` and
 ``hold`` read it from there, and refuse an --fc or --q that differs from it
 or that is no positive number, naming the option. ``rubiq predict`` exits 1
 and keeps the previous prediction where a corner does not reach the target on
-the knob grid (fc within the 5% of the fc_reach row, Q within 8/10 to 12/10 of
-the target): it names the corner and the knob that ran out. The model bench
-refuses a prediction that did not reach its target. Every command that reads
-a fit compares the fit's process, temperature, cap and resistor settings with
-the corner, and a design unit that the fit does not hold is refused. Outputs
-that cannot be written are refused before any search or simulation starts.
-The rules hold Q between 8 and 12, so ``rubiq size`` refuses a target Q
-outside that band, naming the rule q_on_grid, before it draws any candidate.
-It also refuses a gm1 count whose gain rule would need more than 64 gm3
-fingers, because a target of Q 1000 once drew millions of candidates and
-took 19 GB before any was judged. tests/test_refusals.py holds each of these
-cases, with the command lines in tests/cases/options_refused.txt (design
-review R33, R34, R37).
+the knob grid (fc within the 5% of the fc_reach row, Q within 0.8 to 1.2
+times the target): it names the corner and the knob that ran out. The model
+bench refuses a prediction that did not reach its target. Every command that
+reads a fit compares the fit's process, temperature, cap and resistor
+settings with the corner, and a design unit that the fit does not hold is
+refused. Outputs that cannot be written are refused before any search or
+simulation starts.
+
+Every rule that names a Q takes it from the target. The Q band is 0.8 to 1.2
+times the target Q, which is the specification's 8 to 12 at Q 10. The hold
+budget is 0.8 of 1/Q from the target to the top of its band (1/10 - 1/12 at Q
+10), the law weighs the 5% of the fc_hold row as that same span of 1/Q, and
+the aim of the nominal die is 0.85 to 1.15 times the target. At Q 10 ``rubiq
+check`` and ``rubiq hold`` print the same lines as before, digit for digit,
+and ``rubiq hold --write`` writes the same law (tests/test_target.py holds
+the bands at Q 5, 10 and 20 and the budget at Q 9 and 11).
+
+``rubiq size``, ``predict``, ``check``, ``hold`` and ``gen1-limit`` screen the
+target in one place before any search, and refuse it with the same line
+where no size of the topology with the fit's own units can hold it: a Q whose
+gain rule needs more than 64 gm3 fingers (a peak gain of at most 2 dB needs
+gm3 of at least Q gm1 / 1.26), a Q for which no gm3 count gives a gain of 0
+to 2 dB, or an fc that the fastest candidate cannot reach at the top of a
+corner's window with the least Cf, or that the slowest cannot come down to
+at the bottom with the largest. Candidates of a gm1 count whose gain band
+reaches past 64 fingers are cut at 64, so a target of Q 1000, which once drew
+millions of candidates and took 19 GB, is refused at the screen.
+tests/test_refusals.py and tests/test_target.py hold each of these cases,
+with the command lines in tests/cases/options_refused.txt (design review R33,
+R34, R37).
 
 Every figure that a command reads must be a finite number with the sign of
 its quantity. A file that breaks this is refused with one line that names it,
@@ -310,9 +327,9 @@ attempt                                         result
 ==============================================  ====================================================
 law straight in the VDDC code, one line         budget 0.0145 at tt and 0.0142 at ss_hot, over the
 through all four corners                        limit; ss_cold 0.0133 and ff_hot 0.0122 under it
-the search with the hold rules (``rubiq size    stopped after 1685 of 2106 candidates: 9 met every
---fit build/rubiq/fit_size --jobs 5``, that     other rule, and every one failed the hold budget at
-straight law)                                   tt, most at every locked corner
+the search with the hold rules (``make size``   stopped after 1685 of 2106 candidates: 9 met every
+with five workers, that straight law)           other rule, and every one failed the hold budget at
+                                                tt, most at every locked corner
 law piecewise linear in the code                only ss_cold missed, at 0.0154; a smaller fc weight
                                                 held both ss corners only by moving fc 6 to 21%
 ==============================================  ====================================================

@@ -23,7 +23,7 @@ Both make the project's venv in .venv on first use (the package with its test an
 ## First steps
 
 - To read the block, start with doc/datasheet.rst: pins, supplies, the tuning procedure, every row of the specification at every corner with its margin, and the run that made it. `make datasheet` redraws it and its plots from the last `signoff run`.
-- To size another target, edit fc and q in [gmc_biquad.target] of design/gmc_biquad.toml and run `make size`, then `make` and `make test`. The tool holds Q between 8 and 12 and refuses a target outside that band. Where no size meets every rule, `rubiq size` names every rule that failed with its count of candidates and the best figure reached.
+- To size another target, run `rubiq size --fc FC --q Q` after `make fit-size` (or `make size` for the target in the design file), then `make` and `make test`. The fit of every candidate unit is made once and reused while its kit, corners, units and samples stay the same. The Q band of every rule is 0.8 to 1.2 times the target Q. A target that no size can hold is refused before the search, naming the rule, and where no size meets every rule `rubiq size` names every rule that failed with its count of candidates and the best figure reached. `make size-map` sizes the nine targets of doc/sizing.rst.
 - The committed views are the xschem schematics and symbols in xschem/, the design files in design/, and the notes and plots in doc/. Layouts and netlists are built into build/ and never committed.
 
 ## Tools
