@@ -55,7 +55,7 @@ boundary-plot: venv
 # datasheet and its plots from the last signoff run, with the crossing runs where build holds them; needs the plot extra
 CROSSINGS = $(wildcard build/signoff/gmc_biquad_crossings.sim.tune build/signoff/gmc_biquad_crossings.sim.startup)
 datasheet: venv
-	$(PYTHON) scripts/datasheet.py --build build --out doc/datasheet.rst $(addprefix --crossings ,$(CROSSINGS))
+	$(RUBIQ) datasheet --build build --out doc/datasheet.rst $(addprefix --crossings ,$(CROSSINGS))
 
 # refresh the committed xschem views from the generator
 views: schematic

@@ -310,6 +310,18 @@ def _wiring(args):
         print(f"{net} = {farad * 1e15:.3f} fF")
 
 
+def _datasheet(args):
+    from .datasheet import DatasheetError, run_command
+
+    try:
+        written = run_command(args)
+    except DatasheetError as error:
+        print(f"rubiq datasheet: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(path)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] in (["boundary"], ["bench"]):
@@ -413,6 +425,12 @@ def main(argv=None):
     command.add_argument("netlist")
     command.add_argument("--cell", default="gmc_biquad")
     command.set_defaults(run=_wiring)
+
+    command = commands.add_parser("datasheet", help="the block's datasheet and its plots from a signoff run")
+    from .datasheet import add_arguments
+
+    add_arguments(command)
+    command.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
     try:
