@@ -165,6 +165,7 @@ PIN_CURRENTS = ["let vddc_out = -i(vblk) * 1e6", "let vddq_out = i(vq) * 1e6"]
 
 
 POWERUP_WAVES = "powerup.dat"  # time and value of each supply and output, for the datasheet's plot
+POWERUP_NAMES = ("vddc", "vddq", "out1p", "out1n", "out2p", "out2n")
 
 
 def powerup_deck(header, lines, vddc, vddq, window, step):
@@ -175,7 +176,7 @@ def powerup_deck(header, lines, vddc, vddq, window, step):
             f"alter @vc[pwl] = [ 0 0 {RAMP:.4g} {vddc:.6f} ]",
             f"alter @vq[pwl] = [ 0 0 {STAGGER:.4g} 0 {up:.4g} {vddq:.6f} ]",
             *measures[:-1], *PIN_CURRENTS, f"meas tran up_vddc_out max vddc_out from=0 to={window.stop:.6g}",
-            f"wrdata {POWERUP_WAVES} v(vddc) v(vddq) v(out1p) v(out1n) v(out2p) v(out2n)", measures[-1]]
+            f"wrdata {POWERUP_WAVES} " + " ".join(f"v({name})" for name in POWERUP_NAMES), measures[-1]]
     return "\n".join(deck + [".endc", ".end"]) + "\n"
 
 

@@ -127,6 +127,8 @@ def _size(args):
             raise DesignError(f"{option} {bad[0]:g} is not a positive size or count")
     if args.jobs < 1:
         raise DesignError(f"--jobs {args.jobs} is not a count of workers")
+    if args.candidates is not None and args.candidates < 1:
+        raise DesignError(f"--candidates {args.candidates} is not a count of candidates")
     # an output the search could not write is refused before it starts
     writable(args.out)
     if args.report:
@@ -157,7 +159,7 @@ def _size(args):
     check_fit_set(args.fit, corners + hold_fit_corners(), open_kit().name, units)
     try:
         reach(args.fit, corners, args.fc, args.q, options)
-        area, design, law = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs)
+        area, design, law = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs, limit=args.candidates)
     except SizingError as error:
         failures = {rule: {"candidates": count, "best": best.value if best else None, "unit": best.unit if best else "",
                            "corner": best.corner if best else "", "limit": best.limit if best else ""}
@@ -438,6 +440,7 @@ def main(argv=None):
     command.add_argument("--gm1", type=int, nargs="+", default=[1, 2])
     command.add_argument("--jobs", type=int, default=2)
     command.add_argument("--report", help="a JSON summary of the outcome, its codes, power and times")
+    command.add_argument("--candidates", type=int, help="judge at most this many candidates, the least in area first")
     command.set_defaults(run=_size)
 
     for name, run, help_text in (("predict", _predict, "tuned supplies, fc, Q, power, gain and noise at every corner"),

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches import POWERUP_NAMES, POWERUP_WAVES
 from .design import DesignError, load_biquad, read_target
 from .law import read_law
 from .primitives import InvPair, MimPair
@@ -30,7 +31,7 @@ PIN_ROLES = {
     "vss": "ground, substrate ring and every NMOS source",
 }
 DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
-PLOTS = ("response", "spread", "hold", "boundary")
+PLOTS = ("response", "spread", "hold", "boundary", "powerup")
 VERDICTS = ("PASS", "FAIL", "PARTIAL", "OPEN")
 
 # sign of a figure of values.csv by its unit
@@ -672,11 +673,15 @@ def supplies(run):
                ("VSS", "0 V", "", "")]), "",
         f"Both knob supplies come from regulators on a grid of {fmt(step * 1e3)} mV, counted in codes from "
         f"vknob_min = {fmt(floor)} V up to the vdd of the specification's corners.", "",
-        f"Either supply may come up first. The power-up bench ramps both from 0 V in {fmt(ramp)} ns, once "
-        f"with VDDC first and VDDQ {fmt(delay)} ns later and once the other way round, kicks the block at "
-        f"{fmt(kick)} ns and runs to {fmt(stop)} ns, and judges the worse order. {startup_outcome(run)} No power-up "
-        f"waveform is drawn here, because the startup bench writes none. It would have to write the node voltages of "
-        f"both supply orders at the worst corner.", "",
+        "**VDDC must come up first.** VDDQ must be held at 0 V, sinking up to 2 uA, until VDDC has reached its "
+        "code. With VDDQ up and VDDC at 0 V the GEN pairs latch each node, every VDDC PMOS drain junction is "
+        "forward-biased, and the block drives 120 to 272 uA out of its VDDC pin, which pulls a VDDC regulator that "
+        "cannot sink up to 0.71 V (a study outside CI, doc/benches.rst).", "",
+        f"The power-up bench ramps VDDC from 0 V in {fmt(ramp)} ns with VDDQ at 0 V, ramps VDDQ from "
+        f"{fmt(delay)} ns on, kicks the block at {fmt(kick)} ns and runs to {fmt(stop)} ns. {startup_outcome(run)} "
+        f"The waveforms below are those of {powerup_corner(run)}, the corner whose common modes lay farthest from "
+        f"their operating point at the kick.", "",
+        ".. image:: {powerup}", "",
         heading("Temperature law", "^"), "",
         "Once tuned at a die temperature T0 to the codes C0 and Q0, the tuning controller reads the die "
         "temperature T and writes the codes of the law for it. Its rule is:", "",
@@ -688,8 +693,8 @@ def supplies(run):
         f"2. The law's point is c = C0 + kc (T - T0) / {fmt(step * 1e3)} mV and q = Q0 + kq (T - T0) / "
         f"{fmt(step * 1e3)} mV, in codes.",
         f"3. Of the four pairs of whole codes (C, Q) around (c, q), each held to 0 to {codes}, it writes the one "
-        f"whose error in 1/Q, |d(1/Q)/dC (C - c) + d(1/Q)/dQ (Q - q)|, is least among those whose error in fc, "
-        f"|dfc/dC (C - c) + dfc/dQ (Q - q)|, is within 1% of the target fc. Ties go to the pair of less fc error, "
+        f"whose error in 1/Q, ``|d(1/Q)/dC (C - c) + d(1/Q)/dQ (Q - q)|``, is least among those whose error in fc, "
+        f"``|dfc/dC (C - c) + dfc/dQ (Q - q)|``, is within 1% of the target fc. Ties go to the pair of less fc error, "
         f"then to the lower codes. Where no pair is within 1%, it takes the least error in 1/Q of all four.", "",
         "The two knobs are rounded together because one VDDC code moves 1/Q about as much as one VDDQ code, in the "
         "other sense: rounded alone their errors can add. The table, with fc per code in kHz and 1/Q per code in "
@@ -697,6 +702,51 @@ def supplies(run):
         table(("T0, C", "process", "codes C/Q", "kc, mV/C", "kq, mV/C", "fc per code C / Q", "1/Q per code C / Q"),
               law_rows), "",
         f"The law holds Q only within hold_c = {fmt(hold)} C of T0.", ""])
+
+
+def powerup_corner(run):
+    """The corner of the largest settle_mv, where the power-up is furthest from settled at the kick."""
+    values = {corner: run.need_figure("startup.settle_mv", corner) for corner in run.corner_names}
+    return max(sorted(values), key=lambda corner: values[corner])
+
+
+def powerup_waves(run, corner):
+    """Time in ns and the supplies and outputs in V, from the wrdata file of the startup bench at a corner."""
+    folder = run.bench_runs("startup").get(corner)
+    if folder is None:
+        raise DatasheetError(f"{run.show(run.spec('startup'))}: no run at {corner}")
+    path = folder / POWERUP_WAVES
+    text = run.text(path)
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2)
+    except ValueError as error:
+        raise DatasheetError(f"{run.show(path)}: cannot read ({error})") from None
+    if data.shape[0] < 3 or data.shape[1] != 2 * len(POWERUP_NAMES) or not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{run.show(path)}: expected {2 * len(POWERUP_NAMES)} finite columns on at least 3 lines")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise DatasheetError(f"{run.show(path)}: time does not rise")
+    return 1e9 * time, {name: data[:, 2 * k + 1] for k, name in enumerate(POWERUP_NAMES)}
+
+
+def plot_powerup(run):
+    import matplotlib.pyplot as plt
+
+    corner = powerup_corner(run)
+    time, waves = powerup_waves(run, corner)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for name in ("vddc", "vddq"):
+        top.plot(time, waves[name], label=name.upper())
+    for name in ("out1p", "out1n", "out2p", "out2n"):
+        bottom.plot(time, waves[name], label=name, linewidth=1)
+    top.set_ylabel("supply, V")
+    bottom.set_ylabel("output, V")
+    bottom.set_xlabel("time, ns")
+    top.set_title(f"Power-up at {corner}, VDDC first", fontsize=10)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8, ncol=2)
+    return figure
 
 
 def startup_outcome(run):
@@ -903,8 +953,25 @@ def hold_logs(run):
                 raise DatasheetError(f"{run.show(path)}: no {prefix}point0_temp")
             part["points"] = points
             result[prefix or "hold"] = part
+        result["fixed"] = fixed_points(run, log, path)
         logs[corner] = result
     return logs
+
+
+def fixed_points(run, log, path):
+    """(temperature, Q) with the knobs held, where the hold bench found a peak."""
+    points, k = [], 0
+    while f"fixed_point{k}_temp" in log:
+        temp = run.log_value(log, f"fixed_point{k}_temp", path)
+        text = log.get(f"fixed_point{k}_q")
+        if text is None:
+            raise DatasheetError(f"{run.show(path)}: prints no fixed_point{k}_q")
+        if text != "none":
+            points.append((temp, number(text, f"{run.show(path)}: fixed_point{k}_q")))
+        k += 1
+    if k == 0:
+        raise DatasheetError(f"{run.show(path)}: no fixed_point0_temp (the law off)")
+    return points
 
 
 def hold_section(run, logs):
@@ -932,9 +999,9 @@ def hold_section(run, logs):
         table(("corner", "range, C", "points", "Q", "fc error, %", "ringing, mV"), wide), "",
         ".. image:: {hold}", "",
         hold_t0_section(run),
-        "Q against temperature with the knobs held at their tuned codes (the law off) is written by no bench, so it "
-        "is not drawn. A hold bench run that also measures the AC response at the tuned codes at each point would "
-        "have to write it.", ""])
+        "The thin dashed lines of the plot are Q with both knobs held at the codes tuned at T0 (the law off), which "
+        "the hold bench reads at twelve temperatures over the whole range; a point whose peak leaves 0.3 to 3 times "
+        "fc is left out.", ""])
 
 
 def hold_t0_section(run):
@@ -1122,15 +1189,20 @@ def crossings_section(run, folders):
         return "\n".join(lines + [
             f"No output of the crossing runs ({command}) was given to the generator, so their figures are not shown "
             f"here.", ""])
-    ours = hashlib.sha256(run.read_bytes(run.folder / "netlists" / f"{CELL}.spice")).hexdigest()
-    benches, missed = {}, []
+    ours = run.read_bytes(run.folder / "netlists" / f"{CELL}.spice").decode(errors="replace")
+    benches, missed, extraction = {}, [], "the same extracted netlist as the signoff run"
     for folder in folders:
-        theirs = hashlib.sha256(run.read_bytes(folder / "netlists" / f"{CELL}.spice")).hexdigest()
+        theirs = run.read_bytes(folder / "netlists" / f"{CELL}.spice").decode(errors="replace")
         if theirs != ours:
-            return "\n".join(lines + [
-                f"The crossing output given ({folder.name}) was simulated on another extraction of the block than "
-                f"the signoff run, so its figures are not shown here. The crossing runs ({command}) must be repeated "
-                f"on this layout.", ""])
+            if device_lines(theirs) != device_lines(ours):
+                return "\n".join(lines + [
+                    f"The crossing output given ({folder.name}) was simulated on another layout of the block than "
+                    f"the signoff run (its devices or their nets differ), so its figures are not shown here. The "
+                    f"crossing runs ({command}) must be repeated on this layout.", ""])
+            # signoff extracts the block again for crossings.toml and can split the wiring differently
+            extraction = (f"signoff's own extraction of the same layout for signoff/crossings.toml, which holds the "
+                          f"same devices on the same nets with the wiring capacitance split into other pieces "
+                          f"({capacitor_count(theirs)} capacitors against {capacitor_count(ours)})")
         for bench in CROSSING_KEYS:
             if (folder / "spec" / bench).is_dir():
                 benches[bench] = folder / "spec" / bench
@@ -1171,11 +1243,20 @@ def crossings_section(run, folders):
     outcome = (f"Rows missed in the crossing runs: {', '.join(missed)}." if missed
                else "Every row of the crossing runs is met.")
     return "\n".join(lines + [
-        f"The crossing corners that the ranges of the specification allow were run outside CI ({command}) on the "
-        f"same extracted netlist as the signoff run. Their output does not record its commit.", "",
+        f"The crossing corners that the ranges of the specification allow were run outside CI ({command}) on "
+        f"{extraction}. Their output does not record its commit.", "",
         table(("crossing", "process", "temp, C", "cap", "VDDC, V (code)", "VDDQ, V (code)", "fc error, %", "Q",
                "power, mW", "ringing, mV", "CM shift, mV", "held, mV"), rows), "",
         outcome, ""])
+
+
+def device_lines(text):
+    """The device lines of an extracted netlist, each net named without the piece that the extraction gave it."""
+    return sorted(re.sub(r"__\S*", "", line) for line in text.splitlines() if line[:1] in "Xx")
+
+
+def capacitor_count(text):
+    return sum(1 for line in text.splitlines() if line[:1] in "Cc")
 
 
 def input_rows(run):
@@ -1328,10 +1409,13 @@ def plot_hold(run, logs):
         held = [(p["temp"], p["q"]) for p in log["hold"]["points"]]
         axis.plot(*zip(*whole), "-", color=colour, linewidth=0.8, alpha=0.6)
         axis.plot(*zip(*held), "-", color=colour, linewidth=2, label=f"{corner}, T0 {fmt(log['t0'])} C")
+        if log["fixed"]:
+            axis.plot(*zip(*log["fixed"]), "--", color=colour, linewidth=0.8)
     axis.axhspan(low, high, color="green", alpha=0.06)
     axis.set_xlabel("die temperature, C")
     axis.set_ylabel("Q")
-    axis.set_title("Q on the temperature law (bold: within hold_c of T0)", fontsize=10)
+    axis.set_ylim(0, 2 * high)
+    axis.set_title("Q on the temperature law (bold: within hold_c of T0; dashed: law off)", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     return figure
@@ -1449,10 +1533,11 @@ def generate(build, out, root, config, commit, crossings):
         figures["spread"] = plot_spread(run, spread, bench) if spread else None
         figures["hold"] = plot_hold(run, hold_data)
         figures["boundary"] = plot_boundary(run, boundary)
+        figures["powerup"] = plot_powerup(run)
         sections = [
             f".. Generated by rubiq datasheet from the signoff run of commit {commit} "
             f"({run.show(run.folder)}). Edit the generator (rubiq/datasheet.py), not this file.", "",
-            intro(run), pins(run), supply_text, tuning(run),
+            intro(run), pins(run), supply_text.replace("{powerup}", paths["powerup"].name), tuning(run),
             operating_points(run).replace("{response}", response_text),
             specification(run), mismatch_text.replace("{spread}", paths["spread"].name),
             hold_section(run, hold_data).replace("{hold}", paths["hold"].name), noise_text, iip3_text,

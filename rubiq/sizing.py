@@ -6,7 +6,7 @@ import numpy as np
 
 from .biquad import PAIRS, Biquad
 from .fit import FitError, load_fit
-from .model import ModelError, biquad_point, mim_half, unit_of, wiring_matrix
+from .model import MIM_AREA, MIM_EDGE, ModelError, biquad_point, mim_half, unit_of, wiring_matrix
 from .estimates import block_size, wiring_estimate
 from .hold import HoldError, design_hold, hold_rules
 from .noise import NoiseError, model_noise
@@ -319,21 +319,39 @@ def window_balance(corners, vddc):
 
 
 def _centre_cf(fits, design, corners, fc, q, wiring, cf_range):
-    """Cf that leaves equal room in the VDDC window above the slowest corner and below the fastest."""
-    def imbalance(cf):
-        quick = _quick(fits, replace_cf(design, cf), corners, fc, q, wiring)
-        return window_balance(tunable(corners), {name: t.vddc for name, t in quick.items()})
+    """Cf that leaves equal room in the VDDC window above the slowest corner and below the fastest.
 
-    low, high = math.log(cf_range[0]), math.log(cf_range[1])
-    if imbalance(math.exp(low)) < 0 or imbalance(math.exp(high)) > 0:
+    Only the corners that set the room at either end of the Cf range are tuned during the bisection, and
+    every corner again at its end; where another corner then sets the room, the bisection is run again over
+    every corner.
+    """
+    every = tunable(corners)
+
+    def rooms(cf, among):
+        quick = _quick(fits, replace_cf(design, cf), among, fc, q, wiring)
+        vddc = {name: t.vddc for name, t in quick.items()}
+        return window_balance(among, vddc), {min(among, key=lambda c: c.vdd - vddc[c.name]).name,
+                                             min(among, key=lambda c: vddc[c.name] - c.vknob_min).name}
+
+    def bisect(among):
+        low, high = math.log(cf_range[0]), math.log(cf_range[1])
+        for _ in range(11):
+            mid = (low + high) / 2
+            if rooms(math.exp(mid), among)[0] > 0:
+                low = mid
+            else:
+                high = mid
+        return float(f"{math.exp((low + high) / 2):.4g}")
+
+    at_low, setting_low = rooms(cf_range[0], every)
+    at_high, setting_high = rooms(cf_range[1], every)
+    if at_low < 0 or at_high > 0:
         return None
-    for _ in range(11):
-        mid = (low + high) / 2
-        if imbalance(math.exp(mid)) > 0:
-            low = mid
-        else:
-            high = mid
-    return float(f"{math.exp((low + high) / 2):.4g}")
+    setting = setting_low | setting_high
+    cf = bisect([c for c in every if c.name in setting])
+    if not rooms(cf, every)[1] <= setting:
+        cf = bisect(every)
+    return cf
 
 
 def replace_cf(design, cf):
@@ -443,36 +461,105 @@ def area_floor(base, options):
     return width * height
 
 
-def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=2.0):
+CF_FLOOR_SHARE = 0.8  # of the Cf that the bottom of the window needs, for what the bound leaves out
+
+
+def cf_floor(fits, base, corners, fc, options):
+    """A Cf under which no size of this base keeps VDDC above the bottom of its window at every corner.
+
+    Tuned VDDC stays above the bottom only where fc there lies at or under the target, so Cf must load the
+    nodes at least that much. The most GEN fingers of the search and the wiring of the widest block load
+    them most from elsewhere. What the bound leaves out (the node conductances, the VDDQ of the sized
+    design and its device capacitance there) is covered by taking CF_FLOOR_SHARE of it.
+    """
+    gen = base.fingers["cm1"] + options.gen_span[1]
+    trial = replace_cf(with_fingers(base, gen1=gen, gen2=gen), options.cf_range[0])
+    wiring = wiring_estimate(block_size(replace_cf(trial, options.cf_range[1]))[0])
+    w = 2 * math.pi * fc
+    need = options.cf_range[0]
+    for corner in tunable(corners):
+        try:
+            point = biquad_point(fits[corner.name], trial, corner.vknob_min + MARGIN, corner.vknob_min + MARGIN,
+                                 cap_scale=corner.cap_scale, wiring=wiring)
+        except ModelError:
+            continue
+        (c11, c12), (c21, c22) = point.c
+        (_, g12), (g21, _) = point.g
+        # near the tuned Q the node conductances are small beside the loop's gm3 gm4, and they alone would
+        # take the GEN pairs' VDDQ, which the bound does not know
+        det_g = -g12 * g21
+        if det_g <= 0:
+            continue
+        # added diagonal capacitance x with (c11 + x)(c22 + x) - c12 c21 = det G / w^2
+        b, c = c11 + c22, c11 * c22 - c12 * c21 - det_g / (w * w)
+        if c >= 0:
+            continue
+        x = (-b + math.sqrt(b * b - 4 * c)) / 2
+        half = mim_half(trial.cap.side, corner.cap_scale) + x / 4
+        area, edge = corner.cap_scale * MIM_AREA, 4 * MIM_EDGE
+        side = (-edge + math.sqrt(edge * edge + 4 * area * half)) / (2 * area)
+        need = max(need, 2 * mim_half(side))
+    return min(max(options.cf_range[0], CF_FLOOR_SHARE * need), options.cf_range[1])
+
+
+def tight_floor(fits, base, corners, fc, options):
+    """Least area of a base with the least GEN count and Cf at its floor."""
+    gen = max(1, base.fingers["cm1"] + options.gen_span[0])
+    width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), cf_floor(fits, base, corners, fc,
+                                                                                               options)))
+    return width * height
+
+
+def by_floor(cheap, tight):
+    """Candidates in order of their tight floor, given in order of a cheap floor that is never above it; a tight
+    floor is found only once no cheaper candidate can come first."""
+    import heapq
+
+    waiting, position = [], 0
+    while position < len(cheap) or waiting:
+        while position < len(cheap) and (not waiting or cheap[position][0] < waiting[0][0]):
+            floor, index, base = cheap[position]
+            heapq.heappush(waiting, (max(floor, tight(base)), index, base))
+            position += 1
+        yield heapq.heappop(waiting)
+
+
+def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=2.0, limit=None):
     """Least-area design that meets every rule at every corner and every hold rule, with its law;
     SizingError names every rule that failed."""
     from concurrent.futures import ProcessPoolExecutor
+    from itertools import islice
 
     bases = candidates(fc, q, options, ratio)
     if not bases:
         raise SizingError(f"no gm3 count gives a peak gain of {GAIN_DB[0]:g} to {GAIN_DB[1]:g} dB at Q {q:g} (rule gain)")
-    ordered = sorted(((area_floor(base, options), k, base) for k, base in enumerate(bases)), key=lambda item: item[:2])
+    cheap = sorted(((area_floor(base, options), k, base) for k, base in enumerate(bases)), key=lambda item: item[:2])
+    fits = _fits(fit_dir, corners)
+    ordered = by_floor(cheap, lambda base: tight_floor(fits, base, corners, fc, options))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         return least_area_search(
-            ordered, lambda chunk: pool.map(_evaluate, [(fit_dir, corners, fc, q, options, base) for base in chunk]),
+            islice(ordered, limit), len(bases) if limit is None else min(limit, len(bases)), lambda chunk: pool.map(_evaluate, [(fit_dir, corners, fc, q, options, base) for base in chunk]),
             lambda designs: pool.map(_evaluate_hold, [(fit_dir, fc, q, design) for design in designs]),
             batch=4 * max(1, jobs), log=log)
 
 
-def least_area_search(ordered, evaluate, evaluate_hold, batch, log=print):
-    """The search over candidates ordered by the least area each can reach, as (floor, index, base).
+def least_area_search(ordered, total, evaluate, evaluate_hold, batch, log=print):
+    """The search over candidates ordered by the least area each can reach, as (floor, index, base), from
+    any iterable of them; total is their count.
 
     The corner rules are cheap and run in batches in that order; the hold rules are dear and run only on
     a candidate that met every corner rule, smallest first, once no candidate still to run can be smaller.
     The first one that meets the hold rules is then the least area of all, so the search stops there.
     """
     import heapq
+    from itertools import islice
 
+    stream = iter(ordered)
+    upcoming = list(islice(stream, batch))
     waiting, counts, closest = [], {}, {}
     done = held = 0
-    position = 0
     while True:
-        floor = ordered[position][0] if position < len(ordered) else math.inf
+        floor = upcoming[0][0] if upcoming else math.inf
         if waiting and waiting[0][0] <= floor:
             chosen = [heapq.heappop(waiting) for _ in range(min(batch // 4 or 1, len(waiting)))
                       if waiting and waiting[0][0] <= floor]
@@ -481,21 +568,23 @@ def least_area_search(ordered, evaluate, evaluate_hold, batch, log=print):
                 log(f"hold of {area:.0f} um2 ({held} held, {len(waiting)} waiting): {text}")
                 tally(counts, closest, failed, worst)
                 if not failed:
-                    log(f"least area {area:.0f} um2 after {done} of {len(ordered)} candidates, "
-                        f"{len(ordered) - done} left out: none can be smaller")
+                    log(f"least area {area:.0f} um2 after {done} of {total} candidates, "
+                        f"{total - done} left out: none can be smaller")
                     return area, design, law
             continue
-        if position >= len(ordered):
+        if not upcoming:
             break
-        chunk = ordered[position:position + batch]
-        position += len(chunk)
-        for (_, index, _), (area, design, failed, worst, text) in zip(chunk, evaluate([c[2] for c in chunk])):
+        chunk, upcoming = upcoming, list(islice(stream, batch))
+        for (least, index, _), (area, design, failed, worst, text) in zip(chunk, evaluate([c[2] for c in chunk])):
             done += 1
-            log(f"[{done}/{len(ordered)}] {text}")
+            log(f"[{done}/{total}] floor {least:.0f} um2, {text}")
+            if design is not None and not failed and area < least - 1e-6:
+                # the floor must never lie above a sized area, or the stop would be unsafe
+                raise SizingError(f"candidate {index}: sized to {area:.0f} um2 under its floor of {least:.0f} um2")
             tally(counts, closest, failed, worst)
             if design is not None and not failed:
                 heapq.heappush(waiting, (area, index, design))
-    raise SizingError(f"no size meets every rule over {done} candidates ({held} held); failed: "
+    raise SizingError(f"no size meets every rule over {done} candidates, the least in area ({held} held); failed: "
                       + failure_text(counts, closest), {rule: (count, closest.get(rule)) for rule, count in counts.items()})
 
 

@@ -13,18 +13,26 @@ def target(text):
     return fc, q
 
 
-def size(fc, q, fit, jobs, folder):
+def size(fc, q, fit, jobs, folder, candidates=None, reuse=False):
     name = f"{fc / 1e6:g}MHz_q{q:g}"
     report = folder / f"{name}.json"
+    if reuse and report.is_file():
+        found = json.loads(report.read_text())
+        if found.get("target") == {"fc": fc, "q": q} and found.get("candidates") == candidates:
+            return found
     report.unlink(missing_ok=True)
     command = [sys.executable, "-m", "rubiq", "size", "--fc", f"{fc:g}", "--q", f"{q:g}", "--fit", str(fit),
                "--jobs", str(jobs), "--out", str(folder / f"{name}.toml"), "--report", str(report)]
+    if candidates is not None:
+        command += ["--candidates", str(candidates)]
     with (folder / f"{name}.log").open("w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if not report.is_file():
         raise SystemExit(f"size_targets: rubiq size wrote no report for {name} (exit {result.returncode}, "
                          f"see {folder / (name + '.log')})")
     found = json.loads(report.read_text())
+    found["candidates"] = candidates
+    report.write_text(json.dumps(found, indent=1) + "\n")
     if (result.returncode == 0) != (found.get("outcome") == "sized"):
         raise SystemExit(f"size_targets: {name} exited {result.returncode} with outcome {found.get('outcome')!r}")
     return found
@@ -45,12 +53,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", required=True, help="folder of the sized designs, reports and logs")
     parser.add_argument("--summary", help="every report in one JSON file")
+    parser.add_argument("--candidates", type=int, help="judge at most this many candidates of each target")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take a report already in --out for the same target and count instead of sizing again")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     reports = []
     for fc, q in args.targets:
-        reports.append(size(fc, q, args.fit, args.jobs, folder))
+        reports.append(size(fc, q, args.fit, args.jobs, folder, args.candidates, args.reuse))
         print(line(reports[-1]), flush=True)
     if args.summary:
         Path(args.summary).write_text(json.dumps({"generator": "scripts/size_targets.py", "reports": reports},

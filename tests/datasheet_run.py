@@ -19,8 +19,14 @@ NETLIST = Path("build/netlist/gmc_biquad.spice")
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 
 
+CASES = ROOT / "tests" / "cases"
+
+
 def copy_tree(folder):
+    """The fixture, with the stand-in power-up waveforms in each startup run: the fixture keeps no waveform."""
     shutil.copytree(FIXTURE, folder / "tree")
+    for corner in CORNERS:
+        shutil.copy(CASES / "powerup_waves.dat", folder / "tree" / RUN / "spec" / "startup" / corner / "powerup.dat")
     return folder / "tree"
 
 

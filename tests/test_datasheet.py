@@ -57,12 +57,12 @@ def test_every_section_and_plot(tree):
     for name in SECTIONS:
         assert re.search(rf"^{re.escape(name)}\n[-^=]+$", text, re.MULTILINE), name
     images = re.findall(r"^\.\. image:: (\S+)$", text, re.MULTILINE)
-    assert sorted(images) == sorted(f"datasheet_{name}.png" for name in ("response", "spread", "hold", "boundary"))
+    assert sorted(images) == sorted(f"datasheet_{name}.png" for name in ("response", "spread", "hold", "boundary",
+                                                                            "powerup"))
     for name in images:
-        assert png_size(out.parent / name) == (600, 400)
-    # what no run writes is named, never drawn
-    assert "startup bench writes none" in text
-    assert "(the law off) is written by no bench" in text
+        assert png_size(out.parent / name) == ((600, 500) if "powerup" in name else (600, 400))
+    assert "**VDDC must come up first.**" in text and "Either supply may come up first" not in text
+    assert "dashed lines of the plot are Q with both knobs held" in text
 
 
 def test_subcommand_runs_from_the_shell(tree):
@@ -72,7 +72,7 @@ def test_subcommand_runs_from_the_shell(tree):
                              "c31138d", "--out", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == [str(out)] + [str(out.parent / f"datasheet_{name}.png")
-                                                  for name in ("response", "spread", "hold", "boundary")]
+                                                  for name in ("response", "spread", "hold", "boundary", "powerup")]
 
 
 def test_pins_come_from_the_runs_netlist(tree):
@@ -142,7 +142,7 @@ def test_hold_by_tuning_temperature_is_the_runs_own(tree):
 def test_missed_stretch_row_is_shown_missed(tree):
     _, out = generate(tree)
     text = out.read_text()
-    assert re.search(r"^q_wide_low +ff_hot +5\.3647 +-2\.635 +missed \(stretch\)$", text, re.MULTILINE)
+    assert re.search(r"^q_wide_low +ff_hot +5\.3692 +-2\.631 +missed \(stretch\)$", text, re.MULTILINE)
 
 
 def test_stretch_row_without_a_value_is_shown_not_measured(tree):
@@ -257,7 +257,7 @@ def test_tool_error_not_measured_beside_measured_noise(tree):
     assert [line["tool error, %"] for line in rst_table(text)] == ["not measured"] * 4
     assert [number(line["noise, uVrms"]) for line in rst_table(text)] == pytest.approx(
         [values_of(tree, "noise")[corner] for corner in CORNERS], rel=1e-3)
-    assert "The noise is highest at ff_hot, 579.7 uVrms." in text
+    assert "The noise is highest at ff_hot, 579.3 uVrms." in text
     assert "tool's error" not in text
     tool = rst_table(section(out.read_text(), "Sizing tool against simulation"))
     assert [line["noise error, %"] for line in tool] == [""] * 4
@@ -272,7 +272,7 @@ def test_noise_not_measured_beside_a_measured_tool_error(tree):
     assert [number(line["tool error, %"]) for line in rst_table(text)] == pytest.approx(
         [values_of(tree, "noise_model")[corner] for corner in CORNERS], rel=1e-2)
     assert "The noise is" not in text
-    assert "The tool's error is highest at ss_cold, 3.735 %." in text
+    assert "The tool's error is highest at ss_cold, 3.672 %." in text
 
 
 def test_binding_iip3_row_reads_as_a_row(tree):
@@ -280,8 +280,8 @@ def test_binding_iip3_row_reads_as_a_row(tree):
     code, out = generate(tree)
     assert code == 0
     text = out.read_text()
-    assert "The IIP3 is lowest at ff_hot, -8.408 dBV. The row iip3 (at least -10 dBV) is met there by 1.592 dBV." in text
-    assert re.search(r"^iip3 +ff_hot +-8\.408 +1\.592 +met$", text, re.MULTILINE)
+    assert "The IIP3 is lowest at ff_hot, -8.407 dBV. The row iip3 (at least -10 dBV) is met there by 1.593 dBV." in text
+    assert re.search(r"^iip3 +ff_hot +-8\.407 +1\.593 +met$", text, re.MULTILINE)
 
 
 def test_iip3_between_two_limits(tree):
@@ -289,8 +289,8 @@ def test_iip3_between_two_limits(tree):
     set_values(tree, "iip3", {"ff_hot": -7.0})
     _, out = generate(tree)
     text = section(out.read_text(), "Two-tone IIP3")
-    assert ("The IIP3 is nearest its limits at ss_hot, -4.712 dBV. The stretch row iip3 (at least -10, at most -5 dBV) "
-            "is missed there by 0.288 dBV.") in text
+    assert ("The IIP3 is nearest its limits at ss_hot, -4.709 dBV. The stretch row iip3 (at least -10, at most -5 dBV) "
+            "is missed there by 0.291 dBV.") in text
 
 
 # BROKEN RUNS
@@ -410,7 +410,8 @@ def test_missing_hold_point_fails(tree, capsys):
 
 def test_startup_runs_of_another_timing_fail(tree, capsys):
     path = tree / RUN / "spec" / "startup" / "tt_sample_7" / "command.log"
-    path.write_text(path.read_text().replace("kick_ns = 300", "kick_ns = 250"))
+    assert "kick_ns = 350" in path.read_text()
+    path.write_text(path.read_text().replace("kick_ns = 350", "kick_ns = 250"))
     fails(tree, capsys, "the runs differ in their power-up timing")
 
 
@@ -442,10 +443,16 @@ def test_rows_of_the_fixture_have_limits(tree):
 
 # CROSSINGS
 
-def crossing_options(tree, netlist="* the same extraction\n"):
+EXTRACTED = "X0 out1p__a1 vddc__b2 vddc__b0 vddc__b0 sg13_lv_pmos w=0.6u l=0.25u\nC0 out1p__a1 0 1f\n"
+RESPLIT = ("X0 out1p__a7 vddc__b3 vddc__b0 vddc__b0 sg13_lv_pmos w=0.6u l=0.25u\nC0 out1p__a7 0 0.5f\n"
+           "C1 out1p__a1 0 0.5f\n")
+OTHER_LAYOUT = "X0 out1n__a1 vddc__b2 vddc__b0 vddc__b0 sg13_lv_pmos w=0.6u l=0.25u\nC0 out1n__a1 0 1f\n"
+
+
+def crossing_options(tree, netlist=EXTRACTED):
     """--crossings options for the fixture's crossing runs, with a netlist in each that the test writes."""
     (tree / RUN / "netlists").mkdir()
-    (tree / RUN / "netlists" / "gmc_biquad.spice").write_text("* the same extraction\n")
+    (tree / RUN / "netlists" / "gmc_biquad.spice").write_text(EXTRACTED)
     options = []
     for folder in sorted((tree / "crossings").iterdir()):
         (folder / "netlists").mkdir()
@@ -462,14 +469,23 @@ def test_crossings_on_the_same_extraction(tree):
                      / "command.log")
     assert re.search(rf"^ff_cold +ff +-40 +bcs +{log['vddc'][:5]} \(72\) .* {re.escape(log['fc_error_pct'])} ", text,
                      re.MULTILINE)
-    assert "Rows missed in the crossing runs: fc_reach at ff_hot_floor (21.849 %)." in text
+    assert "Rows missed in the crossing runs: fc_reach at ff_hot_floor (21.85 %)." in text
+    assert "on the same extracted netlist as the signoff run" in text
 
 
-def test_crossings_on_another_extraction_are_left_out(tree):
-    code, out = generate(tree, *crossing_options(tree, "* another extraction\n"))
+def test_crossings_on_another_split_of_the_same_layout_are_shown(tree):
+    code, out = generate(tree, *crossing_options(tree, RESPLIT))
     assert code == 0
     text = out.read_text()
-    assert "was simulated on another extraction of the block than the signoff run" in text
+    assert "the same devices on the same nets" in text and "(2 capacitors against 1)" in text
+    assert "Rows missed in the crossing runs: fc_reach at ff_hot_floor (21.85 %)." in text
+
+
+def test_crossings_on_another_layout_are_left_out(tree):
+    code, out = generate(tree, *crossing_options(tree, OTHER_LAYOUT))
+    assert code == 0
+    text = out.read_text()
+    assert "was simulated on another layout of the block than the signoff run" in text
     assert "ff_hot_floor" not in text
 
 
@@ -483,3 +499,50 @@ def test_crossings_without_startup_fail(tree, capsys):
 def test_no_crossings_given_is_said(tree):
     _, out = generate(tree)
     assert "No output of the crossing runs" in out.read_text()
+
+
+# POWER-UP AND LAW-OFF DATA
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_powerup_plot_takes_the_corner_of_the_largest_settle(tree, order):
+    values = [0.001, 0.004] if order == 1 else [0.004, 0.001]
+    set_values(tree, "kick_settled", {"tt": 0.0005, "ss_cold": values[0], "ff_hot": values[1], "ss_hot": 0.0002})
+    code, out = generate(tree)
+    assert code == 0
+    worst = "ff_hot" if order == 1 else "ss_cold"
+    assert f"The waveforms below are those of {worst}," in out.read_text()
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "powerup.dat is missing"),
+    ("0 0 1 1\n", "expected 12 finite columns"),
+    ("garbled\n", "cannot read"),
+])
+def test_powerup_waves_missing_or_garbled_fail(tree, capsys, text, words):
+    path = tree / RUN / "spec" / "startup" / "ss_hot" / "powerup.dat"
+    settle = {corner: 0.0001 for corner in CORNERS}
+    settle["ss_hot"] = 0.01
+    set_values(tree, "kick_settled", settle)
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    fails(tree, capsys, words)
+
+
+def test_law_off_points_are_drawn_without_the_missing_ones(tree):
+    path = tree / RUN / "spec" / "hold" / "ff_hot" / "command.log"
+    lines = path.read_text()
+    assert "fixed_point0_q = " in lines
+    path.write_text(re.sub(r"fixed_point0_q = \S+", "fixed_point0_q = none", lines))
+    code, _ = generate(tree)
+    assert code == 0
+
+
+@pytest.mark.parametrize("new, words", [("fixed_point3_q = nan", "fixed_point3_q: 'nan' is not a finite number"),
+                                        (None, "prints no fixed_point3_q")])
+def test_law_off_point_garbled_or_missing_fails(tree, capsys, new, words):
+    path = tree / RUN / "spec" / "hold" / "tt" / "command.log"
+    lines = path.read_text()
+    path.write_text(re.sub(r"fixed_point3_q = \S+\n", "" if new is None else new + "\n", lines))
+    fails(tree, capsys, words)

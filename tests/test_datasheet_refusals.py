@@ -191,12 +191,12 @@ def test_value_in_another_unit(tmp_path, capsys, tree):
 
 @pytest.mark.parametrize("bench, old, new, words", [
     ("noise", "model_input_uvrms = 445.26", "model_input_uvrms = -445.26", "model_input_uvrms: '-445.26' is not a positive"),
-    ("noise", "fc_mhz = 99.7715", "fc_mhz = nan", "fc_mhz: 'nan' is not a finite number"),
+    ("noise", "fc_mhz = 99.7922", "fc_mhz = nan", "fc_mhz: 'nan' is not a finite number"),
     ("iip3", "vddq_code = 133", "vddq_code = 133.5", "vddq_code: '133.5' is not a knob code"),
     ("tune", "vddc_code = 138", "vddc_code = 300", "vddc_code: '300' is not a knob code from 0 to 260"),
     ("tune", "vddq = 1.0660", "vddq = 1.0700", "vddq: 1.07 V is not code 133"),
     ("tune", "ac_sweeps = 5", "ac_sweeps = -5", "ac_sweeps: '-5' is not a knob code"),
-    ("startup", "stagger_ns = 50.0", "stagger_ns = -50.0", "stagger_ns: '-50.0' is negative"),
+    ("startup", "stagger_ns = 100.0", "stagger_ns = -100.0", "stagger_ns: '-100.0' is negative"),
 ])
 def test_printed_figure_of_the_wrong_sign(tmp_path, capsys, tree, bench, old, new, words):
     path = tree / RUN / "spec" / bench / "tt" / "command.log"

@@ -11,7 +11,7 @@ from rubiq.fit import FitError, check_fit_set, fit_inputs, write_manifest
 from rubiq.hold import BUDGET_SHARE, CornerHold, hold_budget, hold_rules
 from rubiq.law import Entry, Law
 from rubiq.rules import q_band, rules
-from rubiq.sizing import Prediction, SizingError, least_area_search
+from rubiq.sizing import Prediction, SizingError, by_floor, least_area_search
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "gmc_biquad.limits.toml"
@@ -109,7 +109,7 @@ def run_search(names, batch=2):
         for name in designs:
             yield f"law {name}", [] if CANDIDATES[name][3] else ["q_hold@tt"], {}, name
 
-    return least_area_search(ordered, evaluate, evaluate_hold, batch, log=lambda text: None), seen
+    return least_area_search(ordered, len(ordered), evaluate, evaluate_hold, batch, log=lambda text: None), seen
 
 
 def full_search(names):
@@ -137,6 +137,34 @@ def test_a_failed_hold_moves_to_the_next_smallest():
         CANDIDATES["b"] = saved
     assert (area, design) == (145.0, "d")
     assert seen["hold"] == ["b", "d"]
+
+
+def test_a_passing_candidate_under_its_floor_stops_the_search():
+    saved = CANDIDATES["b"]
+    CANDIDATES["b"] = (110.0, 105.0, True, True)
+    try:
+        with pytest.raises(SizingError, match="under its floor of 110"):
+            run_search(list("abcde"))
+    finally:
+        CANDIDATES["b"] = saved
+
+
+def test_tight_floors_come_in_order_and_only_as_needed():
+    # cheap floors in order; each tight floor is at least its cheap one
+    tight = {"a": 300.0, "b": 150.0, "c": 130.0, "d": 400.0, "e": 260.0}
+    cheap = [(100.0, 0, "a"), (120.0, 1, "b"), (125.0, 2, "c"), (250.0, 3, "d"), (255.0, 4, "e")]
+    asked = []
+
+    def tighten(name):
+        asked.append(name)
+        return tight[name]
+
+    stream = by_floor(cheap, tighten)
+    first = [next(stream) for _ in range(2)]
+    assert [item[2] for item in first] == ["c", "b"] and [item[0] for item in first] == [130.0, 150.0]
+    # d and e cannot come before b or c, so their tight floors are not yet needed
+    assert "d" not in asked and "e" not in asked
+    assert [item[2] for item in stream] == ["e", "a", "d"]
 
 
 def test_no_candidate_names_every_failed_rule():
