@@ -22,7 +22,9 @@ and R35, R36 and R38 from checking each reported figure against a second
 calculation. R39 and R40 come from the plan's review of tuning at any
 temperature and of the run cost, and R41 from a probe of the sweep reading
 that the same work asked for. R42 comes from the same review's reading of the
-power-up order and from the supply order study that it asked for.
+power-up order and from the supply order study that it asked for. R43 and
+R44 come from sizing targets other than 100 MHz and Q 10, and R45 from the
+third review's probe of the datasheet's inputs.
 The numbers R18 to R22 belong to the plan's review of the complex bandpass,
 and their rows come with that work.
 
@@ -515,6 +517,50 @@ and their rows come with that work.
        Power-up order); vddc_no_backfeed row, 0 uA at every corner;
        tests/test_benches.py, the pin current by hand on resistor stand-ins
        and the study's three runs on one.
+   * - R43
+     - The rules that name a Q held it fixed at the specification's 8 to 12
+       (the q_on_grid band, the hold budget 0.8 (1/10 - 1/12), its fc weight,
+       the aim 8.5 to 11.5), so ``rubiq size`` refused every target Q outside
+       8 to 12 while a target Q 11 passed a budget sized for Q 10.
+       ``rubiq predict`` wrote a prediction for a target that ``rubiq size``
+       refused.
+     - major
+     - Every rule takes its Q from the target (0.8 to 1.2 times, 0.85 to 1.15
+       for the aim, 0.8 of 1/q - 1/(1.2 q) for the budget), which gives the
+       same margins at Q 10. One screen of the target serves size, predict,
+       check, hold and gen1-limit and refuses before any search with the same
+       line, naming the rule.
+     - tests/test_target.py (bands at Q 5 and 20, budget at Q 9 and 11, the
+       five commands on one refused target); ``rubiq check`` and
+       ``rubiq hold`` at Q 10 print the same lines as before and
+       ``rubiq hold --write`` writes the same law.
+   * - R44
+     - A search with the hold rules took about an hour on two workers, because
+       the hold rules ran on every candidate that met the corner rules and
+       each table lookup of the model indexed numpy scalars.
+     - minor
+     - The candidates run in order of a floor on their area, the corner rules
+       first and the hold rules on the smallest candidate that met them once
+       no candidate left can be smaller, so the search stops at the least
+       area. The floor takes the Cf that the bottom of the VDDC window needs,
+       and a candidate sized under its floor stops the search. The lookups
+       run on lists (the same sums), and the Cf is centred on the corners that
+       set the window's room. The candidate fit is cached by its inputs.
+     - tests/test_target.py (the stop on a small candidate set in three
+       orders, a passing candidate under its floor, the cache refused for
+       another kit, corner set or unit, and garbled); ``make size-bench`` held
+       to two cores (doc/sizing.rst).
+   * - R45
+     - The datasheet generator printed figures of one run beside the design
+       file, prediction and logs of another (a 200 MHz design over a 100 MHz
+       run, stale codes and sigmas), printed NaN, negative and zero figures,
+       and wrote its plots before it failed.
+     - major
+     - ``rubiq datasheet`` reads report.json, values.csv and the prediction,
+       checks the target, sizes, netlist hash and predicted codes across every
+       input, refuses a figure that is not finite or not of its sign, checks
+       every output first and writes only at the end.
+     - tests/test_datasheet_refusals.py, a test for each probe case.
 
 Steep Q knob
 ------------

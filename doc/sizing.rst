@@ -207,12 +207,34 @@ below the fastest, picks the GEN counts that centre VDDQ with both nodes
 damped, centres Cf again, and then holds the candidate against every rule at
 every corner. The area is that of the block drawn by ``rubiq layout``.
 
-Candidates run in order of the least area each could reach (the least GEN
-count and the least Cf of the search), and the search stops once that floor
-lies above the least area already met, because no later candidate can be
-smaller. The least-area candidate that meets every rule is written to
-design/gmc_biquad.toml. ``rubiq size`` then prints every search variable of
-the chosen design that sits on an edge of its range.
+Candidates run in order of a floor on their area. The floor takes the least
+GEN count of the search and a Cf floor: the tuned VDDC stays above the bottom
+of its window only where fc there lies at or under the target, so Cf must
+load the nodes at least that much. The bound takes the loop's gm3 gm4 alone,
+the most GEN fingers and the wiring of the widest block, and 0.8 of the Cf it
+gives. A candidate that meets every corner rule under its own floor stops the
+search with an error, because the stop would then be unsafe. On the 135
+candidates of a search before the floor was used, every sized area lay at
+least 1.14 times above it. The floor is found for a candidate only once no
+candidate of a lower area floor without Cf can come first.
+
+The corner rules run on the candidates in that order, two workers at a time.
+The hold rules, which fit the law over five processes and eight tuning
+temperatures, run only on the smallest candidate that met every corner rule,
+and only once no candidate left can be smaller. The first one that meets them
+is then the least area of all, and the search stops there. The least-area
+candidate is written to design/gmc_biquad.toml with its law. ``rubiq size``
+then prints every search variable of the chosen design that sits on an edge
+of its range. ``--candidates N`` judges only the N candidates of least floor,
+and a target with no size among them ends as one with no size at all.
+
+The candidate fit (``make fit-size``) writes fit.json beside the corner files,
+with the kit, the corners, the units and the sample count and a hash of them.
+A second ``rubiq fit`` of the same inputs reuses it, and ``rubiq size``
+refuses a fit set made with another kit, without one of its corners (or with
+it at other settings), without a unit of the search, or with a garbled
+manifest. A candidate whose layout cannot be drawn (at Q 5 the block has no
+room to twist the node-1 buses) fails the rule layout.
 
 A target that no candidate can meet ends with every rule that failed, the
 number of candidates it failed, and the best figure any candidate reached at

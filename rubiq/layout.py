@@ -66,6 +66,11 @@ TM1_MIN = 1640
 MIM_GAP = 2000
 
 
+class LayoutError(ValueError):
+    """A size that the block's layout cannot be drawn at."""
+
+
+
 def nm(value_um):
     return int(round(value_um * 1000))
 
@@ -512,7 +517,7 @@ class Channel:
                     taken.append((found - TWIST_LEFT, found + TWIST_RIGHT))
                     break
             else:
-                raise ValueError(f"no room to twist the node-{node} buses between {low} and {high} nm")
+                raise LayoutError(f"no room to twist the node-{node} buses between {low} and {high} nm")
 
     def draw(self, drawing, pins):
         """The bus pieces of every net, the twists, and the hops of the inner pair over the outer twist."""

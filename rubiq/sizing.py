@@ -8,6 +8,7 @@ from .biquad import PAIRS, Biquad
 from .fit import FitError, load_fit
 from .model import MIM_AREA, MIM_EDGE, ModelError, biquad_point, mim_half, unit_of, wiring_matrix
 from .estimates import block_size, wiring_estimate
+from .layout import LayoutError
 from .hold import HoldError, design_hold, hold_rules
 from .noise import NoiseError, model_noise
 from .rules import GAIN_DB, MARGIN, q_band, rules, window_margin
@@ -382,8 +383,15 @@ def _evaluate(task):
     """Size Cf and GEN for one candidate and hold it against every rule at every corner.
 
     Returns the area, the design, the failed rules (rule@corner), the worst result of each rule over the
-    corners, and a line for the log.
+    corners, and a line for the log. A candidate whose layout cannot be drawn fails the rule layout.
     """
+    try:
+        return _evaluate_drawn(task)
+    except LayoutError as error:
+        return None, None, ["layout"], {}, f"{_label(task[-1])}: {error}"
+
+
+def _evaluate_drawn(task):
     fit_dir, corners, fc, q, options, base = task
     fits = _fits(fit_dir, corners)
     label = _label(base)
@@ -455,9 +463,13 @@ def candidates(fc, q, options=Options(), ratio=2.0):
 
 
 def area_floor(base, options):
-    """Least area a candidate can reach: the least GEN count of the search and the least Cf."""
+    """Least area a candidate can reach: the least GEN count of the search and the least Cf. A candidate whose
+    layout cannot be drawn comes last."""
     gen = max(1, base.fingers["cm1"] + options.gen_span[0])
-    width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), options.cf_range[0]))
+    try:
+        width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), options.cf_range[0]))
+    except LayoutError:
+        return math.inf
     return width * height
 
 
@@ -505,8 +517,11 @@ def cf_floor(fits, base, corners, fc, options):
 def tight_floor(fits, base, corners, fc, options):
     """Least area of a base with the least GEN count and Cf at its floor."""
     gen = max(1, base.fingers["cm1"] + options.gen_span[0])
-    width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), cf_floor(fits, base, corners, fc,
-                                                                                               options)))
+    try:
+        width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen),
+                                              cf_floor(fits, base, corners, fc, options)))
+    except LayoutError:
+        return math.inf
     return width * height
 
 

@@ -263,3 +263,22 @@ def test_every_command_refuses_a_target_alike(tmp_path, fc, q, rule):
         messages.add(result.stderr.removeprefix(f"rubiq {command}: "))
     assert len(messages) == 1
     assert not (tmp_path / "sized.toml").exists() and not (tmp_path / "p.json").exists()
+
+
+# A SIZE THE LAYOUT CANNOT DRAW
+
+def test_candidate_that_cannot_be_drawn_fails_rule_layout_and_comes_last(monkeypatch):
+    from rubiq import sizing
+    from rubiq.layout import LayoutError
+    from rubiq.sizing import Options, area_floor, candidates
+
+    def refuse(design, kit=None):
+        raise LayoutError("no room to twist the node-1 buses between -17350 and 7830 nm")
+
+    base = candidates(100e6, 10.0, Options(widths=(0.3,), core_lengths=(0.25,), control_lengths=(0.25,),
+                                          gm1_fingers=(1,)))[0]
+    assert area_floor(base, Options()) < float("inf")
+    monkeypatch.setattr(sizing, "block_size", refuse)
+    assert area_floor(base, Options()) == float("inf")
+    area, design, failed, worst, text = sizing._evaluate((None, [], 100e6, 10.0, Options(), base))
+    assert (area, design, failed) == (None, None, ["layout"]) and "no room to twist" in text

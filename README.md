@@ -41,4 +41,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict on a clean clone of commit 52e427c was SIGNOFF PASS; signoff/pending holds only the complex bandpass, which is not designed yet. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid. VDDC must come up first: VDDQ must be held at 0 V, sinking up to 2 uA, until VDDC has reached its code, because with VDDQ up and VDDC at 0 V the block drives 120 to 272 uA out of its VDDC pin and pulls a VDDC regulator that cannot sink up to 0.71 V (doc/benches.rst, "Power-up order"). The die is tuned at whatever temperature it is at, and the controller then moves both knobs on a law that the tool fits over the tuning temperature and the tuned VDDC code (doc/sizing.rst). Tuned half way between the law's nodes at tt, ss and ff, Q stays between 9.28 and 10.82 over 25 C either side, and over 30 mismatch samples at ff tuned at -2.5 C between 9.09 and 10.90 (doc/benches.rst). The tuning controller must retune once the die has moved by 25 C: over the whole -40 C to 125 C range without retuning Q falls to 5.4 at ff (stretch row q_wide_low). The noise and two-tone benches run at every corner: the in-band input-referred noise misses its 500 uVrms stretch row at ff_hot (580 uVrms) and ss_hot, the tool's noise lies within 4% of .noise, and IIP3 is -8.4 dBV or better against -10 dBV. The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold rules (`rubiq hold`) all pass.
+The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict on a clean clone of commit 52e427c was SIGNOFF PASS; signoff/pending holds only the complex bandpass, which is not designed yet. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid. VDDC must come up first: VDDQ must be held at 0 V, sinking up to 2 uA, until VDDC has reached its code, because with VDDQ up and VDDC at 0 V the block drives 120 to 272 uA out of its VDDC pin and pulls a VDDC regulator that cannot sink up to 0.71 V (doc/benches.rst, "Power-up order"). The die is tuned at whatever temperature it is at, and the controller then moves both knobs on a law that the tool fits over the tuning temperature and the tuned VDDC code (doc/sizing.rst). Tuned half way between the law's nodes at tt, ss and ff, Q stays between 9.28 and 10.82 over 25 C either side, and over 30 mismatch samples at ff tuned at -2.5 C between 9.09 and 10.90 (doc/benches.rst). The tuning controller must retune once the die has moved by 25 C: over the whole -40 C to 125 C range without retuning Q falls to 5.4 at ff (stretch row q_wide_low). The noise and two-tone benches run at every corner: the in-band input-referred noise misses its 500 uVrms stretch row at ff_hot (580 uVrms) and ss_hot, the tool's noise lies within 4% of .noise, and IIP3 is -8.4 dBV or better against -10 dBV. The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold rules (`rubiq hold`) all pass. `signoff run signoff/gmc_biquad.toml --release` on a clone of commit a625ab9 (with the fit on four workers) ended SIGNOFF PASS and refused nothing; the missed stretch rows (noise at ff_hot and ss_hot, q_wide_low) are printed as notes. By the project's own rule no release is cut while signoff/pending holds the complex bandpass.
