@@ -166,6 +166,10 @@ each node the worse in turn. A block that settles
 well rings at nanovolts to microvolts, so the four figures are listed in the
 bench's as_printed and signoff judges them as printed (design review R25).
 
+The power-up run also writes powerup.dat (wrdata of both supplies and the
+four outputs against time), from which the datasheet draws the corner least
+settled at the kick.
+
 vddc_out_ua is the greatest current out of the VDDC pin over the whole run,
 read on the 0 V source in series with the block's VDDC pin. The run starts
 with both supplies at 0 V, so a block that only draws from VDDC reads zero.
@@ -367,7 +371,10 @@ The bench ``hold`` (``rubiq bench hold``) does this at each run:
 * It prints hold.q_min, hold.q_max, hold.fc_error_pct and hold.ringing_mv, and
   each point's temperature, knob voltages, fc and Q. From a corner's own
   temperature, without mismatch, it also takes the whole temperature range
-  (below).
+  (below), and reads fc and Q at twelve temperatures from -40 C to 125 C with
+  both knobs held at the tuned codes (fixed_point lines, 0.3 to 3 times fc at
+  100 points a decade), which the datasheet draws as the law off. No row
+  judges those.
 
 signoff runs it at the four locked corners for the locked rows, and for the
 project's rows at tt, ss_cold (ss with wcs caps) and ff_hot (ff with bcs caps)
