@@ -12,6 +12,8 @@ from .model import biquad_point
 from .rules import RuleResult, q_band
 from .tuning import _polynomial, knob_slopes, tune
 
+BLENDS_KEPT = 16
+
 # temperatures of the hold fits, evenly across the range that a hold can reach
 HOLD_TEMPS = tuple(float(t) for t in np.linspace(*TEMP_RANGE, 7))
 BUDGET_SHARE = 0.8  # of the Q band in 1/Q above the target, as the tool's power rule keeps 20% under the specification
@@ -90,7 +92,13 @@ class HoldFits:
             raise FitError(f"{fit_dir}: no hold fits of {corner.process}/{corner.cap} (run rubiq fit)")
 
     def at(self, t):
-        if t not in self._blended:
+        if t in self._blended:
+            self._blended[t] = self._blended.pop(t)
+        else:
+            # a blend holds tables of every unit it was asked for; the law's points fall at many temperatures
+            # over a search, so only the latest few are kept
+            if len(self._blended) >= BLENDS_KEPT:
+                del self._blended[next(iter(self._blended))]
             self._blended[t] = self._blend(t)
         return self._blended[t]
 

@@ -354,3 +354,18 @@ def test_hold_start_moves_only_off_the_corner_temperature(tmp_path):
     moved = hold_start(bench, law, prediction)
     assert (moved.code_c, moved.code_q) == (142, 135)
     assert moved.inverse_q_per_code == pytest.approx((0.006, -0.0065))
+
+
+def test_hold_fits_keep_only_the_latest_blends():
+    from rubiq.hold import BLENDS_KEPT, HoldFits
+
+    fits = HoldFits.__new__(HoldFits)
+    fits._blended = {}
+    made = []
+    fits._blend = lambda t: made.append(t) or ("blend", t)
+    for t in range(BLENDS_KEPT + 5):
+        assert fits.at(float(t)) == ("blend", float(t))
+    assert len(fits._blended) == BLENDS_KEPT and 0.0 not in fits._blended
+    # a blend asked for again is kept and not made again
+    fits.at(float(BLENDS_KEPT + 4))
+    assert made.count(float(BLENDS_KEPT + 4)) == 1
