@@ -246,6 +246,79 @@ while the cap corners alone take 1.2, so the VDDC window cannot cover the
 corners. At 0.18 um the ratio is 1.41 and at 0.25 um it is 1.58
 (single-finger ngspice operating points).
 
+Sizing time
+-----------
+
+``make size-bench`` sizes 100 MHz at Q 10, 70 MHz at Q 9 and 140 MHz at Q 12
+one after another with the shared candidate fit, and prints the wall and CPU
+time of each. One run, held to two cores with taskset (JOBS=2) while other
+searches ran on the other cores, from the tree of commit 1a1f4df (the 70 and
+140 MHz targets with the change of 8beee35, which only makes an undrawable
+candidate fail the rule layout):
+
+======================  ========  ========  ===========  ==========  ==========
+target                  wall      CPU       candidates   held        area
+======================  ========  ========  ===========  ==========  ==========
+100 MHz, Q 10           16.8 min  26.4 min  280 of 2106  1           2823 um2
+70 MHz, Q 9             16.6 min  23.4 min  192 of 1566  2           3265 um2
+{bench140}
+======================  ========  ========  ===========  ==========  ==========
+
+At 100 MHz and Q 10 the search returned the committed design and law exactly
+(design/gmc_biquad.toml, which a full search of every candidate wrote
+earlier). Sizing a target takes about 17 minutes on two cores, not the 5
+minutes asked for, and stays a listed miss. Three changes were measured on
+the way:
+
+=====================================================  ========================================================
+change                                                 result
+=====================================================  ========================================================
+table lookups on lists, the node solve on currents     one candidate 117 s under the profiler before, 14 s
+alone                                                  after, with the same prediction.json to the byte
+hold rules last, stop at the least area, the Cf        the hold runs on 1 or 2 candidates instead of every
+floor from the bottom of the VDDC window               candidate that met the corner rules; 280 candidates
+                                                       judged instead of the 605 whose floor without Cf lay
+                                                       under 2823 um2
+Cf centred on the corners that set the window's room   3.1 s a candidate for Cf and GEN instead of about 7 s,
+                                                       the same Cf and GEN on 40 of 40 candidates
+=====================================================  ========================================================
+
+What is left is the corner rules on the candidates whose floor lies under the
+answer, about 6 s of CPU each, and the first floors, which the main process
+finds while the workers wait. A tighter floor needs a bound on the GEN count
+and the Cf that the window rules set together, which was not built.
+
+A target off the grid
+---------------------
+
+70 MHz at Q 9 was taken through layout and the tune and startup benches.
+``rubiq size`` of the size bench above gave 0.3/0.6 um fingers at L =
+0.25/0.25 um, gm1 1, gm3 = gm4 8, CM 6, GEN 7/6 and Cf 0.624 pF (3265 um2),
+which is the committed 100 MHz design with two gm3 and gm4 fingers fewer and a
+larger Cf. In a scratch clone of commit 2502d5a, outside CI, that design file
+replaced design/gmc_biquad.toml, and the four locked corners of the limits
+copy there carried fc_target 70e6 and q_target 9. ``make all`` (the fit of
+the same unit reused), ``signoff run signoff/gmc_biquad.toml --only
+drc,lvs,pex`` and ``signoff sim signoff/gmc_biquad.toml tune --samples 0`` and
+the same for startup gave:
+
+=========  ============  ============  =======  ======  ========  =======  ===========
+corner     VDDC (code)   VDDQ (code)   fc MHz   Q       power mW  gain dB  ringing mV
+=========  ============  ============  =======  ======  ========  =======  ===========
+tt         1.074 (137)   1.062 (131)   69.969   9.286   0.348     1.37     9.4e-4
+ss_cold    1.234 (217)   1.216 (208)   70.153   8.999   0.382     1.10     7.0e-4
+ff_hot     0.884 (42)    0.888 (44)    69.965   9.147   0.331     1.23     8.1e-4
+ss_hot     1.228 (214)   1.218 (209)   70.088   8.899   0.631     0.99     6.3e-4
+=========  ============  ============  =======  ======  ========  =======  ===========
+
+DRC, LVS and extraction pass, and every row of both benches is met: fc_reach
+0.219% at worst, q_tuned 8.90 to 9.29 (the rows hold 8 to 12 whatever the
+target), power 0.631 mW, gain 0.99 to 1.37 dB, ringing under 0.001 mV, the
+common modes within 0.0001 mV at the kick, no latch and no current out of the
+VDDC pin. The tool's codes lay within one code of the bench's at every corner.
+The hold, noise and IIP3 benches and the mismatch samples were not run at
+this target.
+
 Power at ss_hot
 ---------------
 
