@@ -48,11 +48,12 @@ size-bench: fit-size
 		100e6:10 70e6:9 140e6:12
 
 # the map of reachable targets in doc/sizing.rst and doc/sizing_map.png, each target judged over its 400
-# least-area candidates; REUSE=--reuse collects reports already in the folder
+# least-area candidates; REUSE=--reuse takes a report already in the folder for the same target and count
 MAP_TARGETS = 50e6:5 50e6:10 50e6:20 100e6:5 100e6:10 100e6:20 200e6:5 200e6:10 200e6:20
 size-map: fit-size
 	$(PYTHON) scripts/size_targets.py --fit $(FIT_SIZE) --jobs $(JOBS) --out build/rubiq/size_map --candidates 400 \
-		$(REUSE) --summary doc/sizing_map.json $(MAP_TARGETS)
+		$(REUSE) $(MAP_TARGETS)
+	$(PYTHON) scripts/size_targets.py --collect --out build/rubiq/size_map --summary doc/sizing_map.json
 	$(PYTHON) scripts/plot_size_map.py doc/sizing_map.json --out doc/sizing_map.png
 
 schematic: venv

@@ -135,7 +135,7 @@ def _size(args):
         writable(args.report)
     corners = fit_corners()
     options = Options(tuple(args.widths), tuple(args.core_lengths), tuple(args.control_lengths), tuple(args.gm1))
-    report = {"target": {"fc": args.fc, "q": args.q}}
+    report = {"target": {"fc": args.fc, "q": args.q}, "candidates": args.candidates}
     start = time.monotonic()
 
     def finish(outcome, **found):

@@ -46,10 +46,36 @@ def line(found):
     return head + f"{found['outcome']}: {found['message']}"
 
 
+def collect(folder, summary):
+    """Every report of the folder in one summary, in order of fc and then Q."""
+    if not summary:
+        raise SystemExit("size_targets: --collect needs --summary")
+    reports = []
+    for path in sorted(Path(folder).glob("*.json")):
+        try:
+            found = json.loads(path.read_text())
+            key = (float(found["target"]["fc"]), float(found["target"]["q"]))
+        except (OSError, ValueError, KeyError, TypeError):
+            raise SystemExit(f"size_targets: {path}: not a report of rubiq size") from None
+        if found.get("outcome") not in ("sized", "no size", "refused"):
+            raise SystemExit(f"size_targets: {path}: no outcome")
+        reports.append((key, found))
+    if not reports:
+        raise SystemExit(f"size_targets: {folder}: no reports")
+    Path(summary).write_text(json.dumps({"generator": "scripts/size_targets.py",
+                                         "reports": [found for _, found in sorted(reports, key=lambda r: r[0])]},
+                                        indent=1) + "\n")
+    for _, found in sorted(reports, key=lambda r: r[0]):
+        print(line(found))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size several targets one after another with one shared fit.")
-    parser.add_argument("targets", nargs="+", type=target, help="fc:q, for example 100e6:10")
-    parser.add_argument("--fit", required=True)
+    parser.add_argument("targets", nargs="*", type=target, help="fc:q, for example 100e6:10")
+    parser.add_argument("--fit")
+    parser.add_argument("--collect", action="store_true",
+                        help="size nothing: gather every report already in --out into --summary")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", required=True, help="folder of the sized designs, reports and logs")
     parser.add_argument("--summary", help="every report in one JSON file")
@@ -58,6 +84,10 @@ def main(argv=None):
                         help="take a report already in --out for the same target and count instead of sizing again")
     args = parser.parse_args(argv)
     folder = Path(args.out)
+    if args.collect:
+        return collect(folder, args.summary)
+    if not args.targets or not args.fit:
+        parser.error("give --fit and at least one target, or --collect")
     folder.mkdir(parents=True, exist_ok=True)
     reports = []
     for fc, q in args.targets:
