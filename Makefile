@@ -45,7 +45,7 @@ size: fit-size
 # three fixed targets, each with its wall and CPU time; a benchmark, not a test
 size-bench: fit-size
 	$(PYTHON) scripts/size_targets.py --fit $(FIT_SIZE) --jobs $(JOBS) --out build/rubiq/size_bench \
-		100e6:10 70e6:9 140e6:12
+		100e6:10 70e6:9 50e6:5
 
 # the map of reachable targets in doc/sizing.rst and doc/sizing_map.png, each target judged over its 400
 # least-area candidates; REUSE=--reuse takes a report already in the folder for the same target and count

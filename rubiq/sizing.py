@@ -555,10 +555,10 @@ def search(fit_dir, corners, fc, q, options=Options(), jobs=2, log=print, ratio=
         return least_area_search(
             islice(ordered, limit), len(bases) if limit is None else min(limit, len(bases)), lambda chunk: pool.map(_evaluate, [(fit_dir, corners, fc, q, options, base) for base in chunk]),
             lambda designs: pool.map(_evaluate_hold, [(fit_dir, fc, q, design) for design in designs]),
-            batch=4 * max(1, jobs), log=log)
+            batch=4 * max(1, jobs), log=log, cut=0 if limit is None else max(0, len(bases) - limit))
 
 
-def least_area_search(ordered, total, evaluate, evaluate_hold, batch, log=print):
+def least_area_search(ordered, total, evaluate, evaluate_hold, batch, log=print, cut=0):
     """The search over candidates ordered by the least area each can reach, as (floor, index, base), from
     any iterable of them; total is their count.
 
@@ -583,8 +583,12 @@ def least_area_search(ordered, total, evaluate, evaluate_hold, batch, log=print)
                 log(f"hold of {area:.0f} um2 ({held} held, {len(waiting)} waiting): {text}")
                 tally(counts, closest, failed, worst)
                 if not failed:
-                    log(f"least area {area:.0f} um2 after {done} of {total} candidates, "
-                        f"{total - done} left out: none can be smaller")
+                    if upcoming or not cut:
+                        log(f"least area {area:.0f} um2 after {done} of {total} candidates, "
+                            f"{total - done} left out: none can be smaller")
+                    else:
+                        log(f"least area {area:.0f} um2 of the {done} candidates judged; {cut} beyond the limit "
+                            f"were not judged and may hold a smaller one")
                     return area, design, law
             continue
         if not upcoming:

@@ -282,3 +282,20 @@ def test_candidate_that_cannot_be_drawn_fails_rule_layout_and_comes_last(monkeyp
     assert area_floor(base, Options()) == float("inf")
     area, design, failed, worst, text = sizing._evaluate((None, [], 100e6, 10.0, Options(), base))
     assert (area, design, failed) == (None, None, ["layout"]) and "no room to twist" in text
+
+
+def test_a_search_cut_by_its_limit_says_a_smaller_size_may_lie_beyond():
+    lines = []
+    ordered = [(100.0, 0, "a"), (110.0, 1, "b")]
+
+    def evaluate(chunk):
+        return [(150.0, name, [], {}, name) for name in chunk]
+
+    def evaluate_hold(designs):
+        return [("law", [], {}, "meets every hold rule") for _ in designs]
+
+    least_area_search(ordered, 2, evaluate, evaluate_hold, 8, log=lines.append, cut=5)
+    assert "5 beyond the limit were not judged" in lines[-1]
+    lines.clear()
+    least_area_search(ordered, 2, evaluate, evaluate_hold, 8, log=lines.append)
+    assert "none can be smaller" in lines[-1]
