@@ -249,25 +249,29 @@ corners. At 0.18 um the ratio is 1.41 and at 0.25 um it is 1.58
 Sizing time
 -----------
 
-``make size-bench`` sizes 100 MHz at Q 10, 70 MHz at Q 9 and 140 MHz at Q 12
+``make size-bench`` sizes 100 MHz at Q 10, 70 MHz at Q 9 and 50 MHz at Q 5
 one after another with the shared candidate fit, and prints the wall and CPU
 time of each. One run, held to two cores with taskset (JOBS=2) while other
-searches ran on the other cores, from the tree of commit 1a1f4df (the 70 and
-140 MHz targets with the change of 8beee35, which only makes an undrawable
-candidate fail the rule layout):
+searches ran on the other cores, from the tree of commit 1a1f4df (the 70 MHz
+target with the change of 8beee35, which only makes an undrawable candidate
+fail the rule layout). Its third target was then 140 MHz at Q 12, which was
+stopped (below), and 50 MHz at Q 5 took its place in a second run of the
+same script for that target alone:
 
 ======================  ========  ========  ===========  ==========  ==========
 target                  wall      CPU       candidates   held        area
 ======================  ========  ========  ===========  ==========  ==========
 100 MHz, Q 10           16.8 min  26.4 min  280 of 2106  1           2823 um2
 70 MHz, Q 9             16.6 min  23.4 min  192 of 1566  2           3265 um2
-{bench140}
+50 MHz, Q 5             41.7 min  41.1 min  376 of 1026  1           3702 um2
 ======================  ========  ========  ===========  ==========  ==========
 
 At 100 MHz and Q 10 the search returned the committed design and law exactly
 (design/gmc_biquad.toml, which a full search of every candidate wrote
-earlier). Sizing a target takes about 17 minutes on two cores, not the 5
-minutes asked for, and stays a listed miss. Three changes were measured on
+earlier), and at 50 MHz and Q 5 the same design as the map's run below.
+Sizing a target takes 17 to 42 minutes on two cores, not the 5 minutes asked
+for, and stays a listed miss. At 50 MHz the main process spent most of the
+wall time finding floors while the workers waited (wall above CPU). Three changes were measured on
 the way:
 
 =====================================================  ========================================================
@@ -287,6 +291,69 @@ What is left is the corner rules on the candidates whose floor lies under the
 answer, about 6 s of CPU each, and the first floors, which the main process
 finds while the workers wait. A tighter floor needs a bound on the GEN count
 and the Cf that the window rules set together, which was not built.
+
+Map of reachable targets
+------------------------
+
+``make size-map`` sizes fc = 50, 100 and 200 MHz at Q 5, 10 and 20 with the
+shared candidate fit, each over its 400 candidates of least floor, collects
+the reports into doc/sizing_map.json (written by scripts/size_targets.py) and
+draws doc/sizing_map.png from it (scripts/plot_size_map.py). The run recorded
+here was made outside CI from the working tree as it moved from commit
+1a1f4df to the commit of this note (in between, an undrawable candidate came
+to fail the rule layout, the hold fits came to keep only sixteen blends after
+one search ran out of memory, and a report came to record its limit), four
+targets at a time on two cores each, so its times are not those of an idle
+machine. 100 MHz at Q 10 is the size bench's run, which judged candidates
+without a limit.
+
+================  ========  ================  ===============================  =====================================
+target            area      worst power       codes C/Q at tt, ss_cold,        sizes
+                                              ff_hot, ss_hot
+================  ========  ================  ===============================  =====================================
+50 MHz, Q 5       3702 um2  0.675 mW ss_hot   142/135 226/217 35/35 194/188    W 0.4, L 0.18/0.25, gm3 5, CM 7,
+                                                                               GEN 8/7, Cf 0.761 pF
+50 MHz, Q 10      4340 um2  0.673 mW ss_hot   138/133 217/209 42/45 215/212    W 0.3, L 0.25/0.25, gm3 9, CM 6,
+                                                                               GEN 7/6, Cf 1.018 pF
+100 MHz, Q 5      2770 um2  0.574 mW ss_hot   140/137 229/224 32/35 197/196    W 0.3, L 0.18/0.13, gm3 8, CM 7,
+                                                                               GEN 8/7, Cf 0.461 pF
+100 MHz, Q 10     2823 um2  0.660 mW ss_hot   138/132 217/208 44/47 213/209    the committed design
+================  ========  ================  ===============================  =====================================
+
+W is the NMOS finger in um (the PMOS twice as wide) and L the core and
+control lengths in um, with gm1 one finger throughout. 50 MHz at Q 5 and Q 10
+stopped before their limit, so no candidate can be smaller. 100 MHz at Q 5
+judged all 400 and took the least of them, so a smaller size may lie among
+the candidates beyond the limit. Where nothing was sized within 400
+candidates, the rules that failed, with the count of candidates that failed
+each:
+
+================  ==========================================================================================
+target            rules failed (candidates of 400)
+================  ==========================================================================================
+50 MHz, Q 20      power 399, gain 347, fc_window 148, q_window 143, a_cm_tuned 75, a_cm_any_vddq 69,
+                  q_on_grid 57, t1_positive 29, t2_positive 3
+100 MHz, Q 20     power 399, gain 346, fc_window 164, q_window 124, a_cm_tuned 99, a_cm_any_vddq 83,
+                  q_on_grid 34, t1_positive 23, cf_over_parasitic 4
+200 MHz, Q 5      cf_over_parasitic 274, fc_window 272, gain 220, q_window 126, a_cm_tuned 81,
+                  a_cm_any_vddq 68, power 63, q_on_grid 59, t1_positive 34, t2_positive 23,
+                  stable_at_floor 9, vddc_spread 3, vddq_spread 3
+200 MHz, Q 10     cf_over_parasitic 400, gain 282, power 191, fc_window 179, q_window 115, a_cm_tuned 93,
+                  a_cm_any_vddq 77, t1_positive 39, q_on_grid 35, t2_positive 20, stable_at_floor 3
+200 MHz, Q 20     power 398, cf_over_parasitic 392, gain 339, fc_window 182, a_cm_tuned 96, q_window 88,
+                  a_cm_any_vddq 72, t1_positive 41, q_on_grid 30, stable_at_floor 1
+================  ==========================================================================================
+
+At Q 20 the gain rule asks for gm3 of at least 16 gm1 fingers, and the power
+rule (0.8 mW, 20% under the specification) fails at ss_hot on all but one or
+two of the 400. At 200 MHz the Cf that fc allows is too small beside the
+parasitic capacitance (Cf over parasitic at most 2.17 against 2.5 at Q 10).
+None of these is a proof that no size exists beyond the 400 judged. 140 MHz
+at Q 12, the first third target of the size bench, judged 704 of 2322
+candidates in 34 minutes without one that met every corner rule
+(cf_over_parasitic failed on 452), and was stopped.
+
+.. image:: sizing_map.png
 
 A target off the grid
 ---------------------

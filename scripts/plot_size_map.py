@@ -53,11 +53,14 @@ def main(argv=None):
         mine = sorted(p for p in sized if p[1] == q)
         if mine:
             axes.plot([p[0] / 1e6 for p in mine], [p[3] for p in mine], marker="o", label=f"Q {q:g}")
+    highest = max(p[0] for p in points)
     for fc, q, outcome, _, rule in points:
         if outcome != "sized":
+            # labels of the highest fc run leftwards, to stay inside the axes
+            right = fc == highest
             axes.plot([fc / 1e6], [ceiling], marker="x", color="black")
-            axes.annotate(f"Q {q:g}: {rule}", (fc / 1e6, ceiling), textcoords="offset points", xytext=(4, -12 - 10 * q / 5),
-                          fontsize=7)
+            axes.annotate(f"Q {q:g}: {rule}", (fc / 1e6, ceiling), textcoords="offset points",
+                          xytext=(-4 if right else 4, -12 - 10 * q / 5), ha="right" if right else "left", fontsize=7)
     axes.set_xscale("log")
     axes.set_xlabel("target fc, MHz")
     axes.set_ylabel("least laid-out area, um2")
