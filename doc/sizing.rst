@@ -269,9 +269,11 @@ target                  wall      CPU       candidates   held        area
 At 100 MHz and Q 10 the search returned the committed design and law exactly
 (design/gmc_biquad.toml, which a full search of every candidate wrote
 earlier), and at 50 MHz and Q 5 the same design as the map's run below.
-Sizing a target takes 17 to 42 minutes on two cores, not the 5 minutes asked
-for, and stays a listed miss. At 50 MHz the main process spent most of the
-wall time finding floors while the workers waited (wall above CPU). Three changes were measured on
+Sizing a target takes about 17 minutes on two cores, not the 5 minutes asked
+for, and stays a listed miss. The 50 MHz run is not a clean figure: the
+140 MHz search that was meant to be stopped before it kept running on the
+same two cores until after it ended, so its wall time (above its CPU time)
+holds that share. Three changes were measured on
 the way:
 
 =====================================================  ========================================================
