@@ -147,7 +147,7 @@ def _size(args):
             Path(args.report).write_text(json.dumps(report, indent=1) + "\n")
 
     try:
-        screen_target(args.fit, corners, args.fc, args.q, options)
+        screened = screen_target(args.fit, corners, args.fc, args.q, options)
     except SizingError as error:
         finish("refused", message=str(error))
         raise
@@ -158,7 +158,9 @@ def _size(args):
              for length in {*options.core_lengths, *options.control_lengths}]
     check_fit_set(args.fit, corners + hold_fit_corners(), open_kit().name, units)
     try:
-        reach(args.fit, corners, args.fc, args.q, options)
+        # the screen judged the fit's own units; the search's narrower set is judged again
+        if screened != (options, 2.0):
+            reach(args.fit, corners, args.fc, args.q, options)
         area, design, law = search(args.fit, corners, args.fc, args.q, options, jobs=args.jobs, limit=args.candidates)
     except SizingError as error:
         failures = {rule: {"candidates": count, "best": best.value if best else None, "unit": best.unit if best else "",

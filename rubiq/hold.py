@@ -177,6 +177,7 @@ def fc_weight(q):
     """Weight of log fc against 1/Q in the law's fit: the whole fc_hold row weighs as the whole Q room."""
     return q_room(q) / FC_HOLD
 
+
 SLOPE_STEP = 1e-4  # V/C, for the law's sensitivities
 DRIFT_POINTS = 5  # temperatures of the hold range that a law entry is fitted over
 
@@ -259,7 +260,7 @@ AIM_SHARE = (0.85, 1.15)  # of the target Q, for the nominal die over every hold
 
 
 def aim(q):
-    return tuple(round(share * q, 9) for share in AIM_SHARE)
+    return q_band(q, AIM_SHARE)
 
 
 @dataclass

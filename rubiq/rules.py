@@ -13,9 +13,9 @@ FC_REACH = 0.05  # the specification's fc_reach row, as a share of the target
 
 # RULE MARGINS
 
-def q_band(q):
+def q_band(q, shares=Q_SHARE):
     """The Q band of a target, rounded so that Q 10 gives exactly 8 and 12."""
-    return tuple(round(share * q, 9) for share in Q_SHARE)
+    return tuple(round(share * q, 9) for share in shares)
 
 
 def window_margin(value, low, high, inside=MARGIN):

@@ -462,12 +462,13 @@ def candidates(fc, q, options=Options(), ratio=2.0):
     return found
 
 
-def area_floor(base, options):
-    """Least area a candidate can reach: the least GEN count of the search and the least Cf. A candidate whose
-    layout cannot be drawn comes last."""
+def area_floor(base, options, cf=None):
+    """Least area a candidate can reach: the least GEN count of the search and the least Cf, or the Cf given.
+    A candidate whose layout cannot be drawn comes last."""
     gen = max(1, base.fingers["cm1"] + options.gen_span[0])
     try:
-        width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen), options.cf_range[0]))
+        width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen),
+                                              options.cf_range[0] if cf is None else cf))
     except LayoutError:
         return math.inf
     return width * height
@@ -516,13 +517,11 @@ def cf_floor(fits, base, corners, fc, options):
 
 def tight_floor(fits, base, corners, fc, options):
     """Least area of a base with the least GEN count and Cf at its floor."""
-    gen = max(1, base.fingers["cm1"] + options.gen_span[0])
     try:
-        width, height = block_size(replace_cf(with_fingers(base, gen1=gen, gen2=gen),
-                                              cf_floor(fits, base, corners, fc, options)))
+        cf = cf_floor(fits, base, corners, fc, options)
     except LayoutError:
         return math.inf
-    return width * height
+    return area_floor(base, options, cf)
 
 
 def by_floor(cheap, tight):
@@ -680,7 +679,9 @@ def screen_target(fit_dir, corners, fc, q, options=Options()):
     fitted = replace(options, widths=tuple(sorted({wn for wn, _, _ in units})),
                      core_lengths=tuple(sorted({length for _, _, length in units})),
                      control_lengths=tuple(sorted({length for _, _, length in units})))
-    reach(fit_dir, corners, fc, q, fitted, ratio=units[0][1] / units[0][0])
+    ratio = units[0][1] / units[0][0]
+    reach(fit_dir, corners, fc, q, fitted, ratio=ratio)
+    return fitted, ratio
 
 
 def fitted_units(fit_dir, corner):
