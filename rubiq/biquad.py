@@ -1,22 +1,15 @@
 from dataclasses import dataclass, field
 
 from .primitives import InvPair, MimPair
+from .topology import GMC_BIQUAD
 
 PORTS = [("inp", "in"), ("inn", "in"), ("out1p", "out"), ("out1n", "out"), ("out2p", "out"), ("out2n", "out"),
          ("vddc", "inout"), ("vddq", "inout"), ("vss", "inout")]
 
 # role: supply, ina, inb, outa, outb
-PAIRS = {
-    "gm1": ("vddc", "inp", "inn", "out1p", "out1n"),
-    "gm3": ("vddc", "out1p", "out1n", "out2n", "out2p"),  # crossed
-    "gm4": ("vddc", "out2p", "out2n", "out1p", "out1n"),
-    "cm1": ("vddc", "out1p", "out1n", "out1p", "out1n"),
-    "cm2": ("vddc", "out2p", "out2n", "out2p", "out2n"),
-    "gen1": ("vddq", "out1n", "out1p", "out1p", "out1n"),
-    "gen2": ("vddq", "out2n", "out2p", "out2p", "out2n"),
-}
-CORE = ("gm1", "gm3", "gm4")
-CAPS = {"cf1": ("out1p", "out1n"), "cf2": ("out2p", "out2n")}
+PAIRS = {pair.role: (pair.supply, *GMC_BIQUAD.nets_of(pair)) for pair in GMC_BIQUAD.pairs}
+CORE = tuple(pair.role for pair in GMC_BIQUAD.pairs if pair.kind == "signal")
+CAPS = GMC_BIQUAD.cap_nets()
 
 
 @dataclass(frozen=True)
@@ -29,6 +22,7 @@ class Biquad:
     cf: float
     pairs: dict = field(init=False, compare=False)
     cap: MimPair = field(init=False, compare=False)
+    topology = GMC_BIQUAD
 
     def __post_init__(self):
         pairs = {}

@@ -1,7 +1,9 @@
+import math
 from dataclasses import dataclass
 
 from .biquad import PAIRS, Biquad
 from .fit import Fit
+from .topology import GMC_BIQUAD
 
 NODES = {"out1p": 1, "out1n": 1, "out2p": 2, "out2n": 2}
 
@@ -213,111 +215,194 @@ def node_conditions(fit: Fit, design: Biquad, vddc, vddq, fingers=None):
     return result
 
 
-def wiring_matrix(wiring):
+def net_map(topology):
+    """Node index and half sign of each net of a topology's nodes; the inputs have none."""
+    found = {}
+    for index, node in enumerate(topology.nodes):
+        found[topology.nets[node] + "p"] = (index, 1)
+        found[topology.nets[node] + "n"] = (index, -1)
+    return found
+
+
+def wiring_matrix(wiring, topology=GMC_BIQUAD):
     """Half-circuit capacitance of extracted wiring, each cap averaged over the two halves it may not mirror."""
-    c = [[0.0, 0.0], [0.0, 0.0]]
+    nets = net_map(topology)
+    size = len(topology.nodes)
+    c = [[0.0] * size for _ in range(size)]
     for a, b, farad in wiring:
         for this, other in ((a, b), (b, a)):
-            x, sx = _net(this)
-            if x is None:
+            if this not in nets:
                 continue
-            c[x - 1][x - 1] += farad / 2
-            y, sy = _net(other)
-            if y is not None:
-                c[x - 1][y - 1] -= farad / 2 * sx * sy
+            x, sx = nets[this]
+            c[x][x] += farad / 2
+            if other in nets:
+                y, sy = nets[other]
+                c[x][y] -= farad / 2 * sx * sy
     return c
+
+
+# NODE POINT OF ANY TOPOLOGY
+
+@dataclass
+class NodePoint:
+    topology: object
+    levels: list  # node common modes, in the topology's node order
+    g: list  # half-circuit conductance matrix, current leaving node i per volt on node j
+    c: list  # half-circuit capacitance matrix, same sense
+    inputs: dict  # input: (conductance, capacitance) vectors, current leaving each node per volt of half input
+    g_cm: list  # common-mode conductance of each node to ground
+    cm_coupling: list  # common-mode current leaving node i per common-mode volt on node j, j != i
+    currents: dict  # supply current drawn from each supply
+    input_cm: float
+
+    def cm_loop(self):
+        """Common-mode loop matrix: the common mode each node takes from one volt on each other node."""
+        size = len(self.levels)
+        return [[-self.cm_coupling[i][j] / self.g_cm[i] if i != j else 0.0 for j in range(size)] for i in range(size)]
+
+    @property
+    def cm_radius(self):
+        """Spectral radius of the common-mode loop matrix; the node common modes latch where it reaches 1."""
+        import numpy as np
+
+        # a node with no common-mode conductance of its own holds no common mode at all
+        if min(self.g_cm) <= 0:
+            return math.inf
+        return float(max(abs(np.linalg.eigvals(np.array(self.cm_loop())))))
+
+    def voltages(self, frequency, drive):
+        """Half-circuit node phasors at each frequency for input phasors drive (input: phasor), one row a node."""
+        import numpy as np
+
+        omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        g, c = np.array(self.g), np.array(self.c)
+        out = np.zeros((len(self.levels), len(omega)), dtype=complex)
+        for k, w in enumerate(omega):
+            source = np.zeros(len(self.levels), dtype=complex)
+            for name, phasor in drive.items():
+                gv, cv = self.inputs[name]
+                source -= (np.array(gv) + 1j * w * np.array(cv)) * phasor
+            out[:, k] = np.linalg.solve(g + 1j * w * c, source)
+        return out
+
+    def power(self, supplies):
+        return sum(supplies[name] * current for name, current in self.currents.items())
+
+
+def node_point(fit: Fit, design, supplies, fingers=None, input_cm=None, cap_scale=None, wiring=(), gm_scale=None,
+               go_scale=1.0):
+    """Node common modes and the half-circuit G and C matrices of any topology at its DC operating point.
+
+    supplies maps each supply name to its volts, fingers overrides the design's finger counts by their key,
+    and gm_scale scales the gm of single pairs by role.
+    """
+    topology = design.topology
+    fingers = {**design.fingers, **(fingers or {})}
+    size = len(topology.nodes)
+    index = {node: k for k, node in enumerate(topology.nodes)}
+    tables = {pair.role: fit.tables(*unit_of(design, pair.role)) for pair in topology.pairs}
+    driven = [pair for pair in topology.pairs if pair.reads in topology.inputs]
+    first = driven[0]
+    vin = tables[first.role].trip(supplies[first.supply]) if input_cm is None else input_cm
+    if cap_scale is None:
+        cap_scale = fit.cap_scale
+    count = {pair.role: fingers[pair.fingers_key] for pair in topology.pairs}
+    feeds = [[(pair, tables[pair.role], supplies[pair.supply], index.get(pair.reads)) for pair in topology.pairs
+              if pair.drives == node] for node in topology.nodes]
+
+    def node_current(node, levels):
+        total = 0.0
+        for pair, table, vdd, source in feeds[node]:
+            total += count[pair.role] * table.current(vdd, vin if source is None else levels[source], levels[node])
+        return total
+
+    levels = _solve_levels(node_current, size, tables[first.role].trip(supplies[first.supply]), max(supplies.values()))
+
+    g = [[0.0] * size for _ in range(size)]
+    c = [[0.0] * size for _ in range(size)]
+    g_cm = [0.0] * size
+    coupling = [[0.0] * size for _ in range(size)]
+    currents = {name: 0.0 for name in supplies}
+    inputs = {name: ([0.0] * size, [0.0] * size) for name in topology.inputs}
+    for pair in topology.pairs:
+        n, vdd, y = count[pair.role], supplies[pair.supply], index[pair.drives]
+        x = index.get(pair.reads)
+        vin_pair, vout = (vin if x is None else levels[x]), levels[y]
+        small = dict(tables[pair.role].inverter(vdd, vin_pair, vout))
+        small["gm"] *= (gm_scale or {}).get(pair.role, 1.0)
+        small["go"] *= go_scale
+        caps = tables[pair.role].capacitances(vdd, vin_pair, vout)
+        # both halves draw supply current
+        currents[pair.supply] += 2 * n * small["id_p"]
+        g[y][y] += n * small["go"]
+        g_cm[y] += n * small["go"]
+        c[y][y] += n * caps["cdd"]
+        if x is None:
+            gv, cv = inputs[pair.reads]
+            gv[y] += n * small["gm"] * pair.sign
+            cv[y] -= n * caps["cdg"] * pair.sign
+            continue
+        if x == y:
+            g_cm[y] += n * small["gm"]
+        else:
+            coupling[y][x] += n * small["gm"]
+        g[y][x] += n * small["gm"] * pair.sign
+        c[y][x] -= n * caps["cdg"] * pair.sign
+        c[x][x] += n * caps["cgg"]
+        c[x][y] -= n * caps["cgd"] * pair.sign
+
+    # each floating Cf is 2 Cf on the half circuit
+    extra = wiring_matrix(wiring, topology)
+    held = {node for _, node in topology.caps}
+    for i, node in enumerate(topology.nodes):
+        if node in held:
+            c[i][i] += 4 * mim_half(design.cap.side, cap_scale)
+        for j in range(size):
+            c[i][j] += extra[i][j]
+    return NodePoint(topology, levels, g, c, inputs, g_cm, coupling, currents, vin)
 
 
 def biquad_point(fit: Fit, design: Biquad, vddc, vddq, fingers=None, input_cm=None, cap_scale=None, wiring=(),
                  gm_scale=None, go_scale=1.0):
     """Node common modes and the half-circuit G and C matrices of the biquad at its DC operating point."""
-    fingers = {**design.fingers, **(fingers or {})}
-    tables = role_tables(fit, design)
-    supply = {role: (vddc if PAIRS[role][0] == "vddc" else vddq) for role in PAIRS}
-    vin = tables["gm1"].trip(vddc) if input_cm is None else input_cm
-    if cap_scale is None:
-        cap_scale = fit.cap_scale
-
-    def biases(role, v1, v2):
-        _, ina, _, outa, _ = PAIRS[role]
-        level = {None: vin, 1: v1, 2: v2}
-        return level[_net(ina)[0]], level[_net(outa)[0]]
-
-    def node_current(node, v1, v2):
-        total = 0.0
-        for role in PAIRS:
-            if _net(PAIRS[role][3])[0] == node:
-                vin_role, vout = biases(role, v1, v2)
-                total += fingers[role] * tables[role].current(supply[role], vin_role, vout)
-        return total
-
-    v1, v2 = _solve_nodes(node_current, tables["gm1"].trip(vddc), max(vddc, vddq))
-
-    g = [[0.0, 0.0], [0.0, 0.0]]
-    c = [[0.0, 0.0], [0.0, 0.0]]
-    g_cm = [0.0, 0.0]
-    currents = {"vddc": 0.0, "vddq": 0.0}
-    coupling = {}
-    for role in PAIRS:
-        _, ina, _, outa, _ = PAIRS[role]
-        (x, sx), (y, sy) = _net(ina), _net(outa)
-        vin_role, vout = biases(role, v1, v2)
-        n = fingers[role]
-        small = dict(tables[role].inverter(supply[role], vin_role, vout))
-        small["gm"] *= (gm_scale or {}).get(role, 1.0)
-        small["go"] *= go_scale
-        caps = tables[role].capacitances(supply[role], vin_role, vout)
-        # both halves draw supply current
-        currents[PAIRS[role][0]] += 2 * n * small["id_p"]
-        y, sign = y - 1, sx * sy
-        g[y][y] += n * small["go"]
-        g_cm[y] += n * small["go"]
-        c[y][y] += n * caps["cdd"]
-        if x is None:
-            coupling = {"g": n * small["gm"], "c": n * caps["cdg"]}
-            continue
-        if x - 1 == y:
-            g_cm[y] += n * small["gm"]
-        x -= 1
-        g[y][x] += n * small["gm"] * sign
-        c[y][x] -= n * caps["cdg"] * sign
-        c[x][x] += n * caps["cgg"]
-        c[x][y] -= n * caps["cgd"] * sign
-
-    # each floating Cf is 2 Cf on the half circuit
-    extra = wiring_matrix(wiring)
-    for i in (0, 1):
-        c[i][i] += 4 * mim_half(design.cap.side, cap_scale)
-        for j in (0, 1):
-            c[i][j] += extra[i][j]
-    return BiquadPoint(v1, v2, g, c, vin, coupling["g"], coupling["c"], tuple(g_cm), currents)
+    point = node_point(fit, design, {"vddc": vddc, "vddq": vddq}, fingers, input_cm, cap_scale, wiring, gm_scale,
+                       go_scale)
+    gv, cv = point.inputs["in"]
+    return BiquadPoint(point.levels[0], point.levels[1], point.g, point.c, point.input_cm, gv[0], -cv[0],
+                       tuple(point.g_cm), point.currents)
 
 
-def _solve_nodes(node_current, guess, top):
-    """Both node common modes: Newton from the trip point, with nested bisection where Newton stalls."""
-    v1 = v2 = guess
+def _solve_levels(node_current, size, guess, top):
+    """Every node common mode: Newton from the trip point, with nested bisection on two nodes where Newton stalls."""
+    import numpy as np
+
+    levels = [guess] * size
     step = 1e-4
     for _ in range(30):
-        f1, f2 = node_current(1, v1, v2), node_current(2, v1, v2)
-        if abs(f1) < 1e-13 and abs(f2) < 1e-13:
-            return v1, v2
-        a = (node_current(1, v1 + step, v2) - f1) / step
-        b = (node_current(1, v1, v2 + step) - f1) / step
-        c = (node_current(2, v1 + step, v2) - f2) / step
-        d = (node_current(2, v1, v2 + step) - f2) / step
-        det = a * d - b * c
-        if det == 0:
+        f = [node_current(k, levels) for k in range(size)]
+        if all(abs(value) < 1e-13 for value in f):
+            return levels
+        jacobian = np.zeros((size, size))
+        for j in range(size):
+            moved = list(levels)
+            moved[j] += step
+            for k in range(size):
+                jacobian[k, j] = (node_current(k, moved) - f[k]) / step
+        try:
+            delta = np.linalg.solve(jacobian, f)
+        except np.linalg.LinAlgError:
             break
-        dv1, dv2 = (d * f1 - b * f2) / det, (a * f2 - c * f1) / det
-        v1, v2 = v1 - max(-0.05, min(0.05, dv1)), v2 - max(-0.05, min(0.05, dv2))
-        if abs(dv1) < 1e-9 and abs(dv2) < 1e-9:
-            return v1, v2
+        levels = [v - max(-0.05, min(0.05, float(d))) for v, d in zip(levels, delta)]
+        if all(abs(d) < 1e-9 for d in delta):
+            return levels
+    if size != 2:
+        raise ModelError(f"no operating point of the {size} node common modes within 30 Newton steps")
 
     def node2(x):
-        return _bisect(lambda y: node_current(2, x, y), 0.0, top)
+        return _bisect(lambda y: node_current(1, [x, y]), 0.0, top)
 
-    v1 = _bisect(lambda x: node_current(1, x, node2(x)), 0.0, top)
-    return v1, node2(v1)
+    v1 = _bisect(lambda x: node_current(0, [x, node2(x)]), 0.0, top)
+    return [v1, node2(v1)]
 
 
 def biquad_boundary(fit: Fit, design: Biquad, vddc, vddq, low=0.0, limit=1000.0, cap_scale=None, wiring=()):
@@ -337,3 +422,27 @@ def biquad_boundary(fit: Fit, design: Biquad, vddc, vddq, low=0.0, limit=1000.0,
             raise ModelError(f"the biquad stays damped up to {limit:g} node-1 GEN fingers")
         high = min(2 * high, limit)
     return _bisect(damping, low, high, steps=40)
+
+
+def ideal_point(topology, gm, node_c):
+    """A topology with ideal transconductors: gm by finger key in siemens, no output conductance, no device
+    capacitance, node_c farad on every half node, and no supply current."""
+    size = len(topology.nodes)
+    index = {node: k for k, node in enumerate(topology.nodes)}
+    g = [[0.0] * size for _ in range(size)]
+    c = [[node_c if i == j else 0.0 for j in range(size)] for i in range(size)]
+    g_cm = [0.0] * size
+    coupling = [[0.0] * size for _ in range(size)]
+    inputs = {name: ([0.0] * size, [0.0] * size) for name in topology.inputs}
+    for pair in topology.pairs:
+        value, y = gm[pair.fingers_key], index[pair.drives]
+        x = index.get(pair.reads)
+        if x is None:
+            inputs[pair.reads][0][y] += value * pair.sign
+            continue
+        g[y][x] += value * pair.sign
+        if x == y:
+            g_cm[y] += value
+        else:
+            coupling[y][x] += value
+    return NodePoint(topology, [0.0] * size, g, c, inputs, g_cm, coupling, {}, 0.0)
