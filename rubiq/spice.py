@@ -90,23 +90,43 @@ def read_columns(path, columns):
 
 def biquad_netlist(design, name="gmc_biquad", fingers=None):
     """The biquad as xschem netlists it, with optional finger counts swapped in for some roles."""
-    from .biquad import CAPS, PAIRS
+    return topology_netlist(design, name, fingers)
 
+
+def topology_netlist(design, name, fingers=None):
+    """A block of any topology as xschem netlists the biquad: one cell a pair role and one for every capacitor,
+    with optional finger counts swapped in by finger key."""
+    topology = design.topology
     fingers = {**design.fingers, **(fingers or {})}
     blocks = []
     cells = {}
-    for role in PAIRS:
-        pair = InvPair(fingers[role], design.wn, design.wp, design.pairs[role].length)
-        cell = f"{name}_{role}"
-        cells[role] = cell
-        blocks.append(pair_subckt(cell, pair))
+    for pair in topology.pairs:
+        unit = design.pairs[pair.role]
+        cell = f"{name}_{pair.role}"
+        cells[pair.role] = cell
+        blocks.append(pair_subckt(cell, InvPair(fingers[pair.fingers_key], unit.wn, unit.wp, unit.length)))
     side = um(design.cap.side)
     blocks.append("\n".join([f".subckt {name}_cf a b", f"XC1 a b cap_cmim w={side} l={side} m=1",
                              f"XC2 b a cap_cmim w={side} l={side} m=1", ".ends"]))
-    top = [f".subckt {name} inp inn out1p out1n out2p out2n vddc vddq vss"]
-    for role, (supply, ina, inb, outa, outb) in PAIRS.items():
-        top.append(f"x{role} {ina} {inb} {outa} {outb} {supply} vss {cells[role]}")
-    for role, (a, b) in CAPS.items():
-        top.append(f"x{role} {a} {b} {name}_cf")
-    top.append(".ends")
+    ports = [topology.nets[base] + half for base in (*topology.inputs, *topology.nodes) for half in "pn"]
+    top = [f".subckt {name} {' '.join(ports)} vddc vddq vss", *topology_instances(design, name), ".ends"]
     return "\n".join(blocks + ["\n".join(top)]) + "\n"
+
+
+def topology_instances(design, name, prefix="", reads=None):
+    """Instance lines of a block's pairs and capacitors, every net named with prefix; reads gives some roles
+    another input net base, to break a loop."""
+    topology = design.topology
+    lines = []
+    for pair in topology.pairs:
+        ina, inb, outa, outb = topology.nets_of(pair)
+        if pair.role in (reads or {}):
+            base = topology.nets[pair.reads]
+            ina, inb = (reads[pair.role] + ina[len(base):], reads[pair.role] + inb[len(base):])
+        else:
+            ina, inb = prefix + ina, prefix + inb
+        lines.append(f"x{prefix}{pair.role} {ina} {inb} {prefix}{outa} {prefix}{outb} {pair.supply} vss "
+                     f"{name}_{pair.role}")
+    for cap, (a, b) in topology.cap_nets().items():
+        lines.append(f"x{prefix}{cap} {prefix}{a} {prefix}{b} {name}_cf")
+    return lines
