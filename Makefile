@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all venv fit predict check hold fit-size size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
+.PHONY: all venv fit predict check hold fit-size fit-cbpf3 size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
 
 all: fit schematic layout netlist predict
 
@@ -38,6 +38,14 @@ JOBS ?= 2
 FIT_SIZE = build/rubiq/fit_size
 fit-size: venv
 	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out $(FIT_SIZE) --work $(FIT_SIZE)/work --jobs $(JOBS)
+
+# cbpf3 fit, outside CI: its locked and skewed corners and hold grid for two unit widths at the long lengths of
+# its pairs, with no design file
+FIT_CBPF3 = build/rubiq/fit_cbpf3
+CBPF3_UNITS = $(foreach length,2 3 4,0.3/0.6/$(length) 0.5/1.0/$(length))
+fit-cbpf3: venv
+	$(RUBIQ) fit --limits signoff/cbpf3.limits.toml --units $(CBPF3_UNITS) --out $(FIT_CBPF3) --work $(FIT_CBPF3)/work \
+		--jobs $(JOBS)
 
 size: fit-size
 	$(RUBIQ) size --fit $(FIT_SIZE) --jobs $(JOBS)

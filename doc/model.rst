@@ -27,6 +27,16 @@ build/rubiq/fit/CORNER.json. ``--widths`` and ``--lengths`` add units for the
 search, where each NMOS width keeps the design's PMOS ratio. The tables of a
 unit are keyed by its NMOS width, PMOS width and length.
 
+``--limits`` takes the corners of another limits file, that is its locked
+corners, sf and fs, and its hold grid. The crossing corners of
+signoff/crossings.toml belong to the biquad's limits file alone, so they are
+not added for any other. ``--units`` names the unit fingers directly as
+wn/wp/length in um (``--units 0.3/0.6/2 0.3/0.6/3``), and then no design file
+is read. ``make fit-cbpf3`` fits the corners of signoff/cbpf3.limits.toml for
+the 0.3/0.6 and 0.5/1.0 um fingers at 2, 3 and 4 um into build/rubiq/fit_cbpf3.
+Its 41 corners (38 distinct fits) took 1317 s on two workers held to two
+cores (``taskset -c 4,5 make fit-cbpf3 JOBS=2``), about 65 s a fit.
+
 ======================  ==================================================================
 table                   contents
 ======================  ==================================================================
@@ -75,6 +85,40 @@ took 17 min on three, on a machine shared with other runs. Not fitted yet: the
 resistance corners (the block has no resistor, but the extracted wiring
 resistance is not in the model), flicker noise, the skewed and crossing
 corners between temperatures, and units other than those asked for.
+
+Phase lag at long channels
+--------------------------
+
+At long channels the transadmittance of an inverter lags its input. The trip
+table holds this lag in quasi-static form, as cdg at 10 MHz, and the C matrix
+of the model carries it as a transcapacitance. ``Fit.transadmittance`` gives
+gm_inv - j 2 pi f cdg of one finger at its trip point, interpolated over VDD
+as ``Fit.at_trip`` does, and ``Fit.phase_lag`` its lag in radians, positive
+for a lag. Both refuse a VDD outside the trip table, a frequency that is not a
+positive number and a trip table without its vdd, gm_inv or cdg column.
+
+tests/test_fit_phase.py builds the device and trip tables of the 0.3/0.6 um
+finger at tt and compares the lag with an ngspice AC run of one eight-finger
+inverter. The run finds the trip point with the output tied to the input,
+then holds the output there and drives the input at 2 MHz. The tolerance is
+2%.
+
+========  =========  ===============  ==============  =========
+length    VDD        trip point (V)   ngspice (rad)   fit (rad)
+========  =========  ===============  ==============  =========
+2 um      1.05 V     0.4347           0.00391         0.00391
+4 um      1.05 V     0.4263           0.01474         0.01474
+10 um     1.05 V     0.4168           0.08798         0.08798
+4 um      0.9125 V   0.3658           0.01937         0.01936
+========  =========  ===============  ==============  =========
+
+Note that the kit's PSP cards run quasi-static unless an instance sets
+rfmode = 1 (swnqs = rfmode * 5), and no deck of the project sets it. The
+agreement above therefore says that cdg at 10 MHz holds at 2 MHz for the
+quasi-static model, not that the model covers non-quasi-static lag. With
+rfmode = 1 on both devices the same inverter lags 0.0076 rad at 2 um and
+0.174 rad at 10 um, about twice as much, although rfmode also changes other
+parasitics of the cards.
 
 Stability of one transconductor
 -------------------------------

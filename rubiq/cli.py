@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .corners import CornerError, find_corner, fit_corners
+from .corners import LIMITS, CornerError, find_corner, fit_corners
 from .design import DesignError, load_biquad, load_primitives, read_target, writable
 from .fit import FitError
 from .model import ModelError
@@ -61,20 +61,28 @@ def _fit(args):
         bad = [v for v in values or () if not v > 0]
         if bad:
             raise DesignError(f"{option} {bad[0]:g} is not a positive size")
-    design = load_biquad(args.design)
-    lengths = {design.length_core, design.length_control} | set(args.lengths or ())
-    ratio = design.wp / design.wn
-    widths = {design.wn} | set(args.widths or ())
-    # the PMOS finger keeps the design's ratio to the NMOS finger
-    units = sorted({(p.wn, p.wp, p.length) for p in (InvPair(1, wn, round(ratio * wn, 3), length)
-                                                    for wn in widths for length in lengths)})
+    if args.units is not None:
+        if args.lengths or args.widths:
+            raise DesignError("--lengths and --widths add to the design's units and cannot go with --units")
+        units = sorted(set(_units(args.units)))
+    else:
+        design = load_biquad(args.design)
+        lengths = {design.length_core, design.length_control} | set(args.lengths or ())
+        ratio = design.wp / design.wn
+        widths = {design.wn} | set(args.widths or ())
+        # the PMOS finger keeps the design's ratio to the NMOS finger
+        units = sorted({(p.wn, p.wp, p.length) for p in (InvPair(1, wn, round(ratio * wn, 3), length)
+                                                        for wn in widths for length in lengths)})
     from .hold import hold_fit_corners
 
     # the hold fits take each locked process and cap setting at temperatures between the corners
+    limits = args.limits
     if args.hold_only:
-        corners = hold_fit_corners()
+        corners = hold_fit_corners(limits)
+    elif args.corners:
+        corners = [find_corner(name, limits) for name in args.corners]
     else:
-        corners = [find_corner(name) for name in args.corners] if args.corners else fit_corners() + hold_fit_corners()
+        corners = fit_corners(limits) + hold_fit_corners(limits)
     from .fit import cached, fit_inputs, read_manifest, write_manifest
 
     for folder in (args.out, args.work):
@@ -95,6 +103,25 @@ def _fit(args):
         inputs["corners"] = {**earlier["corners"], **inputs["corners"]}
     write_manifest(args.out, inputs)
     print(f"fit of {len(corners)} corners took {time.monotonic() - start:.1f} s on {args.jobs} workers")
+
+
+def _units(entries):
+    """Unit fingers given as wn/wp/length in um."""
+    units = []
+    for entry in entries:
+        parts = entry.split("/")
+        try:
+            if len(parts) != 3:
+                raise ValueError
+            wn, wp, length = (float(part) for part in parts)
+            pair = InvPair(1, wn, wp, length)
+        except ValueError as error:
+            reason = f" ({error})" if isinstance(error, SizeError) else ""
+            raise DesignError(f"--units {entry!r} is not a unit of wn/wp/length in um{reason}") from None
+        units.append((pair.wn, pair.wp, pair.length))
+    if not units:
+        raise DesignError("--units names no unit")
+    return units
 
 
 def _write_design(path, design, fc, q, area):
@@ -427,6 +454,9 @@ def main(argv=None):
     command.add_argument("--lengths", type=float, nargs="*", help="more unit lengths to fit, in um")
     command.add_argument("--widths", type=float, nargs="*", help="more NMOS finger widths to fit, in um")
     command.add_argument("--hold-only", action="store_true", help="only the fits between the corners that the hold needs")
+    command.add_argument("--limits", default=str(LIMITS), help="limits file whose corners and hold grid are fitted")
+    command.add_argument("--units", nargs="*", metavar="WN/WP/L",
+                         help="unit fingers in um, fitted instead of the design's (e.g. 0.3/0.6/2)")
     command.add_argument("--samples", type=int, default=30)
     command.add_argument("--jobs", type=int, default=2)
     command.set_defaults(run=_fit)

@@ -95,7 +95,10 @@ def locked_corners(limits=LIMITS):
 
 
 def crossing_corners(limits=LIMITS):
-    """Corners of the crossing runs outside CI, from crossings.toml beside the limits file."""
+    """Corners of the crossing runs outside CI, from crossings.toml beside the limits file. Only the biquad's
+    limits file has crossings, so another file (cbpf3's) gets none from the crossings.toml beside it."""
+    if Path(limits).name != LIMITS.name:
+        return []
     path = Path(limits).with_name("crossings.toml")
     try:
         table = read_toml(path)

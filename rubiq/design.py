@@ -19,7 +19,9 @@ def read_toml(path):
             return tomllib.load(handle)
     except FileNotFoundError:
         raise DesignError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
 

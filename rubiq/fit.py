@@ -1,5 +1,6 @@
 import json
 import math
+import numbers
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -595,6 +596,10 @@ def load_fit(path, corner=None):
     return Fit(data, path)
 
 
+def _number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def _same_temp(a, b):
     try:
         return abs(float(a) - float(b)) < 1e-6
@@ -629,3 +634,29 @@ class Fit:
     def at_trip(self, wn, wp, length, vdd):
         entry = self.trip_table(wn, wp, length)
         return {name: float(np.interp(vdd, entry["vdd"], entry[name])) for name in entry if name != "vdd"}
+
+    def transadmittance(self, wn, wp, length, vdd, frequency):
+        """Output current of one finger at its trip point per volt of input, inverted as the model signs it:
+        gm_inv - j omega cdg, with cdg taken from the trip table at CAP_FREQUENCY."""
+        entry = self.trip_table(wn, wp, length)
+        where = f"{self.path}: trip table of {unit_key(wn, wp, length)}"
+        lacking = [name for name in ("vdd", "gm_inv", "cdg") if name not in entry]
+        if lacking:
+            raise FitError(f"{where} lacks {', '.join(lacking)}")
+        try:
+            supplies, gm, cdg = (np.asarray(entry[name], dtype=float) for name in ("vdd", "gm_inv", "cdg"))
+        except (TypeError, ValueError):
+            raise FitError(f"{where} holds a column that is not a list of numbers") from None
+        if supplies.ndim != 1 or len(supplies) < 2 or gm.shape != supplies.shape or cdg.shape != supplies.shape:
+            raise FitError(f"{where} has columns of unequal or too short length")
+        if not (_number(frequency) and frequency > 0):
+            raise FitError(f"frequency {frequency!r} Hz is not a positive number")
+        if not (_number(vdd) and supplies[0] <= vdd <= supplies[-1]):
+            raise FitError(f"{where}: VDD {vdd!r} V lies outside {supplies[0]:g} to {supplies[-1]:g} V")
+        omega = 2 * math.pi * frequency
+        return complex(float(np.interp(vdd, supplies, gm)), -omega * float(np.interp(vdd, supplies, cdg)))
+
+    def phase_lag(self, wn, wp, length, vdd, frequency):
+        """Lag of the transadmittance behind its low-frequency value, in radians."""
+        value = self.transadmittance(wn, wp, length, vdd, frequency)
+        return -math.atan2(value.imag, value.real)

@@ -1,0 +1,3 @@
+# corners at 27 °C
+[[corner]]
+name = "tt"
