@@ -5,9 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all venv fit predict check hold fit-size fit-cbpf3 size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
+.PHONY: all venv fit predict fit-cbpf3 predict-cbpf3 check hold fit-size fit-cbpf3-size size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
 
-all: fit schematic layout netlist predict
+all: fit schematic layout netlist predict predict-cbpf3
 
 # the project's venv with the package and its test and plot extras, made on first use; it sees the system
 # site-packages, so the machine's klayout module is used where it is present
@@ -25,6 +25,15 @@ fit: venv
 predict: fit
 	$(RUBIQ) predict
 
+# cbpf3 at its locked corners and sf, fs, for the units of its design file
+CBPF3_CORNERS = tt ss_cold ff_hot ss_hot sf fs
+fit-cbpf3: venv
+	$(RUBIQ) fit $(CBPF3_CORNERS) --design design/cbpf3.toml --limits signoff/cbpf3.limits.toml \
+		--out build/rubiq/fit_cbpf3 --work build/rubiq/fit_cbpf3/work --jobs 2
+
+predict-cbpf3: fit-cbpf3
+	$(RUBIQ) predict --design design/cbpf3.toml
+
 check: predict
 	$(RUBIQ) check design/gmc_biquad.toml
 
@@ -39,13 +48,13 @@ FIT_SIZE = build/rubiq/fit_size
 fit-size: venv
 	$(RUBIQ) fit --widths 0.3 0.4 0.5 --lengths 0.13 0.18 0.25 --out $(FIT_SIZE) --work $(FIT_SIZE)/work --jobs $(JOBS)
 
-# cbpf3 fit, outside CI: its locked and skewed corners and hold grid for two unit widths at the long lengths of
-# its pairs, with no design file
-FIT_CBPF3 = build/rubiq/fit_cbpf3
-CBPF3_UNITS = $(foreach length,2 3 4,0.3/0.6/$(length) 0.5/1.0/$(length))
-fit-cbpf3: venv
-	$(RUBIQ) fit --limits signoff/cbpf3.limits.toml --units $(CBPF3_UNITS) --out $(FIT_CBPF3) --work $(FIT_CBPF3)/work \
-		--jobs $(JOBS)
+# cbpf3 sizing fit, outside CI: its locked and skewed corners and hold grid for two unit widths at the long
+# lengths of its pairs, with no design file
+FIT_CBPF3_SIZE = build/rubiq/fit_cbpf3_size
+CBPF3_UNITS = $(foreach length,2 3 4,0.3/0.6/$(length) 0.5/1.0/$(length)) 0.3/0.6/6 0.3/0.6/8
+fit-cbpf3-size: venv
+	$(RUBIQ) fit --limits signoff/cbpf3.limits.toml --units $(CBPF3_UNITS) --out $(FIT_CBPF3_SIZE) \
+		--work $(FIT_CBPF3_SIZE)/work --jobs $(JOBS)
 
 size: fit-size
 	$(RUBIQ) size --fit $(FIT_SIZE) --jobs $(JOBS)

@@ -380,3 +380,29 @@ def rules(p: Cbpf3Prediction, corner, fc, bw):
              "dB"),
     ]
     return found
+
+
+# REPORT
+
+def prediction_json(design, predictions, checked, fc, bw):
+    """The prediction of every corner with its rules, the sizes it was made for and the target."""
+    from dataclasses import asdict
+
+    def clean(value):
+        if isinstance(value, float):
+            return value if math.isfinite(value) else None
+        if isinstance(value, list):
+            return [clean(v) for v in value]
+        return value
+
+    return {
+        "kind": "rubiq-cbpf3-prediction",
+        "target": {"fc": fc, "bw": bw},
+        "design": {"fingers": design.fingers, "wn": design.wn, "wp": design.wp,
+                   "length_signal": design.length_signal, "length_control": design.length_control, "cf": design.cf},
+        "corners": {name: {**{key: clean(value) for key, value in asdict(p).items()},
+                           "irr_worst_db": clean(p.irr_worst_db),
+                           "rules": [{**asdict(r), "value": clean(r.value), "margin": clean(r.margin), "passed": r.passed}
+                                     for r in checked.get(name, [])]}
+                    for name, p in predictions.items()},
+    }

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .corners import LIMITS, CornerError, find_corner, fit_corners
-from .design import DesignError, load_biquad, load_primitives, read_target, writable
+from .design import DesignError, load_biquad, load_primitives, read_target, read_toml, writable
 from .fit import FitError
 from .model import ModelError
 from .hold import HoldError
@@ -65,6 +65,12 @@ def _fit(args):
         if args.lengths or args.widths:
             raise DesignError("--lengths and --widths add to the design's units and cannot go with --units")
         units = sorted(set(_units(args.units)))
+    elif "cbpf3" in read_toml(args.design):
+        from .cbpf3 import load_cbpf3
+
+        if args.lengths or args.widths:
+            raise DesignError("--lengths and --widths widen the biquad's units; give cbpf3 units with --units")
+        units = load_cbpf3(args.design).units()
     else:
         design = load_biquad(args.design)
         lengths = {design.length_core, design.length_control} | set(args.lengths or ())
@@ -246,6 +252,10 @@ def _predict(args):
     from .rules import unreached
     from .sizing import predict, prediction_json
 
+    if "cbpf3" in read_toml(args.design):
+        return _predict_cbpf3(args)
+    args.out = args.out or "build/rubiq/prediction.json"
+    args.fit = args.fit or "build/rubiq/fit"
     fc, q = _target(args, args.design)
     writable(args.out)
     design = load_biquad(args.design)
@@ -276,6 +286,43 @@ def _predict(args):
             if p.noise_pairs_uvrms:
                 print(f"{name:12} " + " ".join(f"{p.noise_pairs_uvrms[role]:6.1f}" for role in roles))
         print("uV at the input over the -3 dB band; the shares add in squares to the noise column")
+    print(args.out)
+
+
+def _predict_cbpf3(args):
+    import json
+
+    from .cbpf3 import DRAWS, cbpf3_corners, load_cbpf3, predict, prediction_json, read_cbpf3_target, rules
+
+    if args.q is not None:
+        raise DesignError("--q names a biquad target; cbpf3 has a bandwidth in its design file")
+    args.out = args.out or "build/rubiq/cbpf3_prediction.json"
+    args.fit = args.fit or "build/rubiq/fit_cbpf3"
+    fc, bw = read_cbpf3_target(args.design)
+    if args.fc is not None and abs(args.fc - fc) > 1e-9 * fc:
+        raise DesignError(f"--fc {args.fc:g} differs from the target {fc:g} of {args.design}")
+    writable(args.out)
+    design = load_cbpf3(args.design)
+    corners = cbpf3_corners()
+    predictions = predict(design, corners, args.fit, fc, bw)
+    checked = {c.name: rules(predictions[c.name], c, fc, bw) for c in corners if predictions[c.name].reached}
+    Path(args.out).write_text(json.dumps(prediction_json(design, predictions, checked, fc, bw), indent=1))
+    print(f"{'corner':8} {'VDDC':>6} {'code':>4} {'VDDQ':>6} {'code':>4} {'fc MHz':>7} {'BW MHz':>7} {'flat dB':>7} "
+          f"{'gain dB':>7} {'image dB':>8} {'mW':>6} {'radius':>6} {'worst':>6} {'share':>5} {'IRR dB':>6}")
+    for name, p in predictions.items():
+        if not p.reached:
+            print(f"{name:8} not reached: {p.note}")
+            continue
+        print(f"{name:8} {p.vddc:6.3f} {p.vddc_code:4d} {p.vddq:6.3f} {p.vddq_code:4d} {p.fc / 1e6:7.3f} "
+              f"{p.bw / 1e6:7.3f} {p.flatness_db:7.2f} {p.gain_db:7.2f} {p.image_db:8.1f} {p.power_mw:6.3f} "
+              f"{p.cm_radius:6.3f} {p.cm_radius_worst:6.3f} {p.cap_share:5.2f} {p.irr_worst_db:6.1f}")
+    print(f"radius: common-mode loop at the tuned supplies, worst: over VDDQ from 0 V; share: device over MIM "
+          f"capacitance of the worst half node; IRR: worst of {DRAWS} Pelgrom draws at fc")
+    failed = [(name, r) for name, found in checked.items() for r in found if not r.passed]
+    for name, r in failed:
+        print(f"FAIL {name:8} {r.rule:20} {r.value:10.4g} {r.unit:3} margin {r.margin:+.4g}  ({r.limit})")
+    print(f"{len(failed)} sizing rules failed at the reached corners, "
+          f"{sum(not p.reached for p in predictions.values())} corners not reached")
     print(args.out)
 
 
@@ -482,10 +529,11 @@ def main(argv=None):
             command.add_argument("design", nargs="?", default="design/gmc_biquad.toml")
         else:
             command.add_argument("--design", default="design/gmc_biquad.toml")
-            command.add_argument("--out", default="build/rubiq/prediction.json")
+            command.add_argument("--out", help="build/rubiq/prediction.json, or cbpf3_prediction.json for cbpf3")
         command.add_argument("--fc", type=float, help="the design's target, which it must equal")
         command.add_argument("--q", type=float, help="the design's target, which it must equal")
-        command.add_argument("--fit", default="build/rubiq/fit")
+        command.add_argument("--fit", default=None if name == "predict" else "build/rubiq/fit",
+                             help="build/rubiq/fit, or build/rubiq/fit_cbpf3 for cbpf3")
         command.set_defaults(run=run)
 
     command = commands.add_parser("gen1-limit", help="node-1 GEN width at the stability boundary with VDDQ at the floor")
