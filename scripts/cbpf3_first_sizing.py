@@ -1,7 +1,3 @@
-"""Predict a short list of cbpf3 candidates at the four locked corners, one line a corner and candidate.
-
-    python scripts/cbpf3_first_sizing.py --fit build/rubiq/fit_cbpf3_size --jobs 4
-"""
 import argparse
 from multiprocessing import Pool
 from pathlib import Path
