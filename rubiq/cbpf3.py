@@ -9,7 +9,7 @@ from .design import DesignError, read_toml
 from .fit import FitError, load_fit
 from .model import ModelError, mim_half, node_point
 from .primitives import InvPair, MimPair, SizeError
-from .quadrature import FLAT_SPAN, QuadratureError, figures as quadrature_figures, ideal_prototype, irr_db, \
+from .quadrature import FLAT_SPAN, GIN_RATIO, QuadratureError, figures as quadrature_figures, ideal_prototype, irr_db, \
     quadrature_sweep, shift_frequency
 from .topology import CBPF3
 
@@ -32,6 +32,7 @@ DRAWS = 30
 SEED = 1
 SWEEP_STEP = 0.1  # V, VDDQ from 0 V for the common-mode loop
 EDGE_SHARE = 0.5  # shape taken at fc -+ this share of the bandwidth
+TUNE_ROUNDS = 8
 
 
 class Cbpf3Error(ValueError):
@@ -157,9 +158,11 @@ def tune(fit, design, corner, fc, bw, wiring=()):
     and the best of their neighbours on fc and shape together.
 
     The shape crosses its target more than once where a node's damping changes sign, so VDDQ is scanned on a
-    10 mV step and the crossing with the least flatness is refined.
+    10 mV step and the crossing whose gain at fc lies nearest the prototype's is refined. An over-damped crossing
+    can be the flatter one, and it loses gin / (2 g0) of gain.
     """
     target = shape_target(fc, bw)
+    gain_aim = 20 * math.log10(GIN_RATIO / 2)
     low, high = corner.vknob_min, corner.vdd
 
     def point(vc, vq):
@@ -171,9 +174,9 @@ def tune(fit, design, corner, fc, bw, wiring=()):
         except (QuadratureError, ModelError):
             return math.nan
 
-    def flatness(vc, vq):
+    def gain_error(vc, vq):
         try:
-            return figures(point(vc, vq), fc, bw).flatness_db
+            return abs(figures(point(vc, vq), fc, bw).gain_db - gain_aim)
         except (QuadratureError, ModelError):
             return math.inf
 
@@ -187,13 +190,13 @@ def tune(fit, design, corner, fc, bw, wiring=()):
         return abs(p.g[i2][q2]) / (2 * math.pi * p.c[i2][i2]) - aim
 
     aim, vq = shift_frequency(fc, bw), (low + high) / 2
-    vc = None
-    for _ in range(4):
+    vc, scan_low, scan_high = None, low, high
+    for _ in range(TUNE_ROUNDS):
         vc = _bisect(lambda v: shift(v, vq, aim), low, high)
         if vc is None:
             return Tuned(low, vq, 0, corner.code(vq), False,
                          _edge_note("VDDC", "the shift g2/C", lambda v: shift(v, vq, aim), low, high, aim))
-        scan = [float(v) for v in np.arange(low, high + 1e-9, 0.01)]
+        scan = [float(v) for v in np.arange(scan_low, scan_high + 1e-9, 0.01)]
         errors = [shape(vc, v) for v in scan]
         crossings = [(a, b) for a, b, ea, eb in zip(scan, scan[1:], errors, errors[1:]) if ea * eb <= 0]
         if not crossings:
@@ -205,12 +208,16 @@ def tune(fit, design, corner, fc, bw, wiring=()):
         for a, b in crossings:
             sense = 1.0 if shape(vc, b) >= shape(vc, a) else -1.0
             volts = _bisect(lambda v: sense * shape(vc, v), a, b)
-            refined.append((flatness(vc, volts), volts))
+            refined.append((gain_error(vc, volts), volts))
         vq = min(refined)[1]
+        # later rounds keep to the crossing that the whole window's scan chose
+        scan_low, scan_high = max(low, vq - 0.05), min(high, vq + 0.05)
         # the band's centre sits a nearly fixed share under the shift, so the shift is aimed again from it
         measured = centre(vc, vq) + fc
         if not math.isfinite(measured):
             return Tuned(vc, vq, corner.code(vc), corner.code(vq), False, "no -3 dB band at the tuned shape")
+        if abs(measured - fc) < 1e-3 * fc:
+            break
         aim *= fc / measured
 
     best = None
