@@ -25,8 +25,9 @@ that the same work asked for. R42 comes from the same review's reading of the
 power-up order and from the supply order study that it asked for. R43 and
 R44 come from sizing targets other than 100 MHz and Q 10, and R45 from the
 third review's probe of the datasheet's inputs.
-The numbers R18 to R22 belong to the plan's review of the complex bandpass,
-and their rows come with that work.
+R18 to R22 come from the plan's review of the complex bandpass, and R46 from
+building its model on the biquad's engine. The first cbpf3 benches are not
+built yet, so most of their rows name runs that the next work adds.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +261,92 @@ and their rows come with that work.
      - power row at ss_hot (0.698 mW in ``signoff run``) and the power rule of
        ``rubiq check`` at every fitted corner (doc/sizing.rst, which lists the
        power of each lever).
+   * - R18
+     - VDDQ does not tune the bandwidth. Taking the end damping from 0.6 to
+       1.4 times its Butterworth value moves the bandwidth by only +9% to
+       -16% but the centre gain by +4.4 to -2.9 dB. On a rough schematic
+       VDDQ from 1.14 to 1.20 V kept the bandwidth at 1.21 to 1.28 MHz while
+       the gain went from -0.9 to +12.9 dB, so a search on the bandwidth runs
+       to the window edge. With gin = 2 g0 the gain sits on the 0 dB floor.
+     - major
+     - The bandwidth is set by sizing. g1 and g2 share the unit finger and
+       length, so BW/fc is a ratio of finger counts that follows VDDC. VDDQ
+       is tuned on the shape, the mean gain at fc +- BW/2 against the gain
+       at fc, to the ideal prototype's -3.20 dB. gin is 2.8 g0, for about
+       +3 dB (doc/cbpf3.rst).
+     - bandwidth, flatness and gain rules of ``rubiq predict`` for cbpf3,
+       which fail in the first sizing (flatness at every corner, bandwidth at
+       ff_hot and ss_hot, gain -11.1 dB at ss_cold, doc/cbpf3.rst). Not built
+       yet: the tune bench rows bandwidth, flatness and gain at every corner,
+       and a test of the shape search on a stand-in.
+   * - R19
+     - The common-mode loop left out the g1 couplings. Its spectral radius is
+       (g2 + sqrt(2) g1)/G_cm, so a radius of 0.5 needs G_cm of at least
+       2 (g2 + g0), about 63 uS a half node and about 1.2 mS of inverter gm
+       in all, not 0.5 mS. A rough schematic drew 0.10 mW at tt and 0.195 mW
+       at ss_hot with wcs caps. A matching area of 20 to 40 um2 a device,
+       from the inverter's gm/I, adds 1.3 to 3.2 pF of gate capacitance to
+       each 2 pF node and would take ss_hot to 0.31 to 0.49 mW, over the
+       0.25 mW limit.
+     - major
+     - The rule is on the full loop matrix, radius at most 0.5 at the tuned
+       point and under 1 for every VDDQ down to 0 V. The mismatch of each
+       pair comes from the fit's measured gm sigma of a finger and the
+       averaging of its two halves, which carries the device gm/ID. A rule
+       holds the device capacitance of every half node to 0.5 of its MIM
+       capacitance, and power is predicted with the C and G that result.
+     - cm_radius_tuned and cm_radius_any_vddq rules of ``rubiq predict``;
+       tests/test_engine.py, the radius of an ideal point against
+       (g2 + sqrt(2) g1)/G_cm; the loop broken in ngspice at tt by
+       rubiq/loop.py, within 0.2% of the tool's return ratio at VDDQ 1.03 V
+       and 0 V (doc/model.rst), a run that no test holds yet. The first
+       sizing fails the tuned radius at ss_cold (0.525), the share at ff_hot
+       (0.53) and the power rule at ss_hot (0.336 mW). Not built yet: the
+       power row at ss_hot and the irr_mc row.
+   * - R20
+     - The band is symmetric about g2/C, so the geometric mean of its -3 dB
+       edges lies at sqrt(fc^2 - (BW/2)^2), 1.936 MHz (-3.2%). Tuned to the
+       specification's centre, a nominal Butterworth then has 0.58 dB of
+       flatness, and a die with 8% less bandwidth and 10% more damping reaches
+       1.01 dB.
+     - minor
+     - g2 is set for the shift sqrt(fc^2 + (BW/2)^2). The bandwidth is held
+       to 5% by sizing, inside the 10% of the bandwidth row, so that flatness
+       keeps its margin.
+     - tests/test_quadrature.py, the ideal prototype centred within 10 Hz
+       with the shift and 3.175% low without it; the bandwidth rule of
+       ``rubiq predict``, missed at ff_hot (-6.0%) and ss_hot (-6.5%). Not
+       built yet: the fc_reach and flatness rows of the tune bench.
+   * - R21
+     - At long channels the transadmittance lags: 0.111 rad at L = 10 um
+       (0.005 rad at 2 um), tt, 1.05 V, 2 MHz. Through the I/Q pairs a lag
+       phi adds about -g2 phi to every node's damping, -44% of g0 at 10 um. A
+       model without it predicts 2.2 dB of flatness, +7.5 dB of gain and 8%
+       less bandwidth at its own supplies, with VDDQ 39 mV off.
+     - minor
+     - The fit records the transadmittance gm - j w cdg of each unit at
+       every corner and supply, and the G and C matrices carry the lag as the
+       transcapacitance cdg. The first sizing keeps the signal pairs at 4 um.
+       The model lags as the PDK's quasi-static cards do, and a lag of the
+       silicon beyond them is not simulated here (open, below).
+     - tests/test_fit_phase.py, the fit's lag against an ngspice AC run at
+       2 MHz (0.00391, 0.01474 and 0.08798 rad at 2, 4 and 10 um). Not built
+       yet: the model_fc and model_bw rows.
+   * - R22
+     - The CI estimate missed runs. The startup bench runs both supply orders,
+       so there are 60 + 8 + at least 12 transients, not 30. One 20 us
+       transient of the bare schematic takes 9.5 s of CPU, so 12.7 CPU-min
+       before parasitics, and the 110 CPU-min budget breaks if an extracted
+       transient runs more than about 1.7 times slower.
+     - minor
+     - The transient window is 8 us, ten time constants after the kick. One
+       extracted transient is timed before the budget is set, and
+       ``.ci/run`` prints the CPU time of each stage.
+     - The stage table of ``.ci/run``; ``make fit-cbpf3`` and
+       ``make predict-cbpf3`` in ``make all`` took 1 min 28 s and 2.4 CPU-min
+       at commit a42424f. Not built yet: the timed extracted transient, which
+       needs a layout, and the CI time in the closing note of each cbpf3
+       issue that adds benches.
    * - R23
      - The tune bench bisected both knobs in 7.9 uV steps and ended on its
        last midpoint, so a tuned Q of 10.000 was a property of the bench. A
@@ -561,6 +648,32 @@ and their rows come with that work.
        input, refuses a figure that is not finite or not of its sign, checks
        every output first and writes only at the end.
      - tests/test_datasheet_refusals.py, a test for each probe case.
+   * - R46
+     - Taking the common-mode loop radius as A_cm for the biquad is wrong by a
+       square root. The loop through gm3 and gm4 passes two nodes, so the gain
+       once round it is the square of the loop matrix's eigenvalue, and the
+       radius is sqrt(A_cm). A radius limit of 0.5 on the biquad would hold
+       A_cm to 0.25 instead of 0.5 and move its sizing.
+     - minor
+     - The biquad keeps A_cm <= 0.5 at the tuned point and A_cm < 1 for
+       every VDDQ, computed as the square of the radius. cbpf3 holds the
+       radius itself to 0.5 at the tuned point, as the plan derives it, and
+       under 1 for every VDDQ.
+     - tests/test_engine.py, radius^2 = A_cm within 1e-12 at tt, VDDC 1.05 V,
+       VDDQ 1.1 V, the cbpf3 radius on an ideal point, and the biquad
+       prediction within 1e-6 of the two-node model's.
+
+Phase lag beyond the quasi-static model
+---------------------------------------
+
+This finding under R21 stays open. The fit's lag matches an ngspice AC run
+at 2 MHz, tt, 1.05 V and 0.3/0.6 um fingers (tests/test_fit_phase.py), but
+the PDK's models run quasi-static unless a device sets rfmode = 1, and no
+netlist of the project sets it. With rfmode = 1 the same inverter lags about
+twice as much (0.0076 rad at 2 um and 0.174 rad at 10 um), and rfmode also
+changes other parasitics. The plan's figures of 0.005 and 0.111 rad lie
+between the two. The model therefore matches what the benches will simulate,
+and no run here simulates a lag of the silicon beyond that.
 
 Steep Q knob
 ------------

@@ -32,10 +32,22 @@ corners, sf and fs, and its hold grid. The crossing corners of
 signoff/crossings.toml belong to the biquad's limits file alone, so they are
 not added for any other. ``--units`` names the unit fingers directly as
 wn/wp/length in um (``--units 0.3/0.6/2 0.3/0.6/3``), and then no design file
-is read. ``make fit-cbpf3`` fits the corners of signoff/cbpf3.limits.toml for
-the 0.3/0.6 and 0.5/1.0 um fingers at 2, 3 and 4 um into build/rubiq/fit_cbpf3.
-Its 41 corners (38 distinct fits) took 1317 s on two workers held to two
-cores (``taskset -c 4,5 make fit-cbpf3 JOBS=2``), about 65 s a fit.
+is read.
+
+The complex bandpass has two fit targets:
+
+* ``make fit-cbpf3`` fits the units of design/cbpf3.toml (0.3/0.6 um at 4
+  and 6 um) at tt, ss_cold, ff_hot, ss_hot, sf and fs into
+  build/rubiq/fit_cbpf3, on two workers. It is part of ``make all``, and
+  ``make predict-cbpf3`` reads it. At commit a42424f the fit and the
+  prediction together took 1 min 28 s of wall time and 2.4 CPU-min.
+* ``make fit-cbpf3-size`` is the sizing fit, run outside CI. It fits every
+  corner of signoff/cbpf3.limits.toml (the locked corners, sf, fs and the hold
+  grid) for the 0.3/0.6 and 0.5/1.0 um fingers at 2, 3 and 4 um and the
+  0.3/0.6 um finger at 6 and 8 um, into build/rubiq/fit_cbpf3_size. Before
+  the 6 and 8 um units were added, its 41 corners (38 distinct fits) took
+  1317 s on two workers held to two cores, about 65 s a fit. No time is
+  given here for the larger set.
 
 ======================  ==================================================================
 table                   contents
@@ -118,7 +130,11 @@ agreement above therefore says that cdg at 10 MHz holds at 2 MHz for the
 quasi-static model, not that the model covers non-quasi-static lag. With
 rfmode = 1 on both devices the same inverter lags 0.0076 rad at 2 um and
 0.174 rad at 10 um, about twice as much, although rfmode also changes other
-parasitics of the cards.
+parasitics of the cards. The planning figures for the complex bandpass (0.005
+rad at 2 um and 0.111 rad at 10 um) lie between the two. The model thus
+matches what the benches will simulate, and a lag of the silicon beyond the
+quasi-static model is not simulated by any run of the project. This stays an
+open finding under design review R21.
 
 Stability of one transconductor
 -------------------------------
@@ -133,6 +149,163 @@ and equation (4) is G > 0. With gm and go per finger at the solved bias this
 is equation (7), lambda Vsat (sum of W) >= W_gen - W_cm, with lambda Vsat =
 go / gm. The output common mode is solved from the fitted currents for each
 count, because it moves when the core and control lengths differ.
+
+Topologies
+----------
+
+The node model works from a topology, a list of nodes and inverter pairs in
+rubiq/topology.py. The biquad (GMC_BIQUAD) and the complex bandpass (CBPF3)
+are two such lists, and the design file of each block gives the finger count
+of every key that its list names.
+
+==========  ==================================================================
+field       contents
+==========  ==================================================================
+nodes       node names, in the order of the rows of G and C
+inputs      input names (in for the biquad, ini and inq for cbpf3)
+pairs       one entry for each inverter pair, with the fields below
+caps        name and node of each floating capacitor
+nets        base name of the p and n nets of each node and input
+==========  ==================================================================
+
+==========  ==================================================================
+pair field  contents
+==========  ==================================================================
+role        name of the pair, unique in the topology
+kind        signal, cm or gen
+reads       the node or input whose nets drive the pair's inputs
+drives      the node that the pair's outputs drive
+sign        +1 where half a drives half a, -1 where it drives half b
+supply      vddc or vddq
+size        finger key in the design file, the role where left empty
+cross       the side whose halves a sign of -1 swaps as drawn (out, or in
+            for the GEN pairs)
+==========  ==================================================================
+
+A topology is refused when it is built with a role named twice, a pair or
+capacitor on an unknown node, a sign other than +1 or -1, an unknown kind or
+crossing, or a CM or GEN pair that does not read the node it drives.
+
+The biquad lists gm1 (in to 1), gm3 (1 to 2, sign -1), gm4 (2 to 1), cm1,
+cm2, gen1 and gen2, and draws them exactly as before the engine was
+generalised (tests/test_engine.py compares the nets of every pair). The
+complex bandpass lists 28 pairs on six nodes, i1 to i3 and q1 to q3, below
+with p for the path (i or q) and k for the node (1 to 3).
+
+============  =======  ========  ======  ====  ======  ==========
+role          kind     reads     drives  sign  supply  finger key
+============  =======  ========  ======  ====  ======  ==========
+gin_p         signal   ini, inq  p1      +1    vddc    gin
+g1_p12        signal   p1        p2      -1    vddc    g1
+g1_p21        signal   p2        p1      +1    vddc    g1
+g1_p23        signal   p2        p3      -1    vddc    g1
+g1_p32        signal   p3        p2      +1    vddc    g1
+g2_qki        signal   qk        ik      +1    vddc    g2_k
+g2_ikq        signal   ik        qk      -1    vddc    g2_k
+cm_pk         cm       pk        pk      +1    vddc    cmk
+gen_pk        gen      pk        pk      -1    vddq    genk
+============  =======  ========  ======  ====  ======  ==========
+
+gin_i reads ini and gin_q reads inq, and the GEN pairs cross their inputs.
+The output is node 3 of each path, and each of
+the six nodes carries one floating capacitor (cf_i1 to cf_q3). The g2 signs
+are those of the only choice that puts every pole at a positive frequency
+(doc/cbpf3.rst).
+
+Node model
+----------
+
+``rubiq.model.node_point`` takes a design, a topology and the supply voltages
+and returns the node common modes and the half-circuit matrices. It first
+solves every node common mode from the fitted large-signal currents of the
+pairs that drive the node, by Newton steps of at most 50 mV from the trip
+point of the input pair. For two nodes it falls back to the nested bisection
+of the biquad's former solver where Newton stalls, and for more nodes it
+refuses the point.
+
+At the solved levels each pair of n fingers takes gm, go and the four
+capacitances of its unit from the fit at its own supply, input level and
+output level. With x the node it reads and y the node it drives, the pair
+adds
+
+* n go to G[y][y] and n cdd to C[y][y]
+* sign n gm to G[y][x] and -sign n cdg to C[y][x], so the transadmittance
+  sign n (gm - j w cdg) carries the quasi-static phase lag of the fit
+* n cgg to C[x][x] and -sign n cgd to C[x][y], the load and the gate-drain
+  feedback on the node it reads
+* 2 n I_D to the current of its supply, for both halves.
+
+For a CM or GEN pair x equals y, so its gm adds to the diagonal with its
+sign. A pair driven from an input puts sign n gm and -sign n cdg into that
+input's vectors instead. Each floating capacitor adds 2 Cf to its half node,
+scaled by the corner's cap setting, and extracted wiring is added averaged
+over the two halves. G and C hold the current leaving node i per volt on
+node j. The node voltages at a frequency solve (G + j w C) v = -(g_in + j w
+c_in) u for the input phasors u.
+
+``rubiq.model.ideal_point`` builds the same matrices from ideal
+transconductors (a gm for each finger key, no output conductance, no device
+capacitance, one capacitance on every node). The tests of the complex
+bandpass prototype use it.
+
+Common-mode loop
+----------------
+
+For a common-mode signal every inverter inverts and no crossing changes the
+sign, so every coupling between nodes is a gain of -gm/G_cm. node_point
+keeps the common-mode conductance of each node, g_cm[i] (the output
+conductances of every pair on the node and the gm of its CM and GEN pairs),
+and the coupling cm_coupling[i][j], the gm of the signal pairs from node j to
+node i. The loop matrix is
+
+    L[i][j] = -cm_coupling[i][j] / g_cm[i]
+
+and the node common modes latch where its spectral radius reaches 1. A node
+without common-mode conductance gives an infinite radius.
+
+The biquad's loop passes two nodes, so the gain once round it is the square
+of the loop matrix's eigenvalue:
+
+    A_cm = gm3 gm4 / (G_cm1 G_cm2) = radius^2
+
+The biquad keeps its rules on A_cm (at most 0.5 at the tuned point and under
+1 for every VDDQ), now computed as the square of the radius, and its sizing
+does not move. tests/test_engine.py holds radius^2 = A_cm within 1e-12 at tt,
+VDDC 1.05 V, VDDQ 1.1 V. The complex bandpass takes the radius itself, at
+most 0.5 at the tuned point and under 1 for every VDDQ. With every node
+alike the radius is (g2 + sqrt(2) g1)/G_cm, which tests/test_engine.py checks
+on an ideal point. Note that a radius limit of 0.5 applied to the biquad would
+hold A_cm to 0.25 and move its sizing (design review R46).
+
+rubiq/loop.py breaks the loop at one node in ngspice. The deck holds two
+copies of the block. The first sets the node's common mode, and in the
+second the pairs that read the node and drive another node read that common
+mode plus a step of 1 mV either way. The common-mode move of the node over
+the step is the return ratio, which the tool computes from the loop matrix as
+L_ko (I - L_oo)^-1 L_ok. It reaches 1 where the radius does. The comparison
+below was run on design/cbpf3.toml at tt with VDDC 1.018 V and the fit
+build/rubiq/fit_cbpf3/tt.json. No test of the repository runs it yet.
+
+==========  ====  ============================  =========
+VDDQ        node  return ratio, tool / ngspice  radius
+==========  ====  ============================  =========
+1.03 V      i1    0.1331 / 0.1330               0.4885
+1.03 V      i2    0.1954 / 0.1955               0.4885
+0 V         i1    0.2309 / 0.2305               0.6456
+0 V         i2    0.3558 / 0.3555               0.6456
+==========  ====  ============================  =========
+
+The biquad as a topology
+------------------------
+
+``rubiq.model.biquad_point`` is now a wrapper. It calls node_point with the
+biquad's list and reads T1, T2, gm3, gm4, the gm1 input terms and A_cm from
+the general matrices. ``make predict`` at commit ac499dc, with the engine,
+wrote a build/rubiq/prediction.json equal to that of commit d495c04, the
+two-node model, within 6.5e-14 relative at worst, and ``rubiq check`` printed
+the same lines. tests/test_engine.py holds the prediction within 1e-6 of the
+copy in tests/cases/engine/prediction_d495c04.json. pytest at ac499dc gave
+777 passed and 1 xfailed.
 
 Stability of the biquad
 -----------------------

@@ -1,0 +1,318 @@
+Complex bandpass cbpf3
+======================
+
+cbpf3 is a third-order complex bandpass Gm-C filter for a low-IF receiver. It
+passes a signal at +2 MHz in a 1 MHz band and rejects its image at -2 MHz. It
+follows the third-order filter of "A Study of the Configuration of Complex
+Bandpass Gm-C Filters" (the slides on the third-order complex bandpass Gm-C
+filter, on moving the poles, and on the third-order filter with g0). In this
+release the block is a topology, a design file and a prediction of the tool.
+It has no schematic, layout or bench yet.
+
+The filter has an I path and a Q path, each a chain of three nodes (i1, i2,
+i3 and q1, q2, q3) with a floating MIM capacitor Cf across each node. In
+each path g1 pairs couple node 1 with node 2 and node 2 with node 3, one pair
+each way. Each node is joined to its partner in the other path by two g2
+pairs of opposite sign, one each way, which shift the lowpass prototype up to
++2 MHz. gin drives node 1 of each path from its input, and the output is node
+3 of both paths. Every node has a CM pair on VDDC and a GEN pair on VDDQ, as
+in the biquad. The 28 pairs and their signs are listed in doc/model.rst
+(Topologies). The nets below are those of the topology list.
+
+==================  =========  ==================================================
+net                 direction  description
+==================  =========  ==================================================
+inip, inin          input      I input, common mode at the trip point of a VDDC
+                               inverter
+inqp, inqn          input      Q input, lagging the I input by 90 degrees for the
+                               wanted signal
+i3p, i3n            output     I output
+q3p, q3n            output     Q output
+i1p/n, i2p/n,       internal   nodes 1 and 2 of both paths
+q1p/n, q2p/n
+vddc                supply     gin, g1, g2 and the CM pairs (centre-frequency knob)
+vddq                supply     GEN pairs of all six nodes (damping knob)
+vss                 ground     every NMOS source
+==================  =========  ==================================================
+
+First sizing
+------------
+
+design/cbpf3.toml holds the first sizing. Finger counts are per half of a
+pair, and nodes 1 and 3 of both paths are sized alike.
+
+=========================  ================================================
+item                       value
+=========================  ================================================
+unit finger                NMOS 0.3 um, PMOS 0.6 um
+signal length              4 um (gin, g1, g2)
+control length             6 um (CM and GEN pairs)
+Cf                         1.35 pF floating on each node, 2.7 pF on each
+                           half node
+gin                        4 fingers
+g1                         1 finger
+g2                         6 fingers at every node
+CM pairs                   13, 10, 13 fingers (nodes 1, 2, 3)
+GEN pairs                  11, 10, 11 fingers (nodes 1, 2, 3)
+target                     fc 2 MHz, bandwidth 1 MHz
+=========================  ================================================
+
+The sizing was picked from the candidates of scripts/cbpf3_first_sizing.py,
+which predicts each candidate at the four locked corners on the sizing fit
+(signal length 4 or 6 um, control length 4, 6 or 8 um, Cf 1.0 to 1.7 pF).
+The candidates showed three limits:
+
+* With Cf at 1.7 pF or more, or with a 6 um signal length at 1 pF, ss_hot
+  cannot reach fc with VDDC at 1.32 V.
+* With 4 um control fingers the end nodes cannot be damped by g0 while the
+  middle node sits near zero. The difference T_end - T_mid comes in steps of
+  one finger's gm, and about 1.4 g0 would be needed.
+* 8 um control fingers moved the tuned VDDC up by 70 mV through their gate
+  capacitance.
+
+No least-area search has been run for cbpf3.
+
+Prototype
+---------
+
+With ideal transconductors and equal node capacitance C, the two paths are
+combined as V = V_I + j V_Q. Each node then sees the admittance sC + T - j g2,
+where T is its damping, so the filter is the real lowpass ladder moved by
+s' = s - j wc with wc = g2/C. With the end nodes damped by g0 and the middle
+node lossless, the response from the input to node 3 is
+
+    H(s) = -gin g1^2 / ((s'C + g0) (s'^2 C^2 + s' C g0 + 2 g1^2))
+
+The slides take the output as a difference of node voltages and have two
+finite zeros. Here the output is node 3 alone, which has none.
+
+* g1 = g0/sqrt(2) makes the denominator a third-order Butterworth with its
+  -3 dB edges at wc +- g0/C, so g0 = pi BW C.
+* The band is symmetric about wc/2pi in frequency, so the geometric mean of
+  its edges lies at sqrt(f^2 - (BW/2)^2) for a shift f. g2 is therefore set
+  for the shift sqrt(fc^2 + (BW/2)^2) = 2.0616 MHz (design review R20). A
+  shift of fc alone reads the centre 3.175% low.
+* The gain at the centre is gin/(2 g0). gin = 2.8 g0 gives 2.92 dB, near the
+  middle of the 0 to 6 dB gain row.
+* Each node's I-to-Q pair has the opposite sign of its Q-to-I pair. Of the
+  eight sign choices over the three nodes, only the one cbpf3 is built with
+  puts all three poles at positive frequency, the condition of the slide on
+  moving the poles.
+
+For C = 2 pF ``rubiq.quadrature.prototype_gm`` gives g0 = 6.283 uS,
+g1 = 4.443 uS, g2 = 25.906 uS and gin = 17.593 uS. tests/test_quadrature.py
+reads the ideal prototype at these values with the figures below:
+
+================================  ==================================
+figure                            ideal prototype, C = 2 pF
+================================  ==================================
+fc                                2 000 000.12 Hz
+bandwidth                         999 999 Hz
+flatness                          0.5803 dB
+gain                              2.9225 dB
+image                             54.583 dB
+image rejection, matched          infinite
+image rejection, 1% on one gin    46.06 dB
+poles (s/2pi)                     -0.25 + j1.6285, -0.5 + j2.0616,
+                                  -0.25 + j2.4946 MHz
+================================  ==================================
+
+The design's half nodes carry 2.7 pF of MIM and 0.40 to 0.53 of that again
+in devices, so its conductances are larger than these in the same ratios.
+
+Knobs
+-----
+
+VDDC feeds gin, g1, g2 and the CM pairs and sets fc, because every signal g
+scales with it. Once VDDQ has set the Butterworth shape (g0 = sqrt(2) g1),
+the bandwidth follows g1 and BW/fc is the ratio of g1 to g2. Both share the
+unit finger and the signal length, so that ratio is one of finger counts (1
+to 6 here, against 0.1715 in the prototype) and holds as VDDC moves. The
+bandwidth is therefore set by sizing, and no knob corrects it (design review
+R18). VDDQ feeds the GEN pairs
+of all six nodes and sets the damping, about g0 at the end nodes and near
+zero at the middle node. It moves the centre gain far more than the
+bandwidth, so it is tuned on the shape of the response. Both knobs run in
+2 mV codes from 0.8 V (code 0) to 1.32 V (code 260), as for the biquad.
+
+Figures
+-------
+
+rubiq/quadrature.py reads a sweep as the tune bench will. The signal drive is
+I = cos and Q = sin (input phasors a and -j a), and the image drive is I = cos
+and Q = -sin (a and +j a). The wanted response is (V_I + j V_Q)/(2a), the
+positive-sense output over the positive-sense input.
+
+===========  ================================================================
+figure       definition
+===========  ================================================================
+fc           geometric mean of the -3 dB edges of the wanted response. Each
+             edge lies 3 dB under the largest sampled gain, interpolated
+             linearly in dB against frequency.
+bandwidth    distance between the same edges
+flatness     largest minus smallest wanted gain over fc_target +- 0.3 MHz,
+             both ends interpolated in dB
+gain         I output over I input at fc_target, signal drive
+image        I output for the signal drive over I output for the image
+             drive, at fc_target
+irr          wanted output at +fc_target for the signal drive over wanted
+             output at +fc_target for the image drive, infinite where the
+             image leaves under 1e-12 of the wanted output
+===========  ================================================================
+
+The point figures read the sweep point at fc_target, which must lie within
+1e-6 of it, and are never interpolated. A sweep that does not fall 3 dB on
+both sides of its peak, or does not cover the flatness window, is refused.
+The tool's sweep runs from fc - 1.6 BW (at least 0.05 fc) to fc + 1.6 BW on a
+0.25% geometric step, with fc and fc +- 0.3 MHz added.
+
+Tuning
+------
+
+``rubiq.cbpf3.tune`` tunes each corner in the knob window, 0.8 V to the
+corner's 1.32 V ceiling.
+
+#. VDDC is bisected so that the middle node's own shift g2/C meets the aim,
+   at first sqrt(fc^2 + (BW/2)^2). The shift is taken from the matrices and is
+   defined whether or not a band forms at the present VDDQ.
+#. At that VDDC, VDDQ is scanned on a 10 mV step for crossings of the shape
+   with its target. The shape is the mean gain at fc +- BW/2 against the gain
+   at fc, and its target is that of the ideal prototype, -3.20 dB. Each
+   crossing is refined by bisection, and the one with the least flatness is
+   kept. The shape crosses its target more than once where a node's damping
+   changes sign.
+#. The centre is measured and the aim is scaled by fc over the measured
+   centre.
+
+The three steps run four times. The nearest codes of both knobs and their
+eight neighbours are then scored by the fc error in units of 1% of fc plus
+the shape error in units of 0.1 dB, and the best pair is kept. A knob that
+cannot set its quantity in the window leaves the corner "not reached", with a
+note of how far it fell short.
+
+Mismatch
+--------
+
+Image rejection is not tuned, because both paths share the knobs. The tool
+draws every pair's gm 30 times (seed 1) and reads the image rejection at fc
+of each draw. Each pair's relative sigma is the fit's measured gm sigma of one
+finger at the pair's supply over sqrt(2 n) for n fingers a half, since the
+pair's differential gm is the mean of its two halves. The finger sigma comes
+from the mismatch-over-supply table of the fit (doc/model.rst), with every
+kit mismatch term on at the finger's trip point over 30 seeds of 8 copies.
+It therefore carries the device gm/ID that the plan's area estimate uses, and
+is not computed from gm/ID and a Pelgrom A_VT.
+
+Note the limits of the draws:
+
+* They are made at the nominal die's tuned codes and are not retuned each.
+  The benches will tune every sample, and the difference will show there.
+* Output conductance and capacitance mismatch are not drawn.
+
+Sizing rules
+------------
+
+The rules are checked at the four locked corners with their cap settings and
+at sf and fs (27 C, typical capacitance). ``rubiq predict`` prints each rule
+that fails with its margin.
+
+==================  ==============================================  =====================
+rule                holds                                           specification row
+==================  ==============================================  =====================
+reached             fc and shape reached in the window
+vddc_window,        tuned code at least 50 mV inside 0.8 to
+vddq_window         1.32 V
+fc_reach            centre within 5% of fc                          fc_reach (5%)
+bandwidth           within 5% of the target, by sizing              bandwidth (10%)
+flatness            at most 0.8 dB                                  flatness (1.0 dB)
+gain                0 to 6 dB                                       gain (0 to 6 dB)
+cm_radius_tuned     loop radius at most 0.5 at the tuned supplies
+cm_radius_any_vddq  loop radius under 1 for VDDQ from 0 V to the
+                    ceiling in 0.1 V steps, at the tuned VDDC
+end_damping         T of nodes 1 and 3 above zero
+power               at most 0.2 mW from both supplies               power (0.25 mW)
+cap_share           device capacitance of every half node at most
+                    0.5 of its MIM capacitance
+irr_worst           worst of 30 draws at least 38 dB                irr_mc (35 dB)
+==================  ==============================================  =====================
+
+The bandwidth is held to 5% so that flatness keeps its margin (design review
+R20). The share rule keeps half the node on MIM, so that fc follows the MIM
+more than the bias of the devices. There is no sizing rule for the 40 dB
+image_band row, whose figure the prediction prints.
+
+Prediction
+----------
+
+``make predict-cbpf3`` (``rubiq predict --design design/cbpf3.toml``) writes
+build/rubiq/cbpf3_prediction.json. The table is from that run at commit
+a42424f on the fit of ``make fit-cbpf3`` at the same commit.
+``rubiq predict --design design/cbpf3.toml`` at commit 0a8573c on the same
+fit printed the same table. radius is the common-mode loop at the tuned
+supplies and worst its largest over VDDQ from 0 V, share is the device over
+the MIM capacitance of the worst half node, and IRR is the worst of the 30
+draws at fc.
+
+=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
+corner   VDDC   code  VDDQ   code  fc     BW     flat  gain    image  power  radius  worst  share  IRR
+         (V)          (V)          (MHz)  (MHz)  (dB)  (dB)    (dB)   (mW)                         (dB)
+=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
+tt       1.018  109   1.030  115   2.051  0.953  1.80  2.49    54.8   0.159  0.489   0.646  0.46   42.2
+ss_cold  1.094  147   1.020  110   1.940  0.978  1.16  -11.12  42.0   0.121  0.525   0.633  0.40   40.3
+ff_hot   0.946  73    0.972  86    2.029  0.940  1.65  2.56    55.1   0.191  0.489   0.658  0.53   44.7
+ss_hot   1.280  240   1.310  255   2.001  0.935  1.31  3.44    56.1   0.336  0.490   0.658  0.42   44.5
+sf       1.020  110   1.032  116   2.050  0.952  1.78  2.56    54.9   0.161  0.487   0.645  0.46   42.1
+fs       1.016  108   1.028  114   2.060  0.958  1.89  2.37    54.7   0.158  0.489   0.646  0.46   42.2
+=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
+
+Every corner reaches fc within 5%, and the worst draw of image rejection is
+40.3 to 44.7 dB, over the 38 dB rule. The sizing rules fail in 14 places:
+
+=======  ==================  ============  ===========
+corner   rule                value         margin
+=======  ==================  ============  ===========
+tt       flatness            1.80 dB       -1.00 dB
+ss_cold  flatness            1.16 dB       -0.36 dB
+ss_cold  gain                -11.12 dB     -11.12 dB
+ss_cold  cm_radius_tuned     0.525         -0.025
+ff_hot   bandwidth           -6.0%         -1.0%
+ff_hot   flatness            1.65 dB       -0.85 dB
+ff_hot   cap_share           0.53          -0.03
+ss_hot   vddc_window         1.280 V       -0.01 V
+ss_hot   vddq_window         1.310 V       -0.04 V
+ss_hot   bandwidth           -6.5%         -1.5%
+ss_hot   flatness            1.31 dB       -0.51 dB
+ss_hot   power               0.336 mW      -0.136 mW
+sf       flatness            1.78 dB       -0.98 dB
+fs       flatness            1.89 dB       -1.09 dB
+=======  ==================  ============  ===========
+
+* Flatness fails the 0.8 dB rule at every corner, and at every corner it is
+  also over the specification's 1.0 dB.
+* At ss_cold the VDDQ scan kept a crossing of the shape with over-damped
+  nodes (T 24 uS at the end nodes and 11 uS at the middle node), because its
+  flatness was the lesser. The gain there is -11.1 dB, and the image band
+  falls to 42.0 dB, 2 dB over its row. The loop radius at the tuned point is
+  0.525.
+* The bandwidth misses the 5% of sizing at ff_hot and ss_hot but lies
+  inside the 10% of the bandwidth row.
+* ss_hot draws 0.336 mW, over the 0.2 mW rule and over the specification's
+  0.25 mW. Its codes lie 40 mV (VDDC) and 10 mV (VDDQ) under the 1.32 V
+  ceiling, so they miss the 50 mV margin by 10 and 40 mV.
+
+The prediction holds no wiring capacitance, because there is no layout to
+take it from. ``rubiq predict`` exits 0 while rules fail, so
+``make all`` runs through and the rules gate nothing yet.
+
+Not done yet
+------------
+
+* No least-area search. design/cbpf3.toml is a pick among eight candidates,
+  and it fails the rules above.
+* No schematic, layout, netlist or bench of cbpf3. signoff has only its
+  limits file (signoff/cbpf3.limits.toml), and signoff/pending still holds
+  the complex bandpass.
+* No test of the repository covers the tuning, the rules or the draws of
+  rubiq/cbpf3.py, or the loop comparison of rubiq/loop.py. The comparison in
+  doc/model.rst is a run.
+* No model of the hold after tuning, of noise or of IIP3 for cbpf3.

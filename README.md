@@ -18,7 +18,11 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
 
 Both make the project's venv in .venv on first use (the package with its test and plot extras, over the machine's own klayout and numpy) and run everything in it.
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make fit-cbpf3` fits the corners of signoff/cbpf3.limits.toml for the long-channel units of the complex bandpass, with no design file. `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq bench tune`, `rubiq bench startup`, `rubiq bench model`, `rubiq bench hold`, `rubiq bench noise`, `rubiq bench iip3`, `rubiq boundary` and `rubiq coupling` are benches that signoff runs (doc/benches.rst); each bench that tunes starts from the codes and knob slopes of build/rubiq/prediction.json; `make boundary-plot` redraws the boundary plot. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing), runs `make test`, and ends with a table of the wall and CPU time of each stage (build/stages.tsv, written by scripts/stage.py) and of each bench.
+`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make fit-cbpf3-size` fits every corner of signoff/cbpf3.limits.toml for the long-channel candidate units of the complex bandpass, with no design file. `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq bench tune`, `rubiq bench startup`, `rubiq bench model`, `rubiq bench hold`, `rubiq bench noise`, `rubiq bench iip3`, `rubiq boundary` and `rubiq coupling` are benches that signoff runs (doc/benches.rst); each bench that tunes starts from the codes and knob slopes of build/rubiq/prediction.json; `make boundary-plot` redraws the boundary plot. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing), runs `make test`, and ends with a table of the wall and CPU time of each stage (build/stages.tsv, written by scripts/stage.py) and of each bench.
+
+## Complex bandpass
+
+cbpf3, the third-order complex bandpass at 2 MHz with a 1 MHz band, has a first sizing in design/cbpf3.toml (doc/cbpf3.rst). `make predict-cbpf3` runs `make fit-cbpf3` (the design's units at tt, ss_cold, ff_hot, ss_hot, sf and fs, into build/rubiq/fit_cbpf3) and then `rubiq predict --design design/cbpf3.toml`, which tunes each corner, prints the figures and every sizing rule that fails, and writes build/rubiq/cbpf3_prediction.json. Both are part of `make`. In this release cbpf3 stops short of layout: it has no least-area search, schematic, layout or bench yet, and the first sizing fails several of its sizing rules.
 
 ## First steps
 
@@ -41,4 +45,4 @@ Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPE
 
 ## Status
 
-The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict on a clean clone of commit 52e427c was SIGNOFF PASS; signoff/pending holds only the complex bandpass, which is not designed yet. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid. VDDC must come up first: VDDQ must be held at 0 V, sinking up to 2 uA, until VDDC has reached its code, because with VDDQ up and VDDC at 0 V the block drives 120 to 272 uA out of its VDDC pin and pulls a VDDC regulator that cannot sink up to 0.71 V (doc/benches.rst, "Power-up order"). The die is tuned at whatever temperature it is at, and the controller then moves both knobs on a law that the tool fits over the tuning temperature and the tuned VDDC code (doc/sizing.rst). Tuned half way between the law's nodes at tt, ss and ff, Q stays between 9.28 and 10.82 over 25 C either side, and over 30 mismatch samples at ff tuned at -2.5 C between 9.09 and 10.90 (doc/benches.rst). The tuning controller must retune once the die has moved by 25 C: over the whole -40 C to 125 C range without retuning Q falls to 5.4 at ff (stretch row q_wide_low). The noise and two-tone benches run at every corner: the in-band input-referred noise misses its 500 uVrms stretch row at ff_hot (580 uVrms) and ss_hot, the tool's noise lies within 4% of .noise, and IIP3 is -8.4 dBV or better against -10 dBV. The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold rules (`rubiq hold`) all pass. `signoff run signoff/gmc_biquad.toml --release` on a clone of commit a625ab9 (with the fit on four workers) ended SIGNOFF PASS and refused nothing; the missed stretch rows (noise at ff_hot and ss_hot, q_wide_low) are printed as notes. By the project's own rule no release is cut while signoff/pending holds the complex bandpass.
+The primitives and the block pass DRC, LVS and extraction with wire resistance in `signoff run signoff/gmc_biquad.toml`, whose verdict on a clean clone of commit 52e427c was SIGNOFF PASS; signoff/pending holds only the complex bandpass, which has no schematic or layout yet. The block is drawn at the sizes of `rubiq size` (0.3/0.6 um fingers at L = 0.25 um, 2823 um2), with supply straps, interdigitated halves and balanced coupling (doc/gmc_biquad.rst). Every binding row is met at the four locked corners (tt, ss_cold, ff_hot and ss_hot, where the tuned block draws 0.671 mW) and over the 30 mismatch samples, with both knobs tuned on the 2 mV regulator grid. VDDC must come up first: VDDQ must be held at 0 V, sinking up to 2 uA, until VDDC has reached its code, because with VDDQ up and VDDC at 0 V the block drives 120 to 272 uA out of its VDDC pin and pulls a VDDC regulator that cannot sink up to 0.71 V (doc/benches.rst, "Power-up order"). The die is tuned at whatever temperature it is at, and the controller then moves both knobs on a law that the tool fits over the tuning temperature and the tuned VDDC code (doc/sizing.rst). Tuned half way between the law's nodes at tt, ss and ff, Q stays between 9.28 and 10.82 over 25 C either side, and over 30 mismatch samples at ff tuned at -2.5 C between 9.09 and 10.90 (doc/benches.rst). The tuning controller must retune once the die has moved by 25 C: over the whole -40 C to 125 C range without retuning Q falls to 5.4 at ff (stretch row q_wide_low). The noise and two-tone benches run at every corner: the in-band input-referred noise misses its 500 uVrms stretch row at ff_hot (580 uVrms) and ss_hot, the tool's noise lies within 4% of .noise, and IIP3 is -8.4 dBV or better against -10 dBV. The planted faults are caught on every run. Each figure of the tool that signoff does not simulate again is compared at one point with a hand value or a second ngspice run (doc/model.rst), and the predicted spread of the tuned supplies lies within 13% of Monte Carlo runs of the block (doc/sizing.rst). The tool's own hold rules (`rubiq hold`) all pass. `signoff run signoff/gmc_biquad.toml --release` on a clone of commit a625ab9 (with the fit on four workers) ended SIGNOFF PASS and refused nothing; the missed stretch rows (noise at ff_hot and ss_hot, q_wide_low) are printed as notes. By the project's own rule no release is cut while signoff/pending holds the complex bandpass.
