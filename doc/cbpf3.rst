@@ -59,14 +59,15 @@ target                     fc 2 MHz, bandwidth 1 MHz
 
 The sizing was picked from the candidates of scripts/cbpf3_first_sizing.py,
 which predicts each candidate at the four locked corners on the sizing fit
-(signal length 4 or 6 um, control length 4, 6 or 8 um, Cf 1.0 to 1.7 pF).
+(signal length 4 or 6 um, control length 4, 6 or 8 um, Cf 0.8 to 1.7 pF).
 The candidates showed three limits:
 
 * With Cf at 1.7 pF or more, or with a 6 um signal length at 1 pF, ss_hot
   cannot reach fc with VDDC at 1.32 V.
 * With 4 um control fingers the end nodes cannot be damped by g0 while the
-  middle node sits near zero. The difference T_end - T_mid comes in steps of
-  one finger's gm, and about 1.4 g0 would be needed.
+  middle node sits near zero. T_end - T_mid must be g0, about 1.4 times the
+  gm of one signal finger, and it comes in steps of one control finger's gm,
+  which at 4 um is one signal finger's.
 * 8 um control fingers moved the tuned VDDC up by 70 mV through their gate
   capacitance.
 
@@ -178,13 +179,17 @@ corner's 1.32 V ceiling.
 #. At that VDDC, VDDQ is scanned on a 10 mV step for crossings of the shape
    with its target. The shape is the mean gain at fc +- BW/2 against the gain
    at fc, and its target is that of the ideal prototype, -3.20 dB. Each
-   crossing is refined by bisection, and the one with the least flatness is
-   kept. The shape crosses its target more than once where a node's damping
-   changes sign.
+   crossing is refined by bisection, and the one whose gain at fc lies
+   nearest the prototype's 20 log10(1.4) = 2.92 dB is kept. The shape
+   crosses its target more than once where a node's damping changes sign,
+   and an over-damped crossing can be the flatter one while it loses
+   gin/(2 g0) of gain. After the first round the scan keeps to 50 mV either
+   side of the chosen crossing.
 #. The centre is measured and the aim is scaled by fc over the measured
    centre.
 
-The three steps run four times. The nearest codes of both knobs and their
+The three steps repeat until the centre lies within 0.1% of fc, eight rounds
+at most. The nearest codes of both knobs and their
 eight neighbours are then scored by the fc error in units of 1% of fc plus
 the shape error in units of 0.1 dB, and the best pair is kept. A knob that
 cannot set its quantity in the window leaves the corner "not reached", with a
@@ -245,60 +250,68 @@ Prediction
 ----------
 
 ``make predict-cbpf3`` (``rubiq predict --design design/cbpf3.toml``) writes
-build/rubiq/cbpf3_prediction.json. The table is from that run at commit
-a42424f on the fit of ``make fit-cbpf3`` at the same commit.
-``rubiq predict --design design/cbpf3.toml`` at commit 0a8573c on the same
-fit printed the same table. radius is the common-mode loop at the tuned
-supplies and worst its largest over VDDQ from 0 V, share is the device over
-the MIM capacitance of the worst half node, and IRR is the worst of the 30
-draws at fc.
+build/rubiq/cbpf3_prediction.json. The table is from that command at commit
+c0a29ab, on the fit that ``make fit-cbpf3`` made at commit a42424f from the
+same units and corners. radius is the common-mode loop at the tuned supplies
+and worst its largest over VDDQ from 0 V, share is the device over the MIM
+capacitance of the worst half node, and IRR is the worst of the 30 draws at
+fc.
 
-=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
-corner   VDDC   code  VDDQ   code  fc     BW     flat  gain    image  power  radius  worst  share  IRR
-         (V)          (V)          (MHz)  (MHz)  (dB)  (dB)    (dB)   (mW)                         (dB)
-=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
-tt       1.018  109   1.030  115   2.051  0.953  1.80  2.49    54.8   0.159  0.489   0.646  0.46   42.2
-ss_cold  1.094  147   1.020  110   1.940  0.978  1.16  -11.12  42.0   0.121  0.525   0.633  0.40   40.3
-ff_hot   0.946  73    0.972  86    2.029  0.940  1.65  2.56    55.1   0.191  0.489   0.658  0.53   44.7
-ss_hot   1.280  240   1.310  255   2.001  0.935  1.31  3.44    56.1   0.336  0.490   0.658  0.42   44.5
-sf       1.020  110   1.032  116   2.050  0.952  1.78  2.56    54.9   0.161  0.487   0.645  0.46   42.1
-fs       1.016  108   1.028  114   2.060  0.958  1.89  2.37    54.7   0.158  0.489   0.646  0.46   42.2
-=======  =====  ====  =====  ====  =====  =====  ====  ======  =====  =====  ======  =====  =====  ======
+=======  =====  ====  =====  ====  =====  =====  ====  =====  =====  =====  ======  =====  =====  ======
+corner   VDDC   code  VDDQ   code  fc     BW     flat  gain   image  power  radius  worst  share  IRR
+         (V)          (V)          (MHz)  (MHz)  (dB)  (dB)   (dB)   (mW)                         (dB)
+=======  =====  ====  =====  ====  =====  =====  ====  =====  =====  =====  ======  =====  =====  ======
+tt       1.006  103   1.024  112   2.000  0.927  1.39  3.45   56.1   0.151  0.486   0.646  0.46   42.1
+ss_cold  1.098  149   1.112  156   2.006  0.930  1.37  3.62   56.2   0.142  0.479   0.633  0.41   40.1
+ff_hot   0.936  68    0.968  84    2.000  0.923  1.45  3.29   56.0   0.186  0.487   0.658  0.53   44.7
+ss_hot   1.280  240   1.310  255   2.001  0.935  1.31  3.44   56.1   0.336  0.490   0.658  0.42   44.5
+sf       1.008  104   1.026  113   2.000  0.925  1.39  3.54   56.2   0.153  0.485   0.645  0.46   42.0
+fs       1.002  101   1.020  110   2.000  0.928  1.38  3.36   56.0   0.149  0.487   0.646  0.46   42.1
+=======  =====  ====  =====  ====  =====  =====  ====  =====  =====  =====  ======  =====  =====  ======
 
-Every corner reaches fc within 5%, and the worst draw of image rejection is
-40.3 to 44.7 dB, over the 38 dB rule. The sizing rules fail in 14 places:
+Every corner reaches fc within 0.3%, the gain lies 0.4 to 0.7 dB over the
+prototype's, and the worst draw of image rejection is 40.1 to 44.7 dB, over
+the 38 dB rule. The end nodes hold T of 11.0 to 12.9 uS and the middle nodes
+0.3 to 0.6 uS. The slow end of the knob window is ss_hot (VDDC 1.280 V), not
+ss_cold (1.098 V). The sizing rules fail in 16 places:
 
 =======  ==================  ============  ===========
 corner   rule                value         margin
 =======  ==================  ============  ===========
-tt       flatness            1.80 dB       -1.00 dB
-ss_cold  flatness            1.16 dB       -0.36 dB
-ss_cold  gain                -11.12 dB     -11.12 dB
-ss_cold  cm_radius_tuned     0.525         -0.025
-ff_hot   bandwidth           -6.0%         -1.0%
-ff_hot   flatness            1.65 dB       -0.85 dB
+tt       bandwidth           -7.3%         -2.3%
+tt       flatness            1.39 dB       -0.59 dB
+ss_cold  bandwidth           -7.0%         -2.0%
+ss_cold  flatness            1.37 dB       -0.57 dB
+ff_hot   bandwidth           -7.7%         -2.7%
+ff_hot   flatness            1.45 dB       -0.65 dB
 ff_hot   cap_share           0.53          -0.03
 ss_hot   vddc_window         1.280 V       -0.01 V
 ss_hot   vddq_window         1.310 V       -0.04 V
 ss_hot   bandwidth           -6.5%         -1.5%
-ss_hot   flatness            1.31 dB       -0.51 dB
 ss_hot   power               0.336 mW      -0.136 mW
-sf       flatness            1.78 dB       -0.98 dB
-fs       flatness            1.89 dB       -1.09 dB
+ss_hot   flatness            1.31 dB       -0.51 dB
+sf       bandwidth           -7.5%         -2.5%
+sf       flatness            1.39 dB       -0.59 dB
+fs       bandwidth           -7.2%         -2.2%
+fs       flatness            1.38 dB       -0.58 dB
 =======  ==================  ============  ===========
 
-* Flatness fails the 0.8 dB rule at every corner, and at every corner it is
-  also over the specification's 1.0 dB.
-* At ss_cold the VDDQ scan kept a crossing of the shape with over-damped
-  nodes (T 24 uS at the end nodes and 11 uS at the middle node), because its
-  flatness was the lesser. The gain there is -11.1 dB, and the image band
-  falls to 42.0 dB, 2 dB over its row. The loop radius at the tuned point is
-  0.525.
-* The bandwidth misses the 5% of sizing at ff_hot and ss_hot but lies
-  inside the 10% of the bandwidth row.
+* The bandwidth is 6.5 to 7.7% narrow at every corner. It misses the 5% of
+  sizing and lies inside the 10% of the bandwidth row. g2 over g1 is six
+  fingers to one, against the 5.83 of the prototype, which alone accounts
+  for about 3%.
+* Flatness fails the 0.8 dB rule and the specification's 1.0 dB at every
+  corner. Most of it comes from the narrow band, whose edges fall inside
+  fc +- 0.3 MHz by more than the prototype's.
 * ss_hot draws 0.336 mW, over the 0.2 mW rule and over the specification's
-  0.25 mW. Its codes lie 40 mV (VDDC) and 10 mV (VDDQ) under the 1.32 V
-  ceiling, so they miss the 50 mV margin by 10 and 40 mV.
+  0.25 mW, and its codes lie 10 mV (VDDC) and 40 mV (VDDQ) inside the 50 mV
+  margin. The inverters there run at gm/I of about 10, against 15 at tt and
+  1.0 V. With the plan's 2 pF half node the same count of transconductors
+  would draw about half as much, but a finger of 0.3 um at 4 um gives about
+  twice the g1 of that node, and longer signal fingers raise the device
+  share (0.65 to 0.83 at 6 um signal and control lengths with cf 0.8 pF,
+  where ss_hot drew 0.238 mW, in a run of the candidates that
+  scripts/cbpf3_first_sizing.py now lists, on a fit of the same six corners).
 
 The prediction holds no wiring capacitance, because there is no layout to
 take it from. ``rubiq predict`` exits 0 while rules fail, so
@@ -307,7 +320,7 @@ take it from. ``rubiq predict`` exits 0 while rules fail, so
 Not done yet
 ------------
 
-* No least-area search. design/cbpf3.toml is a pick among eight candidates,
+* No least-area search. design/cbpf3.toml is a pick among eleven candidates,
   and it fails the rules above.
 * No schematic, layout, netlist or bench of cbpf3. signoff has only its
   limits file (signoff/cbpf3.limits.toml), and signoff/pending still holds
