@@ -81,13 +81,15 @@ def load_cbpf3(path):
 
 
 def read_cbpf3_target(path):
-    table = read_toml(path).get("cbpf3", {}).get("target")
+    block = read_toml(path).get("cbpf3")
+    table = block.get("target") if isinstance(block, dict) else None
     if not isinstance(table, dict):
         raise DesignError(f"{path}: no [cbpf3.target] table with fc and bw")
-    try:
-        fc, bw = float(table["fc"]), float(table["bw"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"{path}: [cbpf3.target] cannot be read ({error})") from None
+    for key in ("fc", "bw"):
+        # float() would take a quoted number or a boolean as a target
+        if isinstance(table.get(key), bool) or not isinstance(table.get(key), (int, float)):
+            raise DesignError(f"{path}: [cbpf3.target] cannot be read ({key} {table.get(key)!r} is not a number)")
+    fc, bw = float(table["fc"]), float(table["bw"])
     if not (math.isfinite(fc) and math.isfinite(bw) and 0 < bw < 2 * fc):
         raise DesignError(f"{path}: [cbpf3.target] fc {fc:g} and bw {bw:g} must be positive, the band under 2 fc")
     return fc, bw
@@ -264,13 +266,25 @@ class Cbpf3Prediction:
 
     @property
     def irr_worst_db(self):
-        return min(self.irr_db) if self.irr_db else math.nan
+        return least(self.irr_db or [])
+
+
+def least(values):
+    """The least value, NaN where there is none or any is NaN. min() keeps or drops a NaN by its place in the list,
+    so a NaN is looked for first."""
+    values = [float(value) for value in values]
+    return math.nan if not values or any(math.isnan(value) for value in values) else min(values)
+
+
+def greatest(values):
+    values = [float(value) for value in values]
+    return math.nan if not values or any(math.isnan(value) for value in values) else max(values)
 
 
 def device_share(point, design, cap_scale):
     """Greatest device capacitance of a half node (all but its MIM) over its MIM capacitance."""
     mim = 4 * mim_half(design.cap.side, cap_scale)
-    return max((point.c[k][k] - mim) / mim for k in range(len(point.levels)))
+    return greatest((point.c[k][k] - mim) / mim for k in range(len(point.levels)))
 
 
 def mismatch_sigma(fit, design, supplies):
@@ -279,13 +293,22 @@ def mismatch_sigma(fit, design, supplies):
     sigma = {}
     for pair in design.topology.pairs:
         unit = (design.pairs[pair.role].wn, design.pairs[pair.role].wp, design.pairs[pair.role].length)
-        sweep_ = fit.mismatch(*unit).get("supply")
+        try:
+            sweep_ = fit.mismatch(*unit).get("supply")
+        except (KeyError, AttributeError):
+            sweep_ = None
         if not isinstance(sweep_, dict):
             raise FitError(f"{fit.path}: no mismatch over supply for unit {unit} (run rubiq fit)")
-        grid, values = np.asarray(sweep_["vdd"], dtype=float), np.asarray(sweep_["gm_sigma"], dtype=float)
         volts = supplies[pair.supply]
+        unusable = FitError(f"{fit.path}: no usable mismatch of unit {unit} at {volts:.3f} V")
+        try:
+            grid, values = np.asarray(sweep_["vdd"], dtype=float), np.asarray(sweep_["gm_sigma"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise unusable from None
+        if grid.ndim != 1 or len(grid) < 2 or values.shape != grid.shape or not np.all(np.diff(grid) > 0):
+            raise unusable
         if not grid[0] <= volts <= grid[-1] or not np.all(np.isfinite(values)) or not np.all(values > 0):
-            raise FitError(f"{fit.path}: no usable mismatch of unit {unit} at {volts:.3f} V")
+            raise unusable
         sigma[pair.role] = float(np.interp(volts, grid, values)) / math.sqrt(2 * design.pairs[pair.role].fingers)
     return sigma
 
@@ -312,13 +335,11 @@ def predict_corner(fit, design, corner, fc, bw, wiring=(), draws=DRAWS):
     base.levels = list(point.levels)
     base.power_mw = 1e3 * point.power(supplies)
     base.cm_radius = point.cm_radius
-    worst = (-1.0, math.nan)
-    for vddq in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP):
-        radius = node_point(fit, design, {"vddc": tuned.vddc, "vddq": float(vddq)}, cap_scale=corner.cap_scale,
-                            wiring=wiring).cm_radius
-        if radius > worst[0]:
-            worst = (radius, float(vddq))
-    base.cm_radius_worst, base.cm_radius_worst_vddq = worst
+    radii = [(node_point(fit, design, {"vddc": tuned.vddc, "vddq": float(vddq)}, cap_scale=corner.cap_scale,
+                         wiring=wiring).cm_radius, float(vddq))
+             for vddq in np.arange(0.0, corner.vdd + 1e-9, SWEEP_STEP)]
+    unknown = [item for item in radii if math.isnan(item[0])]
+    base.cm_radius_worst, base.cm_radius_worst_vddq = unknown[0] if unknown else max(radii, key=lambda item: item[0])
     base.cap_share = device_share(point, design, corner.cap_scale)
     base.damping_us = [1e6 * point.g[k][k] for k in range(len(point.levels))]
     if not tuned.reached:
@@ -357,6 +378,7 @@ class Rule:
 def rules(p: Cbpf3Prediction, corner, fc, bw):
     """Every sizing rule at one corner, as margins that are negative where the rule fails."""
     name, low, high = p.corner, corner.vknob_min, corner.vdd
+    ends = least((p.damping_us[0], p.damping_us[2]))
     found = [Rule("reached", name, 1.0 if p.reached else 0.0, "fc and shape reached in the window",
                   1.0 if p.reached else -1.0, "")]
     for knob, volts in (("vddc", p.vddc), ("vddq", p.vddq)):
@@ -372,8 +394,7 @@ def rules(p: Cbpf3Prediction, corner, fc, bw):
         Rule("cm_radius_tuned", name, p.cm_radius, f"<= {RADIUS_TUNED}", RADIUS_TUNED - p.cm_radius, ""),
         Rule("cm_radius_any_vddq", name, p.cm_radius_worst, f"< {RADIUS_ANY} for VDDQ 0 to {high:g} V",
              RADIUS_ANY - p.cm_radius_worst - 1e-9, ""),
-        Rule("end_damping", name, min(p.damping_us[0], p.damping_us[2]), "T1, T3 > 0",
-             min(p.damping_us[0], p.damping_us[2]), "uS"),
+        Rule("end_damping", name, ends, "T1, T3 > 0", ends, "uS"),
         Rule("power", name, p.power_mw, f"<= {1e3 * POWER_MAX:g} mW", 1e3 * POWER_MAX - p.power_mw, "mW"),
         Rule("cap_share", name, p.cap_share, f"<= {CAP_SHARE}", CAP_SHARE - p.cap_share, ""),
         Rule("irr_worst", name, p.irr_worst_db, f">= {IRR_DB:g} dB over {DRAWS} draws", p.irr_worst_db - IRR_DB,

@@ -298,6 +298,8 @@ def _predict_cbpf3(args):
         raise DesignError("--q names a biquad target; cbpf3 has a bandwidth in its design file")
     args.out = args.out or "build/rubiq/cbpf3_prediction.json"
     args.fit = args.fit or "build/rubiq/fit_cbpf3"
+    if args.fc is not None:
+        _positive("--fc", args.fc)
     fc, bw = read_cbpf3_target(args.design)
     if args.fc is not None and abs(args.fc - fc) > 1e-9 * fc:
         raise DesignError(f"--fc {args.fc:g} differs from the target {fc:g} of {args.design}")

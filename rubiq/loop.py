@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .model import ModelError, cm_loop, node_point
@@ -59,7 +61,9 @@ def measured_ratio(design, corner, supplies, input_cm, node, folder, kit=None):
             try:
                 found[words[1]] = float(words[2])
             except ValueError:
-                raise SimulationError(f"{folder}/loop.log: unreadable line: {line}") from None
+                found[words[1]] = math.nan
+            if not math.isfinite(found[words[1]]):
+                raise SimulationError(f"{folder}/loop.log: unreadable line: {line}")
     if set(found) != {"up", "down"}:
         raise SimulationError(f"{folder}/loop.log: no 'loop up' and 'loop down' lines")
     up, down = found["up"], found["down"]

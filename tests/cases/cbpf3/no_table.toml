@@ -1,0 +1,25 @@
+# The block's table is misspelled, so there is no [cbpf3] table.
+
+[cbpf]
+wn = 0.3
+wp = 0.6
+length_signal = 4
+length_control = 6
+cf = 1.35e-12
+
+[cbpf.fingers]
+gin = 4
+g1 = 1
+g2_1 = 6
+g2_2 = 6
+g2_3 = 6
+cm1 = 13
+cm2 = 10
+cm3 = 13
+gen1 = 11
+gen2 = 10
+gen3 = 11
+
+[cbpf.target]
+fc = 2e6
+bw = 1e6

@@ -1,0 +1,3 @@
+# The block is named by a key, not by a table.
+
+cbpf3 = "design/cbpf3.toml"

@@ -1,0 +1,4 @@
+# A target without its bandwidth.
+
+[cbpf3.target]
+fc = 2e6
