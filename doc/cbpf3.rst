@@ -325,7 +325,4 @@ Not done yet
 * No schematic, layout, netlist or bench of cbpf3. signoff has only its
   limits file (signoff/cbpf3.limits.toml), and signoff/pending still holds
   the complex bandpass.
-* No test of the repository covers the tuning, the rules or the draws of
-  rubiq/cbpf3.py, or the loop comparison of rubiq/loop.py. The comparison in
-  doc/model.rst is a run.
 * No model of the hold after tuning, of noise or of IIP3 for cbpf3.

@@ -379,7 +379,8 @@ class Rule:
 
     @property
     def passed(self):
-        return self.margin >= 0 and math.isfinite(self.margin)
+        # a matched block rejects the image without bound, which is a pass; NaN never is
+        return not math.isnan(self.margin) and self.margin >= 0
 
 
 def rules(p: Cbpf3Prediction, corner, fc, bw):

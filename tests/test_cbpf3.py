@@ -203,9 +203,13 @@ def test_nan_figure_fails(name, changes):
     assert not rule(name, **changes).passed
 
 
+def test_matched_draws_pass_the_rejection_rule():
+    assert rule("irr_worst", irr_db=[math.inf, math.inf]).passed
+
+
 @pytest.mark.parametrize("margin, passed", [(0.0, True), (1e-12, True), (-1e-12, False), (NAN, False),
-                                            (math.inf, False), (-math.inf, False)])
-def test_rule_passes_on_a_finite_margin_only(margin, passed):
+                                            (math.inf, True), (-math.inf, False)])
+def test_rule_passes_on_a_margin_not_under_zero(margin, passed):
     assert Rule("r", "tt", 1.0, "", margin, "").passed == passed
 
 
