@@ -274,11 +274,12 @@ built yet, so most of their rows name runs that the next work adds.
        is tuned on the shape, the mean gain at fc +- BW/2 against the gain
        at fc, to the ideal prototype's -3.20 dB. gin is 2.8 g0, for about
        +3 dB (doc/cbpf3.rst).
-     - bandwidth, flatness and gain rules of ``rubiq predict`` for cbpf3,
-       which fail in the first sizing (flatness at every corner, bandwidth at
-       ff_hot and ss_hot, gain -11.1 dB at ss_cold, doc/cbpf3.rst). Not built
-       yet: the tune bench rows bandwidth, flatness and gain at every corner,
-       and a test of the shape search on a stand-in.
+     - bandwidth, flatness and gain rules of ``rubiq predict`` for cbpf3; in
+       the first sizing the gain holds (3.3 to 3.6 dB) and the bandwidth
+       (-6.5 to -7.7%) and flatness (1.31 to 1.45 dB) fail at every corner
+       (doc/cbpf3.rst); tests/test_cbpf3.py, the tuning on the tt fit. Not
+       built yet: the tune bench rows bandwidth, flatness and gain at every
+       corner, and a test of the shape search on a stand-in.
    * - R19
      - The common-mode loop left out the g1 couplings. Its spectral radius is
        (g2 + sqrt(2) g1)/G_cm, so a radius of 0.5 needs G_cm of at least
@@ -298,11 +299,11 @@ built yet, so most of their rows name runs that the next work adds.
      - cm_radius_tuned and cm_radius_any_vddq rules of ``rubiq predict``;
        tests/test_engine.py, the radius of an ideal point against
        (g2 + sqrt(2) g1)/G_cm; the loop broken in ngspice at tt by
-       rubiq/loop.py, within 0.2% of the tool's return ratio at VDDQ 1.03 V
-       and 0 V (doc/model.rst), a run that no test holds yet. The first
-       sizing fails the tuned radius at ss_cold (0.525), the share at ff_hot
-       (0.53) and the power rule at ss_hot (0.336 mW). Not built yet: the
-       power row at ss_hot and the irr_mc row.
+       rubiq/loop.py, within 0.3% of the tool's return ratio at VDDQ 1.03 V
+       and 0 V (doc/model.rst), held by tests/test_loop.py. The first sizing
+       holds the radius (0.479 to 0.490) and fails the share at ff_hot (0.53)
+       and the power rule at ss_hot (0.336 mW). Not built yet: the power row
+       at ss_hot and the irr_mc row.
    * - R20
      - The band is symmetric about g2/C, so the geometric mean of its -3 dB
        edges lies at sqrt(fc^2 - (BW/2)^2), 1.936 MHz (-3.2%). Tuned to the
@@ -315,8 +316,8 @@ built yet, so most of their rows name runs that the next work adds.
        keeps its margin.
      - tests/test_quadrature.py, the ideal prototype centred within 10 Hz
        with the shift and 3.175% low without it; the bandwidth rule of
-       ``rubiq predict``, missed at ff_hot (-6.0%) and ss_hot (-6.5%). Not
-       built yet: the fc_reach and flatness rows of the tune bench.
+       ``rubiq predict``, missed at every corner (-6.5 to -7.7%). Not built
+       yet: the fc_reach and flatness rows of the tune bench.
    * - R21
      - At long channels the transadmittance lags: 0.111 rad at L = 10 um
        (0.005 rad at 2 um), tt, 1.05 V, 2 MHz. Through the I/Q pairs a lag
