@@ -193,8 +193,10 @@ def tune(fit, design, corner, fc, bw, wiring=()):
 
     aim, vq = shift_frequency(fc, bw), (low + high) / 2
     vc, scan_low, scan_high = None, low, high
-    for _ in range(TUNE_ROUNDS):
-        vc = _bisect(lambda v: shift(v, vq, aim), low, high)
+    for round_ in range(TUNE_ROUNDS):
+        # the first round moves both knobs together, because the GEN pairs on VDDQ set the node common modes
+        # that the g2 pairs on VDDC read
+        vc = _bisect(lambda v: shift(v, v if round_ == 0 else vq, aim), low, high)
         if vc is None:
             return Tuned(low, vq, 0, corner.code(vq), False,
                          _edge_note("VDDC", "the shift g2/C", lambda v: shift(v, vq, aim), low, high, aim))
