@@ -73,14 +73,16 @@ size-map: fit-size
 	$(PYTHON) scripts/size_targets.py --collect --out build/rubiq/size_map --summary doc/sizing_map.json
 	$(PYTHON) scripts/plot_size_map.py doc/sizing_map.json --out doc/sizing_map.png
 
+# the views of both blocks and of the primitives
+BLOCKS = --design design/gmc_biquad.toml --cbpf3 design/cbpf3.toml
 schematic: venv
-	$(RUBIQ) schematic --out build/xschem
+	$(RUBIQ) schematic $(BLOCKS) --out build/xschem
 
 layout: venv
-	$(RUBIQ) layout --out build/gds
+	$(RUBIQ) layout $(BLOCKS) --out build/gds
 
 netlist: schematic
-	$(RUBIQ) netlist --schematics build/xschem --out build/netlist
+	$(RUBIQ) netlist inv_pair mim_pair gmc_biquad cbpf3 --schematics build/xschem --out build/netlist
 
 # boundary plot of the design notes at tt, after make and a signoff run; needs the plot extra
 boundary-plot: venv

@@ -62,6 +62,15 @@ class Cbpf3:
     def units(self):
         return sorted({(p.wn, p.wp, p.length) for p in self.pairs.values()})
 
+    def cell(self, role):
+        return "cbpf3_cf" if role in dict(self.topology.caps) else f"cbpf3_{role}"
+
+    def cells(self):
+        """Sub-cell name to primitive, one cell for each pair role and one for every capacitor."""
+        cells = {self.cell(role): pair for role, pair in self.pairs.items()}
+        cells[self.cell(self.topology.caps[0][0])] = self.cap
+        return cells
+
 
 def load_cbpf3(path):
     table = read_toml(path).get("cbpf3")

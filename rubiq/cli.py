@@ -13,27 +13,32 @@ from .netlist import NetlistError, netlist, wiring_capacitance
 from .primitives import InvPair, SizeError
 from .sizing import SizingError
 
-TOP_CELLS = ["inv_pair", "mim_pair", "gmc_biquad"]
+TOP_CELLS = ["inv_pair", "mim_pair", "gmc_biquad", "cbpf3"]
 FACTOR_MAX = 10.0  # gen1-limit: a GEN width further from the boundary than this tells nothing about it
 
 
 def _schematic(args):
-    from .schematic import write_biquad_schematics, write_schematics
+    from .cbpf3 import load_cbpf3
+    from .schematic import write_biquad_schematics, write_cbpf3_schematics, write_schematics
 
     open_kit(args.kit)
-    primitives, biquad = load_primitives(args.primitives), load_biquad(args.design)
+    primitives, biquad, cbpf3 = load_primitives(args.primitives), load_biquad(args.design), load_cbpf3(args.cbpf3)
     writable(args.out, folder=True)
-    for path in write_schematics(args.out, primitives) + write_biquad_schematics(args.out, biquad):
+    for path in (write_schematics(args.out, primitives) + write_biquad_schematics(args.out, biquad)
+                 + write_cbpf3_schematics(args.out, cbpf3)):
         print(path)
 
 
 def _layout(args):
+    from .cbpf3 import load_cbpf3
+    from .cbpf3_layout import write_cbpf3
     from .layout import write_biquad, write_primitives
 
     kit = open_kit(args.kit)
-    primitives, biquad = load_primitives(args.primitives), load_biquad(args.design)
+    primitives, biquad, cbpf3 = load_primitives(args.primitives), load_biquad(args.design), load_cbpf3(args.cbpf3)
     writable(args.out, folder=True)
-    for path in write_primitives(args.out, primitives, kit) + [write_biquad(args.out, biquad, kit)]:
+    for path in write_primitives(args.out, primitives, kit) + [write_biquad(args.out, biquad, kit),
+                                                               write_cbpf3(args.out, cbpf3, kit)]:
         print(path)
 
 
@@ -481,6 +486,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=help_text)
         command.add_argument("--primitives", default="design/primitives.toml")
         command.add_argument("--design", default="design/gmc_biquad.toml")
+        command.add_argument("--cbpf3", default="design/cbpf3.toml", help="the complex bandpass design")
         command.add_argument("--out", default=out)
         command.add_argument("--kit", default="ihp-sg13g2")
         command.set_defaults(run=run)

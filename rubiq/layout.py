@@ -593,6 +593,43 @@ def _port_crossover(drawing, ports):
             drawing.pin("Metal2", net, stop, right_y - half, x1, right_y + half)
 
 
+def _substrate_ring(drawing, inner):
+    """A p-tap ring on Metal1 with a Metal2 strap over it, drawn outside the given inner edge; returns its
+    outer edge."""
+    outer = (inner[0] - RING_METAL, inner[1] - RING_METAL, inner[2] + RING_METAL, inner[3] + RING_METAL)
+    inset = (RING_METAL - RING) // 2
+    for x0, y0, x1, y1 in (
+        (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+        (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]),
+    ):
+        drawing.box("Metal1", x0, y0, x1, y1)
+    for x0, y0, x1, y1 in (
+        (outer[0] + inset, outer[1] + inset, outer[2] - inset, inner[1] - inset),
+        (outer[0] + inset, inner[3] + inset, outer[2] - inset, outer[3] - inset),
+        (outer[0] + inset, inner[1] - inset, inner[0] - inset, inner[3] + inset),
+        (inner[2] + inset, inner[1] - inset, outer[2] - inset, inner[3] + inset),
+    ):
+        drawing.box("Activ", x0, y0, x1, y1)
+        drawing.box("pSD", x0 - PSD_OVER_PTAP, y0 - PSD_OVER_PTAP, x1 + PSD_OVER_PTAP, y1 + PSD_OVER_PTAP)
+        if x1 - x0 > y1 - y0:
+            drawing.contacts_along("Cont", x0, x1, (y0 + y1) // 2, CONT, CONT_SPACE, CONT_IN_ACTIV)
+        else:
+            # the side columns stop short of the corners, where the bottom and top rows hold their own
+            drawing.contacts_along_y("Cont", (x0 + x1) // 2, inner[1], inner[3], CONT, CONT_SPACE, CONT_IN_ACTIV)
+    # ground straps on Metal2 over the ring
+    for x0, y0, x1, y1 in (
+        (outer[0], outer[1], outer[2], outer[1] + RING_STRAP), (outer[0], outer[3] - RING_STRAP, outer[2], outer[3]),
+        (outer[0], outer[1], outer[0] + RING_STRAP, outer[3]), (outer[2] - RING_STRAP, outer[1], outer[2], outer[3]),
+    ):
+        drawing.box("Metal2", x0, y0, x1, y1)
+    middle = RING_METAL // 2
+    drawing.contacts_along("Via1", outer[0], outer[2], outer[1] + middle, VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
+    drawing.contacts_along("Via1", outer[0], outer[2], outer[3] - middle, VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
+    drawing.contacts_along_y("Via1", outer[0] + middle, inner[1], inner[3], VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
+    drawing.contacts_along_y("Via1", outer[2] - middle, inner[1], inner[3], VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
+    return outer
+
+
 def draw_biquad(biquad: Biquad, name="gmc_biquad", kit=None):
     drawing = Drawing(name, kit)
     children = {}
@@ -689,37 +726,9 @@ def draw_biquad(biquad: Biquad, name="gmc_biquad", kit=None):
     # substrate ring, with both rows' ground rails run out to it
     core = drawing.cell.bbox()
     inner = (core.left - RING_MARGIN, -RING_MARGIN, core.right + RING_MARGIN, core.top + RING_MARGIN)
-    outer = (inner[0] - RING_METAL, inner[1] - RING_METAL, inner[2] + RING_METAL, inner[3] + RING_METAL)
-    inset = (RING_METAL - RING) // 2
-    for x0, y0, x1, y1 in (
-        (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
-        (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]),
-    ):
-        drawing.box("Metal1", x0, y0, x1, y1)
-    for x0, y0, x1, y1 in (
-        (outer[0] + inset, outer[1] + inset, outer[2] - inset, inner[1] - inset),
-        (outer[0] + inset, inner[3] + inset, outer[2] - inset, outer[3] - inset),
-        (outer[0] + inset, inner[1] - inset, inner[0] - inset, inner[3] + inset),
-        (inner[2] + inset, inner[1] - inset, outer[2] - inset, inner[3] + inset),
-    ):
-        drawing.box("Activ", x0, y0, x1, y1)
-        drawing.box("pSD", x0 - PSD_OVER_PTAP, y0 - PSD_OVER_PTAP, x1 + PSD_OVER_PTAP, y1 + PSD_OVER_PTAP)
-        if x1 - x0 > y1 - y0:
-            drawing.contacts_along("Cont", x0, x1, (y0 + y1) // 2, CONT, CONT_SPACE, CONT_IN_ACTIV)
-        else:
-            # the side columns stop short of the corners, where the bottom and top rows hold their own
-            drawing.contacts_along_y("Cont", (x0 + x1) // 2, inner[1], inner[3], CONT, CONT_SPACE, CONT_IN_ACTIV)
-    # ground straps on Metal2 over the ring, and each row's ground rail and strap run out to it
-    for x0, y0, x1, y1 in (
-        (outer[0], outer[1], outer[2], outer[1] + RING_STRAP), (outer[0], outer[3] - RING_STRAP, outer[2], outer[3]),
-        (outer[0], outer[1], outer[0] + RING_STRAP, outer[3]), (outer[2] - RING_STRAP, outer[1], outer[2], outer[3]),
-    ):
-        drawing.box("Metal2", x0, y0, x1, y1)
-    middle = RING_METAL // 2
-    drawing.contacts_along("Via1", outer[0], outer[2], outer[1] + middle, VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
-    drawing.contacts_along("Via1", outer[0], outer[2], outer[3] - middle, VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
-    drawing.contacts_along_y("Via1", outer[0] + middle, inner[1], inner[3], VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
-    drawing.contacts_along_y("Via1", outer[2] - middle, inner[1], inner[3], VIA1, RAIL_VIA_SPACE, RAIL_VIA_INSET)
+    outer = _substrate_ring(drawing, inner)
+
+    # each row's ground rail and strap run out to the ring
     for row, y in ((ROW_A, 0), (ROW_B, row_b_y)):
         straps = [moved[role](children[role].straps["vss"]) for role in row]
         left, right = min(b[0] for b in straps), max(b[2] for b in straps)

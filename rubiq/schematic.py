@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .biquad import CAPS, PAIRS, PORTS as BIQUAD_PORTS, Biquad
+from .biquad import Biquad
 from .primitives import InvPair, MimPair
 
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
@@ -108,17 +108,20 @@ def mim_pair_sheet(cap: MimPair):
     return sheet
 
 
-def biquad_sheet(biquad: Biquad):
+def block_sheet(design, ports):
+    """Top sheet of a block from its topology: one symbol for each pair role and one for each capacitor."""
+    topology = design.topology
     sheet = Sheet()
-    for i, (net, direction) in enumerate(BIQUAD_PORTS):
+    for i, (net, direction) in enumerate(ports):
         sheet.port(-400, 40 * i, net, direction)
     pair_pins = symbol_pins(PORTS["inv_pair"])
-    for column, (role, (supply, ina, inb, outa, outb)) in enumerate(PAIRS.items()):
-        nets = {"ina": ina, "inb": inb, "outa": outa, "outb": outb, "vdd": supply, "vss": "vss"}
-        sheet.device(f"{biquad.cell(role)}.sym", pair_pins, 300 * column, 0, nets, {"name": f"x{role}"})
+    for column, pair in enumerate(topology.pairs):
+        ina, inb, outa, outb = topology.nets_of(pair)
+        nets = {"ina": ina, "inb": inb, "outa": outa, "outb": outb, "vdd": pair.supply, "vss": "vss"}
+        sheet.device(f"{design.cell(pair.role)}.sym", pair_pins, 300 * column, 0, nets, {"name": f"x{pair.role}"})
     cap_pins = symbol_pins(PORTS["mim_pair"])
-    for column, (role, (net_a, net_b)) in enumerate(CAPS.items()):
-        sheet.device(f"{biquad.cell(role)}.sym", cap_pins, 300 * column, 300, {"a": net_a, "b": net_b}, {"name": f"x{role}"})
+    for column, (role, (net_a, net_b)) in enumerate(topology.cap_nets().items()):
+        sheet.device(f"{design.cell(role)}.sym", cap_pins, 300 * column, 300, {"a": net_a, "b": net_b}, {"name": f"x{role}"})
     return sheet
 
 
@@ -145,7 +148,17 @@ def write_schematics(out_dir, primitives):
     return written
 
 
-def write_biquad_schematics(out_dir, biquad: Biquad):
+def write_block_schematics(out_dir, design, name):
+    """The block's sub-cells, then its own sheet and symbol."""
     out_dir = Path(out_dir)
-    written = write_schematics(out_dir, biquad.cells())
-    return written + _write(out_dir, "gmc_biquad", biquad_sheet(biquad), BIQUAD_PORTS)
+    ports = design.topology.ports()
+    written = write_schematics(out_dir, design.cells())
+    return written + _write(out_dir, name, block_sheet(design, ports), ports)
+
+
+def write_biquad_schematics(out_dir, biquad: Biquad):
+    return write_block_schematics(out_dir, biquad, "gmc_biquad")
+
+
+def write_cbpf3_schematics(out_dir, design):
+    return write_block_schematics(out_dir, design, "cbpf3")

@@ -68,6 +68,12 @@ class Topology:
     def cap_nets(self):
         return {name: (self.nets[node] + "p", self.nets[node] + "n") for name, node in self.caps}
 
+    def ports(self):
+        """Ports of the block with their directions: inputs, then nodes, then the supplies."""
+        ports = [(self.nets[base] + half, "in") for base in self.inputs for half in "pn"]
+        ports += [(self.nets[base] + half, "out") for base in self.nodes for half in "pn"]
+        return ports + [("vddc", "inout"), ("vddq", "inout"), ("vss", "inout")]
+
 
 # SHARED-CONTROL BIQUAD
 
