@@ -106,6 +106,7 @@ test: venv
 	$(STAGE) pytest -- $(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	PATH="$(abspath $(dir $(PYTHON))):$$PATH" $(STAGE) signoff -- signoff run signoff/gmc_biquad.toml
+	PATH="$(abspath $(dir $(PYTHON))):$$PATH" $(STAGE) signoff_cbpf3 -- signoff run signoff/cbpf3.toml
 
 clean:
 	rm -rf build

@@ -416,6 +416,10 @@ Not done yet
 
 * No least-area search. design/cbpf3.toml is a pick among eleven candidates,
   and it fails the rules above.
-* No bench of cbpf3. signoff/cbpf3.toml judges its DRC, LVS and extraction,
-  and signoff/pending still holds the complex bandpass.
+* No bench of cbpf3. ``signoff run signoff/cbpf3.toml``, which ``make test``
+  runs after the biquad's, passes DRC, LVS, extraction, the rebuilt views and
+  the area row (38,863 um2 against 50,000), and ends SIGNOFF OPEN: every other
+  row of the specification has no bench and stands in signoff/pending, and
+  the row rubiq:complex_bpf stays there because the block is not designed to
+  its rules yet.
 * No model of the hold after tuning, of noise or of IIP3 for cbpf3.
