@@ -459,12 +459,14 @@ def _datasheet(args):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] in (["boundary"], ["bench"]):
+    if argv[:1] in (["boundary"], ["bench"], ["cbpf3-bench"]):
         from .benches import main as bench_main
         from .boundary import main as boundary_main
+        from .cbpf3_benches import main as cbpf3_bench_main
 
+        run = {"boundary": boundary_main, "bench": bench_main, "cbpf3-bench": cbpf3_bench_main}[argv[0]]
         try:
-            return (boundary_main if argv[0] == "boundary" else bench_main)(argv[1:])
+            return run(argv[1:])
         except (DesignError, CornerError, FitError, ModelError, NetlistError, HoldError) as error:
             print(f"rubiq {argv[0]}: {error}", file=sys.stderr)
             return 2
@@ -547,6 +549,8 @@ def main(argv=None):
     command.set_defaults(run=_gen1_limit)
 
     commands.add_parser("bench", help="the project's own benches, run by signoff", add_help=False)
+    commands.add_parser("cbpf3-bench", help="the complex bandpass's tune and model benches, run by signoff",
+                        add_help=False)
     commands.add_parser("boundary", help="stability-boundary bench (signoff runs it at each corner)", add_help=False)
 
     command = commands.add_parser("coupling", help="extracted coupling of each pair of nets beside its mirrored twin")

@@ -18,7 +18,7 @@ A transconductor is one inv_pair wired straight or crossed. A common-mode pair i
 
 Both make the project's venv in .venv on first use (the package with its test and plot extras, over the machine's own klayout and numpy) and run everything in it.
 
-`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make fit-cbpf3` fits the corners of signoff/cbpf3.limits.toml for the long-channel units of the complex bandpass, with no design file. `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq bench tune`, `rubiq bench startup`, `rubiq bench model`, `rubiq bench hold`, `rubiq bench noise`, `rubiq bench iip3`, `rubiq boundary` and `rubiq coupling` are benches that signoff runs (doc/benches.rst); each bench that tunes starts from the codes and knob slopes of build/rubiq/prediction.json; `make boundary-plot` redraws the boundary plot. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing), runs `make test`, and ends with a table of the wall and CPU time of each stage (build/stages.tsv, written by scripts/stage.py) and of each bench.
+`make views` copies freshly generated xschem views into xschem/, where they are committed. `rubiq wiring NETLIST` lists the extracted capacitance on each net, and `rubiq coupling NETLIST` each coupling beside its twin with the p and n halves swapped. `rubiq fit` fits the inverter model at every corner (doc/model.rst). `make fit-cbpf3` fits the corners of signoff/cbpf3.limits.toml for the long-channel units of the complex bandpass, with no design file. `make size` (`JOBS=N` sets its workers) fits every candidate finger width and length and runs `rubiq size`, which rewrites design/gmc_biquad.toml with its target, the fc and Q that every other command reads from it; `make predict` writes build/rubiq/prediction.json and `make check` prints every sizing rule with its margin (doc/sizing.rst). `make hold` (`rubiq hold`) prints the knob temperature law and the predicted Q and fc over the hold range and over -40 C to 125 C, and `rubiq hold --write` chooses the law and writes it into the design file. `rubiq bench tune`, `rubiq bench startup`, `rubiq bench model`, `rubiq bench hold`, `rubiq bench noise`, `rubiq bench iip3`, `rubiq boundary` and `rubiq coupling` are benches that signoff runs (doc/benches.rst); each bench that tunes starts from the codes and knob slopes of build/rubiq/prediction.json; `rubiq cbpf3-bench tune` and `rubiq cbpf3-bench model` are the complex bandpass's benches, which start from the codes of build/rubiq/cbpf3_prediction.json (doc/cbpf3_benches.rst); `make boundary-plot` redraws the boundary plot. The sizes of the primitives signed off on their own are in design/primitives.toml. `.ci/run` installs what it needs (a Python venv with the package, and Debian packages where a command is missing), runs `make test`, and ends with a table of the wall and CPU time of each stage (build/stages.tsv, written by scripts/stage.py) and of each bench.
 
 ## First steps
 
