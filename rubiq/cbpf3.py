@@ -11,7 +11,9 @@ from .model import ModelError, mim_half, node_point
 from .primitives import InvPair, MimPair, SizeError
 from .quadrature import FLAT_SPAN, GIN_RATIO, QuadratureError, figures as quadrature_figures, ideal_prototype, irr_db, \
     quadrature_sweep, shift_frequency
+from .rules import RuleResult as Rule
 from .topology import CBPF3
+from .tuning import _bisect as bisect_increasing
 
 LIMITS = Path("signoff/cbpf3.limits.toml")
 KEYS = ("gin", "g1", "g2_1", "g2_2", "g2_3", "cm1", "cm2", "cm3", "gen1", "gen2", "gen3")
@@ -142,16 +144,8 @@ def shape_target(fc, bw):
 
 def _bisect(function, low, high, steps=40):
     """Root of an increasing function on [low, high]; None where it does not change sign."""
-    f_low, f_high = function(low), function(high)
-    if f_low > 0 or f_high < 0:
-        return None
-    for _ in range(steps):
-        mid = (low + high) / 2
-        if function(mid) < 0:
-            low = mid
-        else:
-            high = mid
-    return (low + high) / 2
+    root, found = bisect_increasing(function, low, high, steps)
+    return root if found else None
 
 
 @dataclass
@@ -378,21 +372,6 @@ def predict(design, corners, fit_folder, fc, bw, draws=DRAWS):
 
 
 # RULES
-
-@dataclass
-class Rule:
-    rule: str
-    corner: str
-    value: float
-    limit: str
-    margin: float
-    unit: str
-
-    @property
-    def passed(self):
-        # a matched block rejects the image without bound, which is a pass; NaN never is
-        return not math.isnan(self.margin) and self.margin >= 0
-
 
 def rules(p: Cbpf3Prediction, corner, fc, bw):
     """Every sizing rule at one corner, as margins that are negative where the rule fails."""
