@@ -415,7 +415,20 @@ Not done yet
 ------------
 
 * No least-area search. design/cbpf3.toml is a pick among eleven candidates,
-  and it fails the rules above.
+  and it fails the rules above. Two leads for the search come from scratch
+  runs of the model (not committed):
+
+  - A screen of 5832 candidates at ss_hot and ff_hot (signal length 4 or
+    6 um, control length 2, 3 or 4 um, Cf 0.6 to 1.35 pF, control counts
+    around the middle node's) found none that holds the window, a middle
+    node within 0.12 g0 of zero, the radius, 0.2 mW and the share together.
+    The nearest, 6 um signal and 4 um control fingers at Cf 0.9 pF, drew
+    0.212 mW at ss_hot, but with g2 six times g1 its band is too narrow for
+    VDDQ to reach the shape target at any corner.
+  - R18 allows the bandwidth to be set by a width ratio. A g1 finger of
+    0.32 um beside 0.3 um g2 fingers brought the bandwidth at tt to -3.2%,
+    but flatness stayed at 1.45 dB and the shape crossing that the tuning
+    kept gave -2.3 dB of gain, and ss_hot could not reach the shape target.
 * No bench of cbpf3. ``signoff run signoff/cbpf3.toml``, which ``make test``
   runs after the biquad's, passes DRC, LVS, extraction, the rebuilt views and
   the area row (38,863 um2 against 50,000), and ends SIGNOFF OPEN: every other
