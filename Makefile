@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-.PHONY: all venv fit predict fit-cbpf3 predict-cbpf3 check hold fit-size fit-cbpf3-size size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
+.PHONY: all venv fit predict fit-cbpf3 predict-cbpf3 cbpf3-wiring check hold fit-size fit-cbpf3-size size size-bench size-map schematic layout netlist boundary-plot datasheet views test clean
 
 all: fit schematic layout netlist predict predict-cbpf3
 
@@ -33,6 +33,11 @@ fit-cbpf3: venv
 
 predict-cbpf3: fit-cbpf3
 	$(RUBIQ) predict --design design/cbpf3.toml
+
+# the wiring table that predict-cbpf3 reads, from the extraction of the last signoff run; outside CI, and rerun
+# after the sizes or the layout change
+cbpf3-wiring: venv
+	$(PYTHON) scripts/cbpf3_wiring.py
 
 check: predict
 	$(RUBIQ) check design/gmc_biquad.toml

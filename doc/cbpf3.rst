@@ -5,9 +5,9 @@ cbpf3 is a third-order complex bandpass Gm-C filter for a low-IF receiver. It
 passes a signal at +2 MHz in a 1 MHz band and rejects its image at -2 MHz. It
 follows the third-order filter of "A Study of the Configuration of Complex
 Bandpass Gm-C Filters" (the slides on the third-order complex bandpass Gm-C
-filter, on moving the poles, and on the third-order filter with g0). In this
-release the block is a topology, a design file and a prediction of the tool.
-It has no schematic, layout or bench yet.
+filter, on moving the poles, and on the third-order filter with g0). The
+block has a design file, a prediction of the tool, a generated schematic and
+layout, and the tune and model benches of doc/cbpf3_benches.rst.
 
 The filter has an I path and a Q path, each a chain of three nodes (i1, i2,
 i3 and q1, q2, q3) with a floating MIM capacitor Cf across each node. In
@@ -250,10 +250,11 @@ Prediction
 ----------
 
 ``make predict-cbpf3`` (``rubiq predict --design design/cbpf3.toml``) writes
-build/rubiq/cbpf3_prediction.json. The table is from that command at commit
-c0a29ab, on the fit that ``make fit-cbpf3`` made at commit a42424f from the
-same units and corners. radius is the common-mode loop at the tuned supplies
-and worst its largest over VDDQ from 0 V, share is the device over the MIM
+build/rubiq/cbpf3_prediction.json. It takes the block's extracted wiring from
+design/cbpf3_wiring.toml (see Wiring below). The table is from that command
+on the fit that ``make fit-cbpf3`` made at commit a42424f from the same units
+and corners. radius is the common-mode loop at the tuned supplies and worst
+its largest over VDDQ from 0 V, share is the device and wiring over the MIM
 capacitance of the worst half node, and IRR is the worst of the 30 draws at
 fc.
 
@@ -261,61 +262,92 @@ fc.
 corner   VDDC   code  VDDQ   code  fc     BW     flat  gain   image  power  radius  worst  share  IRR
          (V)          (V)          (MHz)  (MHz)  (dB)  (dB)   (dB)   (mW)                         (dB)
 =======  =====  ====  =====  ====  =====  =====  ====  =====  =====  =====  ======  =====  =====  ======
-tt       1.006  103   1.024  112   2.000  0.927  1.39  3.45   56.1   0.151  0.486   0.646  0.46   42.1
-ss_cold  1.098  149   1.112  156   2.006  0.930  1.37  3.62   56.2   0.142  0.479   0.633  0.41   40.1
-ff_hot   0.936  68    0.968  84    2.000  0.923  1.45  3.29   56.0   0.186  0.487   0.658  0.53   44.7
-ss_hot   1.280  240   1.310  255   2.001  0.935  1.31  3.44   56.1   0.336  0.490   0.658  0.42   44.5
-sf       1.008  104   1.026  113   2.000  0.925  1.39  3.54   56.2   0.153  0.485   0.645  0.46   42.0
-fs       1.002  101   1.020  110   2.000  0.928  1.38  3.36   56.0   0.149  0.487   0.646  0.46   42.1
+tt       1.078  139   1.100  150   1.999  0.932  1.33  3.38   50.7   0.213  0.487   0.646  0.72   42.9
+ss_cold  1.150  175   1.166  183   1.999  0.931  1.31  3.46   51.0   0.191  0.481   0.634  0.64   41.6
+ff_hot   1.048  124   1.086  143   2.001  0.931  1.39  3.05   50.4   0.282  0.488   0.657  0.82   44.4
+ss_hot   not reached: with VDDC at 1.32 V the shift g2/C stays 9.41% under its aim
+sf       1.082  141   1.102  151   2.003  0.934  1.36  3.20   50.6   0.217  0.487   0.645  0.72   42.9
+fs       1.074  137   1.096  148   2.000  0.934  1.33  3.29   50.7   0.211  0.488   0.646  0.72   43.0
 =======  =====  ====  =====  ====  =====  =====  ====  =====  =====  =====  ======  =====  =====  ======
 
-Every corner reaches fc within 0.3%, the gain lies 0.4 to 0.7 dB over the
-prototype's, and the worst draw of image rejection is 40.1 to 44.7 dB, over
-the 38 dB rule. The end nodes hold T of 11.0 to 12.9 uS and the middle nodes
-0.3 to 0.6 uS. The slow end of the knob window is ss_hot (VDDC 1.280 V), not
-ss_cold (1.098 V). The sizing rules fail in 16 places:
+The wiring adds 0.60 to 0.68 pF to each node of the half circuit, about 16%
+of the 3.8 to 4.0 pF that the devices and the MIM give it. It moves the tuned
+VDDC up by 72 mV at tt (code 103 to 139) and out of the window at ss_hot,
+where the prediction without wiring needed 1.280 V. The reached corners land
+within 0.15% of fc, the gain lies 0.1 to 0.5 dB over the prototype's, and the
+worst draw of image rejection is 41.6 to 44.4 dB, over the 38 dB rule. The
+end nodes hold T of 13.1 to 14.8 uS and the middle nodes 0.4 to 0.8 uS. The
+sizing rules fail in 19 places at the reached corners:
 
 =======  ==================  ============  ===========
 corner   rule                value         margin
 =======  ==================  ============  ===========
-tt       bandwidth           -7.3%         -2.3%
-tt       flatness            1.39 dB       -0.59 dB
-ss_cold  bandwidth           -7.0%         -2.0%
-ss_cold  flatness            1.37 dB       -0.57 dB
-ff_hot   bandwidth           -7.7%         -2.7%
-ff_hot   flatness            1.45 dB       -0.65 dB
-ff_hot   cap_share           0.53          -0.03
-ss_hot   vddc_window         1.280 V       -0.01 V
-ss_hot   vddq_window         1.310 V       -0.04 V
-ss_hot   bandwidth           -6.5%         -1.5%
-ss_hot   power               0.336 mW      -0.136 mW
-ss_hot   flatness            1.31 dB       -0.51 dB
-sf       bandwidth           -7.5%         -2.5%
-sf       flatness            1.39 dB       -0.59 dB
-fs       bandwidth           -7.2%         -2.2%
-fs       flatness            1.38 dB       -0.58 dB
+tt       bandwidth           -6.8%         -1.8%
+tt       flatness            1.33 dB       -0.53 dB
+tt       power               0.213 mW      -0.013 mW
+tt       cap_share           0.72          -0.22
+ss_cold  bandwidth           -6.9%         -1.9%
+ss_cold  flatness            1.31 dB       -0.51 dB
+ss_cold  cap_share           0.64          -0.14
+ff_hot   bandwidth           -6.9%         -1.9%
+ff_hot   flatness            1.39 dB       -0.59 dB
+ff_hot   power               0.282 mW      -0.082 mW
+ff_hot   cap_share           0.82          -0.32
+sf       bandwidth           -6.6%         -1.6%
+sf       flatness            1.36 dB       -0.56 dB
+sf       power               0.217 mW      -0.017 mW
+sf       cap_share           0.72          -0.22
+fs       bandwidth           -6.6%         -1.6%
+fs       flatness            1.33 dB       -0.53 dB
+fs       power               0.211 mW      -0.011 mW
+fs       cap_share           0.72          -0.22
 =======  ==================  ============  ===========
 
-* The bandwidth is 6.5 to 7.7% narrow at every corner. It misses the 5% of
-  sizing and lies inside the 10% of the bandwidth row. g2 over g1 is six
-  fingers to one, against the 5.83 of the prototype, which alone accounts
+* ss_hot is not reached. The first sizing left it 40 mV of VDDC without
+  wiring, and the wiring takes more than that.
+* The bandwidth is 6.6 to 6.9% narrow at every reached corner. It misses the
+  5% of sizing and lies inside the 10% of the bandwidth row. g2 over g1 is
+  six fingers to one, against the 5.83 of the prototype, which alone accounts
   for about 3%.
 * Flatness fails the 0.8 dB rule and the specification's 1.0 dB at every
-  corner. Most of it comes from the narrow band, whose edges fall inside
-  fc +- 0.3 MHz by more than the prototype's.
-* ss_hot draws 0.336 mW, over the 0.2 mW rule and over the specification's
-  0.25 mW, and its codes lie 10 mV (VDDC) and 40 mV (VDDQ) inside the 50 mV
-  margin. The inverters there run at gm/I of about 10, against 15 at tt and
-  1.0 V. With the plan's 2 pF half node the same count of transconductors
-  would draw about half as much, but a finger of 0.3 um at 4 um gives about
-  twice the g1 of that node, and longer signal fingers raise the device
-  share (0.65 to 0.83 at 6 um signal and control lengths with cf 0.8 pF,
-  where ss_hot drew 0.238 mW, in a run of the candidates that
-  scripts/cbpf3_first_sizing.py now lists, on a fit of the same six corners).
+  reached corner. Most of it comes from the narrow band, whose edges fall
+  inside fc +- 0.3 MHz by more than the prototype's.
+* The higher VDDC raises the power over the 0.2 mW rule at tt, ff_hot, sf
+  and fs, and over the specification's 0.25 mW at ff_hot (0.282 mW).
+* The share counts the wiring with the devices, so no corner keeps half its
+  node on MIM. The node-to-node wiring of a larger Cf would not grow with
+  it.
 
-The prediction holds no wiring capacitance, because there is no layout to
-take it from. ``rubiq predict`` exits 0 while rules fail, so
+Without wiring (commit c0a29ab) the same sizing reached every corner, ss_hot
+at VDDC 1.280 V and 0.336 mW. There the inverters run at gm/I of about 10,
+against 15 at tt and 1.0 V. With the plan's 2 pF half node the same count of
+transconductors would draw about half as much, but a finger of 0.3 um at
+4 um gives about twice the g1 of that node, and longer signal fingers raise
+the device share (0.65 to 0.83 at 6 um signal and control lengths with cf
+0.8 pF, where ss_hot drew 0.238 mW, in a run of the candidates that
+scripts/cbpf3_first_sizing.py now lists, on a fit of the same six corners).
+``rubiq predict`` exits 0 while rules fail or a corner is not reached, so
 ``make all`` runs through and the rules gate nothing yet.
+
+Wiring
+~~~~~~
+
+design/cbpf3_wiring.toml holds the extracted capacitance between each pair
+of nets of which one is a node net (119 pairs), in fF, with the sizes it was
+extracted for. scripts/cbpf3_wiring.py (``make cbpf3-wiring``) writes it from
+build/signoff/cbpf3/netlists/cbpf3.spice, the RC extraction of the last
+signoff run. The prediction runs in ``make all`` before signoff extracts, so
+it reads the committed table. Input and supply nets count as ground in the
+half circuit, and a coupling between the p and n halves of a node counts
+twice.
+
+The table must be generated again whenever the sizes or the layout change:
+
+* ``rubiq predict`` refuses a table made for other sizes than
+  design/cbpf3.toml, and a missing or garbled one.
+* The model bench compares the table with the netlist that signoff extracted
+  and fails where a coupling differs by more than 0.01 fF plus 0.1%, so a
+  changed layout fails the model rows until the table is renewed.
 
 Views
 -----
@@ -409,17 +441,20 @@ Most of the p to n coupling lies inside the long CM and GEN pairs, not in
 the block's wiring. A lone cm_i1 cell (13 fingers at 6 um) extracts 44 fF
 between its inputs and 44 fF between each input and its own output, and in a
 GEN pair all three of these join the two halves of a node. The tool's
-prediction of cbpf3 takes no wiring yet, so the model rows will see it.
+prediction takes all of it from design/cbpf3_wiring.toml.
 
 Not done yet
 ------------
 
-* No least-area search. design/cbpf3.toml is a pick among eleven candidates,
-  and it fails the rules above.
-* No bench of cbpf3. ``signoff run signoff/cbpf3.toml``, which ``make test``
-  runs after the biquad's, passes DRC, LVS, extraction, the rebuilt views and
-  the area row (38,863 um2 against 50,000), and ends SIGNOFF OPEN: every other
-  row of the specification has no bench and stands in signoff/pending, and
-  the row rubiq:complex_bpf stays there because the block is not designed to
-  its rules yet.
+* No least-area search. design/cbpf3.toml is a pick among eleven candidates
+  made without wiring. It fails the rules above, and with the extracted
+  wiring it no longer reaches fc at ss_hot.
+* ``signoff run signoff/cbpf3.toml``, which ``make test`` runs after the
+  biquad's, passes DRC, LVS, extraction, the rebuilt views, the area row
+  (38,863 um2 against 50,000) and the irr_mc row, and ends SIGNOFF OPEN. The
+  tune and model rows fail at ss_hot, where the tool does not reach fc and
+  the benches refuse the corner, and flatness also fails at every other
+  corner (doc/cbpf3_benches.rst). The start-up and hold rows have no bench
+  yet. These rows stand in signoff/pending, and the row rubiq:complex_bpf
+  stays there because the block is not designed to its rules yet.
 * No model of the hold after tuning, of noise or of IIP3 for cbpf3.

@@ -369,11 +369,11 @@ def predict_corner(fit, design, corner, fc, bw, wiring=(), draws=DRAWS):
     return base
 
 
-def predict(design, corners, fit_folder, fc, bw, draws=DRAWS):
+def predict(design, corners, fit_folder, fc, bw, draws=DRAWS, wiring=()):
     found = {}
     for corner in corners:
         fit = load_fit(Path(fit_folder) / f"{corner.name}.json", corner)
-        found[corner.name] = predict_corner(fit, design, corner, fc, bw, draws=draws)
+        found[corner.name] = predict_corner(fit, design, corner, fc, bw, wiring=wiring, draws=draws)
     return found
 
 
@@ -424,8 +424,9 @@ def rules(p: Cbpf3Prediction, corner, fc, bw):
 
 # REPORT
 
-def prediction_json(design, predictions, checked, fc, bw):
-    """The prediction of every corner with its rules, the sizes it was made for and the target."""
+def prediction_json(design, predictions, checked, fc, bw, wiring=None):
+    """The prediction of every corner with its rules, the sizes it was made for, the target and the wiring
+    table it took."""
     from dataclasses import asdict
 
     def clean(value):
@@ -438,6 +439,7 @@ def prediction_json(design, predictions, checked, fc, bw):
     return {
         "kind": "rubiq-cbpf3-prediction",
         "target": {"fc": fc, "bw": bw},
+        "wiring": wiring,
         "design": {"fingers": design.fingers, "wn": design.wn, "wp": design.wp,
                    "length_signal": design.length_signal, "length_control": design.length_control, "cf": design.cf},
         "corners": {name: {**{key: clean(value) for key, value in asdict(p).items()},

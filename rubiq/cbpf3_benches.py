@@ -8,19 +8,24 @@ from pathlib import Path
 import numpy as np
 
 from .cbpf3 import EDGE_SHARE, cbpf3_corners, load_cbpf3, read_cbpf3_target, shape_target
+from .cbpf3_wiring import GENERATOR, WIRING, read_wiring, wiring_drift
 from .corners import CornerError
-from .design import DesignError, writable
+from .design import DesignError, read_toml, writable
 from .law import TEMP_RANGE
-from .quadrature import FLAT_SPAN, IMAGE_FLOOR, ON_POINT, QuadratureError, QuadratureSweep, centre_and_bandwidth, \
-    error_pct, figures, gain_db, shift_frequency
+from .quadrature import FLAT_SPAN, IMAGE_FLOOR, ON_POINT, Figures, QuadratureError, QuadratureSweep, \
+    centre_and_bandwidth, error_pct, flatness_db, gain_db, image_db, irr_db, shift_frequency
 from .search import SearchError, printed
 from .spice import SimulationError, cpu_seconds, read_columns, run_ngspice, um
 
 PREDICTION = "build/rubiq/cbpf3_prediction.json"
 DESIGN = "design/cbpf3.toml"
 CELL = "cbpf3"
-SPAN = 1.6  # bandwidths either side of fc_target
-STEP_SHARE = 0.005  # of the bandwidth, 5 kHz at 1 MHz
+# sweeps as bandwidths either side of fc_target and a step as a share of the bandwidth: the search's, the one
+# at the end codes and in the model bench, and the reference that both were checked against
+SEARCH = (1.0, 0.05)
+FIGURES = (1.0, 0.02)
+REFERENCE = (1.6, 0.005)
+SAME_DIE = 1e-6  # relative, how far the end deck's signal at fc may sit from the search's at the same codes
 OUTPUTS = ("i3", "q3")
 HELD_MV = 100  # a node this far from balance at DC has latched
 MAX_MOVES = 16
@@ -46,17 +51,21 @@ class Sweep:
     points: int
 
     @classmethod
-    def around(cls, fc, bw):
-        """A linear sweep over fc +- SPAN bandwidths on which fc, the flatness window ends and the shape points
+    def around(cls, fc, bw, span=FIGURES[0], step_share=FIGURES[1]):
+        """A linear sweep over fc +- span bandwidths on which fc, the flatness window ends and the shape points
         fall on sweep points."""
-        step = STEP_SHARE * bw
-        for offset in (SPAN * bw, FLAT_SPAN, EDGE_SHARE * bw):
+        step = step_share * bw
+        for offset in (span * bw, FLAT_SPAN, EDGE_SHARE * bw):
             if abs(offset / step - round(offset / step)) > 1e-6:
                 raise DesignError(f"fc {fc:g} Hz and bw {bw:g} Hz put {offset:g} Hz off the sweep's {step:g} Hz grid")
-        if fc - SPAN * bw <= 0:
-            raise DesignError(f"a sweep of {SPAN:g} bandwidths under fc {fc:g} Hz reaches 0 Hz")
-        steps = int(round(2 * SPAN * bw / step))
-        return cls(fc - SPAN * bw, fc + SPAN * bw, steps + 1)
+        if fc - span * bw <= 0:
+            raise DesignError(f"a sweep of {span:g} bandwidths under fc {fc:g} Hz reaches 0 Hz")
+        steps = int(round(2 * span * bw / step))
+        return cls(fc - span * bw, fc + span * bw, steps + 1)
+
+    @classmethod
+    def at(cls, frequency):
+        return cls(frequency, frequency, 1)
 
     @property
     def frequency(self):
@@ -95,19 +104,21 @@ def differential(net):
     return f"v({net}p) - v({net}n)"
 
 
-def ac_deck(header, lines, corner, settings, sweep, topology, prefix=""):
-    """An operating point and an AC sweep in each sense at each (VDDC code, VDDQ code), the data files named
-    with the prefix."""
+def ac_deck(header, lines, corner, settings, runs, topology, prefix="", op=True):
+    """At each (VDDC code, VDDQ code) an operating point where op is set, then the AC runs, each a sense and a
+    Sweep, the data files named with the prefix, the sense and the setting."""
     nodes = [topology.nets[node] for node in topology.nodes]
     columns = " ".join(f"real({differential(net)}) imag({differential(net)})" for net in OUTPUTS)
     deck = ["* rubiq cbpf3 bench: quadrature AC at each knob setting", header, *lines, ".control", "set numdgt=12"]
     for k, (code_c, code_q) in enumerate(settings):
         held = [f"p{k}_held_{net}" for net in nodes]
-        deck += [f"alter vc dc = {corner.volts(code_c):.6f}", f"alter vq dc = {corner.volts(code_q):.6f}", "op",
-                 f"let p{k}_power = (v(vddc) * i(Vblk) - v(vddq) * i(Vq)) * 1e3", f"let p{k}_temp = v(ptemp)",
-                 *[f"let {name} = abs({differential(net)}) * 1e3" for name, net in zip(held, nodes)],
-                 f"print p{k}_power p{k}_temp {' '.join(held)}", "destroy all"]
-        for sense, (phase_p, phase_n) in SENSES.items():
+        deck += [f"alter vc dc = {corner.volts(code_c):.6f}", f"alter vq dc = {corner.volts(code_q):.6f}"]
+        if op:
+            deck += ["op", f"let p{k}_power = (v(vddc) * i(Vblk) - v(vddq) * i(Vq)) * 1e3", f"let p{k}_temp = v(ptemp)",
+                     *[f"let {name} = abs({differential(net)}) * 1e3" for name, net in zip(held, nodes)],
+                     f"print p{k}_power p{k}_temp {' '.join(held)}", "destroy all"]
+        for sense, sweep in runs:
+            phase_p, phase_n = SENSES[sense]
             deck += [f"alter @vinqp[acphase] = {phase_p}", f"alter @vinqn[acphase] = {phase_n}", sweep.command(),
                      f"wrdata {prefix}{sense}{k}.dat {columns}", "destroy all"]
     return "\n".join(deck + [".endc", ".end"]) + "\n"
@@ -115,11 +126,39 @@ def ac_deck(header, lines, corner, settings, sweep, topology, prefix=""):
 
 # READING
 
+@dataclass(frozen=True)
+class SignalSweep:
+    """Differential output phasors of the I and Q paths over a sweep for the signal drive, a being the amplitude
+    of the I input."""
+    frequency: np.ndarray
+    signal_i: np.ndarray
+    signal_q: np.ndarray
+    amplitude: float = 1.0
+
+    def __post_init__(self):
+        frequency = np.asarray(self.frequency, dtype=float)
+        if frequency.ndim != 1 or len(frequency) == 0 or not np.all(np.isfinite(frequency)):
+            raise QuadratureError("a sweep needs at least one finite frequency")
+        object.__setattr__(self, "frequency", frequency)
+        for name in ("signal_i", "signal_q"):
+            column = np.asarray(getattr(self, name), dtype=complex)
+            if column.shape != frequency.shape or not np.all(np.isfinite(column)):
+                raise QuadratureError(f"{name} does not hold one finite phasor for each of {len(frequency)} "
+                                      f"frequencies")
+            object.__setattr__(self, name, column)
+        if not (math.isfinite(self.amplitude) and self.amplitude > 0):
+            raise QuadratureError(f"the input amplitude {self.amplitude} is not a finite positive number")
+
+    @property
+    def wanted(self):
+        return (self.signal_i + 1j * self.signal_q) / (2 * self.amplitude)
+
+
 @dataclass
 class Reading:
     code_c: int
     code_q: int
-    sweep: QuadratureSweep
+    sweep: SignalSweep
     power_mw: float
     held_mv: float  # largest differential DC of any node
     temp: float
@@ -142,29 +181,29 @@ def read_sense(path, sweep):
 
 
 def read_readings(folder, log, settings, sweep, nodes, i_gain=1.0, prefix=""):
-    """One Reading for each setting of an AC deck."""
+    """One Reading for each setting of a search deck, which sweeps the signal sense alone."""
     found = []
     for k, (code_c, code_q) in enumerate(settings):
         power, temp, *held = printed(log, [f"p{k}_power", f"p{k}_temp", *[f"p{k}_held_{net}" for net in nodes]])
-        frequency, signal_i, signal_q = read_sense(Path(folder) / f"{prefix}signal{k}.dat", sweep)
-        _, image_i, image_q = read_sense(Path(folder) / f"{prefix}image{k}.dat", sweep)
         try:
-            quadrature = QuadratureSweep(frequency, signal_i, signal_q, image_i, image_q, i_gain)
+            signal = SignalSweep(*read_sense(Path(folder) / f"{prefix}signal{k}.dat", sweep), i_gain)
         except QuadratureError as error:
             raise SimulationError(f"{folder}: setting {k}: {error}") from None
-        found.append(Reading(code_c, code_q, quadrature, power, max(held), temp))
+        found.append(Reading(code_c, code_q, signal, power, max(held), temp))
     return found
 
 
-def measure_block(bench, settings, name, i_gain=1.0):
-    """Readings at each (VDDC code, VDDQ code), from one deck in the bench's folder. Each deck's data files
-    carry its name, so a file that a failed run did not write is never read from an earlier deck."""
+def measure_block(bench, settings, name, i_gain=1.0, sweep=None):
+    """Readings of the signal sense at each (VDDC code, VDDQ code) on the search's sweep or another, from one
+    deck in the bench's folder. Each deck's data files carry its name, so a file that a failed run did not
+    write is never read from an earlier deck."""
+    sweep = sweep or bench.sweep
     lines = block_lines(bench.netlist, bench.design, i_gain)
     prefix = f"{name}_"
-    deck = ac_deck(bench.header, lines, bench.corner, settings, bench.sweep, bench.design.topology, prefix)
+    deck = ac_deck(bench.header, lines, bench.corner, settings, [("signal", sweep)], bench.design.topology, prefix)
     log = run_ngspice(deck, bench.folder, name)
     nodes = [bench.design.topology.nets[node] for node in bench.design.topology.nodes]
-    readings = read_readings(bench.folder, log, settings, bench.sweep, nodes, i_gain, prefix)
+    readings = read_readings(bench.folder, log, settings, sweep, nodes, i_gain, prefix)
     for reading in readings:
         if abs(reading.temp - bench.corner.temp) > 1e-6:
             raise SimulationError(f"{bench.folder}: the deck ran at {reading.temp:g} C, not at the run's "
@@ -172,7 +211,58 @@ def measure_block(bench, settings, name, i_gain=1.0):
     return readings
 
 
-def shape_db(sweep: QuadratureSweep, fc, bw):
+def measure_end(bench, reading, name, i_gain=1.0):
+    """At the codes of a search reading, the signal sense on the figures' sweep and both senses at fc_target
+    as a QuadratureSweep of one point. The signal at fc must repeat the reading's, which shows that the deck
+    drew the same die as the search."""
+    lines = block_lines(bench.netlist, bench.design, i_gain)
+    prefix = f"{name}_"
+    point = Sweep.at(bench.fc)
+    runs = [("signal", bench.figure_sweep), ("image", point)]
+    deck = ac_deck(bench.header, lines, bench.corner, [(reading.code_c, reading.code_q)], runs,
+                   bench.design.topology, prefix, op=False)
+    run_ngspice(deck, bench.folder, name)
+    frequency, signal_i, signal_q = read_sense(bench.folder / f"{prefix}signal0.dat", bench.figure_sweep)
+    _, image_i, image_q = read_sense(bench.folder / f"{prefix}image0.dat", point)
+    k = int(np.argmin(np.abs(frequency - bench.fc)))
+    try:
+        signal = SignalSweep(frequency, signal_i, signal_q, i_gain)
+        both = QuadratureSweep(point.frequency, signal_i[k:k + 1], signal_q[k:k + 1], image_i, image_q, i_gain)
+    except QuadratureError as error:
+        raise SimulationError(f"{bench.folder}: {name}: {error}") from None
+    searched = reading.sweep.wanted[int(np.argmin(np.abs(reading.sweep.frequency - bench.fc)))]
+    if abs(both.wanted[0] - searched) > SAME_DIE * abs(searched):
+        raise SimulationError(f"{bench.folder}: {name} reads {abs(both.wanted[0]):.9g} at fc, not the "
+                              f"{abs(searched):.9g} of the search at the same codes")
+    return signal, both
+
+
+@dataclass(frozen=True)
+class Band:
+    fc: float
+    bandwidth: float
+    fc_error_pct: float
+    bw_error_pct: float
+    flatness_db: float
+    gain_db: float
+
+
+def band_figures(sweep, fc_target, bw_target):
+    """Figures of the signal sense, read as rubiq.quadrature.figures reads them."""
+    fc, bandwidth = centre_and_bandwidth(sweep.frequency, sweep.wanted)
+    return Band(fc, bandwidth, error_pct(fc, fc_target), error_pct(bandwidth, bw_target),
+                flatness_db(sweep.frequency, sweep.wanted, fc_target), gain_db(sweep, fc_target))
+
+
+def tuned_figures(sweep, point, fc_target, bw_target):
+    """The tune bench's figures: the band from a signal sweep, the image from a sweep of both senses that holds
+    fc_target."""
+    band = band_figures(sweep, fc_target, bw_target)
+    return Figures(band.fc, band.bandwidth, band.fc_error_pct, band.bw_error_pct, band.flatness_db, band.gain_db,
+                   image_db(point, fc_target), irr_db(point, fc_target))
+
+
+def shape_db(sweep, fc, bw):
     """Mean gain at fc -+ half the bandwidth against the gain at fc, as the tool tunes VDDQ on it."""
     frequency = sweep.frequency
     levels = []
@@ -414,7 +504,11 @@ class Bench:
 
     @property
     def sweep(self):
-        return Sweep.around(self.fc, self.bw)
+        return Sweep.around(self.fc, self.bw, *SEARCH)
+
+    @property
+    def figure_sweep(self):
+        return Sweep.around(self.fc, self.bw, *FIGURES)
 
 
 def find_cbpf3_corner(name):
@@ -464,14 +558,16 @@ def tune_block(bench, entry):
     if reading.latched:
         raise SimulationError(f"{bench.folder}: the block holds {reading.held_mv:.4g} mV at DC at codes "
                               f"{outcome.code_c}/{outcome.code_q}, latched")
+    signal, point = measure_end(bench, reading, "end")
+    reading = replace(reading, sweep=signal)
     try:
-        found = figures(reading.sweep, bench.fc, bench.bw)
+        found = tuned_figures(signal, point, bench.fc, bench.bw)
     except QuadratureError as error:
         raise SimulationError(f"{bench.folder}: codes {outcome.code_c}/{outcome.code_q}: {error}") from None
     return Tuned(reading, found, _errors(reading, bench, target, gain_aim).shape, outcome, start)
 
 
-def phase_at(sweep: QuadratureSweep, frequency):
+def phase_at(sweep, frequency):
     """Phase in rad of the wanted response at a frequency inside the sweep, from the inverted response, so that
     it is zero at the shift of an ideal block (whose response there is negative and real)."""
     points = sweep.frequency
@@ -513,15 +609,79 @@ def model_bench(bench, entry):
     """The block at the tool's predicted codes, its centre and bandwidth against the tool's."""
     where = f"the prediction at {bench.corner.name}"
     fc_predicted, bw_predicted = predicted(entry, "fc", where), predicted(entry, "bw", where)
-    reading = measure_block(bench, [(entry["vddc_code"], entry["vddq_code"])], "model")[0]
+    reading = measure_block(bench, [(entry["vddc_code"], entry["vddq_code"])], "model", sweep=bench.figure_sweep)[0]
     if reading.latched:
         raise SimulationError(f"{bench.folder}: the block holds {reading.held_mv:.4g} mV at DC, latched")
     try:
-        found = figures(reading.sweep, bench.fc, bench.bw)
+        found = band_figures(reading.sweep, bench.fc, bench.bw)
     except QuadratureError as error:
         raise SimulationError(f"{bench.folder}: {error}") from None
     return {"reading": reading, "figures": found, "fc_predicted": fc_predicted, "bw_predicted": bw_predicted,
             "fc_error_pct": error_pct(found.fc, fc_predicted), "bw_error_pct": error_pct(found.bandwidth, bw_predicted)}
+
+
+def check_wiring(path, netlist, design):
+    """Refuse a wiring table that the extracted netlist no longer bears out, because the prediction took its
+    node capacitance from the table."""
+    drift = wiring_drift(read_wiring(path, design), netlist, design)
+    if drift:
+        shown = ", ".join(f"{'-'.join(pair)} {mine * 1e15:.3f} fF against {theirs * 1e15:.3f} fF"
+                          for pair, mine, theirs in drift[:3])
+        raise DesignError(f"{path}: {len(drift)} couplings differ from {netlist} ({shown}); run {GENERATOR} on "
+                          f"this extraction and rubiq predict again")
+
+
+# SWEEP AGAINST THE REFERENCE
+
+AGREEMENT = 0.02  # of a row's margin, how far a figure of the coarse sweep may sit from the reference's
+SWEPT = {"tune.fc_error_pct", "tune.bw_error_pct", "tune.flatness_db", "tune.gain_db", "model.fc_error_pct",
+         "model.bw_error_pct"}
+
+
+def swept_rows(limits):
+    """Rows of the specification whose figure a sweep reads, as (name, figure, min, max); the image, the image
+    rejection and the power are read at fc_target or at the operating point and do not depend on the sweep."""
+    rows = []
+    for entry in read_toml(limits).get("spec", []):
+        if not isinstance(entry, dict) or entry.get("figure") not in SWEPT:
+            continue
+        bounds = [entry.get(key) for key in ("min", "max")]
+        if all(bound is None for bound in bounds) or not all(bound is None or _number(bound) for bound in bounds):
+            raise DesignError(f"{limits}: row {entry.get('name')!r} has no numeric min or max")
+        rows.append((entry["name"], entry["figure"], *bounds))
+    if {row[1] for row in rows} != SWEPT:
+        raise DesignError(f"{limits}: no row for {', '.join(sorted(SWEPT - {row[1] for row in rows}))}")
+    return rows
+
+
+def swept_value(figure, band, entry):
+    """A row's figure from the band of a sweep, the model rows against the tool's prediction."""
+    if figure.startswith("model."):
+        where = "the prediction"
+        return {"model.fc_error_pct": lambda: error_pct(band.fc, predicted(entry, "fc", where)),
+                "model.bw_error_pct": lambda: error_pct(band.bandwidth, predicted(entry, "bw", where))}[figure]()
+    return getattr(band, figure.split(".", 1)[1])
+
+
+def margin(value, low, high):
+    return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+
+def agreement(reference, coarse, rows, entry):
+    """Each swept row as (name, reference figure, coarse figure, margin, share), the share being the distance
+    of the two figures over the magnitude of the reference's margin, and nan where the margin is zero."""
+    found = []
+    for name, figure, low, high in rows:
+        fine, rough = swept_value(figure, reference, entry), swept_value(figure, coarse, entry)
+        room = margin(fine, low, high)
+        share = abs(rough - fine) / abs(room) if room != 0 else math.nan
+        found.append((name, fine, rough, room, share))
+    return found
+
+
+def agrees(rows):
+    """True where every share is finite and at most AGREEMENT."""
+    return all(math.isfinite(row[4]) and row[4] <= AGREEMENT for row in rows)
 
 
 # PRINTED FIGURES
@@ -584,6 +744,8 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--prediction", default=PREDICTION)
     parser.add_argument("--design", default=DESIGN)
+    parser.add_argument("--wiring", default=str(WIRING), help="the wiring table that the model bench checks against "
+                                                              "the netlist")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP") or None,
                         help="temperature of the run, where a row's conditions change the corner's")
     args = parser.parse_args(argv)
@@ -608,6 +770,8 @@ def main(argv=None):
     if args.bench == "tune":
         print_tuned(bench, tune_block(bench, entry))
     else:
-        print_model(bench, entry, model_bench(bench, entry))
+        result = model_bench(bench, entry)
+        check_wiring(args.wiring, args.netlist, bench.design)
+        print_model(bench, entry, result)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

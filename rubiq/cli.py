@@ -259,6 +259,8 @@ def _predict(args):
 
     if "cbpf3" in read_toml(args.design):
         return _predict_cbpf3(args)
+    if args.wiring is not None:
+        raise DesignError("--wiring names a cbpf3 wiring table; the biquad takes its wiring from its width")
     args.out = args.out or "build/rubiq/prediction.json"
     args.fit = args.fit or "build/rubiq/fit"
     fc, q = _target(args, args.design)
@@ -298,6 +300,7 @@ def _predict_cbpf3(args):
     import json
 
     from .cbpf3 import DRAWS, cbpf3_corners, load_cbpf3, predict, prediction_json, read_cbpf3_target, rules
+    from .cbpf3_wiring import WIRING, read_wiring
 
     if args.q is not None:
         raise DesignError("--q names a biquad target; cbpf3 has a bandwidth in its design file")
@@ -310,10 +313,13 @@ def _predict_cbpf3(args):
         raise DesignError(f"--fc {args.fc:g} differs from the target {fc:g} of {args.design}")
     writable(args.out)
     design = load_cbpf3(args.design)
+    args.wiring = args.wiring or str(WIRING)
+    wiring = read_wiring(args.wiring, design)
     corners = cbpf3_corners()
-    predictions = predict(design, corners, args.fit, fc, bw)
+    predictions = predict(design, corners, args.fit, fc, bw, wiring=wiring)
     checked = {c.name: rules(predictions[c.name], c, fc, bw) for c in corners if predictions[c.name].reached}
-    Path(args.out).write_text(json.dumps(prediction_json(design, predictions, checked, fc, bw), indent=1))
+    found = prediction_json(design, predictions, checked, fc, bw, wiring={"table": args.wiring, "pairs": len(wiring)})
+    Path(args.out).write_text(json.dumps(found, indent=1))
     print(f"{'corner':8} {'VDDC':>6} {'code':>4} {'VDDQ':>6} {'code':>4} {'fc MHz':>7} {'BW MHz':>7} {'flat dB':>7} "
           f"{'gain dB':>7} {'image dB':>8} {'mW':>6} {'radius':>6} {'worst':>6} {'share':>5} {'IRR dB':>6}")
     for name, p in predictions.items():
@@ -540,6 +546,7 @@ def main(argv=None):
         else:
             command.add_argument("--design", default="design/gmc_biquad.toml")
             command.add_argument("--out", help="build/rubiq/prediction.json, or cbpf3_prediction.json for cbpf3")
+            command.add_argument("--wiring", help="cbpf3 only: its extracted wiring table (design/cbpf3_wiring.toml)")
         command.add_argument("--fc", type=float, help="the design's target, which it must equal")
         command.add_argument("--q", type=float, help="the design's target, which it must equal")
         command.add_argument("--fit", default=None if name == "predict" else "build/rubiq/fit",

@@ -3,6 +3,8 @@ import io
 import json
 import math
 import re
+import subprocess
+import sys
 from contextlib import redirect_stdout
 from pathlib import Path
 
@@ -11,9 +13,11 @@ import pytest
 
 from rubiq import cbpf3 as tool
 from rubiq.cbpf3 import load_cbpf3, shape_target
-from rubiq.cbpf3_benches import (CEILING_DB, MAX_MOVES, Bench, Errors, GridSearch, Outcome, Reading, Sweep, Tuned,
-                                 ac_deck, block_lines, capped, find_cbpf3_corner, measure_block, phase_at,
-                                 print_tuned, read_prediction, read_readings, read_sense, shape_db, tune_block)
+from rubiq.cbpf3_benches import (CEILING_DB, MAX_MOVES, REFERENCE, SAME_DIE, SEARCH, Band, Bench, Errors,
+                                 GridSearch, Outcome, Reading, Sweep, Tuned, ac_deck, agreement, agrees, band_figures,
+                                 block_lines, capped, find_cbpf3_corner, measure_block, measure_end, phase_at,
+                                 print_tuned, read_prediction, read_readings, read_sense, shape_db, swept_rows,
+                                 tune_block, tuned_figures)
 from rubiq.cli import main
 from rubiq.design import DesignError
 from rubiq.fit import load_fit
@@ -30,6 +34,8 @@ TT = find_cbpf3_corner("tt")
 FC, BW = 2e6, 1e6
 NODE_C = 2e-12
 SWEEP = Sweep.around(FC, BW)
+SEARCH_SWEEP = Sweep.around(FC, BW, *SEARCH)
+REFERENCE_SWEEP = Sweep.around(FC, BW, *REFERENCE)
 ONE_PERCENT_DB = 20 * math.log10(2.01 / 0.01)
 
 
@@ -60,19 +66,30 @@ def phase_before(deck, marker, source):
     return int(re.findall(rf"alter @{source}\[acphase\] = (-?\d+)", deck[:deck.index(marker)])[-1])
 
 
-def test_deck_holds_both_senses(design):
+def test_search_deck_sweeps_the_signal_sense_alone(design):
     lines = block_lines("block.spice", design)
-    deck = ac_deck("* header", lines, TT, [(103, 112), (104, 111)], SWEEP, design.topology)
+    deck = ac_deck("* header", lines, TT, [(103, 112), (104, 111)], [("signal", SEARCH_SWEEP)], design.topology)
     assert "Vinip inip vcm dc 0 ac 0.5" in deck and "Vinin inin vcm dc 0 ac 0.5 180" in deck
     assert "Vinqp inqp vcm dc 0 ac 0.5 -90" in deck and "Vinqn inqn vcm dc 0 ac 0.5 90" in deck
     for k in (0, 1):
         assert (phase_before(deck, f"wrdata signal{k}.dat", "vinqp"), phase_before(deck, f"wrdata signal{k}.dat",
                                                                                    "vinqn")) == (-90, 90)
-        assert (phase_before(deck, f"wrdata image{k}.dat", "vinqp"), phase_before(deck, f"wrdata image{k}.dat",
-                                                                                 "vinqn")) == (90, -90)
-    assert deck.count("ac lin 641 400000 3600000") == 4
+    assert "image" not in deck and deck.count("\nop\n") == 2
+    assert deck.count("ac lin 41 1000000 3000000") == 2 and deck.count("ac lin") == 2
     assert "real(v(i3p) - v(i3n)) imag(v(i3p) - v(i3n)) real(v(q3p) - v(q3n)) imag(v(q3p) - v(q3n))" in deck
     assert "alter vc dc = 1.008000" in deck and "alter vq dc = 1.022000" in deck
+
+
+def test_end_deck_holds_the_image_at_fc(design):
+    lines = block_lines("block.spice", design)
+    runs = [("signal", SWEEP), ("image", Sweep.at(FC))]
+    deck = ac_deck("* header", lines, TT, [(103, 112)], runs, design.topology, "end_", op=False)
+    assert (phase_before(deck, "wrdata end_signal0.dat", "vinqp"), phase_before(deck, "wrdata end_signal0.dat",
+                                                                                "vinqn")) == (-90, 90)
+    assert (phase_before(deck, "wrdata end_image0.dat", "vinqp"), phase_before(deck, "wrdata end_image0.dat",
+                                                                               "vinqn")) == (90, -90)
+    assert "ac lin 101 1000000 3000000" in deck and "ac lin 1 2000000 2000000" in deck
+    assert "\nop\n" not in deck
 
 
 def test_gain_error_lies_on_the_i_drive_alone(design):
@@ -81,11 +98,12 @@ def test_gain_error_lies_on_the_i_drive_alone(design):
     assert "Vinqp inqp vcm dc 0 ac 0.5 -90" in lines
 
 
-def test_sweep_holds_every_point_a_figure_reads():
-    frequency = SWEEP.frequency
+@pytest.mark.parametrize("sweep, points", [(SWEEP, 101), (SEARCH_SWEEP, 41), (REFERENCE_SWEEP, 641)])
+def test_sweep_holds_every_point_a_figure_reads(sweep, points):
+    frequency = sweep.frequency
     for point in (FC, FC - 0.3e6, FC + 0.3e6, FC - BW / 2, FC + BW / 2):
         assert np.min(np.abs(frequency - point)) < 1e-6
-    assert frequency[0] == 0.4e6 and frequency[-1] == 3.6e6 and len(frequency) == 641
+    assert len(frequency) == points and frequency[-1] - FC == FC - frequency[0]
 
 
 @pytest.mark.parametrize("bw, fits", [(1.0e6, True), (0.77e6, False)])
@@ -108,7 +126,7 @@ def sense_file(path, columns=8, frequency=None, value="1.0e-01"):
 
 def test_sense_file_read(tmp_path):
     frequency, i_out, q_out = read_sense(sense_file(tmp_path / "signal0.dat"), SWEEP)
-    assert len(frequency) == 641 and np.all(i_out == 0.1 + 0.1j) and np.all(q_out == 0.1 + 0.1j)
+    assert len(frequency) == 101 and np.all(i_out == 0.1 + 0.1j) and np.all(q_out == 0.1 + 0.1j)
 
 
 @pytest.mark.parametrize("write, message", [
@@ -116,8 +134,8 @@ def test_sense_file_read(tmp_path):
     (lambda path: path.write_text(""), "empty"),
     (lambda path: path.write_text("4.0e5 0.1 4.0e5 abc\n"), "unreadable"),
     (lambda path: sense_file(path, columns=6), "expected 8 columns"),
-    (lambda path: sense_file(path, frequency=SWEEP.frequency[:-1]), "640 points"),
-    (lambda path: sense_file(path, frequency=SWEEP.frequency + 5.0), "not the 641 planned"),
+    (lambda path: sense_file(path, frequency=SWEEP.frequency[:-1]), "100 points"),
+    (lambda path: sense_file(path, frequency=SWEEP.frequency + 5.0), "not the 101 planned"),
     (lambda path: sense_file(path, value="nan"), "not a finite number"),
 ])
 def test_missing_or_garbled_data_is_refused(tmp_path, write, message):
@@ -133,18 +151,16 @@ def printed_log(k=0, skip=None):
     return "\n".join(f"{name} = {value:e}" for name, value in names.items() if name != skip)
 
 
-def test_readings_from_a_log_and_two_files(tmp_path):
-    for sense in ("signal", "image"):
-        sense_file(tmp_path / f"{sense}0.dat")
+def test_readings_from_a_log_and_the_signal_file(tmp_path):
+    sense_file(tmp_path / "signal0.dat")
     reading = read_readings(tmp_path, printed_log(), [(103, 112)], SWEEP, ["i1", "i2", "i3", "q1", "q2", "q3"])[0]
     assert (reading.code_c, reading.code_q, reading.power_mw, reading.temp) == (103, 112, 0.15, 27.0)
 
 
-@pytest.mark.parametrize("missing", ["p0_held_q3", "image0.dat"])
+@pytest.mark.parametrize("missing", ["p0_held_q3", "signal0.dat"])
 def test_reading_with_a_part_missing_fails(tmp_path, missing):
-    for sense in ("signal", "image"):
-        if f"{sense}0.dat" != missing:
-            sense_file(tmp_path / f"{sense}0.dat")
+    if missing != "signal0.dat":
+        sense_file(tmp_path / "signal0.dat")
     with pytest.raises(SimulationError):
         read_readings(tmp_path, printed_log(skip=missing), [(103, 112)], SWEEP, ["i1", "i2", "i3", "q1", "q2", "q3"])
 
@@ -374,30 +390,46 @@ def ideal_bench(folder, netlist, design):
     return Bench(TT, design, "\n".join(TT.model_lines()), str(netlist), folder)
 
 
+def both_senses(bench, codes, name, i_gain=1.0):
+    """A search reading at the codes and the end deck after it, as the tune bench reads them."""
+    reading = measure_block(bench, [codes], name, i_gain)[0]
+    return reading, *measure_end(bench, reading, f"{name}_end", i_gain)
+
+
 def test_ideal_block_reads_the_tool_figures(tmp_path, kit, design, ideal_block):
-    reading = measure_block(ideal_bench(tmp_path, ideal_block, design), [(103, 112)], "ideal")[0]
-    bench = figures(reading.sweep, FC, BW)
+    reading, signal, point = both_senses(ideal_bench(tmp_path, ideal_block, design), (103, 112), "ideal")
+    bench = tuned_figures(signal, point, FC, BW)
     own = figures(prototype_sweep()[1], FC, BW)
     for name in ("fc", "bandwidth", "flatness_db", "gain_db", "image_db"):
         assert getattr(bench, name) == pytest.approx(getattr(own, name), rel=1e-6), name
     assert bench.irr_db > 150
     assert reading.held_mv < 1e-3 and reading.temp == 27.0
+    assert len(reading.sweep.frequency) == 41 and len(signal.frequency) == 101 and len(point.frequency) == 1
 
 
 @pytest.mark.parametrize("i_gain, expected", [(1.01, ONE_PERCENT_DB), (0.99, 20 * math.log10(1.99 / 0.01))])
 def test_one_percent_on_the_i_drive_against_the_formula(tmp_path, kit, design, ideal_block, i_gain, expected):
-    reading = measure_block(ideal_bench(tmp_path, ideal_block, design), [(103, 112)], "gain", i_gain)[0]
+    _, _, point = both_senses(ideal_bench(tmp_path, ideal_block, design), (103, 112), "gain", i_gain)
     _, sweep = prototype_sweep(ini=i_gain)
-    assert irr_db(reading.sweep, FC) == pytest.approx(expected, abs=1e-4)
-    assert irr_db(reading.sweep, FC) == pytest.approx(irr_db(sweep, FC), abs=1e-4)
+    assert irr_db(point, FC) == pytest.approx(expected, abs=1e-4)
+    assert irr_db(point, FC) == pytest.approx(irr_db(sweep, FC), abs=1e-4)
 
 
 # 20 log10((2 + e) / e) is 35 dB at e = 3.62%
 @pytest.mark.parametrize("i_gain, passes", [(1.0357, True), (1.0367, False)])
 def test_image_rejection_either_side_of_35_db(tmp_path, kit, design, ideal_block, i_gain, passes):
-    reading = measure_block(ideal_bench(tmp_path, ideal_block, design), [(103, 112)], "edge", i_gain)[0]
-    assert abs(irr_db(reading.sweep, FC) - 35.0) < 0.15
-    assert (irr_db(reading.sweep, FC) >= 35.0) == passes
+    _, _, point = both_senses(ideal_bench(tmp_path, ideal_block, design), (103, 112), "edge", i_gain)
+    assert abs(irr_db(point, FC) - 35.0) < 0.15
+    assert (irr_db(point, FC) >= 35.0) == passes
+
+
+def test_end_deck_of_another_die_is_refused(tmp_path, kit, design, ideal_block):
+    bench = ideal_bench(tmp_path, ideal_block, design)
+    reading = measure_block(bench, [(103, 112)], "search")[0]
+    other = dataclasses.replace(reading, sweep=dataclasses.replace(reading.sweep, signal_i=reading.sweep.signal_i
+                                                                   * (1 + 3 * SAME_DIE)))
+    with pytest.raises(SimulationError, match="not the .* of the search"):
+        measure_end(bench, other, "end")
 
 
 # THE BLOCK AT THE TOOL'S CODES
@@ -416,16 +448,16 @@ def block(tmp_path_factory, design):
 def test_one_percent_on_gin_of_the_block_against_the_tool(tmp_path, kit, design, block):
     entry = read_prediction(PREDICTION, TT, DESIGN, design)
     bench = Bench(TT, design, block[1].read_text(), str(block[0]), tmp_path)
-    codes = [(entry["vddc_code"], entry["vddq_code"])]
-    nominal, scaled = (measure_block(bench, codes, name, gain)[0] for name, gain in (("nominal", 1.0), ("gin", 1.01)))
+    codes = (entry["vddc_code"], entry["vddq_code"])
+    nominal, scaled = (both_senses(bench, codes, name, gain)[2] for name, gain in (("nominal", 1.0), ("gin", 1.01)))
 
     fit = load_fit(FIT / "tt.json", TT)
     point = node_point(fit, design, {"vddc": entry["vddc"], "vddq": entry["vddq"]}, cap_scale=TT.cap_scale,
                        gm_scale={"gin_i": 1.01})
     formula = irr_db(quadrature_sweep(point, np.array([FC])), FC)
     assert formula == pytest.approx(ONE_PERCENT_DB, abs=0.01)
-    assert irr_db(scaled.sweep, FC) == pytest.approx(formula, abs=0.01)
-    assert irr_db(nominal.sweep, FC) > 120
+    assert irr_db(scaled, FC) == pytest.approx(formula, abs=0.01)
+    assert irr_db(nominal, FC) > 120
 
 
 def signoff_values(text):
@@ -505,3 +537,121 @@ def test_latched_block_fails(tmp_path, kit, design):
     bench = ideal_bench(tmp_path / "run", netlist, design)
     with pytest.raises(SimulationError, match="no band"):
         tune_block(bench, prediction_table(design)["corners"]["tt"])
+
+
+# COARSE SWEEP AGAINST THE REFERENCE
+
+LIMITS = ROOT / "signoff" / "cbpf3.limits.toml"
+
+
+def test_swept_rows_of_the_specification():
+    rows = {row[0]: row[1:] for row in swept_rows(LIMITS)}
+    assert rows == {"fc_reach": ("tune.fc_error_pct", None, 5), "bandwidth": ("tune.bw_error_pct", None, 10),
+                    "flatness": ("tune.flatness_db", None, 1.0), "gain": ("tune.gain_db", 0, 6),
+                    "model_fc": ("model.fc_error_pct", None, 10), "model_bw": ("model.bw_error_pct", None, 10)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "tune.gain_db"', 'figure = "tune.gain"', "no row for tune.gain_db"),
+    ("max = 1.0\n", 'max = "1.0"\n', "no numeric min or max"),
+])
+def test_swept_rows_of_a_garbled_specification_are_refused(tmp_path, old, new, message):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(DesignError, match=message):
+        swept_rows(path)
+
+
+def band(**values):
+    base = {"fc": 2.0e6, "bandwidth": 0.93e6, "fc_error_pct": 0.02, "bw_error_pct": 7.0, "flatness_db": 1.33,
+            "gain_db": 3.35}
+    return Band(**{**base, **values})
+
+
+PREDICTED = {"fc": 2.0e6, "bw": 0.93e6}
+
+
+@pytest.mark.parametrize("share, agreed", [(0.019, True), (0.021, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_either_side_of_two_percent(share, agreed, sign):
+    # bandwidth 7% against its 10% row has 3% of margin, flatness 1.33 dB against 1.0 dB fails by 0.33 dB
+    for name, changed in (("bandwidth", {"bw_error_pct": 7.0 + sign * share * 3.0}),
+                          ("flatness", {"flatness_db": 1.33 + sign * share * 0.33})):
+        rows = agreement(band(), band(**changed), swept_rows(LIMITS), PREDICTED)
+        found = {row[0]: row for row in rows}
+        assert found[name][4] == pytest.approx(share)
+        assert agrees(rows) == agreed, name
+
+
+def test_model_rows_read_against_the_prediction():
+    rows = {row[0]: row for row in agreement(band(), band(fc=2.001e6), swept_rows(LIMITS), PREDICTED)}
+    assert rows["model_fc"][1:3] == (pytest.approx(0.0), pytest.approx(0.05))
+    assert rows["model_fc"][3] == pytest.approx(10.0)
+
+
+def test_row_on_its_limit_does_not_agree():
+    rows = agreement(band(flatness_db=1.0), band(flatness_db=1.0), swept_rows(LIMITS), PREDICTED)
+    assert math.isnan({row[0]: row for row in rows}["flatness"][4]) and not agrees(rows)
+
+
+@pytest.fixture(scope="module")
+def tool_points(design):
+    """The tool's block with its wiring table at its codes and three VDDQ codes either side, at every corner
+    it reached."""
+    from rubiq.cbpf3_wiring import WIRING, read_wiring
+
+    assert PREDICTION.is_file(), "run make predict-cbpf3 before the tests"
+    wiring = read_wiring(ROOT / WIRING, design)
+    table = json.loads(PREDICTION.read_text())["corners"]
+    found = []
+    for corner in tool.cbpf3_corners(LIMITS):
+        entry = table[corner.name]
+        if not entry["reached"]:
+            continue
+        fit = load_fit(FIT / f"{corner.name}.json", corner)
+        for step in (-3, 0, 3):
+            supplies = {"vddc": corner.volts(entry["vddc_code"]), "vddq": corner.volts(entry["vddq_code"] + step)}
+            found.append((corner.name, step, entry, node_point(fit, design, supplies, cap_scale=corner.cap_scale,
+                                                               wiring=wiring)))
+    assert len(found) >= 9
+    return found
+
+
+def test_figures_sweep_agrees_with_the_reference_on_the_tool(tool_points):
+    rows = swept_rows(LIMITS)
+    worst = 0.0
+    for name, step, entry, point in tool_points:
+        fine, coarse = (band_figures(quadrature_sweep(point, sweep.frequency), FC, BW)
+                        for sweep in (REFERENCE_SWEEP, SWEEP))
+        found = agreement(fine, coarse, rows, entry)
+        assert agrees(found), (name, step, found)
+        worst = max(worst, max(row[4] for row in found))
+
+    # the search's 50 kHz step would not do for the figures
+    assert worst > 0
+    coarse_rows = [agreement(band_figures(quadrature_sweep(point, REFERENCE_SWEEP.frequency), FC, BW),
+                             band_figures(quadrature_sweep(point, SEARCH_SWEEP.frequency), FC, BW), rows, entry)
+                   for _, _, entry, point in tool_points]
+    assert not all(agrees(found) for found in coarse_rows)
+
+
+def sweep_check(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n" + "\n".join(TT.model_lines()) + "\n")
+    return subprocess.run([sys.executable, "scripts/cbpf3_sweep_check.py", "--netlist", str(netlist), "--header",
+                           str(header), "--codes", "103", "112", "--out", str(tmp_path / "check")], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_sweep_check_on_the_ideal_block(tmp_path, kit, ideal_block):
+    run = sweep_check(tmp_path, ideal_block)
+    assert run.returncode == 0, run.stderr
+    assert "reference: 641 points" in run.stdout and "figures: 101 points" in run.stdout
+    assert all(row in run.stdout for row in ("fc_reach", "bandwidth", "flatness", "gain", "model_fc", "model_bw"))
+
+
+def test_sweep_check_without_a_netlist_fails(tmp_path, kit):
+    run = sweep_check(tmp_path, tmp_path / "none.spice")
+    assert run.returncode == 1 and "cbpf3_sweep_check" in run.stderr

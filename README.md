@@ -22,7 +22,7 @@ Both make the project's venv in .venv on first use (the package with its test an
 
 ## Complex bandpass
 
-cbpf3, the third-order complex bandpass at 2 MHz with a 1 MHz band, has a first sizing in design/cbpf3.toml (doc/cbpf3.rst). `make predict-cbpf3` runs `make fit-cbpf3` (the design's units at tt, ss_cold, ff_hot, ss_hot, sf and fs, into build/rubiq/fit_cbpf3) and then `rubiq predict --design design/cbpf3.toml`, which tunes each corner, prints the figures and every sizing rule that fails, and writes build/rubiq/cbpf3_prediction.json. Both are part of `make`. Its schematic, symbol and layout are generated with the biquad's and pass DRC, LVS and RC extraction. `make test` runs `signoff run signoff/cbpf3.toml` after the biquad's; its verdict is SIGNOFF OPEN, because every row of its specification but the area waits on benches that signoff/pending lists. It has no least-area search and no bench yet, and the first sizing fails several of its sizing rules.
+cbpf3, the third-order complex bandpass at 2 MHz with a 1 MHz band, has a first sizing in design/cbpf3.toml (doc/cbpf3.rst). `make predict-cbpf3` runs `make fit-cbpf3` (the design's units at tt, ss_cold, ff_hot, ss_hot, sf and fs, into build/rubiq/fit_cbpf3) and then `rubiq predict --design design/cbpf3.toml`, which tunes each corner, prints the figures and every sizing rule that fails, and writes build/rubiq/cbpf3_prediction.json. Both are part of `make`. The prediction takes the block's extracted wiring from design/cbpf3_wiring.toml, which scripts/cbpf3_wiring.py (`make cbpf3-wiring`) writes from the last extraction and which must be written again after the sizes or the layout change. Its schematic, symbol and layout are generated with the biquad's and pass DRC, LVS and RC extraction. `make test` runs `signoff run signoff/cbpf3.toml` after the biquad's, which takes about 10 minutes and 20 CPU minutes on two cores. Its verdict is SIGNOFF OPEN. The area and irr_mc rows pass. The tune and model rows fail at ss_hot, where the tool does not reach fc once the wiring is counted, flatness fails at every corner and power at ff_hot, and the start-up and hold rows have no bench yet. signoff/pending lists them. It has no least-area search, and the first sizing fails several of its sizing rules.
 
 ## First steps
 
