@@ -25,9 +25,10 @@ that the same work asked for. R42 comes from the same review's reading of the
 power-up order and from the supply order study that it asked for. R43 and
 R44 come from sizing targets other than 100 MHz and Q 10, and R45 from the
 third review's probe of the datasheet's inputs.
-R18 to R22 come from the plan's review of the complex bandpass, and R46 from
-building its model on the biquad's engine. The first cbpf3 benches are not
-built yet, so most of their rows name runs that the next work adds.
+R18 to R22 come from the plan's review of the complex bandpass, R46 from
+building its model on the biquad's engine, and R47 and R48 from its layout
+and its first benches on the extraction. The start-up and hold benches of
+cbpf3 are not built yet, so some rows name runs that later work adds.
 
 .. list-table::
    :header-rows: 1
@@ -345,9 +346,12 @@ built yet, so most of their rows name runs that the next work adds.
        ``.ci/run`` prints the CPU time of each stage.
      - The stage table of ``.ci/run``; ``make fit-cbpf3`` and
        ``make predict-cbpf3`` in ``make all`` took 1 min 28 s and 2.4 CPU-min
-       at commit a42424f. Not built yet: the timed extracted transient, which
-       needs a layout, and the CI time in the closing note of each cbpf3
-       issue that adds benches.
+       at commit a42424f; ``signoff run signoff/cbpf3.toml`` with the tune
+       and model benches took 10 min 23 s and 20.2 CPU-min held to two cores
+       at commit 149862e (doc/cbpf3_benches.rst); an 8 us transient of the
+       schematic-level block takes 33 CPU s at 0.2 ns and 6 CPU s at 1 ns
+       (doc/cbpf3_benches.rst). Not built yet: the timed extracted
+       transient, which waits on the start-up bench.
    * - R23
      - The tune bench bisected both knobs in 7.9 uV steps and ended on its
        last midpoint, so a tuned Q of 10.000 was a property of the bench. A
@@ -663,6 +667,37 @@ built yet, so most of their rows name runs that the next work adds.
      - tests/test_engine.py, radius^2 = A_cm within 1e-12 at tt, VDDC 1.05 V,
        VDDQ 1.1 V, the cbpf3 radius on an ideal point, and the biquad
        prediction within 1e-6 of the two-node model's.
+   * - R47
+     - The first sizing of cbpf3 was made without wiring. Its extraction puts
+       407 to 461 fF on each node net, 190 to 221 fF of it between the p and
+       n halves, most of it inside the long CM and GEN cells (a lone cm_i1
+       extracts 44 fF between its inputs). That adds 0.60 to 0.68 pF to each
+       2.7 pF half node of MIM, moves the tuned VDDC up by 72 mV at tt and
+       leaves ss_hot 9.4% under fc at 1.32 V. Without it the tune bench
+       moved six times from the tool's codes without settling.
+     - major
+     - The prediction takes the block's wiring from design/cbpf3_wiring.toml,
+       which scripts/cbpf3_wiring.py generates from an extraction, refused
+       for other sizes. The model bench compares it with every extraction.
+       The first sizing is not redone, so ss_hot stays unreached until the
+       least-area search sizes the block with its wiring.
+     - The model_fc and model_bw rows (within 0.05% at tt, ss_cold and
+       ff_hot); the tool's codes within one code of the tuned codes at those
+       corners (doc/cbpf3.rst); tests/test_cbpf3_benches.py and the wiring
+       reader's refusals. Open: every tune and model row at ss_hot.
+   * - R48
+     - On the RC extraction (8377 resistors) one AC sweep of 641 points
+       takes about 22 s and a search move of ten sweeps about 4 minutes, so
+       four corners and 30 tuned samples could not end within the CI
+       budget.
+     - major
+     - The search sweeps the signal sense alone, fc +- one bandwidth in
+       50 kHz steps, and the end codes take one 20 kHz sweep (101 points)
+       and the image sense at fc alone. A reference run of the 641-point
+       sweep moved no figure by more than 0.83% of its row's margin. Corners
+       and samples are not cut.
+     - scripts/cbpf3_sweep_check.py and its reference table in
+       doc/cbpf3_benches.rst; the stage table of ``.ci/run``.
 
 Phase lag beyond the quasi-static model
 ---------------------------------------
