@@ -13,7 +13,8 @@ from .corners import CornerError
 from .design import DesignError, read_toml, writable
 from .law import TEMP_RANGE
 from .quadrature import FLAT_SPAN, IMAGE_FLOOR, ON_POINT, Figures, QuadratureError, QuadratureSweep, \
-    centre_and_bandwidth, error_pct, flatness_db, gain_db, image_db, irr_db, shift_frequency
+    centre_and_bandwidth, check_columns, error_pct, flatness_db, gain_db, image_db, irr_db, positive_sense, \
+    shift_frequency
 from .search import SearchError, printed
 from .spice import SimulationError, cpu_seconds, read_columns, run_ngspice, um
 
@@ -136,22 +137,11 @@ class SignalSweep:
     amplitude: float = 1.0
 
     def __post_init__(self):
-        frequency = np.asarray(self.frequency, dtype=float)
-        if frequency.ndim != 1 or len(frequency) == 0 or not np.all(np.isfinite(frequency)):
-            raise QuadratureError("a sweep needs at least one finite frequency")
-        object.__setattr__(self, "frequency", frequency)
-        for name in ("signal_i", "signal_q"):
-            column = np.asarray(getattr(self, name), dtype=complex)
-            if column.shape != frequency.shape or not np.all(np.isfinite(column)):
-                raise QuadratureError(f"{name} does not hold one finite phasor for each of {len(frequency)} "
-                                      f"frequencies")
-            object.__setattr__(self, name, column)
-        if not (math.isfinite(self.amplitude) and self.amplitude > 0):
-            raise QuadratureError(f"the input amplitude {self.amplitude} is not a finite positive number")
+        check_columns(self, ("signal_i", "signal_q"))
 
     @property
     def wanted(self):
-        return (self.signal_i + 1j * self.signal_q) / (2 * self.amplitude)
+        return positive_sense(self.signal_i, self.signal_q, self.amplitude)
 
 
 @dataclass

@@ -37,31 +37,42 @@ class QuadratureSweep:
     amplitude: float = 1.0
 
     def __post_init__(self):
-        frequency = np.asarray(self.frequency, dtype=float)
-        if frequency.ndim != 1 or len(frequency) == 0:
-            raise QuadratureError("a sweep needs at least one frequency")
-        if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-            raise QuadratureError("the sweep's frequencies must be finite, positive and rising")
-        object.__setattr__(self, "frequency", frequency)
-        for name in ("signal_i", "signal_q", "image_i", "image_q"):
-            column = np.asarray(getattr(self, name), dtype=complex)
-            if column.shape != frequency.shape:
-                raise QuadratureError(f"{name} holds {column.size} phasors for {len(frequency)} frequencies")
-            if not np.all(np.isfinite(column)):
-                raise QuadratureError(f"{name} holds a phasor that is not a finite number")
-            object.__setattr__(self, name, column)
-        if not (math.isfinite(self.amplitude) and self.amplitude > 0):
-            raise QuadratureError(f"the input amplitude {self.amplitude} is not a finite positive number")
+        check_columns(self, ("signal_i", "signal_q", "image_i", "image_q"))
 
     @property
     def wanted(self):
         """Positive-sense output for the signal drive over the positive-sense input, the filter's response."""
-        return (self.signal_i + 1j * self.signal_q) / (2 * self.amplitude)
+        return positive_sense(self.signal_i, self.signal_q, self.amplitude)
 
     @property
     def image_wanted(self):
         """Positive-sense output for the image drive, over the same input amplitude."""
-        return (self.image_i + 1j * self.image_q) / (2 * self.amplitude)
+        return positive_sense(self.image_i, self.image_q, self.amplitude)
+
+
+def positive_sense(output_i, output_q, amplitude):
+    """The positive-sense part of the complex output (I + jQ) over that of an input of amplitude a on I."""
+    return (output_i + 1j * output_q) / (2 * amplitude)
+
+
+def check_columns(sweep, names):
+    """Refuse a sweep whose frequencies are not finite, positive and rising, or whose phasor columns do not hold
+    one finite phasor a frequency; the columns are stored as arrays."""
+    frequency = np.asarray(sweep.frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) == 0:
+        raise QuadratureError("a sweep needs at least one frequency")
+    if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise QuadratureError("the sweep's frequencies must be finite, positive and rising")
+    object.__setattr__(sweep, "frequency", frequency)
+    for name in names:
+        column = np.asarray(getattr(sweep, name), dtype=complex)
+        if column.shape != frequency.shape:
+            raise QuadratureError(f"{name} holds {column.size} phasors for {len(frequency)} frequencies")
+        if not np.all(np.isfinite(column)):
+            raise QuadratureError(f"{name} holds a phasor that is not a finite number")
+        object.__setattr__(sweep, name, column)
+    if not (math.isfinite(sweep.amplitude) and sweep.amplitude > 0):
+        raise QuadratureError(f"the input amplitude {sweep.amplitude} is not a finite positive number")
 
 
 @dataclass(frozen=True)
