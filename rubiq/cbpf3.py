@@ -9,8 +9,8 @@ from .design import DesignError, read_toml
 from .fit import FitError, load_fit
 from .model import ModelError, mim_half, node_point
 from .primitives import InvPair, MimPair, SizeError
-from .quadrature import FLAT_SPAN, GIN_RATIO, QuadratureError, figures as quadrature_figures, ideal_prototype, irr_db, \
-    quadrature_sweep, shift_frequency
+from .quadrature import EDGE_SHARE, FLAT_SPAN, GIN_RATIO, QuadratureError, figures as quadrature_figures, \
+    ideal_prototype, irr_db, quadrature_sweep, shape_db as sweep_shape_db, shift_frequency
 from .rules import RuleResult as Rule
 from .topology import CBPF3
 from .tuning import _bisect as bisect_increasing
@@ -33,7 +33,6 @@ IRR_DB = 38.0  # worst of the draws, 3 dB over the specification's row
 DRAWS = 30
 SEED = 1
 SWEEP_STEP = 0.1  # V, VDDQ from 0 V for the common-mode loop
-EDGE_SHARE = 0.5  # shape taken at fc -+ this share of the bandwidth
 TUNE_ROUNDS = 8
 
 
@@ -128,12 +127,12 @@ def figures(point, fc, bw):
 
 
 def shape_db(point, fc, bw):
-    """Mean gain at fc -+ half the bandwidth against the gain at fc, in dB; it rises as the damping falls."""
-    wanted = np.abs(quadrature_sweep(point, np.array([fc - EDGE_SHARE * bw, fc, fc + EDGE_SHARE * bw])).wanted)
-    if not np.all(np.isfinite(wanted)) or not np.all(wanted > 0):
-        raise ModelError("no response to take the shape of")
-    db = 20 * np.log10(wanted)
-    return float((db[0] + db[2]) / 2 - db[1])
+    """The shape (rubiq.quadrature.shape_db) of a node point's response."""
+    try:
+        sweep = quadrature_sweep(point, np.array([fc - EDGE_SHARE * bw, fc, fc + EDGE_SHARE * bw]))
+        return sweep_shape_db(sweep, fc, bw)
+    except QuadratureError:
+        raise ModelError("no response to take the shape of") from None
 
 
 def shape_target(fc, bw):

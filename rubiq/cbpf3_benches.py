@@ -7,14 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .cbpf3 import EDGE_SHARE, cbpf3_corners, load_cbpf3, read_cbpf3_target, shape_target
+from .cbpf3 import cbpf3_corners, load_cbpf3, read_cbpf3_target, shape_target
 from .cbpf3_wiring import GENERATOR, WIRING, read_wiring, wiring_drift
 from .corners import CornerError
 from .design import DesignError, read_toml, writable
 from .law import TEMP_RANGE
-from .quadrature import FLAT_SPAN, IMAGE_FLOOR, ON_POINT, Figures, QuadratureError, QuadratureSweep, \
-    centre_and_bandwidth, check_columns, error_pct, flatness_db, gain_db, image_db, irr_db, positive_sense, \
-    shift_frequency
+from .quadrature import EDGE_SHARE, FLAT_SPAN, IMAGE_FLOOR, ON_POINT, QuadratureError, QuadratureSweep, band_figures, \
+    centre_and_bandwidth, check_columns, error_pct, gain_db, positive_sense, shape_db, shift_frequency, with_image
 from .search import SearchError, printed
 from .spice import SimulationError, cpu_seconds, read_columns, run_ngspice, um
 
@@ -227,44 +226,10 @@ def measure_end(bench, reading, name, i_gain=1.0):
     return signal, both
 
 
-@dataclass(frozen=True)
-class Band:
-    fc: float
-    bandwidth: float
-    fc_error_pct: float
-    bw_error_pct: float
-    flatness_db: float
-    gain_db: float
-
-
-def band_figures(sweep, fc_target, bw_target):
-    """Figures of the signal sense, read as rubiq.quadrature.figures reads them."""
-    fc, bandwidth = centre_and_bandwidth(sweep.frequency, sweep.wanted)
-    return Band(fc, bandwidth, error_pct(fc, fc_target), error_pct(bandwidth, bw_target),
-                flatness_db(sweep.frequency, sweep.wanted, fc_target), gain_db(sweep, fc_target))
-
-
 def tuned_figures(sweep, point, fc_target, bw_target):
     """The tune bench's figures: the band from a signal sweep, the image from a sweep of both senses that holds
     fc_target."""
-    band = band_figures(sweep, fc_target, bw_target)
-    return Figures(band.fc, band.bandwidth, band.fc_error_pct, band.bw_error_pct, band.flatness_db, band.gain_db,
-                   image_db(point, fc_target), irr_db(point, fc_target))
-
-
-def shape_db(sweep, fc, bw):
-    """Mean gain at fc -+ half the bandwidth against the gain at fc, as the tool tunes VDDQ on it."""
-    frequency = sweep.frequency
-    levels = []
-    for point in (fc - EDGE_SHARE * bw, fc, fc + EDGE_SHARE * bw):
-        k = int(np.argmin(np.abs(frequency - point)))
-        if abs(frequency[k] - point) > ON_POINT * fc:
-            raise QuadratureError(f"the sweep has no point at {point:.6g} Hz")
-        magnitude = abs(sweep.wanted[k])
-        if magnitude == 0:
-            raise QuadratureError(f"the response is zero at {point:.6g} Hz")
-        levels.append(20 * math.log10(magnitude))
-    return (levels[0] + levels[2]) / 2 - levels[1]
+    return with_image(band_figures(sweep, fc_target, bw_target), point, fc_target)
 
 
 def capped(value):

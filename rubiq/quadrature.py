@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
@@ -9,6 +9,7 @@ from .response import EDGE_DB
 from .topology import CBPF3, cbpf3_topology
 
 FLAT_SPAN = 0.3e6  # Hz either side of fc_target
+EDGE_SHARE = 0.5  # shape taken at fc -+ this share of the bandwidth
 ON_POINT = 1e-6  # of fc_target, how far a sweep point or a sweep end may sit from where it is needed
 IMAGE_FLOOR = 1e-12  # of the wanted output, below which an output counts as none
 SYMMETRY = 1e-9  # of the largest entry, how far the Q path may differ from the mirror of the I path
@@ -76,13 +77,17 @@ def check_columns(sweep, names):
 
 
 @dataclass(frozen=True)
-class Figures:
+class Band:
     fc: float
     bandwidth: float
     fc_error_pct: float
     bw_error_pct: float
     flatness_db: float
     gain_db: float
+
+
+@dataclass(frozen=True)
+class Figures(Band):
     image_db: float
     irr_db: float  # inf where the image leaves no wanted output
 
@@ -192,14 +197,37 @@ def irr_db(sweep: QuadratureSweep, fc_target):
     return _ratio_db(sweep.wanted[k], sweep.image_wanted[k])
 
 
-def figures(sweep: QuadratureSweep, fc_target, bw_target):
-    """Tune-bench figures of a sweep. The centre, bandwidth and flatness are read on the wanted response."""
+def band_figures(sweep, fc_target, bw_target):
+    """Figures of the signal sense alone. The centre, bandwidth and flatness are read on the wanted response."""
     fc, bandwidth = centre_and_bandwidth(sweep.frequency, sweep.wanted)
-    return Figures(fc=fc, bandwidth=bandwidth, fc_error_pct=error_pct(fc, fc_target),
-                   bw_error_pct=error_pct(bandwidth, bw_target),
-                   flatness_db=flatness_db(sweep.frequency, sweep.wanted, fc_target),
-                   gain_db=gain_db(sweep, fc_target), image_db=image_db(sweep, fc_target),
-                   irr_db=irr_db(sweep, fc_target))
+    return Band(fc, bandwidth, error_pct(fc, fc_target), error_pct(bandwidth, bw_target),
+                flatness_db(sweep.frequency, sweep.wanted, fc_target), gain_db(sweep, fc_target))
+
+
+def with_image(band, both, fc_target):
+    """The band's figures with the image and its rejection read at fc_target on a sweep of both senses."""
+    return Figures(**asdict(band), image_db=image_db(both, fc_target), irr_db=irr_db(both, fc_target))
+
+
+def figures(sweep: QuadratureSweep, fc_target, bw_target):
+    """Tune-bench figures of a sweep of both senses."""
+    return with_image(band_figures(sweep, fc_target, bw_target), sweep, fc_target)
+
+
+def shape_db(sweep, fc, bw):
+    """Mean gain at fc -+ half the bandwidth against the gain at fc, in dB, read on sweep points; it rises as the
+    damping falls, and VDDQ is tuned on it."""
+    frequency = sweep.frequency
+    levels = []
+    for point in (fc - EDGE_SHARE * bw, fc, fc + EDGE_SHARE * bw):
+        k = int(np.argmin(np.abs(frequency - point)))
+        if abs(frequency[k] - point) > ON_POINT * fc:
+            raise QuadratureError(f"the sweep has no point at {point:.6g} Hz")
+        magnitude = abs(sweep.wanted[k])
+        if magnitude == 0:
+            raise QuadratureError(f"the response is zero at {point:.6g} Hz")
+        levels.append(20 * math.log10(magnitude))
+    return (levels[0] + levels[2]) / 2 - levels[1]
 
 
 def quadrature_sweep(point, frequency, outputs=("i3", "q3"), amplitude=1.0):

@@ -13,16 +13,16 @@ import pytest
 
 from rubiq import cbpf3 as tool
 from rubiq.cbpf3 import load_cbpf3, shape_target
-from rubiq.cbpf3_benches import (CEILING_DB, MAX_MOVES, REFERENCE, SAME_DIE, SEARCH, Band, Bench, Errors,
-                                 GridSearch, Outcome, Reading, Sweep, Tuned, ac_deck, agreement, agrees, band_figures,
-                                 block_lines, capped, find_cbpf3_corner, measure_block, measure_end, phase_at,
-                                 print_tuned, read_prediction, read_readings, read_sense, shape_db, swept_rows,
-                                 tune_block, tuned_figures)
+from rubiq.cbpf3_benches import (CEILING_DB, MAX_MOVES, REFERENCE, SAME_DIE, SEARCH, Bench, Errors, GridSearch,
+                                 Outcome, Reading, Sweep, Tuned, ac_deck, agreement, agrees, block_lines, capped,
+                                 find_cbpf3_corner, measure_block, measure_end, phase_at, print_tuned,
+                                 read_prediction, read_readings, read_sense, swept_rows, tune_block, tuned_figures)
 from rubiq.cli import main
 from rubiq.design import DesignError
 from rubiq.fit import load_fit
 from rubiq.model import node_point
-from rubiq.quadrature import figures, ideal_prototype, irr_db, quadrature_sweep, shift_frequency
+from rubiq.quadrature import (Band, band_figures, figures, ideal_prototype, irr_db, quadrature_sweep, shape_db,
+                              shift_frequency)
 from rubiq.search import SearchError
 from rubiq.spice import SimulationError, topology_netlist
 
